@@ -1,0 +1,150 @@
+"""ngspice runs for the benches: kit models at a corner, the cells, and the figures a run prints."""
+
+import argparse
+import glob
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "mainlane_clock.limits.toml"
+KIT = "ihp-sg13g2"
+STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MODELS = [ROOT / "models" / "coil.sp", ROOT / "models" / "lanes.sp"]
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|no such command|"
+                   r"Unable to open|Too (few|many) parameters|could not find a valid modelname|unknown subckt", re.I)
+FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corners():
+    return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+def corner():
+    """The corner of this run: signoff's, else $MLC_CORNER, else typical."""
+    name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("MLC_CORNER", "typical")
+    table = corners()
+    if name not in table:
+        raise SimError(f"unknown corner {name}; the limits name {', '.join(table)}")
+    return table[name]
+
+
+def pdk():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, KIT).is_dir():
+        raise SimError(f"PDK_ROOT must hold {KIT}")
+    return Path(root, KIT)
+
+
+def header():
+    """Model lines at the run's corner. signoff hands us its own; a hand run builds the same sections."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    entry = corner()
+    models = pdk() / "libs.tech/ngspice/models"
+    process = entry["process"]
+    sections = {"MOSlv": f"mos_{process}", "MOShv": f"mos_{process}", "RES": f"res_{entry.get('res', 'typ')}",
+                "CAP": f"cap_{entry.get('cap', 'typ')}", "HBT": f"hbt_{entry.get('hbt', 'typ')}",
+                "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
+    lines = [f".lib {models}/corner{part}.lib {section}" for part, section in sections.items()]
+    lines += [f".temp {entry['temp']}", f".param vdd={entry['vdd']}", f'.include "{pdk() / STDCELLS}"']
+    lines += [f'.include "{path}"' for path in MODELS if path.exists()]
+    return "\n".join(lines) + "\n"
+
+
+def netlist(cells=None):
+    """The cells: signoff's netlist of the bench's cells, else those named (default every cell in circuits/)."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    if cells:
+        files = [ROOT / "circuits" / f"{cell}.sp" for cell in cells]
+    else:
+        files = sorted(glob.glob(str(ROOT / "circuits" / "mlc_*.sp")))
+    return "\n".join(Path(name).read_text() for name in files)
+
+
+def spiceinit(folder):
+    """osdi loads for PSP and the kit's resistors, one thread, and the project on the source path."""
+    if os.environ.get("SPICE_USERINIT_DIR") and os.environ.get("SIGNOFF_DIR"):
+        return os.environ["SPICE_USERINIT_DIR"]
+    osdi = sorted((pdk() / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi] + [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return str(folder)
+
+
+def run(deck, folder, name="run", minutes=20, cells=None):
+    """Run one deck (title line first) with models and cells prepended; return its figures and log.
+
+    A hand-run deck may name the cells it needs in a comment line '* cells: mlc_a mlc_b'."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    title, _, body = deck.partition("\n")
+    if cells is None and (named := re.search(r"(?im)^\*\s*cells:\s*(.+)$", deck)):
+        cells = named[1].split()
+    (folder / "cells.spice").write_text(netlist(cells))
+    (folder / "header.spice").write_text(header())
+    text = f"{title}\n.include header.spice\n.include cells.spice\n{body}"
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{path} ran over {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line.strip() for line in log.splitlines() if ERROR.search(line) and not FAILED.match(line)]
+    if done.returncode or errors:
+        raise SimError(f"{path}: {errors[0] if errors else 'ngspice exit ' + str(done.returncode)}")
+    return figures(log), log
+
+
+def figures(log):
+    found = {}
+    for line in log.splitlines():
+        if line.lstrip().lower().startswith(("stack", "total", "current", "maximum", "shared", "text", "library", "dram")):
+            continue
+        if match := FIGURE.match(line):
+            found[match[1].lower()] = float(match[2])
+    return found
+
+
+def failed_measures(log):
+    return [match[1] or match[2] for match in map(FAILED.match, log.splitlines()) if match]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run a bench deck at a corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--minutes", type=float, default=20)
+    args = parser.parse_args()
+    if args.corner:
+        os.environ["MLC_CORNER"] = args.corner
+    deck = Path(args.deck)
+    folder = Path(args.dir or ROOT / "build" / "runs" / deck.stem / corner()["name"])
+    try:
+        values, log = run(deck.read_text(), folder, deck.stem, args.minutes)
+    except SimError as error:
+        sys.exit(f"sim: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    if missed := failed_measures(log):
+        sys.exit(f"sim: measures found nothing: {', '.join(missed)}")
+
+
+if __name__ == "__main__":
+    main()

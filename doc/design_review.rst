@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before design work started, and then a second time by reading it against the
+specification. Each finding below has a failing case that was worked through by hand. The table keeps
+the case, how bad it is, what we changed, and which run or test covers it. "Later" names the part of the
+work that will bring the covering run; until then the row stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The coil's centre tap holds every coil node at vdd, so an NMOS tap switch with its gate at vdd
+       has Vgs = 0 and never turns on. The 6.4 GHz mode would then run in the 5 GHz band.
+     - high
+     - The switch sits between two series cap_cmim, its source and drain pulled to vss (on) or vdd
+       (off) through rppd. The coupling capacitors and their bottom plates are part of the resonator
+       model in ``sizing/resonator.py``.
+     - tank bench: tune64 rows, startup64, and the switch's Vgs - Vth and on-resistance it prints.
+   * - R2
+     - A conductance pulse across the tank pulls the phase as sin 2e, which is zero at the 90 degree
+       start of the lock bench, and its sign flips over the delay cells' corner spread.
+     - high
+     - Current injection through an NMOS pair (``mlc_inj``) with a switched tail and a pulse near
+       half an oscillator period, so the pull goes as beta sin e with beta between 0.1 and 0.25.
+     - ``benches/injection.py`` (per-pulse transfer at 24 phase errors, printed by loop64); lock rows.
+   * - R3
+     - Five binary steps can end a full bank step from the target, beyond the varactor's reach, and
+       cal_fail never rises.
+     - high
+     - Neighbour comparison over 1024 cycles after the search; varactor reach of at least two steps
+       at slow_hot; cal_fail from the reach and the force-tap window.
+     - tank bench prints the reach of every code. Later: logic bench case 0.9 of a step above a code.
+   * - R4
+     - A 6-bit delay of 4 ps a step spans less than the 5.0 GHz period at fast_cold, and a step is
+       over 5 ps at slow_hot.
+     - high
+     - inj_dly has 7 bits of about 2.5 ps; alignment records the code distance of one period.
+     - loop64 prints the span and step of the delay line. Later: logic bench wrap case.
+   * - R5
+     - Aligning with the pump running reads balanced right after injection is enabled, and a proper
+       search would take over 100 us.
+     - high
+     - Align with the pump frozen, on the sign of the arbiter ``mlc_bbpd`` on the PFD's own inputs.
+     - loop64 prints the pump's static phase offset. Later: bbpd offset under mismatch, logic bench.
+   * - R6
+     - A 100-cycle transistor run from a control voltage 5 mV off still drifts at its end, so the lock
+       row would test the preset rather than the loop.
+     - high
+     - Presets are found at each corner from that corner's block runs and printed with their
+       free-running offset.
+     - loop64 prints the presets and the free-running offset. Later: the model's settling in lock.
+   * - R7
+     - ``mlc_cml2cmos`` loads only I, which delays it by up to about 2 ps.
+     - medium
+     - A matched dummy converter input on Q inside ``mlc_qdiv``.
+     - Later: the qdiv bench rows and the drawn block's extracted bench.
+   * - R8
+     - The simple bandwidth formula ignores C2 and the zero, so the trimmed bandwidth sits 5 % low,
+       and the budget missed the R C1 spread.
+     - medium
+     - K from the exact open-loop gain, a 6-bit pump code, force taps at 0.25 and 0.75 vdd.
+     - Later: the model's bandwidth and margin rows.
+   * - R9
+     - In lock the tracking loop is type I with a crossover of 25 to 160 kHz, so "bandwidth" must
+       name the state it judges.
+     - medium
+     - The rows judge the loop with injection off, as trimmed. The model also reports the locked
+       crossover and its time constant.
+     - Later: the model bench.
+   * - R10
+     - 10 mV of supply ripple at 1 MHz gives about 7 ps, through a vss-referred control voltage and
+       about 250 ps of CMOS delay in the pulse path.
+     - medium (stretch)
+     - Filter returned to vdd (``mlc_lpf``), pushing held to 10 MHz/V, short CMOS pulse path.
+     - Later: the model's supply jitter rows.
