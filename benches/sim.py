@@ -65,7 +65,7 @@ def netlist(cells=None):
     """The cells: signoff's netlist of the bench's cells, else those named (default every cell in circuits/)."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    if cells:
+    if cells is not None:
         files = [ROOT / "circuits" / f"{cell}.sp" for cell in cells]
     else:
         files = sorted(glob.glob(str(ROOT / "circuits" / "mlc_*.sp")))
