@@ -83,3 +83,65 @@ First review
      - medium (stretch)
      - Filter returned to vdd (``mlc_lpf``), pushing held to 10 MHz/V, short CMOS pulse path.
      - Later: the model's supply jitter rows.
+
+Second review
+-------------
+
+A second reading of the plan against the specification gave five more cases. None of them was
+simulated when it was raised. Each was checked against what exists now, and the answer is in the
+last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Injection timing is aligned once. A part aligned at -40 C and warmed to 125 C while running
+       sees the delay line slow by about 10 %, a residual of about 16 ps (about -32 dBc at beta
+       0.25), and past 39 ps the pump drives the oscillator out of its lock range. Every corner
+       row passes, because each run is aligned at its own corner.
+     - high
+     - The logic realigns while locked: it freezes the pump for a few 1/beta cycles, reads
+       ``mlc_bbpd`` and moves inj_dly by one code, wrapping by the stored period at either end.
+     - Not built yet. The rule is part of the logic's description in ``doc/logic.rst``; a logic
+       bench case with the delay ramped over temperature will cover it.
+   * - S2
+     - The first alignment step can move the pulse by more than half an oscillator period (code 64
+       to 32 at 2.8 ps a step is 89.6 ps), so the oscillator slips to the next equilibrium and no
+       later step can find the sign change. cal_fail is then set on a good part.
+     - high
+     - The search moves to each new code in sub-steps of at most 8 codes, letting injection settle
+       after each, and the cold-start budget counts that time.
+     - Not built yet, as S1. A logic bench case at 2.8 ps a step with fdiv 50 ps late will cover it.
+   * - S3
+     - A frequency count within +-1 reports lock while the oscillator slips cycles: with beta 0.1 in
+       m50 and the free-running frequency 4 MHz off, it slips at 3.1 MHz, which is 0.6 of a count in
+       the 6 us window.
+     - high
+     - A phase-window detector on ref_buf and fdiv: lock needs fdiv within half an oscillator period
+       of every reference edge, and loss of lock is reported when it stays outside.
+     - Not built yet, as S1. A logic bench case with a slipping oscillator will cover it.
+   * - S4
+     - The spur is read from the last 20 of 100 cycles, long before the pump has built the frequency
+       offset that balances a timing residual (time constant 2 to 7 us). With 10 ps of residual the
+       run shows about -50 dBc while the settled clock gives about -36 dBc. The behavioural loop
+       shows the creep: with 5 ps of residual vctrl still climbs 1.3 mV over the last 70 cycles.
+     - high
+     - loop64 presets vctrl where the net pump charge per cycle is zero with injection on, from the
+       residual that its frozen-pump alignment run measures, and prints the drift of vctrl over the
+       last 20 cycles as a figure with its own bound.
+     - loop64: vctrl_drift_khz with a goal in ``signoff/mainlane_clock.toml``.
+   * - S5
+     - The timing budget of 3.5 ps (2 ps pump offset, 1.5 ps arbiter offset) leaves out the delay
+       step: a sign-only search ends up to one step from the crossing, and a step can be 3.7 ps at
+       slow_hot, so the residual can reach 7.2 ps, about -38.7 dBc.
+     - medium
+     - The sum of the pump's static phase offset, the arbiter's offset and one delay step is held
+       within 6 ps at every corner, which keeps the spur under -40 dBc by the plan's own scaling.
+     - loop64: timing_residual_ps with a goal in ``signoff/mainlane_clock.toml``; the arbiter's
+       offset under mismatch comes with the bbpd bench.

@@ -24,6 +24,8 @@ vpulse pulse 0 PWL({pulse})
 * oscillator phase against n*f_ref
 bphase 0 theta i = 2*pi*(offset + kvco*(v(vctrl) - v0)) + kick*v(pulse)*cos(2*pi*n*f_ref*time + v(theta))
 cphase theta 0 1
+* keeps the operating point defined; its leak is far below one degree over the run
+rphase theta 0 1e13
 bfdiv fdiv 0 v = {{vdd}}/2*(1 + tanh(60*sin((2*pi*n*f_ref*time + v(theta))/n + psi0)))
 
 * phase-frequency detector
@@ -46,7 +48,7 @@ bpump 0 vctrl i = icp*(v(vup) - v(vdn))/1.2
 xlpf vctrl vdd 0 mlc_lpf
 
 .ic v(theta)={theta0} v(vctrl)={v0} v(xlpf.{c1node})={v0}
-.tran 2p {stop} 0 2p uic
+.tran 2p {stop} 0 2p
 .control
 run
 wrdata {data} v(theta) v(vctrl)
@@ -115,9 +117,10 @@ def main():
     parser.add_argument("--offset-ppm", type=float, default=0.0)
     parser.add_argument("--mismatch-ps", type=float, default=0.0)
     parser.add_argument("--cycles", type=int, default=120)
+    parser.add_argument("--dir", default=None, help="run folder")
     args = parser.parse_args()
     error, vctrl = run(args.mode, args.beta, args.icp, args.kvco, args.offset_ppm, args.mismatch_ps * 1e-12,
-                       cycles=args.cycles)
+                       cycles=args.cycles, folder=args.dir)
     cycles, held, final = measure.lock(error)
     tail = vctrl[-20:]
     print(f"lock_cycles = {cycles}")

@@ -1,0 +1,56 @@
+* mlc_lanes: clock load of four receive lanes on one driver output pair
+.subckt mlc_lanes in_p in_n vdd vss
+
+* estimated wire load
+* 300 um of 1 um mid-level metal per side (0.103 ohm/sq, about 0.2 fF/um with its shields),
+* as four pi sections of 75 um with one lane tapped at the end of each.
+rw1p in_p tap1_p 7.7
+rw2p tap1_p tap2_p 7.7
+rw3p tap2_p tap3_p 7.7
+rw4p tap3_p far_p 7.7
+cw0p in_p vss 7.5f
+cw1p tap1_p vss 15f
+cw2p tap2_p vss 15f
+cw3p tap3_p vss 15f
+cw4p far_p vss 7.5f
+rw1n in_n tap1_n 7.7
+rw2n tap1_n tap2_n 7.7
+rw3n tap2_n tap3_n 7.7
+rw4n tap3_n far_n 7.7
+cw0n in_n vss 7.5f
+cw1n tap1_n vss 15f
+cw2n tap2_n vss 15f
+cw3n tap3_n vss 15f
+cw4n far_n vss 7.5f
+
+* sampler tail bias, about 55 uA
+xrbias vdd bias vss rppd w=0.5u l=26u
+xmbias bias bias vss vss sg13_lv_nmos w=2u l=0.26u
+
+* two samplers a lane, each a clock pair of 4u/0.13u on a 220 uA tail
+* The track and latch pairs above each clock device are stood in for by one
+* wide NMOS with its gate at vdd, which gives the clock drain its real level and impedance.
+xck1p track1 tap1_p tail1 vss sg13_lv_nmos w=4u l=0.13u m=2
+xck1n latch1 tap1_n tail1 vss sg13_lv_nmos w=4u l=0.13u m=2
+xtl1 tail1 bias vss vss sg13_lv_nmos w=8u l=0.26u m=2
+xtr1 vdd vdd track1 vss sg13_lv_nmos w=8u l=0.13u m=2
+xla1 vdd vdd latch1 vss sg13_lv_nmos w=8u l=0.13u m=2
+
+xck2p track2 tap2_p tail2 vss sg13_lv_nmos w=4u l=0.13u m=2
+xck2n latch2 tap2_n tail2 vss sg13_lv_nmos w=4u l=0.13u m=2
+xtl2 tail2 bias vss vss sg13_lv_nmos w=8u l=0.26u m=2
+xtr2 vdd vdd track2 vss sg13_lv_nmos w=8u l=0.13u m=2
+xla2 vdd vdd latch2 vss sg13_lv_nmos w=8u l=0.13u m=2
+
+xck3p track3 tap3_p tail3 vss sg13_lv_nmos w=4u l=0.13u m=2
+xck3n latch3 tap3_n tail3 vss sg13_lv_nmos w=4u l=0.13u m=2
+xtl3 tail3 bias vss vss sg13_lv_nmos w=8u l=0.26u m=2
+xtr3 vdd vdd track3 vss sg13_lv_nmos w=8u l=0.13u m=2
+xla3 vdd vdd latch3 vss sg13_lv_nmos w=8u l=0.13u m=2
+
+xck4p track4 far_p tail4 vss sg13_lv_nmos w=4u l=0.13u m=2
+xck4n latch4 far_n tail4 vss sg13_lv_nmos w=4u l=0.13u m=2
+xtl4 tail4 bias vss vss sg13_lv_nmos w=8u l=0.26u m=2
+xtr4 vdd vdd track4 vss sg13_lv_nmos w=8u l=0.13u m=2
+xla4 vdd vdd latch4 vss sg13_lv_nmos w=8u l=0.13u m=2
+.ends mlc_lanes
