@@ -83,14 +83,14 @@ def spiceinit(folder):
     return str(folder)
 
 
-def run(deck, folder, name="run", minutes=20, cells=None):
+def run(deck, folder, name="run", cells=None):
     """Run one deck (title line first) with models and cells prepended; return its figures and log.
 
     A hand-run deck may name the cells it needs in a comment line '* cells: mlc_a mlc_b'."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     title, _, body = deck.partition("\n")
-    if cells is None and (named := re.search(r"(?im)^\*\s*cells:\s*(.+)$", deck)):
+    if cells is None and (named := re.search(r"(?im)^\*[ \t]*cells:[ \t]*(.*)$", deck)):
         cells = named[1].split()
     (folder / "cells.spice").write_text(netlist(cells))
     (folder / "header.spice").write_text(header())
@@ -98,11 +98,7 @@ def run(deck, folder, name="run", minutes=20, cells=None):
     path = folder / f"{name}.sp"
     path.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{path} ran over {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line) and not FAILED.match(line)]
@@ -130,14 +126,13 @@ def main():
     parser.add_argument("deck")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--dir", default=None)
-    parser.add_argument("--minutes", type=float, default=20)
     args = parser.parse_args()
     if args.corner:
         os.environ["MLC_CORNER"] = args.corner
     deck = Path(args.deck)
     folder = Path(args.dir or ROOT / "build" / "runs" / deck.stem / corner()["name"])
     try:
-        values, log = run(deck.read_text(), folder, deck.stem, args.minutes)
+        values, log = run(deck.read_text(), folder, deck.stem)
     except SimError as error:
         sys.exit(f"sim: {error}")
     for name, value in values.items():

@@ -28,29 +28,21 @@ xrbias vdd bias vss rppd w=0.5u l=26u
 xmbias bias bias vss vss sg13_lv_nmos w=2u l=0.26u
 
 * two samplers a lane, each a clock pair of 4u/0.13u on a 220 uA tail
-* The track and latch pairs above each clock device are stood in for by one
-* wide NMOS with its gate at vdd, which gives the clock drain its real level and impedance.
-xck1p track1 tap1_p tail1 vss sg13_lv_nmos w=4u l=0.13u m=2
-xck1n latch1 tap1_n tail1 vss sg13_lv_nmos w=4u l=0.13u m=2
+* The clock drains go straight to vdd in place of the track and latch pairs above them. Both are
+* AC ground for the gate's Miller charge, and the lock run needs the fewer devices.
+xck1p vdd tap1_p tail1 vss sg13_lv_nmos w=4u l=0.13u m=2
+xck1n vdd tap1_n tail1 vss sg13_lv_nmos w=4u l=0.13u m=2
 xtl1 tail1 bias vss vss sg13_lv_nmos w=8u l=0.26u m=2
-xtr1 vdd vdd track1 vss sg13_lv_nmos w=8u l=0.13u m=2
-xla1 vdd vdd latch1 vss sg13_lv_nmos w=8u l=0.13u m=2
 
-xck2p track2 tap2_p tail2 vss sg13_lv_nmos w=4u l=0.13u m=2
-xck2n latch2 tap2_n tail2 vss sg13_lv_nmos w=4u l=0.13u m=2
+xck2p vdd tap2_p tail2 vss sg13_lv_nmos w=4u l=0.13u m=2
+xck2n vdd tap2_n tail2 vss sg13_lv_nmos w=4u l=0.13u m=2
 xtl2 tail2 bias vss vss sg13_lv_nmos w=8u l=0.26u m=2
-xtr2 vdd vdd track2 vss sg13_lv_nmos w=8u l=0.13u m=2
-xla2 vdd vdd latch2 vss sg13_lv_nmos w=8u l=0.13u m=2
 
-xck3p track3 tap3_p tail3 vss sg13_lv_nmos w=4u l=0.13u m=2
-xck3n latch3 tap3_n tail3 vss sg13_lv_nmos w=4u l=0.13u m=2
+xck3p vdd tap3_p tail3 vss sg13_lv_nmos w=4u l=0.13u m=2
+xck3n vdd tap3_n tail3 vss sg13_lv_nmos w=4u l=0.13u m=2
 xtl3 tail3 bias vss vss sg13_lv_nmos w=8u l=0.26u m=2
-xtr3 vdd vdd track3 vss sg13_lv_nmos w=8u l=0.13u m=2
-xla3 vdd vdd latch3 vss sg13_lv_nmos w=8u l=0.13u m=2
 
-xck4p track4 far_p tail4 vss sg13_lv_nmos w=4u l=0.13u m=2
-xck4n latch4 far_n tail4 vss sg13_lv_nmos w=4u l=0.13u m=2
+xck4p vdd far_p tail4 vss sg13_lv_nmos w=4u l=0.13u m=2
+xck4n vdd far_n tail4 vss sg13_lv_nmos w=4u l=0.13u m=2
 xtl4 tail4 bias vss vss sg13_lv_nmos w=8u l=0.26u m=2
-xtr4 vdd vdd track4 vss sg13_lv_nmos w=8u l=0.13u m=2
-xla4 vdd vdd latch4 vss sg13_lv_nmos w=8u l=0.13u m=2
 .ends mlc_lanes
