@@ -110,7 +110,7 @@ def run(deck, folder, name="run", cells=None):
 def figures(log):
     found = {}
     for line in log.splitlines():
-        if line.lstrip().lower().startswith(("stack", "total", "current", "maximum", "shared", "text", "library", "dram")):
+        if line.lstrip().lower().startswith("stack ="):
             continue
         if match := FIGURE.match(line):
             found[match[1].lower()] = float(match[2])

@@ -1,0 +1,158 @@
+"""The whole clock multiplier on transistors, as one deck, and the figures of its lock run."""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+import measure
+import sim
+
+# supplies of the clock multiplier, one source each so that power can be split by block; the lanes' own is apart
+SUPPLIES = ("vdd_vco", "vdd_ref", "vdd_div", "vdd_pump", "vdd_drv", "vdd_bias")
+COLUMNS = ["tank", "vctrl", "fdiv", "ref_buf"] + [f"i_{name}" for name in SUPPLIES]
+
+
+@dataclass
+class Mode:
+    name: str
+    f_ref: float
+    tap_on: int
+    width_sel: int
+
+    @property
+    def f_osc(self):
+        return 32 * self.f_ref
+
+
+RISE = 50e-12
+MODES = {"m64": Mode("m64", 200e6, 1, 1), "m50": Mode("m50", 156.25e6, 0, 0)}
+
+
+@dataclass
+class Presets:
+    band: int
+    vctrl: float
+    icp: int
+    inj_dly: int
+    ref_start: float = 6e-9
+    cycles: int = 110
+    step_deg: float = 90.0
+    notes: dict = field(default_factory=dict)
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def level(bit):
+    return "hi" if bit else "lo"
+
+
+def reference(start, period, cycles, shift=0.0, rise=RISE, high="{vdd}"):
+    """PWL of a square reference: edges every period from start, all moved by shift."""
+    points = ["0 0"]
+    for k in range(cycles):
+        t = start + shift + k * period
+        points += [f"{t:.6e} 0", f"{t + rise:.6e} {high}", f"{t + period / 2:.6e} {high}",
+                   f"{t + period / 2 + rise:.6e} 0"]
+    return " ".join(points)
+
+
+def deck(mode, presets, stop, ref_cycles, shift=0.0, data="loop.txt", title="whole clock multiplier loop",
+         pump_enabled=True, step="4p"):
+    """The lock deck: every block as transistors, the coil model, four drivers on their lane loads."""
+    band = " ".join(level(b) for b in bits(presets.band, 5))
+    icp = " ".join(level(b) for b in bits(presets.icp, 6))
+    delay = " ".join(level(b) for b in bits(presets.inj_dly, 7))
+    period = 1 / mode.f_ref
+    ref = reference(presets.ref_start, period, ref_cycles, shift) if ref_cycles else "0 0"
+    supplies = "\n".join(f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES)
+    return f"""{title}
+* cells: mlc_bias mlc_vco mlc_refbuf mlc_pulsegen mlc_inj mlc_qdiv mlc_cml2cmos mlc_tspc16 mlc_tspc2 mlc_pfd mlc_bbpd mlc_cp mlc_lpf mlc_driver
+{supplies}
+vlanes vdd_lanes 0 {{vdd}}
+vhi hi 0 {{vdd}}
+vlo lo 0 0
+
+* reference through 50 ohm
+vref ref_src 0 PWL({ref})
+rref ref_src ref_in 50
+
+* bias
+xbias hi ib_vco ib_inj ib_qdiv ib_cp ib_drv0 ib_drv1 ib_drv2 ib_drv3 vdd_bias 0 mlc_bias
+
+* oscillator on the coil
+xcoil tank_p tank_n tap_p tap_n vdd_vco 0 mlc_coil
+xvco tank_p tank_n tap_p tap_n vctrl {band} {level(mode.tap_on)} ib_vco vdd_vco 0 mlc_vco
+
+* injection path
+xrefbuf ref_in ref_buf vdd_ref 0 mlc_refbuf
+xpulse ref_buf {delay} {level(mode.width_sel)} hi pulse_p pulse_n vdd_ref 0 mlc_pulsegen
+xinj pulse_p pulse_n tank_p tank_n ib_inj vdd_ref 0 mlc_inj
+
+* dividers
+xqdiv tank_p tank_n i_p i_n q_p q_n ib_qdiv vdd_div 0 mlc_qdiv
+xconv i_p i_n ck_cmos vdd_div 0 mlc_cml2cmos
+xdiv16 ck_cmos fdiv vdd_div 0 mlc_tspc16
+xdiv2 ref_buf clk_logic vdd_ref 0 mlc_tspc2
+
+* detectors, pump and filter
+xpfd ref_buf fdiv up dn vdd_pump 0 mlc_pfd
+xbbpd ref_buf fdiv early vdd_pump 0 mlc_bbpd
+xcp up dn {icp} {level(pump_enabled)} lo lo vctrl ib_cp vdd_pump 0 mlc_cp
+xlpf vctrl vdd_pump 0 mlc_lpf
+
+* drivers on their lanes
+xdrv0 i_p i_n out0_p out0_n ib_drv0 vdd_drv 0 mlc_driver
+xdrv1 q_p q_n out1_p out1_n ib_drv1 vdd_drv 0 mlc_driver
+xdrv2 i_p i_n out2_p out2_n ib_drv2 vdd_drv 0 mlc_driver
+xdrv3 q_p q_n out3_p out3_n ib_drv3 vdd_drv 0 mlc_driver
+xlanes0 out0_p out0_n vdd_lanes 0 mlc_lanes
+xlanes1 out1_p out1_n vdd_lanes 0 mlc_lanes
+xlanes2 out2_p out2_n vdd_lanes 0 mlc_lanes
+xlanes3 out3_p out3_n vdd_lanes 0 mlc_lanes
+
+* preset control voltage, and a small imbalance that starts the oscillator
+.ic v(vctrl)={presets.vctrl} v(tank_p)={{vdd+0.05}} v(tank_n)={{vdd-0.05}}
+.option method=trap
+.save v(tank_p) v(tank_n) v(vctrl) v(fdiv) v(ref_buf) {' '.join(f'i(v{name})' for name in SUPPLIES)}
+.tran {step} {stop:.4e} 0 {step}
+.control
+run
+wrdata {data} v(tank_p)-v(tank_n) v(vctrl) v(fdiv) v(ref_buf) {' '.join(f'i(v{name})' for name in SUPPLIES)}
+.endc
+.end
+"""
+
+
+def first_edge(time, signal, after, threshold):
+    edges = measure.crossings(time, signal, threshold)
+    edges = edges[edges > after]
+    if len(edges) == 0:
+        raise ValueError("no edge found")
+    return edges[0]
+
+
+def figures(folder, mode, presets, shift, vdd, data="loop.txt"):
+    """Lock, hold, spur and power of a finished lock run."""
+    time, values = measure.read_columns(folder / data, COLUMNS)
+    period = 1 / mode.f_ref
+    edges = presets.ref_start + shift + RISE / 2 + np.arange(presets.cycles) * period
+    edges = edges[edges + 2 / mode.f_osc < time[-1]]
+    phase = measure.phase_per_cycle(time, values["tank"], edges, mode.f_osc)
+    cycles, held, final = measure.lock(phase)
+    tail_start = edges[-1] + period - 20 * period
+    spur = measure.spur(time, values["tank"], tail_start, tail_start + 20 * period, mode.f_ref, mode.f_osc)
+    window = time >= tail_start
+    power = {name: -vdd * np.trapezoid(values[f"i_{name}"][window], time[window]) / (time[window][-1] - time[window][0])
+             for name in SUPPLIES}
+    vctrl = np.interp(edges, time, values["vctrl"])
+    fdiv_edges = measure.crossings(time, values["fdiv"], vdd / 2)
+    ref_edges = measure.crossings(time, values["ref_buf"], vdd / 2)
+    tail_refs = ref_edges[ref_edges >= tail_start]
+    offsets = [fdiv_edges[np.argmin(np.abs(fdiv_edges - t))] - t for t in tail_refs]
+    return {"phase": phase, "lock_cycles": cycles, "held_cycles": held, "final_phase_deg": final,
+            "spur_dbc": spur, "power": power, "power_mw": 1e3 * sum(power.values()), "vctrl": vctrl,
+            "pfd_offset_ps": 1e12 * float(np.mean(offsets)) if offsets else math.nan,
+            "vctrl_drift_mv": 1e3 * (vctrl[-1] - vctrl[-20])}
