@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 CORNER ?= typical
 
@@ -12,16 +14,21 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 lock:
-	MLC_CORNER=$(CORNER) $(PYTHON) benches/loop64.py --plot doc/plots/lock64_$(CORNER).png
+	mkdir -p build
+	MLC_CORNER=$(CORNER) $(PYTHON) benches/loop64.py --plot doc/plots/lock64_$(CORNER).png | tee build/lock64_$(CORNER).txt
 
 tank:
-	MLC_CORNER=$(CORNER) $(PYTHON) benches/tank.py
+	mkdir -p build
+	MLC_CORNER=$(CORNER) $(PYTHON) benches/tank.py | tee build/tank_$(CORNER).txt
 
 behavioural:
 	MLC_CORNER=$(CORNER) $(PYTHON) benches/behavioural/loop.py
 
-plots:
-	$(PYTHON) doc/plots/tuning.py
+plots: build/tank_typical.txt
+	$(PYTHON) doc/plots/tuning.py build/tank_typical.txt --out doc/plots/tuning_typical.png
+
+build/tank_typical.txt:
+	$(MAKE) tank CORNER=typical
 
 signoff:
 	signoff run signoff/mainlane_clock.toml

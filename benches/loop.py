@@ -60,7 +60,7 @@ def reference(start, period, cycles, shift=0.0, rise=RISE, high="{vdd}"):
 
 
 def deck(mode, presets, stop, ref_cycles, shift=0.0, data="loop.txt", title="whole clock multiplier loop",
-         pump_enabled=True, step="4p"):
+         pump_enabled=True, step="3.125p"):
     """The lock deck: every block as transistors, the coil model, four drivers on their lane loads."""
     band = " ".join(level(b) for b in bits(presets.band, 5))
     icp = " ".join(level(b) for b in bits(presets.icp, 6))

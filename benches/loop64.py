@@ -17,6 +17,7 @@ import sim  # noqa: E402
 
 MODE = loop.MODES["m64"]
 FIRST_CODES = (11, 14)
+SEARCH_ROUNDS = 3
 FIRST_VCTRL = (0.45, 0.75)
 ICP_UNIT = 107e-6 / 32
 FREE_STOP = 16e-9
@@ -66,11 +67,12 @@ def parallel(job, items):
 
 
 def preset_oscillator(presets, where):
-    """Bank code and vctrl for 32 fref, from two rounds of free runs.
+    """Bank code and vctrl for 32 fref, from rounds of four free runs each.
 
-    The first round brackets two codes and two control voltages; the second brackets the estimate by
-    +-15 and +-5 mV, and a cubic through those four gives the preset. The run nearest to it stands in
-    for the preset's own start-up, which moves by well under a degree over a few millivolts."""
+    The first round brackets two codes and two control voltages. Each later round brackets the estimate
+    by +-15 and +-5 mV, and a quadratic through the runs at that code gives the next estimate, until it
+    falls inside the bracket. The run nearest to the preset stands in for the preset's own start-up,
+    which moves by well under a degree over a few millivolts."""
     target = MODE.f_osc
     corners = [(code, v) for code in FIRST_CODES for v in FIRST_VCTRL]
     runs = parallel(lambda point: free_run(changed(presets, band=point[0], vctrl=point[1]),
@@ -80,22 +82,31 @@ def preset_oscillator(presets, where):
     a, b, k, m = np.linalg.solve(matrix, [run["frequency"] for run in runs])
     middle = float(np.mean(FIRST_VCTRL))
     band = int(np.clip(round((target - a - k * middle) / (b + m * middle)), 0, 31))
-    guess = float(np.clip((target - a - b * band) / (k + m * band), 0.25, 0.95))
-
-    offsets = (-0.015, -0.005, 0.005, 0.015)
-    runs = parallel(lambda dv: free_run(changed(presets, band=band, vctrl=guess + dv), where / f"near{dv * 1e3:+.0f}mv"),
-                    offsets)
-    voltages = np.array([run["vctrl"] for run in runs])
-    frequencies = np.array([run["frequency"] for run in runs])
-    fit = np.polyfit(voltages - guess, frequencies - target, 3)
-    roots = [r.real + guess for r in np.roots(fit) if abs(r.imag) < 1e-9 and abs(r.real) < 0.05]
-    if not roots:
-        raise sim.SimError(f"32 fref is not within 50 mV of {guess:.3f} V at code {band}: {list(zip(voltages, frequencies))}")
-    vctrl = min(roots, key=lambda r: abs(r - guess))
-    kvco = float(np.polyval(np.polyder(fit), vctrl - guess))
-    nearest = min(runs, key=lambda run: abs(run["vctrl"] - vctrl))
-    estimate = target + np.polyval(fit, vctrl - guess)
-    return band, vctrl, kvco, nearest, estimate
+    guess = (target - a - b * band) / (k + m * band)
+    seen = []
+    for round_ in range(SEARCH_ROUNDS):
+        if not 0.35 <= guess <= 0.85 and not seen:
+            step = (b + m * guess) / (k + m * band)
+            band = int(np.clip(band + round((guess - middle) / step), 0, 31))
+            guess = (target - a - b * band) / (k + m * band)
+        guess = float(np.clip(guess, 0.2, 1.0))
+        offsets = (-0.015, -0.005, 0.005, 0.015)
+        seen += parallel(lambda dv: free_run(changed(presets, band=band, vctrl=guess + dv),
+                                             where / f"band{band:02d}_{guess + dv:.4f}"), offsets)
+        voltages = np.array([run["vctrl"] for run in seen])
+        frequencies = np.array([run["frequency"] for run in seen])
+        fit = np.polyfit(voltages - guess, frequencies - target, min(2, len(seen) - 1))
+        roots = [r.real + guess for r in np.roots(fit) if abs(r.imag) < 1e-9 and abs(r.real) < 0.3]
+        if not roots:
+            raise sim.SimError(f"no vctrl gives 32 fref at code {band}: {list(zip(voltages, frequencies))}")
+        vctrl = min(roots, key=lambda r: abs(r - guess))
+        if abs(vctrl - guess) <= 0.02:
+            kvco = float(np.polyval(np.polyder(fit), vctrl - guess))
+            nearest = min(seen, key=lambda run: abs(run["vctrl"] - vctrl))
+            scatter = float(np.max(np.abs(np.polyval(fit, voltages - guess) - (frequencies - target))))
+            return band, vctrl, kvco, nearest, scatter
+        guess = vctrl
+    raise sim.SimError(f"no vctrl within 20 ppm of 32 fref after {SEARCH_ROUNDS} rounds at code {band}")
 
 
 def trim_code(kvco, resistance=20e3, c1=32e-12, c2=2e-12, bandwidth=1e6):
@@ -198,7 +209,7 @@ def main():
     presets = loop.Presets(band=15, vctrl=0.6, icp=32, inj_dly=64, cycles=args.cycles)
 
     try:
-        band, vctrl, kvco, free, estimate = preset_oscillator(presets, where / "presets")
+        band, vctrl, kvco, free, scatter = preset_oscillator(presets, where / "presets")
         presets = changed(presets, band=band, vctrl=vctrl, icp=trim_code(kvco))
         blocks = block_runs(presets, where / "blocks")
         spo, pump_gain = blocks["pump"]
@@ -233,7 +244,9 @@ def main():
     say("preset_icp", presets.icp)
     say("preset_inj_dly", presets.inj_dly)
     say("kvco_mhz_per_v", kvco / 1e6)
-    say("free_offset_ppm", 1e6 * (estimate / MODE.f_osc - 1))
+    # The preset sits on the fit through the free runs, moved on purpose by the balance offset below.
+    say("free_offset_ppm", 1e6 * balance / MODE.f_osc)
+    say("free_fit_scatter_ppm", 1e6 * scatter / MODE.f_osc)
     say("align_residual_ps", residual * 1e12)
     say("balance_offset_ppm", 1e6 * balance / MODE.f_osc)
 

@@ -17,7 +17,7 @@ LIMITS = (0.2, 1.0)
 TAPS = (0.25, 0.5, 0.75)
 KVCO_CODES = (0, 15, 31)
 KVCO_DELTA = 0.1
-JOBS = int(os.environ.get("MLC_JOBS", 4))
+JOBS = int(os.environ.get("MLC_JOBS", 2))
 
 # run timing (ns): start-up with a kick, then each vctrl level settles and is timed over whole cycles
 START = 2.0

@@ -1,0 +1,233 @@
+* mlc_cp: current-steering charge pump, 6-bit code, replica-matched up and down currents, force taps
+
+.subckt mlc_cp up dn icp5 icp4 icp3 icp2 icp1 icp0 cp_en vforce1 vforce0 vctrl ibias vdd vss
+
+* bias input, 20 uA into six units, cascoded like the outputs so that the units copy it exactly
+xnb ib_x ibias vss vss sg13_lv_nmos w=4u l=2u m=6
+xnbc ibias vcn ib_x vss sg13_lv_nmos w=3u l=0.5u m=2
+
+* fixed PMOS bias for the amplifier tails, one unit
+xnf pfix ibias vss vss sg13_lv_nmos w=4u l=2u
+xpf pfix pfix vdd vdd sg13_lv_pmos w=4u l=0.5u
+
+* cascode gate bias: one unit current through rppd (60 and 90 kOhm) above a unit diode
+* This holds the sink drains near 0.15 V and the source drains near vdd - 0.2 V, so the output current barely
+* moves with vctrl and the large array drains never swing when the pump switches.
+xcn_src vcn pfix vdd vdd sg13_lv_pmos w=4u l=0.5u
+xcn_r vcn vcn_d vss rppd w=0.5u l=115u
+xcn_d vcn_d vcn_d vss vss sg13_lv_nmos w=4u l=2u
+xcp_src vcp ibias vss vss sg13_lv_nmos w=4u l=2u
+xcp_r vcp_d vcp vss rppd w=0.5u l=172u
+xcp_d vcp_d vcp_d vdd vdd sg13_lv_pmos w=4u l=0.5u
+
+* replica, four units and one of the eight steering switch fingers
+xnr_src rep_nx ibias vss vss sg13_lv_nmos w=4u l=2u m=4
+xnr_cas rep_n vcn rep_nx vss sg13_lv_nmos w=4u l=0.5u
+xnr_sw rep vdd rep_n vss sg13_lv_nmos w=1.5u l=0.13u
+xpr_sw rep vss rep_p vdd sg13_lv_pmos w=0.5u l=0.13u
+xpr_cas rep_p vcp rep_px vdd sg13_lv_pmos w=8u l=0.5u
+xpr_src rep_px pbias vdd vdd sg13_lv_pmos w=4u l=0.5u m=4
+
+* matching amplifier: drives pbias until the replica node sits at vctrl
+* Both input pairs feed one PMOS mirror, so the output swings nearly rail to rail
+* while either pair alone covers the input range from 0.2 to 1.0 V.
+xa1_nt a1_tn ibias vss vss sg13_lv_nmos w=4u l=2u
+xa1_n1 a1_a rep a1_tn vss sg13_lv_nmos w=2u l=0.5u
+xa1_n2 pbias vctrl a1_tn vss sg13_lv_nmos w=2u l=0.5u
+xa1_pt a1_tp pfix vdd vdd sg13_lv_pmos w=4u l=0.5u
+xa1_p1 a1_c rep a1_tp vdd sg13_lv_pmos w=4u l=0.5u
+xa1_p2 a1_d vctrl a1_tp vdd sg13_lv_pmos w=4u l=0.5u
+xa1_c1 a1_c a1_c vss vss sg13_lv_nmos w=1u l=1u
+xa1_c2 pbias a1_c vss vss sg13_lv_nmos w=1u l=1u
+xa1_d1 a1_d a1_d vss vss sg13_lv_nmos w=1u l=1u
+xa1_d2 a1_a a1_d vss vss sg13_lv_nmos w=1u l=1u
+xa1_m1 a1_a a1_a vdd vdd sg13_lv_pmos w=4u l=1u
+xa1_m2 pbias a1_a vdd vdd sg13_lv_pmos w=4u l=1u
+* Miller capacitor across the replica PMOS, which splits the pbias and replica poles
+xcc pbias rep cap_cmim w=36.5u l=36.5u
+
+* dummy buffer: holds the parking node at vctrl, same amplifier as a follower
+xa2_nt a2_tn ibias vss vss sg13_lv_nmos w=4u l=2u
+xa2_n1 a2_a vctrl a2_tn vss sg13_lv_nmos w=2u l=0.5u
+xa2_n2 dummy dummy a2_tn vss sg13_lv_nmos w=2u l=0.5u
+xa2_pt a2_tp pfix vdd vdd sg13_lv_pmos w=4u l=0.5u
+xa2_p1 a2_c vctrl a2_tp vdd sg13_lv_pmos w=4u l=0.5u
+xa2_p2 a2_d dummy a2_tp vdd sg13_lv_pmos w=4u l=0.5u
+xa2_c1 a2_c a2_c vss vss sg13_lv_nmos w=1u l=1u
+xa2_c2 dummy a2_c vss vss sg13_lv_nmos w=1u l=1u
+xa2_d1 a2_d a2_d vss vss sg13_lv_nmos w=1u l=1u
+xa2_d2 a2_a a2_d vss vss sg13_lv_nmos w=1u l=1u
+xa2_m1 a2_a a2_a vdd vdd sg13_lv_pmos w=4u l=1u
+xa2_m2 dummy a2_a vdd vdd sg13_lv_pmos w=4u l=1u
+xcd dummy vss cap_cmim w=36.5u l=36.5u
+
+* current units
+* PMOS w=4u l=0.5u at 0.83 uA/um (pmos table, gm/ID 15)
+* NMOS w=4u l=2u at 0.83 uA/um, low saturation voltage (own sweep, L 1u to 4u)
+xp5 px pg5 vdd vdd sg13_lv_pmos w=4u l=0.5u m=32
+xp4 px pg4 vdd vdd sg13_lv_pmos w=4u l=0.5u m=16
+xp3 px pg3 vdd vdd sg13_lv_pmos w=4u l=0.5u m=8
+xp2 px pg2 vdd vdd sg13_lv_pmos w=4u l=0.5u m=4
+xp1 px pg1 vdd vdd sg13_lv_pmos w=4u l=0.5u m=2
+xp0 px pg0 vdd vdd sg13_lv_pmos w=4u l=0.5u m=1
+xn5 nx ng5 vss vss sg13_lv_nmos w=4u l=2u m=32
+xn4 nx ng4 vss vss sg13_lv_nmos w=4u l=2u m=16
+xn3 nx ng3 vss vss sg13_lv_nmos w=4u l=2u m=8
+xn2 nx ng2 vss vss sg13_lv_nmos w=4u l=2u m=4
+xn1 nx ng1 vss vss sg13_lv_nmos w=4u l=2u m=2
+xn0 nx ng0 vss vss sg13_lv_nmos w=4u l=2u m=1
+
+* cascodes, eight replica cascodes each
+xpc su vcp px vdd sg13_lv_pmos w=8u l=0.5u m=8
+xnc sd vcn nx vss sg13_lv_nmos w=4u l=0.5u m=8
+
+* code bits: a set bit passes the bias lines, a clear bit ties the unit gates to the rails
+xi5p icpb5 icp5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xi5n icpb5 icp5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xg5p pg5 icpb5 pbias vdd sg13_lv_pmos w=0.6u l=0.13u
+xo5p pg5 icp5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xg5n ng5 icp5 ibias vss sg13_lv_nmos w=0.6u l=0.13u
+xo5n ng5 icpb5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi4p icpb4 icp4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xi4n icpb4 icp4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xg4p pg4 icpb4 pbias vdd sg13_lv_pmos w=0.6u l=0.13u
+xo4p pg4 icp4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xg4n ng4 icp4 ibias vss sg13_lv_nmos w=0.6u l=0.13u
+xo4n ng4 icpb4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi3p icpb3 icp3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xi3n icpb3 icp3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xg3p pg3 icpb3 pbias vdd sg13_lv_pmos w=0.6u l=0.13u
+xo3p pg3 icp3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xg3n ng3 icp3 ibias vss sg13_lv_nmos w=0.6u l=0.13u
+xo3n ng3 icpb3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi2p icpb2 icp2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xi2n icpb2 icp2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xg2p pg2 icpb2 pbias vdd sg13_lv_pmos w=0.6u l=0.13u
+xo2p pg2 icp2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xg2n ng2 icp2 ibias vss sg13_lv_nmos w=0.6u l=0.13u
+xo2n ng2 icpb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi1p icpb1 icp1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xi1n icpb1 icp1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xg1p pg1 icpb1 pbias vdd sg13_lv_pmos w=0.6u l=0.13u
+xo1p pg1 icp1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xg1n ng1 icp1 ibias vss sg13_lv_nmos w=0.6u l=0.13u
+xo1n ng1 icpb1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi0p icpb0 icp0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xi0n icpb0 icp0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xg0p pg0 icpb0 pbias vdd sg13_lv_pmos w=0.6u l=0.13u
+xo0p pg0 icp0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xg0n ng0 icp0 ibias vss sg13_lv_nmos w=0.6u l=0.13u
+xo0n ng0 icpb0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* steering switches, eight replica fingers each
+* The NMOS fingers are three times the PMOS width, which keeps the charge that each side moves
+* while it switches about equal.
+xsu_out vctrl up_bd su vdd sg13_lv_pmos w=0.5u l=0.13u m=8
+xsu_park dummy up_i su vdd sg13_lv_pmos w=0.5u l=0.13u m=8
+xsd_out vctrl dn_i sd vss sg13_lv_nmos w=1.5u l=0.13u m=8
+xsd_park dummy dn_bd sd vss sg13_lv_nmos w=1.5u l=0.13u m=8
+
+* up drive: a NAND with cp_en, so the frozen pump keeps both sides parked, then an inverter and a
+* transmission gate into the two switch gates
+* The cross-coupled pair makes both switch gates cross together, whichever path is faster. Its strength
+* sets the static phase offset, about 3 ps for each 0.1u of PMOS width at typical.
+xdu_ap1 up_b up vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdu_ap2 up_b cp_en vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdu_an1 up_b up up_m vss sg13_lv_nmos w=4u l=0.13u
+xdu_an2 up_m cp_en vss vss sg13_lv_nmos w=4u l=0.13u
+xdu_cp up_i up_b vdd vdd sg13_lv_pmos w=3u l=0.13u
+xdu_cn up_i up_b vss vss sg13_lv_nmos w=1.5u l=0.13u
+xdu_tp up_bd vss up_b vdd sg13_lv_pmos w=3u l=0.13u
+xdu_tn up_bd vdd up_b vss sg13_lv_nmos w=1.5u l=0.13u
+xdu_k1p up_bd up_i vdd vdd sg13_lv_pmos w=3u l=0.13u
+xdu_k1n up_bd up_i vss vss sg13_lv_nmos w=1.5u l=0.13u
+xdu_k2p up_i up_bd vdd vdd sg13_lv_pmos w=3u l=0.13u
+xdu_k2n up_i up_bd vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* down drive, the same
+xdd_ap1 dn_b dn vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdd_ap2 dn_b cp_en vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdd_an1 dn_b dn dn_m vss sg13_lv_nmos w=4u l=0.13u
+xdd_an2 dn_m cp_en vss vss sg13_lv_nmos w=4u l=0.13u
+xdd_cp dn_i dn_b vdd vdd sg13_lv_pmos w=3u l=0.13u
+xdd_cn dn_i dn_b vss vss sg13_lv_nmos w=1.5u l=0.13u
+xdd_tp dn_bd vss dn_b vdd sg13_lv_pmos w=3u l=0.13u
+xdd_tn dn_bd vdd dn_b vss sg13_lv_nmos w=1.5u l=0.13u
+xdd_k1p dn_bd dn_i vdd vdd sg13_lv_pmos w=3u l=0.13u
+xdd_k1n dn_bd dn_i vss vss sg13_lv_nmos w=1.5u l=0.13u
+xdd_k2p dn_i dn_bd vdd vdd sg13_lv_pmos w=3u l=0.13u
+xdd_k2n dn_i dn_bd vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* force decode
+xv1_p vforce1_b vforce1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xv1_n vforce1_b vforce1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xv0_p vforce0_b vforce0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xv0_n vforce0_b vforce0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xfo_p1 fo_m vforce1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xfo_p2 force_b vforce0 fo_m vdd sg13_lv_pmos w=1.2u l=0.13u
+xfo_n1 force_b vforce1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xfo_n2 force_b vforce0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xfi_p force force_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xfi_n force force_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs1_p1 s1_m vforce1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xs1_p2 sel1 vforce0_b s1_m vdd sg13_lv_pmos w=1.2u l=0.13u
+xs1_n1 sel1 vforce1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs1_n2 sel1 vforce0_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs1_ip sel1_b sel1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xs1_in sel1_b sel1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs2_p1 s2_m vforce1_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xs2_p2 sel2 vforce0 s2_m vdd sg13_lv_pmos w=1.2u l=0.13u
+xs2_n1 sel2 vforce1_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs2_n2 sel2 vforce0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs2_ip sel2_b sel2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xs2_in sel2_b sel2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs3_p1 s3_m vforce1_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xs3_p2 sel3 vforce0_b s3_m vdd sg13_lv_pmos w=1.2u l=0.13u
+xs3_n1 sel3 vforce1_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs3_n2 sel3 vforce0_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs3_ip sel3_b sel3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xs3_in sel3_b sel3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* force ladder, 4 x 10 kOhm, switched at both ends so that it draws only while forcing
+* The end switches are sized to about 80 Ohm each, which moves the taps by under 0.1 %.
+xlad_p lad3 force_b vdd vdd sg13_lv_pmos w=4u l=0.13u m=4
+xr3 lad3 tap3 vss rppd w=2u l=77u
+xr2 tap3 tap2 vss rppd w=2u l=77u
+xr1 tap2 tap1 vss rppd w=2u l=77u
+xr0 tap1 lad0 vss rppd w=2u l=77u
+xlad_n lad0 force vss vss sg13_lv_nmos w=2u l=0.13u m=3
+
+* tap gates
+xt1_n vctrl sel1 tap1 vss sg13_lv_nmos w=1u l=0.13u
+xt1_p vctrl sel1_b tap1 vdd sg13_lv_pmos w=2u l=0.13u
+xt2_n vctrl sel2 tap2 vss sg13_lv_nmos w=1u l=0.13u
+xt2_p vctrl sel2_b tap2 vdd sg13_lv_pmos w=2u l=0.13u
+xt3_n vctrl sel3 tap3 vss sg13_lv_nmos w=1u l=0.13u
+xt3_p vctrl sel3_b tap3 vdd sg13_lv_pmos w=2u l=0.13u
+
+* estimated wire loads
+cw_vctrl vctrl 0 10f
+cw_su su 0 4f
+cw_px px 0 4f
+cw_nx nx 0 4f
+cw_vcn vcn 0 2f
+cw_vcp vcp 0 2f
+cw_sd sd 0 4f
+cw_dummy dummy 0 5f
+cw_pbias pbias 0 10f
+cw_ibias ibias 0 5f
+cw_ibx ib_x 0 2f
+cw_rep rep 0 3f
+cw_upb up_b 0 2f
+cw_upm up_m 0 1f
+cw_upi up_i 0 2f
+cw_upbd up_bd 0 2f
+cw_dnb dn_b 0 2f
+cw_dnm dn_m 0 1f
+cw_dni dn_i 0 2f
+cw_dnbd dn_bd 0 2f
+cw_tap3 tap3 0 3f
+cw_tap2 tap2 0 3f
+cw_tap1 tap1 0 3f
+
+.ends mlc_cp

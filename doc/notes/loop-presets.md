@@ -1,0 +1,26 @@
+# Lock bench presets
+
+## Slow start-up drift
+
+See `vco-bias-settling.md`. The presets are read from free runs of the whole loop (reference held
+low, pump frozen) from 10 ns on, after the oscillator's bias has settled.
+
+## The time step moves the frequency
+
+The first search for the control voltage ran its free runs at 3.125 ps a step and found 0.694 V at
+code 13. The lock deck was then moved to 4 ps a step to save time, and the same search at 4 ps put
+32 fref near 0.79 V, 5 to 6 MHz away. The trapezoidal rule shortens an LC oscillator's period by about
+(omega h)^2 / 12, which is 0.13 % at 3.125 ps and 0.22 % at 6.4 GHz with 4 ps. The presets are
+therefore always found with the same deck and the same step as the lock run, and the step is a
+property of the deck (`benches/loop.py`), not of the caller.
+
+The second search assumed a bilinear fit of frequency in code and vctrl was good to 15 mV. It was
+not, because of the varactor's curvature, so the search now repeats its bracket of four runs around
+each new estimate, up to three rounds, until the estimate falls inside the bracket.
+
+## The trapezoidal rule at 4 ps stopped the lock run
+
+With 4 ps steps the whole-loop run stopped at 40.5 ns, on the eighth reference edge, with "timestep
+too small" at the branch of the bias supply. The same deck ran through with Gear integration at 4 ps
+and with the trapezoidal rule at 3.125 ps (50 steps an oscillator cycle). Gear damps the tank
+numerically, which would flatter the lock, so the lock deck uses the trapezoidal rule at 3.125 ps.
