@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -271,23 +272,8 @@ def main():
         say(f"phase_cycle{k:03d}", result["phase"][k] - result["final_phase_deg"])
     np.savetxt(where / "phase.txt", result["phase"] - result["final_phase_deg"], fmt="%.4f")
     if args.plot:
-        plot(result, args.plot)
-
-
-def plot(result, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    phase = result["phase"] - result["final_phase_deg"]
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(np.arange(len(phase)), phase, ".-", lw=0.8, ms=3)
-    axis.axhspan(-5, 5, color="0.9")
-    axis.axvline(result["lock_cycles"], color="0.5", ls="--", lw=0.8)
-    axis.set_xlabel("reference cycle")
-    axis.set_ylabel("phase error (deg)")
-    axis.set_title(f"m64 lock from a 90 degree step, {sim.corner()['name']}, schematic", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path)
+        subprocess.run([sys.executable, str(sim.ROOT / "doc/plots/lock.py"), str(where / "phase.txt"), "--out", args.plot],
+                       check=True)
 
 
 if __name__ == "__main__":

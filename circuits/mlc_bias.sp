@@ -17,6 +17,7 @@ xcpg pg vdd cap_cmim w=18u l=18u
 
 * start-up: pulls pg low until ng has risen, then leaves only the weak pull-up running
 xst_pu st en_b vdd vdd sg13_lv_pmos w=0.15u l=20u
+* The sense device is 0.5u long for its lower threshold, so st reaches ground at the running ng of 0.42 V.
 xst_sense st ng vss vss sg13_lv_nmos w=2u l=0.5u
 xst_kick pg st vss vss sg13_lv_nmos w=0.5u l=0.13u
 xst_off st en_b vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -132,10 +132,11 @@ last column.
        run shows about -50 dBc while the settled clock gives about -36 dBc. The behavioural loop
        shows the creep: with 5 ps of residual vctrl still climbs 1.3 mV over the last 70 cycles.
      - high
-     - loop64 presets vctrl where the net pump charge per cycle is zero with injection on, from the
-       residual that its frozen-pump alignment run measures, and prints the drift of vctrl over the
-       last 20 cycles as a figure with its own bound.
-     - loop64: vctrl_drift_khz with a goal in ``signoff/mainlane_clock.toml``.
+     - loop64 presets vctrl where the net pump charge per cycle is zero with injection on: the
+       alignment residual left by the delay step, times beta fref f_osc, is added to the free-running
+       preset (balance_offset_ppm). It prints the drift of vctrl over the last 20 cycles.
+     - loop64 prints vctrl_drift_khz. A bound on it is not a gate yet, and the row
+       ``settled_spur`` in ``signoff/pending`` keeps the case open.
    * - S5
      - The timing budget of 3.5 ps (2 ps pump offset, 1.5 ps arbiter offset) leaves out the delay
        step: a sign-only search ends up to one step from the crossing, and a step can be 3.7 ps at
@@ -143,5 +144,6 @@ last column.
      - medium
      - The sum of the pump's static phase offset, the arbiter's offset and one delay step is held
        within 6 ps at every corner, which keeps the spur under -40 dBc by the plan's own scaling.
-     - loop64: timing_residual_ps with a goal in ``signoff/mainlane_clock.toml``; the arbiter's
-       offset under mismatch comes with the bbpd bench.
+     - loop64 prints timing_residual_ps. The first pump misses it by far (its static phase
+       offset with the real PFD is about 56 ps), so the case stays open as ``timing_budget`` in
+       ``signoff/pending``; the arbiter's offset under mismatch comes with the bbpd bench.

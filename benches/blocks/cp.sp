@@ -66,8 +66,6 @@ xvaractor vc_force vdd vc_force 0 sg13_lv_nmos w=2u l=0.5u ng=2 rfmode=1 m=8
 set noaskquit
 let supply_value = @vhigh[dc]
 set supply = $&supply_value
-let half_value = supply_value/2
-set half = $&half_value
 
 * currents from 0.2 to 1.0 V and parked supply, codes 24, 32 and 63
 foreach code 24 32 63

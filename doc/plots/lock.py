@@ -1,0 +1,32 @@
+"""Phase error per reference cycle of a lock run, from the phase.txt that benches/loop64.py leaves."""
+
+import argparse
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("phase", help="phase.txt of a lock run, degrees against the final mean")
+    parser.add_argument("--out", default="doc/plots/lock64_typical.png")
+    parser.add_argument("--title", default="m64 lock from a 90 degree step, typical, schematic (loop64)")
+    args = parser.parse_args()
+    phase = np.loadtxt(args.phase, ndmin=1)
+    if phase.size < 20 or not np.all(np.isfinite(phase)):
+        raise SystemExit(f"lock plot: {args.phase} holds no whole lock run")
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.axhspan(-5, 5, color="0.9", label="lock band")
+    axis.plot(np.arange(phase.size), phase, ".-", lw=0.8, ms=3)
+    axis.set_xlabel("reference cycle after the step")
+    axis.set_ylabel("oscillator phase error (deg)")
+    axis.set_title(args.title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(args.out)
+
+
+if __name__ == "__main__":
+    main()
