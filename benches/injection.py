@@ -222,8 +222,7 @@ def main():
     args = parser.parse_args()
     if args.corner:
         os.environ["MLC_CORNER"] = args.corner
-    corner = sim.corner()["name"]
-    folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "runs" / "injection" / corner)
+    folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "runs" / "injection")
 
     try:
         delays, _ = delay_sweep(folder)

@@ -26,3 +26,19 @@ because the internal node of each cap_cmim had no initial condition, and vctrl s
 instead of 0.6 V. The oscillator ran 50 MHz fast and slipped cycles throughout. We now solve the
 operating point with `.ic` on vctrl and the filter node (the phase integrator gets a 10 TOhm leak so
 that the operating point exists), and the loop locks as in the table.
+
+## From the behavioural loop to transistors
+
+The blocks were not swapped into the behavioural loop one at a time. Every block was built and
+measured on its own bench in parallel, and the whole transistor loop was then closed in one step in
+`benches/loop64.py`. What that step broke, in the order it was met:
+
+1. The oscillator's free-running frequency crept for tens of nanoseconds after start-up, so presets
+   from short runs were 0.2 % off (`vco-bias-settling.md`).
+2. The frequency depends on the time step, so presets from runs at another step were 5 MHz off
+   (`loop-presets.md`).
+3. The trapezoidal rule at 4 ps stopped the run at 40 ns (`loop-presets.md`).
+4. With the real PFD in front of it, the pump's net charge per cycle is zero only when fdiv trails
+   ref_buf by about 56 ps, where its own bench, with a PFD model of kit cells, gives -0.1 ps. The lock
+   bench therefore aligns the injection to the measured offset, and the review's timing budget stays
+   open (`signoff/pending`, timing_budget).

@@ -16,6 +16,14 @@ For the same tail current, m50 gets about 1.25 times the beta of m64, because it
 | slow_hot | 0.144 | 0.174 |
 | fast_cold | 0.257 | 0.346 |
 
-The width_sel low burst was cut to 86 ps at typical and the mirror to 1:148. beta50 then read 0.255 at fast_cold, still over the limit, with beta64 at 0.140 to 0.220. The mirror is now 1:130.
+The width_sel low burst was cut to 86 ps at typical and the mirror to 1:148. beta50 then read 0.255 at fast_cold, still over the limit, with beta64 at 0.140 to 0.220. The mirror is now 1:130, which gives the values below (inj_dly 64).
+
+| corner | beta64 | beta50 | lock range m64 (MHz) | lock range m50 (MHz) |
+|---|---|---|---|---|
+| typical | 0.185 | 0.224 | 5.89 | 5.57 |
+| slow_hot | 0.131 | 0.164 | 4.16 | 4.08 |
+| fast_cold | 0.203 | 0.233 | 6.45 | 5.79 |
+
+beta50 at fast_cold keeps 7 % from the limit and beta64 at slow_hot 31 %. These figures were taken with the oscillator of the day, and a change to its swing moves beta in inverse proportion, so the injection bench must be rerun after every oscillator change.
 
 A burst held nearer the mirror current at slow_hot, with more headroom in the stack, would narrow the spread and let both modes sit nearer the middle of the window.

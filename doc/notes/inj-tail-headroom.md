@@ -1,6 +1,6 @@
 # Injection pair: tail headroom and gate drive
 
-mlc_inj is an NMOS pair (32u each) with its drains on tank_p and tank_n and its sources on a common node, which a switch (32u, gate on pulse_p) connects to a 1:200 mirror of the 20 uA ibias. Between pulses the switch is off and the pair draws nothing. During a pulse the mirror current is drawn out of tank_p.
+mlc_inj is an NMOS pair (32u each) with its drains on tank_p and tank_n and its sources on a common node, which a switch (32u, gate on pulse_p) connects to a 1:130 mirror of the 20 uA ibias. Between pulses the switch is off and the pair draws nothing. During a pulse the mirror current is drawn out of tank_p.
 
 ## Why the pulses swing rail to rail
 
@@ -8,7 +8,7 @@ pulse_p gates the tail switch as well as the pair, so its low level must turn th
 
 ## Headroom
 
-The first pair (24u) and switch (24u) on a 0.5u by 0.26u mirror unit gave a 3.5 mA peak at typical and 2.5 mA at slow_hot where 4 mA was intended. The common source sat at 0.30 V, because the pair needed 0.89 V of gate drive with its source lifted, and that left the mirror at 0.15 V, in triode. Widening the pair and switch to 32u and the mirror unit to 1u (20 uA/um, Vdsat near 0.18 V) raised the DC current with pulse_p held high to 3.3 mA at typical, 2.9 mA at slow_hot and 3.6 mA at fast_cold.
+The first pair (24u) and switch (24u) on a 0.5u by 0.26u mirror unit gave a 3.5 mA peak at typical and 2.5 mA at slow_hot where 4 mA was intended. The common source sat at 0.30 V, because the pair needed 0.89 V of gate drive with its source lifted, and that left the mirror at 0.15 V, in triode. Widening the pair and switch to 32u and the mirror unit to 1u (20 uA/um, Vdsat near 0.18 V) raised the DC current with pulse_p held high, still at 1:200, to 3.3 mA at typical, 2.9 mA at slow_hot and 3.6 mA at fast_cold. The ratio was later lowered to 1:130 to hold beta in its window (inj-beta-corners.md).
 
 ## Gate drive
 

@@ -4,11 +4,11 @@ The injection delay is set by one RC node inside mlc_pulsegen. A PMOS driver cha
 
 ## Corner spread of a step
 
-The first idea was an inverter chain with switched cap_cmim on its nodes. A sweep of an inverter (Wn 1u, Wp 2u) driving 0 to 40 fF gave 1.63 ps/fF at typical, 2.39 ps/fF at slow_hot and 1.16 ps/fF at fast_cold, a spread of 2.06, and cap_cmim adds its own ±10 % in the same direction, for 2.5 in all. The limits ask for more than 200 ps of span at fast_cold and less than 3.7 ps a step at slow_hot, which allows a spread of at most 3.7 × 127 / 200 = 2.35. We therefore put an rppd in series with each driver, so that most of the RC comes from a resistor that moves by only ±10 %. The spread of the mean step is now 1.71 (2.92 ps at slow_hot against 1.71 ps at fast_cold).
+The first idea was an inverter chain with switched cap_cmim on its nodes. A sweep of an inverter (Wn 1u, Wp 2u) driving 0 to 40 fF gave 1.63 ps/fF at typical, 2.39 ps/fF at slow_hot and 1.16 ps/fF at fast_cold, a spread of 2.06, and cap_cmim adds its own ±10 % in the same direction, for 2.5 in all. The limits ask for more than 200 ps of span at fast_cold and less than 3.7 ps a step at slow_hot, which allows a spread of at most 3.7 × 127 / 200 = 2.35. We therefore put an rppd in series with each driver, so that most of the RC comes from a resistor that moves by only ±10 %. The mean step is now 2.92 ps at slow_hot and 1.71 ps at fast_cold, a spread of 1.71.
 
 ## Too many gates
 
-The first cut had four capacitive nodes, each followed by a plain inverter so that every bank saw a rising edge. It needed 13 gates from ref_buf to pulse_p, the delay at code 0 was 744 ps from ref_in, and each gate took 40 to 60 ps in this kit. The line now has one RC node behind the enable NAND, and the path from ref_in to the pulse centre at code 0 is 396 ps at typical, of which the refbuf takes 87 ps.
+The first cut had four capacitive nodes, each followed by a plain inverter so that every bank saw a rising edge. It needed 13 gates from ref_buf to pulse_p, the delay at code 0 was 744 ps from ref_in, and each gate took 40 to 60 ps in this kit. The line now has one RC node behind the enable NAND, and the path from ref_in to the pulse centre at code 0 is 395 ps at typical, of which the refbuf takes 87 ps.
 
 ## Jumps at the carries
 
@@ -28,8 +28,8 @@ The read-out stage sees a slower ramp at high codes, and its delay grows less th
 
 | corner | span (ps) | mean step (ps) | largest step (ps) | smallest step (ps) |
 |---|---|---|---|---|
-| typical | 289.0 | 2.28 | 2.86 | 1.99 |
-| slow_hot | 371.3 | 2.92 | 3.70 | 2.54 |
-| fast_cold | 217.3 | 1.71 | 2.12 | 1.48 |
+| typical | 288.9 | 2.28 | 2.85 | 2.00 |
+| slow_hot | 371.2 | 2.92 | 3.66 | 2.59 |
+| fast_cold | 217.3 | 1.71 | 2.10 | 1.49 |
 
-The largest step at slow_hot is the first one, from code 0 to code 1, and it sits at the 3.7 ps limit. The figures come from benches/injection.py, which sweeps all 128 codes at 4 ns a code.
+The largest step at slow_hot is the first one, from code 0 to code 1, just under the 3.7 ps limit. The figures come from benches/injection.py, which sweeps all 128 codes at 4 ns a code.
