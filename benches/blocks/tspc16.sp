@@ -16,8 +16,8 @@ cwck ck_cmos 0 4f
 
 xdut ck_cmos fdiv vdd_dut 0 mlc_tspc16
 
-* load: PFD, arbiter and counter inputs, and their wire
-cload fdiv 0 15f
+* load: PFD 3.7 fF, arbiter 24.6 fF and counter flip-flop about 3 fF, and their wire
+cload fdiv 0 31f
 cwire fdiv 0 10f
 
 * copies started from contradictory dynamic states, and one on a ramping supply
@@ -29,16 +29,16 @@ xstart1 ck1 fdiv1 vdd_pwr 0 mlc_tspc16
 xstart2 ck2 fdiv2 vdd_pwr 0 mlc_tspc16
 xstart3 ck3 fdiv3 vdd_pwr 0 mlc_tspc16
 xstart4 ck4 fdiv4 vdd_ramp 0 mlc_tspc16
-cload1 fdiv1 0 25f
-cload2 fdiv2 0 25f
-cload3 fdiv3 0 25f
-cload4 fdiv4 0 25f
-.ic v(xstart1.a1)=0 v(xstart1.b1)=0 v(xstart1.q1)=0 v(xstart1.a2)=0 v(xstart1.b2)=0 v(xstart1.q2)=0
-+ v(xstart1.a3)=0 v(xstart1.b3)=0 v(xstart1.q3)=0 v(xstart1.a4)=0 v(xstart1.b4)=0 v(xstart1.q4)=0
-.ic v(xstart2.a1)={vdd} v(xstart2.b1)=0 v(xstart2.q1)={vdd} v(xstart2.a2)={vdd} v(xstart2.b2)=0 v(xstart2.q2)={vdd}
-+ v(xstart2.a3)={vdd} v(xstart2.b3)=0 v(xstart2.q3)={vdd} v(xstart2.a4)={vdd} v(xstart2.b4)=0 v(xstart2.q4)={vdd}
-.ic v(xstart3.a1)=0 v(xstart3.b1)={vdd} v(xstart3.q1)={vdd} v(xstart3.a2)={vdd} v(xstart3.b2)={vdd} v(xstart3.q2)=0
-+ v(xstart3.a3)=0 v(xstart3.b3)=0 v(xstart3.q3)=0 v(xstart3.a4)={vdd} v(xstart3.b4)={vdd} v(xstart3.q4)={vdd}
+cload1 fdiv1 0 41f
+cload2 fdiv2 0 41f
+cload3 fdiv3 0 41f
+cload4 fdiv4 0 41f
+.ic v(xstart1.sample1)=0 v(xstart1.evaluate1)=0 v(xstart1.q1)=0 v(xstart1.sample2)=0 v(xstart1.evaluate2)=0 v(xstart1.q2)=0
++ v(xstart1.sample3)=0 v(xstart1.evaluate3)=0 v(xstart1.q3)=0 v(xstart1.sample4)=0 v(xstart1.evaluate4)=0 v(xstart1.q4)=0
+.ic v(xstart2.sample1)={vdd} v(xstart2.evaluate1)=0 v(xstart2.q1)={vdd} v(xstart2.sample2)={vdd} v(xstart2.evaluate2)=0 v(xstart2.q2)={vdd}
++ v(xstart2.sample3)={vdd} v(xstart2.evaluate3)=0 v(xstart2.q3)={vdd} v(xstart2.sample4)={vdd} v(xstart2.evaluate4)=0 v(xstart2.q4)={vdd}
+.ic v(xstart3.sample1)=0 v(xstart3.evaluate1)={vdd} v(xstart3.q1)={vdd} v(xstart3.sample2)={vdd} v(xstart3.evaluate2)={vdd} v(xstart3.q2)=0
++ v(xstart3.sample3)=0 v(xstart3.evaluate3)=0 v(xstart3.q3)=0 v(xstart3.sample4)={vdd} v(xstart3.evaluate4)={vdd} v(xstart3.q4)={vdd}
 
 .tran 5p 32n
 
