@@ -17,13 +17,14 @@ xdelay2 delay2 delay1 vdd vss sg13g2_inv_1
 xdelay3 delay3 delay2 vdd vss sg13g2_inv_1
 xdelay4 reset_bar delay3 vdd vss sg13g2_inv_1
 
-* The outputs start from Q_N through an inverter, so Q carries only the reset gate and
-* the up path does not load the dn path.
+* The outputs start from Q_N through an inverter. Q then carries only the reset NAND,
+* whose switching would otherwise delay the late output.
 xupset up_set set_up_bar vdd vss sg13g2_inv_1
 xdnset dn_set set_dn_bar vdd vss sg13g2_inv_1
 
 * The kit flip-flop takes about 280 ps from RESET_B to Q, so the outputs are gated by
 * reset_bar as well. The flip-flops still see a reset long enough to clear them.
+* inv_2 gives 27 ps edges into the pump's 10 fF (inverter table).
 xupgate up_bar up_set reset_bar vdd vss sg13g2_nand2_1
 xupout up up_bar vdd vss sg13g2_inv_2
 xdngate dn_bar dn_set reset_bar vdd vss sg13g2_nand2_1

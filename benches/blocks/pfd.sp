@@ -8,7 +8,7 @@ mlc_pfd bench: up and dn widths against phase error, minimum pulses, current
 vdut vdd_dut 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 
-* inputs: 40 ps source edges into kit inverters; fdiv lags ref_buf by the source delay
+* inputs from 40 ps source edges through kit inverters, fdiv delayed by the phase error
 vref ref_src 0 pulse({vdd} 0 0.3n {edge} {edge} {tref/2-edge} {tref})
 vdiv div_src 0 pulse({vdd} 0 0.3n {edge} {edge} {tref/2-edge} {tref})
 xdrvref ref_buf ref_src vdd_drv 0 sg13g2_inv_2
@@ -22,6 +22,8 @@ xdut ref_buf fdiv up dn vdd_dut 0 mlc_pfd
 cup up 0 10f
 cdn dn 0 10f
 
+* Steps of 2 ps stop with a time step too small at plus and minus 5 ps, where the two
+* source breakpoints fall 5 ps apart, so the step is held to 1 ps.
 .tran 1p 6.5n
 
 .control
