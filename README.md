@@ -19,7 +19,35 @@ keeps the free-running frequency on 32 fref, so the injection only has to correc
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from the benches of
+`signoff run signoff/mainlane_clock.toml`. Figures marked "not built" have no bench yet and stand in
+`signoff/pending`.
+
+| row | limit | typical | slow_hot | fast_cold | run |
+|---|---|---|---|---|---|
+| tuning below / above 6.4 GHz | at least 5 % | 9.1 / 10.1 % | 12.8 / 7.4 % | 5.7 / 12.5 % | tank |
+| tuning below / above 5.0 GHz | at least 5 % | 8.6 / 9.7 % | 11.5 / 7.3 % | 5.7 / 12.0 % | tank |
+| overlap of adjacent codes, m64 / m50 | at least 30 % | 140 / 138 % | 110 / 115 % | 168 / 156 % | tank |
+| start-up gain gm Rp, switch on | over 1 | 2.11 | 1.54 | 2.60 | tank |
+| lock from a 90 degree step, m64 | at most 40 cycles | 15 | 20 | 13 | loop64 |
+| cycles held after lock, m64 | at least 40 | 85 | 80 | 87 | loop64 |
+| reference spur at the tank, m64 | at most -40 dBc | -37.8 dBc | -42.8 dBc | -37.9 dBc | loop64 |
+| power, m64, loop with four loaded drivers | at most 30 mW (typical) | 20.9 mW | 17.1 mW | 26.5 mW | loop64 |
+| quadrature error, duty | 2 degrees, 50 +- 2 % | not built | | | qdiv |
+| lock, hold and spur, m50 | as m64 | not built | | | loop50 |
+| jitter, bandwidth, margin, cold start | | not built | | | model |
+
+The lock run starts from presets that loop64 finds at the corner from free runs of the whole loop
+(bank code and vctrl within 20 ppm of 32 fref), the pump code from the trim rule, and inj_dly from
+the delay line sweep and the injection's per-pulse transfer. At typical the injection's beta is 0.18
+(lock range 5.8 MHz), and the power splits into 4.8 mW for the oscillator, 4.1 mW for the divider and
+converter, 11.3 mW for the four drivers, 0.2 mW for the reference path and 0.6 mW for the pump and
+bias.
+
+![lock transient](doc/plots/lock64_typical.png)
+
+![tuning ranges](doc/plots/tuning_typical.png)
+
 
 ## Blocks
 
@@ -60,6 +88,9 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 make lock      # the typical lock run of the 6.4 GHz mode, with its plot in doc/plots/
 make test      # the unit tests (pytest)
 ```
+
+A lock run simulates about 640 kit devices for 505 ns at 3.125 ps a step and takes about an hour of
+one thread per corner, so the whole sign-off run takes about an hour and a half on 8 cores.
 
 `make tables` rebuilds the sizing tables in `build/sizing/`, `make tank CORNER=slow_hot` runs the
 oscillator bench at a corner, `make behavioural` runs the behavioural loop, and `make signoff` runs
