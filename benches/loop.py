@@ -1,7 +1,7 @@
 """The whole clock multiplier on transistors, as one deck, and the figures of its lock run."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -37,8 +37,6 @@ class Presets:
     inj_dly: int
     ref_start: float = 6e-9
     cycles: int = 110
-    step_deg: float = 90.0
-    notes: dict = field(default_factory=dict)
 
 
 def bits(value, width):
@@ -49,24 +47,24 @@ def level(bit):
     return "hi" if bit else "lo"
 
 
-def reference(start, period, cycles, shift=0.0, rise=RISE, high="{vdd}"):
-    """PWL of a square reference: edges every period from start, all moved by shift."""
+def reference(start, period, cycles, rise=RISE, high="{vdd}"):
+    """PWL of a square reference: edges every period from start."""
     points = ["0 0"]
     for k in range(cycles):
-        t = start + shift + k * period
+        t = start + k * period
         points += [f"{t:.6e} 0", f"{t + rise:.6e} {high}", f"{t + period / 2:.6e} {high}",
                    f"{t + period / 2 + rise:.6e} 0"]
     return " ".join(points)
 
 
-def deck(mode, presets, stop, ref_cycles, shift=0.0, data="loop.txt", title="whole clock multiplier loop",
+def deck(mode, presets, stop, ref_cycles, data="loop.txt", title="whole clock multiplier loop",
          pump_enabled=True, step="3.125p"):
     """The lock deck: every block as transistors, the coil model, four drivers on their lane loads."""
     band = " ".join(level(b) for b in bits(presets.band, 5))
     icp = " ".join(level(b) for b in bits(presets.icp, 6))
     delay = " ".join(level(b) for b in bits(presets.inj_dly, 7))
     period = 1 / mode.f_ref
-    ref = reference(presets.ref_start, period, ref_cycles, shift) if ref_cycles else "0 0"
+    ref = reference(presets.ref_start, period, ref_cycles) if ref_cycles else "0 0"
     supplies = "\n".join(f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES)
     return f"""{title}
 * cells: mlc_bias mlc_vco mlc_refbuf mlc_pulsegen mlc_inj mlc_qdiv mlc_cml2cmos mlc_tspc16 mlc_tspc2 mlc_pfd mlc_bbpd mlc_cp mlc_lpf mlc_driver
@@ -126,19 +124,11 @@ wrdata {data} v(tank_p)-v(tank_n) v(vctrl) v(fdiv) v(ref_buf) {' '.join(f'i(v{na
 """
 
 
-def first_edge(time, signal, after, threshold):
-    edges = measure.crossings(time, signal, threshold)
-    edges = edges[edges > after]
-    if len(edges) == 0:
-        raise ValueError("no edge found")
-    return edges[0]
-
-
-def figures(folder, mode, presets, shift, vdd, data="loop.txt"):
+def figures(folder, mode, presets, vdd, data="loop.txt"):
     """Lock, hold, spur and power of a finished lock run."""
     time, values = measure.read_columns(folder / data, COLUMNS)
     period = 1 / mode.f_ref
-    edges = presets.ref_start + shift + RISE / 2 + np.arange(presets.cycles) * period
+    edges = presets.ref_start + RISE / 2 + np.arange(presets.cycles) * period
     edges = edges[edges + 2 / mode.f_osc < time[-1]]
     phase = measure.phase_per_cycle(time, values["tank"], edges, mode.f_osc)
     cycles, held, final = measure.lock(phase)

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+from dataclasses import replace
 import os
 import subprocess
 import sys
@@ -38,12 +39,6 @@ def say(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-def changed(presets, **values):
-    fields = dict(vars(presets))
-    fields.update(values)
-    return loop.Presets(**fields)
-
-
 def free_run(presets, where):
     """The whole loop with the reference held low and the pump frozen.
 
@@ -76,7 +71,7 @@ def preset_oscillator(presets, where):
     which moves by well under a degree over a few millivolts."""
     target = MODE.f_osc
     corners = [(code, v) for code in FIRST_CODES for v in FIRST_VCTRL]
-    runs = parallel(lambda point: free_run(changed(presets, band=point[0], vctrl=point[1]),
+    runs = parallel(lambda point: free_run(replace(presets, band=point[0], vctrl=point[1]),
                                            where / f"code{point[0]:02d}_{point[1]:.3f}"), corners)
     # f = a + b code + k v + m code v, exact through the four corners
     matrix = np.array([[1, c, v, c * v] for c, v in corners])
@@ -92,7 +87,7 @@ def preset_oscillator(presets, where):
             guess = (target - a - b * band) / (k + m * band)
         guess = float(np.clip(guess, 0.2, 1.0))
         offsets = (-0.015, -0.005, 0.005, 0.015)
-        seen += parallel(lambda dv: free_run(changed(presets, band=band, vctrl=guess + dv),
+        seen += parallel(lambda dv: free_run(replace(presets, band=band, vctrl=guess + dv),
                                              where / f"band{band:02d}_{guess + dv:.4f}"), offsets)
         voltages = np.array([run["vctrl"] for run in seen])
         frequencies = np.array([run["frequency"] for run in seen])
@@ -211,7 +206,7 @@ def main():
 
     try:
         band, vctrl, kvco, free, scatter = preset_oscillator(presets, where / "presets")
-        presets = changed(presets, band=band, vctrl=vctrl, icp=trim_code(kvco))
+        presets = replace(presets, band=band, vctrl=vctrl, icp=trim_code(kvco))
         blocks = block_runs(presets, where / "blocks")
         spo, pump_gain = blocks["pump"]
         code, residual, start = align(presets, free, blocks, spo)
@@ -219,7 +214,7 @@ def main():
         # that moves the injection's static phase by the alignment residual.
         beta = blocks["transfer"]["beta"]
         balance = beta * MODE.f_ref * MODE.f_osc * residual
-        presets = changed(presets, inj_dly=code, ref_start=start, vctrl=vctrl + balance / kvco)
+        presets = replace(presets, inj_dly=code, ref_start=start, vctrl=vctrl + balance / kvco)
     except (sim.SimError, ValueError, KeyError) as error:
         sys.exit(f"loop64: {error}")
 
@@ -235,6 +230,7 @@ def main():
     say("dly_step_ps", span / 127 * 1e12)
     say("dly_step_max_ps", step * 1e12)
     say("pump_offset_ps", spo * 1e12)
+    say("pump_gain_ua", pump_gain * 1e6)
     arbiter = blocks["arbiter"]["offset_ps"] * 1e-12
     say("bbpd_offset_ps", arbiter * 1e12)
     say("timing_residual_ps", (abs(spo) + abs(arbiter) + step) * 1e12)
@@ -257,7 +253,7 @@ def main():
     text = loop.deck(MODE, presets, stop, args.cycles + 1)
     try:
         sim.run(text, where / "lock", "lock")
-        result = loop.figures(where / "lock", MODE, presets, 0.0, vdd)
+        result = loop.figures(where / "lock", MODE, presets, vdd)
     except (sim.SimError, ValueError) as error:
         sys.exit(f"loop64: {error}")
     say("lock_cycles", result["lock_cycles"])
