@@ -2,26 +2,49 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 CORNER ?= typical
+MODE ?= m64
+PACKAGES := build/.packages
 
-.PHONY: all tables test lock tank behavioural plots signoff clean
+.PHONY: all packages tables test lock tank model logic crossings behavioural plots signoff clean
 
 all: tables
 
-tables:
+# the pinned Python packages, installed once per requirements file
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+tables: $(PACKAGES)
 	$(PYTHON) sizing/tables.py --all
 
-test:
+test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-lock:
+# whole-transistor lock run from the 90 degree step: make lock MODE=m50 CORNER=slow_hot
+lock: $(PACKAGES)
 	mkdir -p build
-	MLC_CORNER=$(CORNER) $(PYTHON) benches/loop64.py --plot doc/plots/lock64_$(CORNER).png | tee build/lock64_$(CORNER).txt
+	MLC_CORNER=$(CORNER) $(PYTHON) benches/lock.py --mode $(MODE) --plot doc/plots/lock$(MODE:m%=%)_$(CORNER).png \
+		| tee build/lock_$(MODE)_$(CORNER).txt
 
-tank:
+tank: $(PACKAGES)
 	mkdir -p build
 	MLC_CORNER=$(CORNER) $(PYTHON) benches/tank.py | tee build/tank_$(CORNER).txt
 
-behavioural:
+model: $(PACKAGES)
+	mkdir -p build
+	MLC_CORNER=$(CORNER) $(PYTHON) benches/model_rows.py | tee build/model_$(CORNER).txt
+
+logic: $(PACKAGES)
+	$(PYTHON) benches/logic.py
+
+# block benches, tank bench and a free run at the crossing corners; outside CI
+crossings: $(PACKAGES)
+	$(PYTHON) benches/crossings.py | tee build/crossings.txt
+
+behavioural: $(PACKAGES)
 	MLC_CORNER=$(CORNER) $(PYTHON) benches/behavioural/loop.py
 
 plots: build/tank_typical.txt
@@ -30,7 +53,7 @@ plots: build/tank_typical.txt
 build/tank_typical.txt:
 	$(MAKE) tank CORNER=typical
 
-signoff:
+signoff: $(PACKAGES)
 	signoff run signoff/mainlane_clock.toml
 
 clean:

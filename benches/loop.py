@@ -26,6 +26,9 @@ class Mode:
 
 
 RISE = 50e-12
+LOOP_EN = 1e-9
+# 50 steps of the 6.4 GHz cycle; the trapezoidal rule at 4 ps stopped the deck at the bias supply
+STEP = "3.125p"
 MODES = {"m64": Mode("m64", 200e6, 1, 1), "m50": Mode("m50", 156.25e6, 0, 0)}
 
 
@@ -37,6 +40,11 @@ class Presets:
     inj_dly: int
     ref_start: float = 6e-9
     cycles: int = 110
+
+
+# With ck_cmos held, mlc_tspc16's dynamic nodes are held by leakage alone, and at ss and -40 C the
+# deck then has no operating point. The flip-flop outputs are set, as a reset would.
+DIVIDER_START = ".ic " + " ".join(f"v(xdiv16.q{stage})=0" for stage in range(1, 5))
 
 
 def bits(value, width):
@@ -57,8 +65,37 @@ def reference(start, period, cycles, rise=RISE, high="{vdd}"):
     return " ".join(points)
 
 
+def enables(presets, ref_cycles, pump_enabled):
+    """PWL of loop_en and cp_en as the logic hands the loop over.
+
+    loop_en releases the PFD's reset early in every run, so a free run is the lock run itself up to
+    the first reference edge. cp_en starts the pump on that edge, so whatever the PFD holds from the
+    divider's edges before it never reaches vctrl."""
+    loop_en = f"0 0 {LOOP_EN:.6e} 0 {LOOP_EN + RISE:.6e} {{vdd}}"
+    if not (ref_cycles and pump_enabled):
+        return loop_en, "0 0"
+    return loop_en, f"0 0 {presets.ref_start:.6e} 0 {presets.ref_start + RISE:.6e} {{vdd}}"
+
+
+def progress(stop, every):
+    """Control lines that stop the run every so often and print the simulated time to the terminal.
+
+    ngspice buffers its own output in batch mode, so the lines go through a shell. A stop condition
+    stays true once met, so each is deleted before the next is set."""
+    marks = [every * (k + 1) for k in range(int(stop / every)) if every * (k + 1) < stop]
+    if not marks:
+        return "run"
+    lines = [f"stop when time > {marks[0]:.4e}", "run"]
+    for index, mark in enumerate(marks):
+        lines += [f"shell echo progress {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns", "delete all"]
+        if index + 1 < len(marks):
+            lines.append(f"stop when time > {marks[index + 1]:.4e}")
+        lines.append("resume")
+    return "\n".join(lines)
+
+
 def deck(mode, presets, stop, ref_cycles, data="loop.txt", title="whole clock multiplier loop",
-         pump_enabled=True, step="3.125p"):
+         pump_enabled=True, step=STEP, report_every=None):
     """The lock deck: every block as transistors, the coil model, four drivers on their lane loads."""
     band = " ".join(level(b) for b in bits(presets.band, 5))
     icp = " ".join(level(b) for b in bits(presets.icp, 6))
@@ -66,8 +103,10 @@ def deck(mode, presets, stop, ref_cycles, data="loop.txt", title="whole clock mu
     period = 1 / mode.f_ref
     ref = reference(presets.ref_start, period, ref_cycles) if ref_cycles else "0 0"
     supplies = "\n".join(f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES)
+    loop_en, cp_en = enables(presets, ref_cycles, pump_enabled)
+    control = progress(stop, report_every) if report_every else "run"
     return f"""{title}
-* cells: mlc_bias mlc_vco mlc_refbuf mlc_pulsegen mlc_inj mlc_qdiv mlc_cml2cmos mlc_tspc16 mlc_tspc2 mlc_pfd mlc_bbpd mlc_cp mlc_lpf mlc_driver
+* cells: mlc_bias mlc_vco mlc_refbuf mlc_pulsegen mlc_inj mlc_qdiv mlc_cml2cmos mlc_tspc16 mlc_tspc2 mlc_pfd mlc_bbpd mlc_lockdet mlc_cp mlc_lpf mlc_driver
 {supplies}
 vlanes vdd_lanes 0 {{vdd}}
 vhi hi 0 {{vdd}}
@@ -95,10 +134,15 @@ xconv i_p i_n ck_cmos vdd_div 0 mlc_cml2cmos
 xdiv16 ck_cmos fdiv vdd_div 0 mlc_tspc16
 xdiv2 ref_buf clk_logic vdd_ref 0 mlc_tspc2
 
+* logic outputs that hand the loop over
+vloop_en loop_en 0 PWL({loop_en})
+vcp_en cp_en 0 PWL({cp_en})
+
 * detectors, pump and filter
-xpfd ref_buf fdiv up dn vdd_pump 0 mlc_pfd
+xpfd ref_buf fdiv loop_en up dn vdd_pump 0 mlc_pfd
 xbbpd ref_buf fdiv early vdd_pump 0 mlc_bbpd
-xcp up dn {icp} {level(pump_enabled)} lo lo vctrl ib_cp vdd_pump 0 mlc_cp
+xlockdet ref_buf fdiv loop_en in_window vdd_pump 0 mlc_lockdet
+xcp up dn {icp} cp_en lo lo vctrl ib_cp vdd_pump 0 mlc_cp
 xlpf vctrl vdd_pump 0 mlc_lpf
 
 * drivers on their lanes
@@ -113,11 +157,12 @@ xlanes3 out3_p out3_n vdd_lanes 0 mlc_lanes
 
 * preset control voltage, and a small imbalance that starts the oscillator
 .ic v(vctrl)={presets.vctrl} v(tank_p)={{vdd+0.05}} v(tank_n)={{vdd-0.05}}
+{DIVIDER_START}
 .option method=trap
 .save v(tank_p) v(tank_n) v(vctrl) v(fdiv) v(ref_buf) {' '.join(f'i(v{name})' for name in SUPPLIES)}
 .tran {step} {stop:.4e} 0 {step}
 .control
-run
+{control}
 wrdata {data} v(tank_p)-v(tank_n) v(vctrl) v(fdiv) v(ref_buf) {' '.join(f'i(v{name})' for name in SUPPLIES)}
 .endc
 .end
@@ -129,7 +174,8 @@ def figures(folder, mode, presets, vdd, data="loop.txt"):
     time, values = measure.read_columns(folder / data, COLUMNS)
     period = 1 / mode.f_ref
     edges = presets.ref_start + RISE / 2 + np.arange(presets.cycles) * period
-    edges = edges[edges + 2 / mode.f_osc < time[-1]]
+    if edges[-1] + 2 / mode.f_osc >= time[-1]:
+        raise ValueError(f"{folder / data}: the run ends at {time[-1] * 1e9:.1f} ns, before its last reference cycle")
     phase = measure.phase_per_cycle(time, values["tank"], edges, mode.f_osc)
     cycles, held, final = measure.lock(phase)
     tail_start = edges[-1] + period - 20 * period

@@ -30,11 +30,14 @@ def corners():
 
 
 def corner():
-    """The corner of this run: signoff's, else $MLC_CORNER, else typical."""
+    """The corner of this run: signoff's, else $MLC_CORNER, else typical. Crossings are found by name too."""
     name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("MLC_CORNER", "typical")
     table = corners()
+    crossings = Path(__file__).resolve().parent / "crossings.toml"
+    for entry in tomllib.loads(crossings.read_text())["corner"] if crossings.exists() else []:
+        table.setdefault(entry["name"], entry)
     if name not in table:
-        raise SimError(f"unknown corner {name}; the limits name {', '.join(table)}")
+        raise SimError(f"unknown corner {name}; the limits and crossings name {', '.join(table)}")
     return table[name]
 
 
@@ -83,27 +86,35 @@ def spiceinit(folder):
     return str(folder)
 
 
-def run(deck, folder, name="run", cells=None):
+def run(deck, folder, name="run", cells=None, label=None, models=None):
     """Run one deck (title line first) with models and cells prepended; return its figures and log.
 
-    A hand-run deck may name the cells it needs in a comment line '* cells: mlc_a mlc_b'."""
+    A hand-run deck may name the cells it needs in a comment line '* cells: mlc_a mlc_b'. With a label,
+    the deck's progress lines are passed on to our output as they come. models replaces the corner's
+    model lines (the mismatch sections, for one)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     title, _, body = deck.partition("\n")
     if cells is None and (named := re.search(r"(?im)^\*[ \t]*cells:[ \t]*(.*)$", deck)):
         cells = named[1].split()
     (folder / "cells.spice").write_text(netlist(cells))
-    (folder / "header.spice").write_text(header())
+    (folder / "header.spice").write_text(header() if models is None else models)
     text = f"{title}\n.include header.spice\n.include cells.spice\n{body}"
     path = folder / f"{name}.sp"
     path.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    lines = []
+    with subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            lines.append(line)
+            if label and line.startswith("progress "):
+                print(f"{label}: {line.strip()}", flush=True)
+    log = "".join(lines)
     (folder / f"{name}.log").write_text(log)
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line) and not FAILED.match(line)]
-    if done.returncode or errors:
-        raise SimError(f"{path}: {errors[0] if errors else 'ngspice exit ' + str(done.returncode)}")
+    if process.returncode or errors:
+        raise SimError(f"{path}: {errors[0] if errors else 'ngspice exit ' + str(process.returncode)}")
     return figures(log), log
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tank bench: mlc_vco on the coil at every bank code, force tap and pump limit, in both modes."""
+"""Tank bench: mlc_vco on the coil with the cells that load it in the loop, at every bank code, force tap and pump limit, in both modes."""
 
 import os
 import sys
@@ -25,19 +25,36 @@ SETTLE = 0.6
 CYCLES = 6
 KVCO_CYCLES = 10
 
+CELLS = "mlc_vco mlc_inj mlc_qdiv mlc_cml2cmos mlc_driver"
+
+# The pulse generator holds pulse_p low and pulse_n high between pulses, so the injection pair
+# loads the tank with its tank_n device on and its tail switched off.
 LOADS = """\
-* Stand-in loads until mlc_qdiv and mlc_inj exist: on each tank side the gates of two
-* 8u/0.13u NMOS (divider clock pairs, sources on a node held by a 1.5 mA tail) and the
-* drain of one 10u/0.13u NMOS with its gate off (injection pair).
-vld vld 0 {vdd}
-xd1p vld tank_p s1 vss sg13_lv_nmos w=8u l=0.13u
-xd1n vld tank_n s1 vss sg13_lv_nmos w=8u l=0.13u
-id1 s1 vss 1.5m
-xd2p vld tank_p s2 vss sg13_lv_nmos w=8u l=0.13u
-xd2n vld tank_n s2 vss sg13_lv_nmos w=8u l=0.13u
-id2 s2 vss 1.5m
-xjp tank_p vss vss vss sg13_lv_nmos w=10u l=0.13u
-xjn tank_n vss vss vss sg13_lv_nmos w=10u l=0.13u
+* injection pair, idle
+vpulse_p pulse_p 0 0
+vpulse_n pulse_n 0 {vdd}
+ibinj vdd ib_inj 20u
+xinj pulse_p pulse_n tank_p tank_n ib_inj vdd vss mlc_inj
+
+* divider and converter
+ibqdiv vdd ib_qdiv 20u
+xqdiv tank_p tank_n i_p i_n q_p q_n ib_qdiv vdd vss mlc_qdiv
+xconv i_p i_n ck_cmos vdd vss mlc_cml2cmos
+
+* drivers on their lanes
+vlanes vdd_lanes 0 {vdd}
+ibdrv0 vdd ib_drv0 20u
+ibdrv1 vdd ib_drv1 20u
+ibdrv2 vdd ib_drv2 20u
+ibdrv3 vdd ib_drv3 20u
+xdrv0 i_p i_n out0_p out0_n ib_drv0 vdd vss mlc_driver
+xdrv1 q_p q_n out1_p out1_n ib_drv1 vdd vss mlc_driver
+xdrv2 i_p i_n out2_p out2_n ib_drv2 vdd vss mlc_driver
+xdrv3 q_p q_n out3_p out3_n ib_drv3 vdd vss mlc_driver
+xlanes0 out0_p out0_n vdd_lanes vss mlc_lanes
+xlanes1 out1_p out1_n vdd_lanes vss mlc_lanes
+xlanes2 out2_p out2_n vdd_lanes vss mlc_lanes
+xlanes3 out3_p out3_n vdd_lanes vss mlc_lanes
 """
 
 
@@ -48,7 +65,7 @@ def bits(code):
 def core(mode, code, vctrl):
     levels = {"tap_on": MODES[mode]["tap_on"], **bits(code)}
     sources = "\n".join(f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in levels.items())
-    return f"""* cells: mlc_vco
+    return f"""* cells: {CELLS}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 ib vdd ibias 20u

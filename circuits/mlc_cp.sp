@@ -23,7 +23,7 @@ xcp_d vcp_d vcp_d vdd vdd sg13_lv_pmos w=4u l=0.5u
 * replica, four units and one of the eight steering switch fingers
 xnr_src rep_nx ibias vss vss sg13_lv_nmos w=4u l=2u m=4
 xnr_cas rep_n vcn rep_nx vss sg13_lv_nmos w=4u l=0.5u
-xnr_sw rep vdd rep_n vss sg13_lv_nmos w=1.5u l=0.13u
+xnr_sw rep vdd rep_n vss sg13_lv_nmos w=1u l=0.13u
 xpr_sw rep vss rep_p vdd sg13_lv_pmos w=0.5u l=0.13u
 xpr_cas rep_p vcp rep_px vdd sg13_lv_pmos w=8u l=0.5u
 xpr_src rep_px pbias vdd vdd sg13_lv_pmos w=4u l=0.5u m=4
@@ -120,43 +120,69 @@ xg0n ng0 icp0 ibias vss sg13_lv_nmos w=0.6u l=0.13u
 xo0n ng0 icpb0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * steering switches, eight replica fingers each
-* The NMOS fingers are three times the PMOS width, which keeps the charge that each side moves
-* while it switches about equal.
-xsu_out vctrl up_bd su vdd sg13_lv_pmos w=0.5u l=0.13u m=8
-xsu_park dummy up_i su vdd sg13_lv_pmos w=0.5u l=0.13u m=8
-xsd_out vctrl dn_i sd vss sg13_lv_nmos w=1.5u l=0.13u m=8
-xsd_park dummy dn_bd sd vss sg13_lv_nmos w=1.5u l=0.13u m=8
+* The NMOS fingers are 1u. With 1.5u the charge moved by their gate edges held the gain 5 % below
+* the code current.
+* Each pair is driven by its own copy of one complementary signal pair, so the out and park
+* gates of both sides move at the same times.
+xsu_out vctrl pu_out su vdd sg13_lv_pmos w=0.5u l=0.13u m=8
+xsu_park dummy pu_park su vdd sg13_lv_pmos w=0.5u l=0.13u m=8
+xsd_out vctrl nd_out sd vss sg13_lv_nmos w=1u l=0.13u m=8
+xsd_park dummy nd_park sd vss sg13_lv_nmos w=1u l=0.13u m=8
 
-* up drive: a NAND with cp_en, so the frozen pump keeps both sides parked, then an inverter and a
-* transmission gate into the two switch gates
-* The cross-coupled pair makes both switch gates cross together, whichever path is faster. Its strength
-* sets the static phase offset, about 3 ps for each 0.1u of PMOS width at typical.
-xdu_ap1 up_b up vdd vdd sg13_lv_pmos w=4u l=0.13u
-xdu_ap2 up_b cp_en vdd vdd sg13_lv_pmos w=4u l=0.13u
-xdu_an1 up_b up up_m vss sg13_lv_nmos w=4u l=0.13u
-xdu_an2 up_m cp_en vss vss sg13_lv_nmos w=4u l=0.13u
-xdu_cp up_i up_b vdd vdd sg13_lv_pmos w=3u l=0.13u
-xdu_cn up_i up_b vss vss sg13_lv_nmos w=1.5u l=0.13u
-xdu_tp up_bd vss up_b vdd sg13_lv_pmos w=3u l=0.13u
-xdu_tn up_bd vdd up_b vss sg13_lv_nmos w=1.5u l=0.13u
-xdu_k1p up_bd up_i vdd vdd sg13_lv_pmos w=3u l=0.13u
-xdu_k1n up_bd up_i vss vss sg13_lv_nmos w=1.5u l=0.13u
-xdu_k2p up_i up_bd vdd vdd sg13_lv_pmos w=3u l=0.13u
-xdu_k2n up_i up_bd vss vss sg13_lv_nmos w=1.5u l=0.13u
+* up complements: u_on follows up, u_off is its complement
+* Cross-coupled NANDs make both high for one gate delay at each edge, so each pair turns its
+* new switch on before the old one off. Every gate threshold then enters the start and the end
+* of a pulse alike, and the pulse width at each pair is half the sum of the u_on and u_off
+* widths, the same on both sides. cp_en = 0 holds u_on low and u_off high (parked).
+xun_p1 u_inb up vdd vdd sg13_lv_pmos w=1u l=0.13u
+xun_p2 u_inb cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xun_n1 u_inb up u_m1 vss sg13_lv_nmos w=1u l=0.13u
+xun_n2 u_m1 cp_en vss vss sg13_lv_nmos w=1u l=0.13u
+xuf_p1 u_off up vdd vdd sg13_lv_pmos w=1u l=0.13u
+xuf_p2 u_off u_on vdd vdd sg13_lv_pmos w=1u l=0.13u
+xuf_p3 u_off cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xuf_n1 u_off up u_m2 vss sg13_lv_nmos w=1.5u l=0.13u
+xuf_n2 u_m2 u_on u_m3 vss sg13_lv_nmos w=1.5u l=0.13u
+xuf_n3 u_m3 cp_en vss vss sg13_lv_nmos w=1.5u l=0.13u
+xuo_p1 u_on u_inb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xuo_p2 u_on u_off vdd vdd sg13_lv_pmos w=1u l=0.13u
+xuo_n1 u_on u_inb u_m4 vss sg13_lv_nmos w=1u l=0.13u
+xuo_n2 u_m4 u_off vss vss sg13_lv_nmos w=1u l=0.13u
 
-* down drive, the same
-xdd_ap1 dn_b dn vdd vdd sg13_lv_pmos w=4u l=0.13u
-xdd_ap2 dn_b cp_en vdd vdd sg13_lv_pmos w=4u l=0.13u
-xdd_an1 dn_b dn dn_m vss sg13_lv_nmos w=4u l=0.13u
-xdd_an2 dn_m cp_en vss vss sg13_lv_nmos w=4u l=0.13u
-xdd_cp dn_i dn_b vdd vdd sg13_lv_pmos w=3u l=0.13u
-xdd_cn dn_i dn_b vss vss sg13_lv_nmos w=1.5u l=0.13u
-xdd_tp dn_bd vss dn_b vdd sg13_lv_pmos w=3u l=0.13u
-xdd_tn dn_bd vdd dn_b vss sg13_lv_nmos w=1.5u l=0.13u
-xdd_k1p dn_bd dn_i vdd vdd sg13_lv_pmos w=3u l=0.13u
-xdd_k1n dn_bd dn_i vss vss sg13_lv_nmos w=1.5u l=0.13u
-xdd_k2p dn_i dn_bd vdd vdd sg13_lv_pmos w=3u l=0.13u
-xdd_k2n dn_i dn_bd vss vss sg13_lv_nmos w=1.5u l=0.13u
+* up drivers, one inverter per PMOS gate
+xuq_p1 pu_out u_on vdd vdd sg13_lv_pmos w=2u l=0.13u
+xuq_n1 pu_out u_on vss vss sg13_lv_nmos w=1u l=0.13u
+xuq_p2 pu_park u_off vdd vdd sg13_lv_pmos w=2u l=0.13u
+xuq_n2 pu_park u_off vss vss sg13_lv_nmos w=1u l=0.13u
+
+* down complements, the same as up
+xdn_p1 d_inb dn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdn_p2 d_inb cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdn_n1 d_inb dn d_m1 vss sg13_lv_nmos w=1u l=0.13u
+xdn_n2 d_m1 cp_en vss vss sg13_lv_nmos w=1u l=0.13u
+xdf_p1 d_off dn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdf_p2 d_off d_on vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdf_p3 d_off cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdf_n1 d_off dn d_m2 vss sg13_lv_nmos w=1.5u l=0.13u
+xdf_n2 d_m2 d_on d_m3 vss sg13_lv_nmos w=1.5u l=0.13u
+xdf_n3 d_m3 cp_en vss vss sg13_lv_nmos w=1.5u l=0.13u
+xdo_p1 d_on d_inb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdo_p2 d_on d_off vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdo_n1 d_on d_inb d_m4 vss sg13_lv_nmos w=1u l=0.13u
+xdo_n2 d_m4 d_off vss vss sg13_lv_nmos w=1u l=0.13u
+
+* down drivers, two inverters per NMOS gate, the first as on the up side so both sides load
+* their complements alike
+xdq_p1 d_onb d_on vdd vdd sg13_lv_pmos w=2u l=0.13u
+xdq_n1 d_onb d_on vss vss sg13_lv_nmos w=1u l=0.13u
+xdq_p2 d_offb d_off vdd vdd sg13_lv_pmos w=2u l=0.13u
+xdq_n2 d_offb d_off vss vss sg13_lv_nmos w=1u l=0.13u
+* nd_out falls through a 1.4u pull-down, which holds the down pulse about 3 ps longer and centres the
+* static phase offset between codes 20 and 48.
+xdr_p1 nd_out d_onb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdr_n1 nd_out d_onb vss vss sg13_lv_nmos w=1.4u l=0.13u
+xdr_p2 nd_park d_offb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdr_n2 nd_park d_offb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * force decode
 xv1_p vforce1_b vforce1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -218,14 +244,26 @@ cw_pbias pbias 0 10f
 cw_ibias ibias 0 5f
 cw_ibx ib_x 0 2f
 cw_rep rep 0 3f
-cw_upb up_b 0 2f
-cw_upm up_m 0 1f
-cw_upi up_i 0 2f
-cw_upbd up_bd 0 2f
-cw_dnb dn_b 0 2f
-cw_dnm dn_m 0 1f
-cw_dni dn_i 0 2f
-cw_dnbd dn_bd 0 2f
+cw_uinb u_inb 0 1f
+cw_uon u_on 0 1f
+cw_uoff u_off 0 1f
+cw_um1 u_m1 0 0.5f
+cw_um2 u_m2 0 0.5f
+cw_um3 u_m3 0 0.5f
+cw_um4 u_m4 0 0.5f
+cw_puout pu_out 0 2f
+cw_pupark pu_park 0 2f
+cw_dinb d_inb 0 1f
+cw_don d_on 0 1f
+cw_doff d_off 0 1f
+cw_dm1 d_m1 0 0.5f
+cw_dm2 d_m2 0 0.5f
+cw_dm3 d_m3 0 0.5f
+cw_dm4 d_m4 0 0.5f
+cw_donb d_onb 0 1f
+cw_doffb d_offb 0 1f
+cw_ndout nd_out 0 2f
+cw_ndpark nd_park 0 2f
 cw_tap3 tap3 0 3f
 cw_tap2 tap2 0 3f
 cw_tap1 tap1 0 3f

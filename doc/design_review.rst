@@ -147,3 +147,133 @@ last column.
      - loop64 prints timing_residual_ps. The first pump misses it by far (its static phase
        offset with the real PFD is about 56 ps), so the case stays open as ``timing_budget`` in
        ``signoff/pending``; the arbiter's offset under mismatch comes with the bbpd bench.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed from its runs. Each case below came from a run, and the last
+column names the run that now covers it. Figures that are still open stand in ``signoff/pending``
+with their numbers, and the lock runs are recorded in ``doc/lock-runs.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the kit flip-flop PFD driving mlc_cp, zero net pump charge needed fdiv 52.6 / 90.0 /
+       29.5 ps after ref_buf (typical / slow_hot / fast_cold), while the logic aligns on the arbiter,
+       whose zero is near 0 ps. The pump would then hold the free-running frequency far from 32 fref.
+     - high
+     - mlc_pfd is now two dynamic flip-flops with one reset and an enable, and mlc_cp drives each
+       switch pair from its own complementary pair. The offset fell to about a quarter, but not to
+       2 ps, and the gain is still about twice the code current (``doc/notes/pump-offset.md``). The
+       lock bench now aligns on the arbiter's zero, as the logic does, and parks vctrl where the
+       pump's offset is balanced by the injection.
+     - The model bench's pump runs at the trim's code and vctrl in each mode (project rows
+       pump_offset, pump_gain and timing_budget, open). Lock rows of loop64 and loop50.
+   * - L2
+     - The lock run took 4.6 to 5.1 s per simulated ns with three side by side, and CI took 55 to
+       96 minutes for one mode.
+     - high
+     - Leaner PFD and pump (2.6 s/ns in a frozen free run, against 3.2). The pump bench steps at
+       3 ps, the arbiter's mismatch samples run once a corner in the model bench rather than in
+       each lock bench, and .ci/run prints each stage's wall time.
+     - CI stage times; ``doc/notes/loop-presets.md``; open row ``lock_run_time``.
+   * - L3
+     - At ss, 1.14 V, -40 C with wcs passives the whole loop had no operating point.
+     - high
+     - The cause is mlc_tspc16's dynamic nodes, held only by leakage while ck_cmos is static. The
+       lock deck sets the divider's flip-flop outputs with .ic, as a reset would. A reset in the
+       divider itself is not designed yet.
+     - ``doc/notes/slow-cold-op.md``; free run at slow_cold in ``doc/crossings.rst``.
+   * - L4
+     - The tank bench loaded the tank with stand-ins.
+     - medium
+     - The tank bench carries mlc_inj, mlc_qdiv with its converter input and dummy, and the four
+       drivers on their lanes. The tank moved down by about 1 %, and every tank row still holds.
+     - tank rows; ``doc/notes/tank-loads.md``.
+   * - L5
+     - loop64 was written for one mode.
+     - medium
+     - ``benches/lock.py --mode m64|m50`` behind the two benches loop64 and loop50.
+     - loop64 and loop50 rows.
+   * - L6
+     - spur64 was -37.8 dBc at typical and -37.9 dBc at fast_cold, from a loop not yet settled.
+     - medium
+     - Attempt 2 in ``doc/notes/spur64.md``. The run starts with vctrl where the pump's offset is
+       balanced by the injection (balance_offset_ppm) and prints the drift over the last 20 cycles.
+     - spur rows (open while they miss).
+   * - L7
+     - ``make lock`` printed nothing for an hour.
+     - low
+     - The lock bench prints each stage and the simulated time every 40 ns.
+     - any ``make lock`` run.
+   * - L8
+     - A phase window of 78 ps can't be seen by logic at fref/2.
+     - medium
+     - mlc_lockdet compares ref_buf and fdiv with a window of about 60 ps and hands the logic one
+       in_window bit a cycle. It sits on ref_buf and fdiv in the lock deck.
+     - logic bench case slip_3mhz_m50; ``benches/blocks/lockdet.sp``.
+   * - L9
+     - ``make test`` failed in a clean clone for want of pytest.
+     - medium
+     - requirements.txt pins the Python packages, every make target that runs Python installs them
+       first, and .ci/run calls the same targets.
+     - .ci/run on a clean clone with an empty HOME.
+   * - L10
+     - The operating point could leave the PFD's dn set, so the pump ran before the first reference
+       edge and vctrl started 151 mV from its preset.
+     - high
+     - The PFD's en holds it reset until half a reference period before the first edge, and the
+       pump's cp_en rises on that edge. The lock bench prints vctrl at the first edge and fails the
+       run when it is more than 1 mV from the preset.
+     - every lock run (vctrl_first_edge).
+
+Review of the next step
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The pump's gain near zero lag was five to six times its code current, so the trimmed loop
+       would sit near 4 MHz with about 40 degrees of margin.
+     - high
+     - The new drivers bring it to about twice the code current, not yet within 10 %. The model
+       takes the measured gain at plus and minus 5 ps, so the bandwidth and margin rows show its
+       effect.
+     - model bench: bandwidth, margin and pump_gain rows (open).
+   * - N2
+     - In settled lock the pump holds fdiv at its own zero, so a frozen-pump read of the arbiter sees
+       only the offsets, and realignment would walk the injection away.
+     - high
+     - Realignment runs as the cold start aligns: the pump runs with injection off until the
+       frequency settles, then freezes for a short search on early.
+     - logic bench case delay_slow_10pct.
+   * - N3
+     - The 6 ps budget was to be judged at code 32, while the trim picks codes near 20 to 48.
+     - high
+     - The budget is judged in each mode at the code and vctrl the trim picks at that corner.
+     - model bench rows timing_budget64 and timing_budget50 (open).
+   * - N4
+     - The speed aim was set on frozen free runs, not on the lock run.
+     - high
+     - The lock run's own rate is read from its progress lines and recorded.
+     - ``doc/lock-runs.rst``; open row ``lock_run_time``.
+   * - N5
+     - The check of vctrl inside the force-tap window can't be made on silicon.
+     - medium
+     - The kvco state checks by counts that the target lies between the two tap counts, dN/8 in
+       from either end, and retries the neighbouring code or ends in cal_fail.
+     - logic bench cases kvco_retry, kvco_no_reach, step_0p9 and beyond_reach.

@@ -16,7 +16,9 @@ xdrvdiv fdiv div_src vdd_drv 0 sg13g2_inv_2
 cwref ref_buf 0 5f
 cwdiv fdiv 0 5f
 
-xdut ref_buf fdiv up dn vdd_dut 0 mlc_pfd
+* enabled throughout
+ven en 0 {vdd}
+xdut ref_buf fdiv en up dn vdd_dut 0 mlc_pfd
 
 * load: pump switch gates and wire
 cup up 0 10f

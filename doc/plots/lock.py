@@ -1,4 +1,4 @@
-"""Phase error per reference cycle of a lock run, from the phase.txt that benches/loop64.py leaves."""
+"""Phase error per reference cycle of a lock run, from the phase.txt that benches/lock.py leaves."""
 
 import argparse
 

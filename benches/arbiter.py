@@ -1,0 +1,174 @@
+"""mlc_bbpd offset under the kit's mismatch models, with real reference and divider edges."""
+
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sim
+
+# The bench runs the reference at 500 MHz to save time. The decision is held long before the inputs fall.
+PERIOD = 2e-9
+EDGE = 50e-12
+SPAN_PS = 32.0
+STEPS = 11
+
+DECK = """mlc_bbpd arbiter offset, one mismatch sample
+* cells: mlc_refbuf mlc_pulsegen mlc_lockdet mlc_bbpd
+.option seed={seed}
+vdd vdd 0 {{vdd}}
+vhi hi 0 {{vdd}}
+vlo lo 0 0
+
+* reference through 50 ohm and the real receiver
+vref ref_src 0 pwl({ref})
+rref ref_src ref_in 50
+xrefbuf ref_in ref_buf vdd 0 mlc_refbuf
+
+* fdiv from a kit inverter pair of the divider's output strength
+vdiv div_src 0 pwl({div})
+xdiv1 div_mid div_src vdd 0 sg13g2_inv_2
+xdiv2 fdiv div_mid vdd 0 sg13g2_inv_8
+
+* loads: pulse generator at code 0, lock detector, then PFD, TSPC, counter and wire as capacitance
+xpulse ref_buf lo lo lo lo lo lo lo hi hi pulse_p pulse_n vdd 0 mlc_pulsegen
+cpp pulse_p 0 100f
+cpn pulse_n 0 50f
+xlock ref_buf fdiv hi in_window vdd 0 mlc_lockdet
+cref ref_buf 0 20f
+cdiv fdiv 0 30f
+
+xdut ref_buf fdiv early vdd 0 mlc_bbpd
+cearly early 0 5f
+
+.tran 5p {stop}
+
+.control
+let half = 0.5 * {vdd_value}
+let results = vector(2)
+let skews = vector(2)
+let side = 0
+repeat 2
+  let lower = -{span}
+  let upper = {span}
+  repeat {steps}
+    let lag = (lower + upper) / 2
+    if side = 0
+      let first = -50
+    else
+      let first = 50
+    end
+    let t1 = {start} + 1e-12 * first
+    let t2 = {start} + {period} + 1e-12 * lag
+    let t1b = t1 + {edge}
+    let t1c = t1 + {half_period}
+    let t1d = t1c + {edge}
+    let t2b = t2 + {edge}
+    let t2c = t2 + {half_period}
+    let t2d = t2c + {edge}
+    alter @vdiv[pwl] = [ 0 {vdd_value} $&t1 {vdd_value} $&t1b 0 $&t1c 0 $&t1d {vdd_value} $&t2 {vdd_value} $&t2b 0 $&t2c 0 $&t2d {vdd_value} ]
+    tran 5p {stop}
+    meas tran early_end find v(early) at={judge}
+    meas tran tref when v(ref_buf)=$&half rise=2
+    meas tran tdiv when v(fdiv)=$&half rise=2
+    if early_end > half
+      let lower = lag
+    else
+      let upper = lag
+    end
+    let skews[side] = 1e12 * (tdiv - tref) - lag
+  end
+  let results[side] = (lower + upper) / 2 + skews[side]
+  let side = side + 1
+end
+let offset_ps = mean(results)
+let hysteresis_ps = results[1] - results[0]
+let edge_low = abs(results[0] - skews[0])
+let edge_high = abs(results[1] - skews[1])
+echo "offset_ps = $&offset_ps"
+echo "hysteresis_ps = $&hysteresis_ps"
+echo "bound_low_ps = $&edge_low"
+echo "bound_high_ps = $&edge_high"
+.endc
+.end
+"""
+
+
+def pwl(start, vdd):
+    """Two cycles, each falling at its start and rising half a period later, 50 ps edges."""
+    points = [(0, vdd)]
+    for cycle in range(2):
+        rise = start + cycle * PERIOD
+        points += [(rise, vdd), (rise + EDGE, 0), (rise + PERIOD / 2, 0), (rise + PERIOD / 2 + EDGE, vdd)]
+    return " ".join(f"{time:.6g} {level:.4g}" for time, level in points)
+
+
+def mismatch_header():
+    """The run's model lines with the MOS sections swapped for their mismatch variants."""
+    text, count = re.subn(r"(?im)^(\s*\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+mos_\w+?)(?<!_mismatch)\s*$",
+                          r"\1_mismatch", sim.header())
+    if count == 0:
+        raise sim.SimError("no MOS corner section in the model lines to switch to mismatch")
+    return text
+
+
+def sample(folder, seed, models=None):
+    vdd = float(sim.corner()["vdd"])
+    start = 0.5e-9
+    ref = pwl(start, vdd)
+    deck = DECK.format(seed=seed, ref=ref, div=ref, vdd_value=vdd, span=SPAN_PS, steps=STEPS,
+                       start=start, period=PERIOD, half_period=PERIOD / 2, edge=EDGE,
+                       stop=f"{start + 1.5 * PERIOD + 0.9e-9:.4g}", judge=f"{start + 1.5 * PERIOD + 0.8e-9:.4g}")
+    values, log = sim.run(deck, folder, f"sample{seed}", models=models)
+    if missed := sim.failed_measures(log):
+        raise sim.SimError(f"sample {seed}: measures found nothing: {', '.join(missed)}")
+    for bound in ("bound_low_ps", "bound_high_ps"):
+        if values[bound] > SPAN_PS * (1 - 0.5 ** (STEPS - 1)):
+            raise sim.SimError(f"sample {seed}: the flip lies outside +-{SPAN_PS} ps")
+    return values["offset_ps"], values["hysteresis_ps"]
+
+
+def measure(folder, samples=20, seed=1, workers=1):
+    """Offset of each mismatch sample: the fdiv lag behind ref_buf at the pins where early flips."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    models = mismatch_header()
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(lambda index: sample(folder / f"sample{seed + index}", seed + index, models),
+                                range(samples)))
+    offsets = np.array([offset for offset, _ in results])
+    hysteresis = np.array([value for _, value in results])
+    mean = float(offsets.mean())
+    sigma = float(offsets.std(ddof=1))
+    return dict(offset_ps=mean, sigma_ps=sigma, three_sigma_ps=abs(mean) + 3 * sigma,
+                worst_ps=float(np.abs(offsets).max()), hysteresis_ps=float(np.abs(hysteresis).max()),
+                offsets_ps=offsets.tolist())
+
+
+def nominal(folder):
+    """Offset and hysteresis of the arbiter on the corner's own models, without mismatch."""
+    offset, hysteresis = sample(Path(folder), 0)
+    return {"offset_ps": offset, "hysteresis_ps": hysteresis}
+
+
+def main():
+    folder = sim.ROOT / "build" / "runs" / "arbiter" / sim.corner()["name"]
+    samples = int(os.environ.get("BBPD_SAMPLES", 20))
+    try:
+        result = measure(folder, samples=samples)
+    except sim.SimError as error:
+        sys.exit(f"arbiter: {error}")
+    print("bbpd_offsets_ps = " + " ".join(f"{value:.3f}" for value in result["offsets_ps"]))
+    print(f"bbpd_offset_ps = {result['offset_ps']:.4f}")
+    print(f"bbpd_sigma_ps = {result['sigma_ps']:.4f}")
+    print(f"bbpd_3sigma_ps = {result['three_sigma_ps']:.4f}")
+    print(f"bbpd_worst_ps = {result['worst_ps']:.4f}")
+    print(f"bbpd_hysteresis_ps = {result['hysteresis_ps']:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,106 @@
+"""Model rows at this corner: the tracking loop after the trim, and cold start through the logic's windows."""
+
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import arbiter  # noqa: E402
+import injection  # noqa: E402
+import lock  # noqa: E402
+import loop  # noqa: E402
+import pump  # noqa: E402
+import sim  # noqa: E402
+from model import calibration  # noqa: E402
+from model import loop as tracking  # noqa: E402
+
+# lags of the small-signal pump gain; 1 ps is left out because the charge is read to 0.1 ps of lag
+GAIN_LAGS_PS = (-5, 5)
+# arbiter mismatch samples, and the runs of them at once
+ARBITER_SAMPLES = 20
+ARBITER_WORKERS = 4
+
+
+def folder():
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    return sim.ROOT / "build/runs/model" / sim.corner()["name"]
+
+
+def mode_rows(mode, where):
+    """Band, trim and vctrl as the logic leaves them, then the pump there and the loop's crossover."""
+    vdd = sim.corner()["vdd"]
+    presets = loop.Presets(band=15, vctrl=0.5 * vdd, icp=32, inj_dly=64)
+    lock.stage(f"{mode.name}: band search at 0.5 vdd")
+    band, seen = lock.search_band(mode, presets, where / "presets")
+    middle = next(run for run in seen if run["band"] == band)
+    lock.stage(f"{mode.name}: pump trim at band {band}")
+    icp, dn, counts, runs = lock.trim(mode, presets, band, middle, where / "presets")
+    lock.stage(f"{mode.name}: vctrl for 32 fref")
+    vctrl, kvco, _, _ = lock.preset_vctrl(mode, presets, band, runs, where / "presets")
+    lock.stage(f"{mode.name}: pump at code {icp} and {vctrl:.3f} V")
+    gain = pump.measure(icp, vctrl, where / "pump", period=1 / mode.f_ref)
+
+    # tracking loop with injection off, the pump at its small-signal gain
+    ratio = float(np.mean([gain["gain_ratio"][lag] for lag in GAIN_LAGS_PS]))
+    current = gain["icp_ua"] * 1e-6 * ratio
+    bandwidth, margin = tracking.crossover(current, abs(kvco))
+    retry = not calibration.reach_ok(counts[0], counts[1], mode.name)
+    cold = calibration.cold_start_seconds(mode.name, retry=retry)
+    return {"band": band, "icp": icp, "dn": dn, "vctrl": vctrl, "kvco": kvco, "gain": ratio, "current": current,
+            "bandwidth": bandwidth, "margin": margin, "retry": retry, "cold": cold, "pump": gain}
+
+
+def main():
+    where = folder()
+    where.mkdir(parents=True, exist_ok=True)
+    print(f"model: corner {sim.corner()['name']}", flush=True)
+    rows = {}
+    try:
+        with ThreadPoolExecutor(1) as pool:
+            lock.stage(f"arbiter under mismatch, {ARBITER_SAMPLES} samples, beside the rest")
+            spread = pool.submit(arbiter.measure, where / "arbiter", ARBITER_SAMPLES, 1, ARBITER_WORKERS)
+            lock.stage("delay line codes")
+            pulse, _ = injection.delay_sweep(where / "delay")
+            for name, mode in loop.MODES.items():
+                rows[name] = mode_rows(mode, where / name)
+            mismatch = spread.result()
+    except (sim.SimError, ValueError, KeyError) as failure:
+        sys.exit(f"model: {failure}")
+
+    # timing budget: the pump's zero at the trim's code, the arbiter at 3 sigma and one delay step
+    step = float(np.max(np.diff(pulse))) * 1e12
+    lock.say("dly_step_max_ps", step)
+    lock.say("bbpd_mean_ps", mismatch["offset_ps"])
+    lock.say("bbpd_sigma_ps", mismatch["sigma_ps"])
+    lock.say("bbpd_3sigma_ps", mismatch["three_sigma_ps"])
+    for name, row in rows.items():
+        tag = name[1:]
+        gain = row["pump"]
+        lock.say(f"band{tag}", row["band"])
+        lock.say(f"icp{tag}_code", row["icp"])
+        lock.say(f"trim{tag}_dn", row["dn"])
+        lock.say(f"vctrl{tag}", row["vctrl"])
+        lock.say(f"kvco{tag}_mhz_per_v", row["kvco"] / 1e6)
+        lock.say(f"pump_offset{tag}_ps", gain["offset_ps"])
+        lock.say(f"pump_gain{tag}_min", gain["gain_ratio_min"])
+        lock.say(f"pump_gain{tag}_max", gain["gain_ratio_max"])
+        lock.say(f"pump_mismatch{tag}_pct", gain["mismatch_pct"])
+        lock.say(f"timing_budget{tag}_ps", abs(gain["offset_ps"]) + mismatch["three_sigma_ps"] + step)
+        lock.say(f"pump{tag}_gain_ratio", row["gain"])
+        lock.say(f"pump{tag}_current_ua", row["current"] * 1e6)
+        lock.say(f"bw{tag}_mhz", row["bandwidth"] / 1e6)
+        lock.say(f"pm{tag}_deg", row["margin"])
+        lock.say(f"kvco{tag}_retry", int(row["retry"]))
+        lock.say(f"cold{tag}_us", row["cold"] * 1e6)
+        if not math.isfinite(row["bandwidth"]):
+            sys.exit(f"model: no crossover in {name}")
+
+
+if __name__ == "__main__":
+    main()

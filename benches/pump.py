@@ -1,0 +1,145 @@
+"""PFD and pump together: static phase offset, pump gain against lag, code current and up/down mismatch."""
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sim  # noqa: E402
+
+LAGS_PS = (-50, -20, -5, -1, 0, 1, 5, 20, 50)
+EDGE = 40e-12
+SOURCE_OHMS = 200
+CYCLES = 5
+FIRST_EDGE = 3e-9
+# The charge per cycle is read to 0.01 fC (0.1 ps of lag at 100 uA). Steps of at most 3 ps give the
+# charges of 1 ps steps within 0.002 fC in a third of the time; 10 ps steps are 0.09 fC off.
+STEP = "3p"
+WORKERS = 3
+
+
+def folder():
+    return sim.ROOT / "build/runs/pump" / sim.corner()["name"]
+
+
+def bits(code):
+    return ["hi" if (code >> k) & 1 else "lo" for k in reversed(range(6))]
+
+
+def square(name, node, delay, period):
+    return f"v{name} {node} 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})"
+
+
+def deck(code, vctrl, period, lags):
+    """One PFD and pump per lag, each with its own sources, plus two pumps held up and down for the currents.
+
+    Every pump pushes into its own source at vctrl. ref_buf and fdiv come from square waves through
+    200 ohm with 40 ps edges, and en rises half a period before the first reference edge."""
+    code_bits = " ".join(bits(code))
+    window = (FIRST_EDGE + (CYCLES - 1.5) * period, FIRST_EDGE + (CYCLES - 0.5) * period)
+    previous = (window[0] - period, window[0])
+    lines = []
+    for index, lag in enumerate(lags):
+        lines += [square(f"ref{index}", f"ref_src{index}", FIRST_EDGE, period),
+                  f"rref{index} ref_src{index} ref{index} {SOURCE_OHMS}",
+                  square(f"div{index}", f"div_src{index}", FIRST_EDGE + lag, period),
+                  f"rdiv{index} div_src{index} div{index} {SOURCE_OHMS}",
+                  f"xpfd{index} ref{index} div{index} en up{index} dn{index} vdd 0 mlc_pfd",
+                  f"iib{index} vdd ib{index} 20u",
+                  f"vhold{index} out{index} 0 {vctrl}",
+                  f"xcp{index} up{index} dn{index} {code_bits} hi lo lo out{index} ib{index} vdd 0 mlc_cp",
+                  f".meas tran charge{index} integ i(vhold{index}) from={window[0]:.6e} to={window[1]:.6e}",
+                  f".meas tran before{index} integ i(vhold{index}) from={previous[0]:.6e} to={previous[1]:.6e}",
+                  ""]
+    # held pumps for the code current
+    for side, inputs in (("up", "hi lo"), ("dn", "lo hi")):
+        lines += [f"iib_{side} vdd ib_{side} 20u",
+                  f"vhold_{side} out_{side} 0 {vctrl}",
+                  f"xcp_{side} {inputs} {code_bits} hi lo lo out_{side} ib_{side} vdd 0 mlc_cp",
+                  f".meas tran i_{side} avg i(vhold_{side}) from={window[0]:.6e} to={window[1]:.6e}"]
+    stop = window[1] + 0.1e-9
+    return f"""PFD and pump: net charge per cycle against the lag of fdiv
+* cells: mlc_pfd mlc_cp
+vdd vdd 0 {{vdd}}
+vhi hi 0 {{vdd}}
+vlo lo 0 0
+ven en 0 pwl(0 0 {FIRST_EDGE - period / 2:.6e} 0 {FIRST_EDGE - period / 2 + EDGE:.6e} {{vdd}})
+
+{chr(10).join(lines)}
+
+.option method=trap
+.tran {STEP} {stop:.6e} 0 {STEP}
+.end
+"""
+
+
+def measure(code, vctrl, folder, period=5e-9, lags_ps=LAGS_PS):
+    """Offset, code current, gain against lag and mismatch of the PFD and pump at one code and vctrl.
+
+    offset_ps is the lag of fdiv behind ref_buf (positive: fdiv late) at zero net charge per cycle,
+    interpolated between the two lags that bracket it. The gain at a lag L is
+    (Q(L) - Q(0)) / (L * I), with Q the net charge per cycle and I the code current (the mean of
+    the held up and down currents at vctrl), so 1 is a pump that delivers exactly its code current."""
+    lags = [lag * 1e-12 for lag in lags_ps]
+    if 0 not in lags_ps:
+        raise ValueError("the lags must include 0")
+    name = f"c{code:02d}_v{round(vctrl * 100):03d}"
+    values, log = sim.run(deck(code, vctrl, period, lags), Path(folder) / name, "pump")
+    if missed := sim.failed_measures(log):
+        raise sim.SimError(f"{name}: measures found nothing: {', '.join(missed)}")
+    charges = np.array([values[f"charge{index}"] for index in range(len(lags))])
+    before = np.array([values[f"before{index}"] for index in range(len(lags))])
+    up, down = values["i_up"], -values["i_dn"]
+    current = (up + down) / 2
+    order = np.argsort(lags)
+    lag_sorted, charge_sorted = np.array(lags)[order], charges[order]
+    crossing = np.nonzero(np.diff(np.sign(charge_sorted)))[0]
+    if len(crossing) != 1:
+        raise sim.SimError(f"{name}: the net charge crosses zero {len(crossing)} times over the lags")
+    k = crossing[0]
+    offset = lag_sorted[k] - charge_sorted[k] * (lag_sorted[k + 1] - lag_sorted[k]) / (charge_sorted[k + 1] - charge_sorted[k])
+    zero = charges[lags_ps.index(0)]
+    ratios = [(q - zero) / (lag * current) for q, lag in zip(charges, lags) if lag != 0]
+    return {"offset_ps": offset * 1e12, "icp_ua": current * 1e6, "gain_ratio_min": min(ratios),
+            "gain_ratio_max": max(ratios), "mismatch_pct": 200 * abs(up - down) / (up + down),
+            "settle_fc": float(np.max(np.abs(charges - before))) * 1e15,
+            "gain_ratio": {lag: ratio for lag, ratio in zip([lag for lag in lags_ps if lag != 0], ratios)},
+            "charge_fc": dict(zip(lags_ps, charges * 1e15))}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="PFD and pump: offset, gain and currents at this corner")
+    parser.add_argument("--codes", default="20,32,48")
+    parser.add_argument("--vctrl", default="0.3,0.6,0.9")
+    parser.add_argument("--period", type=float, default=5e-9)
+    args = parser.parse_args()
+    codes = [int(code) for code in args.codes.split(",")]
+    levels = [float(level) for level in args.vctrl.split(",")]
+    points = [(code, level) for code in codes for level in levels]
+    where = folder()
+
+    def job(point):
+        return point, measure(point[0], point[1], where, args.period)
+
+    try:
+        with ThreadPoolExecutor(WORKERS) as pool:
+            results = list(pool.map(job, points))
+    except (sim.SimError, ValueError) as error:
+        sys.exit(f"pump: {error}")
+
+    for (code, level), result in results:
+        tag = f"c{code}_v{round(level * 100):03d}"
+        for key in ("offset_ps", "icp_ua", "gain_ratio_min", "gain_ratio_max", "mismatch_pct", "settle_fc"):
+            print(f"{key}_{tag} = {result[key]:.6g}")
+    worst = [result for _, result in results]
+    print(f"pump_offset_max_ps = {max(abs(r['offset_ps']) for r in worst):.6g}")
+    print(f"pump_gain_ratio_min = {min(r['gain_ratio_min'] for r in worst):.6g}")
+    print(f"pump_gain_ratio_max = {max(r['gain_ratio_max'] for r in worst):.6g}")
+    print(f"pump_mismatch_max_pct = {max(r['mismatch_pct'] for r in worst):.6g}")
+
+
+if __name__ == "__main__":
+    main()

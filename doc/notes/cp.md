@@ -2,7 +2,7 @@
 
 mlc_cp is a current-steering pump. A PMOS source array and an NMOS sink array, each binary-weighted in units of 3.37 uA (1, 2, 4, 8, 16 and 32 units for icp0 to icp5), sit behind fixed-gate cascodes. Each side's current is steered either into vctrl or into a parking node that a unity-gain follower holds at vctrl, so the sources never stop and their drains never swing. The 20 uA ibias enters a cascoded diode of six units. A replica of four units, with its own cascodes and one finger of each steering switch, runs at all times, and an amplifier drives the PMOS gate line pbias until the replica's middle node sits at vctrl. The up and down currents are therefore equal at whatever voltage vctrl has. The amplifier and the follower each have an NMOS and a PMOS input pair feeding one PMOS mirror, so they work from 0.2 to 1.0 V.
 
-up and dn each go through a NAND with cp_en, then an inverter and a transmission gate into the two gates of that side's switch pair, with a cross-coupled inverter pair across the two gates. cp_en = 0 holds both sides parked, so no current reaches vctrl while the sources keep running and the loop restarts without a bias transient. The force ladder is four 10 kOhm rppd segments between an 80 ohm PMOS switch at vdd and an 80 ohm NMOS switch at vss, which are on only while vforce is not 00. Transmission gates connect vctrl to the 0.25, 0.5 or 0.75 vdd tap.
+Each side makes a complementary pair from its input with cross-coupled NANDs (u_on and u_off, d_on and d_off), which are both high for one gate delay at each edge, so each switch pair turns its new switch on before the old one off. The up side drives its PMOS gates through one inverter each, the down side its NMOS gates through two. The last pull-down on nd_out is 1.4u against 2u on nd_park, which holds the down pulse about 3 ps longer and centres the offset between codes 20 and 48 at typical. cp_en enters the first NAND and the NAND3 of each side, so cp_en = 0 holds both sides parked, no current reaches vctrl, and the sources keep running so the loop restarts without a bias transient. The force ladder is four 10 kOhm rppd segments between an 80 ohm PMOS switch at vdd and an 80 ohm NMOS switch at vss, which are on only while vforce is not 00. Transmission gates connect vctrl to the 0.25, 0.5 or 0.75 vdd tap.
 
 | port | use |
 |---|---|
@@ -14,6 +14,9 @@ up and dn each go through a NAND with cp_en, then an inverter and a transmission
 | ibias | 20 uA from mlc_bias |
 
 ## Results
+
+The table below is of the previous drivers with cross-coupled pairs across the switch gates. The current, force and supply rows come from the bias and array section, which did not change. The NMOS switch fingers have since gone from 1.5u to 1u, and the current rows were not rerun with them except where noted below. The offset and gain of the present drivers with the present detector are in doc/notes/pump-offset.md (attempt 2b).
+
 
 benches/blocks/cp.sp runs the pump with an ideal 20 uA bias. The up and dn inputs come from a model of the PFD built from kit cells (a nand2 and four inverters in the reset path, a nand2 and an inv_2 at each output), so the shortest pulses are near 200 ps and follow the corner. Currents are read with vctrl held by a source and one input held high. The static phase offset is the lag of fb behind ref at which the net charge in a 5 ns cycle is zero, at code 32, found between lags of -3, 0 and +3 ps. The pump gain is the slope of that charge against the lag. A second, frozen pump drives mlc_lpf and an estimate of the varactor (eight w=2u l=0.5u rfmode slices) for the force taps, their settling to 1 mV and the hold.
 
@@ -56,7 +59,7 @@ The first drivers were a NAND with cp_en, an inverter and a transmission gate of
 
 With plain drivers the offset was 37 ps at typical, with a net charge of -4.8 fC per cycle at zero lag. Probing the out and park switches separately showed why. Each side delivers charge from the moment its park switch turns off until its out switch turns off, because the current that has nowhere to go in a gap charges the switch node and then leaves through whichever switch turns on next. The up side's park gate and the down side's out gate came from the inverter, and the other two from the transmission gate, which led by about 25 ps. The down pulse was therefore 53 ps wider than the up pulse with 470 ps pulses, and about as much wider with short ones. Tuning the gate against the inverter moved the offset by only a few ps, and skewed inverters distorted the pulses.
 
-A cross-coupled pair across each side's two switch gates makes them cross together. Its PMOS width sets the offset by about 3 ps per 0.1u at typical, and 3u gives -0.13 ps. The NMOS switch fingers are three times the PMOS fingers, which keeps the charge that each side moves while it switches about equal. Gating up and dn with cp_en in the first stage shifted the offset by 14 ps and was retuned.
+A cross-coupled pair across each side's two switch gates makes them cross together. Its PMOS width sets the offset by about 3 ps per 0.1u at typical, and 3u gives -0.13 ps. The NMOS switch fingers were three times the PMOS fingers to keep the charge that each side moves while it switches about equal. They are now twice (1u against 0.5u), because with the wider fingers the pump gain stayed 5 % below the code current once the pulses were long enough to switch fully. Gating up and dn with cp_en in the first stage shifted the offset by 14 ps and was retuned.
 
 The offset does not hold at the other corners. It is 3.9 ps at slow_hot and -9.4 ps at fast_cold. It also moves with vctrl, to -27 ps at 0.8 V at fast_cold. The cause is that the up switches respond to their gates near 0.4 V and the down switches near 0.9 V, which sit asymmetrically around the crossing, and the cross-coupled race turns that into timing. Holding the offset within 2 ps at every corner will need reduced-swing gate drive, with each pair's gate levels set from its own switch node so that both pairs commutate at their crossing.
 

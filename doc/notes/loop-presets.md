@@ -24,3 +24,18 @@ With 4 ps steps the whole-loop run stopped at 40.5 ns, on the eighth reference e
 too small" at the branch of the bias supply. The same deck ran through with Gear integration at 4 ps
 and with the trapezoidal rule at 3.125 ps (50 steps an oscillator cycle). Gear damps the tank
 numerically, which would flatter the lock, so the lock deck uses the trapezoidal rule at 3.125 ps.
+
+## Progress lines stopped the lock run at 40 ns
+
+The lock run prints its simulated time every 40 ns through `stop when time > T`, a shell echo and
+`resume`. The first version set all the stop conditions before `run`. A condition stays true once its
+time has passed, so every `resume` stopped again at once, and the run ended at 40 ns with no error,
+leaving a data file one twelfth as long. Each condition is now deleted before the next one is set
+(`delete all`), and `loop.figures` fails a run whose data ends before its last reference cycle.
+
+## The divider had no operating point at slow_cold
+
+See `slow-cold-op.md`. The lock deck sets the four flip-flop outputs of mlc_tspc16 to 0 V with .ic,
+as a reset would. A 1 ns ramp of the divider supply also gave an operating point, but the divider's
+bias then took about 25 ns to come up, and fdiv toggled once in a 14 ns free run at typical, slow_hot
+and slow_cold, too late for the presets' free runs.

@@ -1,0 +1,59 @@
+# Pump static phase offset and gain
+
+The detector and pump are judged together. benches/pump.py drives the real mlc_pfd and mlc_cp with ref_buf and fdiv square waves through 200 ohm with 40 ps source edges, one detector and pump for each lag, with vctrl held by a source. The net charge per cycle is integrated in the fifth cycle. The offset is the lag of fdiv behind ref_buf at zero net charge, and the gain at a lag L is (Q(L) - Q(0)) / (L I), with I the mean of the held up and down currents.
+
+## Attempt 1: dynamic flip-flops and cross-coupled complements
+
+mlc_pfd became two dynamic flip-flops (precharged node, 6 transistors and an output inverter each) with one reset, rst = NAND(NAND(up, dn), en). en = 0 holds the reset. In mlc_cp the cross-coupled inverter pairs across the switch gates were removed. Each side now makes a complementary pair (u_on, u_off) from up with cross-coupled NANDs, which are both high for one gate delay at each edge, so each switch pair turns its new switch on before the old one off. The up side drives its PMOS gates through one inverter each and the down side its NMOS gates through two. The intent is that each gate's threshold enters the start and the end of a pulse alike, so the width at both switch pairs is set by the same complementary pair.
+
+Result at typical, code 32, vctrl 0.6 V (schematic, run `build/runs/pump/try1/c32_v060`):
+
+| figure | before (first loop) | attempt 1 |
+|---|---|---|
+| static phase offset (ps) | 52.6 | -8.7 |
+| gain ratio over lags of 1 to 50 ps | 5.6 near zero | 1.70 to 2.71 |
+| up against down current (%) | | 0.02 |
+| code current (uA) | 107.8 | 107.8 |
+| change of charge from cycle 4 to 5 (fC) | | 0.30 |
+
+The offset is a quarter of the first loop's but four times the 2 ps target, and the gain is still well above the code current, with a charge slope near 0.29 fC/ps around zero lag against 0.108 fC/ps for the code current. The cause was not found in the time available. The charge from -50 to +50 ps rises by 18.4 fC (1.7 times I), so the late pulse probably shrinks as the lag grows, or the switch nodes carry charge from one edge into the next. The next step is to probe the u_on and u_off widths of the late side and the switch node su against the lag.
+
+Slow_hot and fast_cold, the other codes and the other vctrl levels were not run.
+
+The deck with eleven detectors and pumps takes 12 minutes at 1 ps steps, so the default nine points at one corner take about 36 minutes with three runs side by side. Fewer lags for each deck or 2 ps steps are needed before the bench goes to the lock benches.
+
+## Simulation speed
+
+A 10 ns and a 3 ns free run of the whole loop (benches/loop.py deck, m64, band 15, vctrl 0.6 V, icp 32, pump frozen, en tied high in the PFD instance), one core each at typical, took 41.3 s and 23.1 s, so 2.6 s per simulated ns (run `build/runs/pump/speed`). The first loop took 3.2 s/ns in the same kind of run. The lock run itself was not timed.
+
+## Attempt 2: cause of the excess gain
+
+We probed attempt 1 at typical, code 32 and 0.6 V with one detector and pump for each of the lags -20, -5, 0, 5 and 20 ps, saving the switch gates and the switch nodes (run `build/runs/pump_helper/p2`). The detector itself was fine. Its shortest pulse at the pump inputs was 225 ps, both outputs fell within 0.7 ps of each other, and the difference of the two widths followed the lag.
+
+The pulses were lost inside the pump. In each complementary pair, u_off falls three gate delays after up rises (it waits for u_on) and rises one gate delay after up falls, so it was low for only 91 ps of the 225 ps pulse. The NAND3 behind it never pulled it below 0.11 to 0.26 V in that time. The down side's two inverters made a runt of it at nd_park, which reached 0.42 V at zero lag, 0.59 V at +5 ps and only 0.86 V at +20 ps, but a full swing at -20 ps. The time for which each park switch was off therefore grew about twice as fast as its pulse. The gate crossings show it directly: from zero lag to +20 ps the up pair's on time grew by 23.8 ps and the down pair's shrank by 13.7 ps, 37.5 ps of difference for 20 ps of lag.
+
+## Attempt 2a: longer shortest pulse
+
+Two inverters of l=0.3u were placed in mlc_pfd between NAND(up, dn) and the reset gate. They add about 190 ps, so the shortest pulse is 430 ps at typical and 310 ps at fast_cold at the pump inputs, and every switch gate in the pump completes its swing (runs `p2a_typ`, `p2a_fc`). mlc_cp did not change. en still acts on the reset gate directly, so en = 0 resets both halves at once.
+
+| corner, code, vctrl | offset (ps) | gain ratio | lags (ps) | mismatch (%) |
+|---|---|---|---|---|
+| typical, 32, 0.6 V | -5.80 | 0.946 to 0.955 | ±5, ±20 | 0.017 |
+| typical, 20, 0.6 V | -1.34 | 0.936 to 0.947 | ±1, ±20 | 0.44 |
+| typical, 48, 0.6 V | -6.77 | 0.953 to 0.964 | ±1, ±20 | 0.067 |
+| fast_cold, 32, 0.6 V | -9.09 | 0.907 to 0.919 | ±5, ±20 | 0.001 |
+
+Runs are in `build/runs/pump_helper/try2a`. The gain is now within 10 % of the code current at every point measured. The offset is not a fixed time. The net charge at zero lag grows with the code current, roughly as I times 10 ps less 0.6 fC, so it comes from charge that the switch gate edges move rather than from the widths of the gate pulses. The effective pulse widths from the gate thresholds agree within 0.2 ps between the two sides at fast_cold.
+
+## Attempt 2b: smaller NMOS switches and a slower nd_out fall
+
+Two changes to mlc_cp were first tried separately at typical, code 32 and 0.6 V (lags -5, 0, 5 and 20 ps). Narrowing the NMOS switch fingers from 1.5u to 1u (the replica finger with them) moved the offset to -4.14 ps and raised the gain to 0.974 to 0.982 (run `e1`). A 1.4u pull-down in place of 2u in the nd_out driver widens the down pulse and moved the offset to -2.42 ps (run `v1`). Attempt 2b has both.
+
+| corner, code, vctrl | offset (ps) | gain ratio | lags (ps) | mismatch (%) |
+|---|---|---|---|---|
+| typical, 20, 0.6 V | 3.69 | 0.937 to 0.969 | ±1, ±50 | 0.46 |
+| typical, 48, 0.6 V | -2.85 | 0.947 to 0.981 | ±1, ±50 | 0.093 |
+| slow_hot, 32, 0.6 V | 1.37 | 0.956 to 0.978 | ±1, ±50 | 0.27 |
+| fast_cold, 32, 0.6 V | -5.05 | 0.893 to 0.940 | ±1, ±50 | 0.001 |
+
+Runs are in `build/runs/pump_helper/c1` (the same netlist as `try2b`). The gain misses its limit only at fast_cold and +50 ps (0.893). The offset is within 2 ps only at slow_hot. It still moves with the code, from 3.7 ps at code 20 to -2.9 ps at code 48 at typical, which the driver size cannot fix because it shifts every code by the same time. A charge of about -0.75 fC at zero lag that does not scale with the current is left, and it is about 11 ps at code 20.
