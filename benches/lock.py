@@ -57,12 +57,12 @@ def parallel(job, items):
         return list(pool.map(job, items))
 
 
-def free_run(mode, presets, where):
+def free_run(mode, presets, where, stop=FREE_STOP):
     """The whole loop with the reference held low, the PFD held reset and the pump parked.
 
     Gives the free-running frequency, the tank's rising crossings and the fdiv edges. Up to the first
     reference edge the lock run is this same circuit, so these times hold there too."""
-    text = loop.deck(mode, presets, FREE_STOP, 0, data="free.txt", title="free-running loop, pump parked",
+    text = loop.deck(mode, presets, stop, 0, data="free.txt", title="free-running loop, pump parked",
                      pump_enabled=False)
     sim.run(text, where, "free")
     time, values = measure.read_columns(where / "free.txt", loop.COLUMNS)
@@ -232,7 +232,8 @@ def main():
         balance = beta * mode.f_ref * mode.f_osc * residual
         presets = replace(presets, inj_dly=code, vctrl=vctrl + balance / kvco)
         stage("free run at the lock presets")
-        final = free_run(mode, presets, where / "presets" / "final")
+        # long enough for a whole fdiv period after the oscillator has settled, and the first pulse
+        final = free_run(mode, presets, where / "presets" / "final", FREE_SETTLED + 1 / mode.f_ref + 2e-9)
         start = reference_start(mode, final, blocks, code)
         presets = replace(presets, ref_start=start)
         expected = float(np.interp(start + loop.RISE / 2, final["time"], final["vctrl_trace"]))

@@ -178,7 +178,7 @@ xdq_n1 d_onb d_on vss vss sg13_lv_nmos w=1u l=0.13u
 xdq_p2 d_offb d_off vdd vdd sg13_lv_pmos w=2u l=0.13u
 xdq_n2 d_offb d_off vss vss sg13_lv_nmos w=1u l=0.13u
 * nd_out falls through a 1.4u pull-down, which holds the down pulse about 3 ps longer and centres the
-* static phase offset between codes 20 and 48.
+* static phase offset between codes 20 and 48 at typical.
 xdr_p1 nd_out d_onb vdd vdd sg13_lv_pmos w=4u l=0.13u
 xdr_n1 nd_out d_onb vss vss sg13_lv_nmos w=1.4u l=0.13u
 xdr_p2 nd_park d_offb vdd vdd sg13_lv_pmos w=4u l=0.13u

@@ -35,7 +35,7 @@ xb_n3 both dn b_k vss sg13_lv_nmos w=1u l=0.13u
 xb_n4 b_k up vss vss sg13_lv_nmos w=1u l=0.13u
 
 * reset delay, l=0.3u inverters for about 190 ps
-* This stretches the shortest pulse to about 420 ps at typical, so that every switch gate in the pump
+* This stretches the shortest pulse to about 430 ps at typical, so that every switch gate in the pump
 * completes its swing before the reset edge arrives.
 xdl_p1 both_c both vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 xdl_n1 both_c both vss vss sg13_lv_nmos w=0.3u l=0.3u

@@ -15,7 +15,7 @@ Each side makes a complementary pair from its input with cross-coupled NANDs (u_
 
 ## Results
 
-The table below is of the previous drivers with cross-coupled pairs across the switch gates. The current, force and supply rows come from the bias and array section, which did not change. The NMOS switch fingers have since gone from 1.5u to 1u, and the current rows were not rerun with them except where noted below. The offset and gain of the present drivers with the present detector are in doc/notes/pump-offset.md (attempt 2b).
+The table below is of the previous drivers with cross-coupled pairs across the switch gates. The current, force and supply rows come from the bias and array section, which did not change. The NMOS switch fingers have since gone from 1.5u to 1u, and only the typical column was rerun with them (see below the table). The offset and gain of the present drivers with the present detector are in doc/notes/pump-offset.md (attempt 2b).
 
 
 benches/blocks/cp.sp runs the pump with an ideal 20 uA bias. The up and dn inputs come from a model of the PFD built from kit cells (a nand2 and four inverters in the reset path, a nand2 and an inv_2 at each output), so the shortest pulses are near 200 ps and follow the corner. Currents are read with vctrl held by a source and one input held high. The static phase offset is the lag of fb behind ref at which the net charge in a 5 ns cycle is zero, at code 32, found between lags of -3, 0 and +3 ps. The pump gain is the slope of that charge against the lag. A second, frozen pump drives mlc_lpf and an estimate of the varactor (eight w=2u l=0.5u rfmode slices) for the force taps, their settling to 1 mV and the hold.
@@ -38,6 +38,8 @@ benches/blocks/cp.sp runs the pump with an ideal 20 uA bias. The up and dn input
 | ladder current while forcing (uA) | 29.9 | 25.2 | 35.2 |
 | supply, code 32 parked / switching (uA) | 158 / 224 | 157 / 218 | 160 / 227 |
 | supply, code 63 parked (uA) | 256 | 249 | 260 |
+
+benches/blocks/cp.sp was rerun at typical with the 1u NMOS fingers (`build/runs/pump_helper/block_cp`). The currents, mismatches, force taps, settling and drift stay close to the typical column above, for example 107.70 / 107.72 uA at code 32, 103.9 uA for the up current at 0.2 V, 21.9 % worst mismatch at code 63, taps at 0.2513, 0.4999 and 0.7483 of vdd and a frozen drift of 3 uV. Its PFD model still makes pulses near 200 ps, shorter than the pump now expects from mlc_pfd, so its offset (-10.6 ps at 0.6 V, -23.9 ps at 0.4 V, -12.0 ps at 0.8 V) and gain (70 uA) show the short-pulse behaviour and are not figures of the pump with mlc_pfd. Slow_hot and fast_cold were not rerun.
 
 At typical the pump draws 0.27 mW at code 32 while switching and 0.31 mW parked at code 63. The worst mismatch at codes 24 and 63 sits at the top of the range. At code 63 the 4u PMOS switch needs its source near 0.85 V to carry 210 uA with its gate at ground, which squeezes the PMOS cascode once vctrl passes about 0.8 V, and at slow_hot (1.14 V) code 63 is already 4 % apart at 0.6 V. Codes up to 32 stay within 0.6 % from 0.3 to 0.9 V at every corner except code 24 at slow_hot (5.5 %).
 

@@ -51,9 +51,24 @@ Two changes to mlc_cp were first tried separately at typical, code 32 and 0.6 V 
 
 | corner, code, vctrl | offset (ps) | gain ratio | lags (ps) | mismatch (%) |
 |---|---|---|---|---|
+| typical, 32, 0.6 V | -1.08 | 0.945 to 0.979 | ±1, ±20, ±50 | 0.017 |
 | typical, 20, 0.6 V | 3.69 | 0.937 to 0.969 | ±1, ±50 | 0.46 |
 | typical, 48, 0.6 V | -2.85 | 0.947 to 0.981 | ±1, ±50 | 0.093 |
 | slow_hot, 32, 0.6 V | 1.37 | 0.956 to 0.978 | ±1, ±50 | 0.27 |
 | fast_cold, 32, 0.6 V | -5.05 | 0.893 to 0.940 | ±1, ±50 | 0.001 |
+| typical, 32, 0.3 V | -41.2 | 0.617 to 0.643 | ±1, ±50 | 0.011 |
+| typical, 32, 0.9 V | 9.18 | 0.872 to 0.903 | ±1, ±50 | 0.026 |
 
-Runs are in `build/runs/pump_helper/c1` (the same netlist as `try2b`). The gain misses its limit only at fast_cold and +50 ps (0.893). The offset is within 2 ps only at slow_hot. It still moves with the code, from 3.7 ps at code 20 to -2.9 ps at code 48 at typical, which the driver size cannot fix because it shifts every code by the same time. A charge of about -0.75 fC at zero lag that does not scale with the current is left, and it is about 11 ps at code 20.
+Runs are in `build/runs/pump_helper/c1` and `try2b` (the same netlist). At 0.6 V the gain misses its limit only at fast_cold and +50 ps (0.893), and the offset is within 2 ps only at slow_hot. The offset still moves with the code, from 3.7 ps at code 20 to -2.9 ps at code 48 at typical, which the driver size cannot fix because it shifts every code by the same time. A charge of about -0.75 fC at zero lag that does not scale with the current is left, and it is about 11 ps at code 20.
+
+Away from 0.6 V the pump is far off both targets. At 0.3 V the offset is -41 ps and the gain 0.62, with the gain as low at ±1 ps as at ±50 ps, and the charge changes by 0.52 fC from the fourth cycle to the fifth. Attempt 2a is worse there (gain 0.56 to 0.59, no zero of the charge between -50 and +50 ps, run `a2`), so this belongs to the pump core and not to the 2b sizes. Attempt 1 was never run at 0.3 V. The probe at 0.3 V (run `p2b_v030`) shows full gate swings, but the parking node sits at 0.305 to 0.310 V at zero lag and at 0.297 to 0.303 V at +50 ps, so the follower lets it move with the net charge that it has to supply, which is the code current times the lag each cycle. We think every change from park to out then moves the charge of su and sd (with the large cascode drains on them) by the difference between the parking node and vctrl, in proportion to the lag. A run with the parking node held at vctrl by an ideal source in place of the follower output confirms that the follower is the cause (run `ideal`, typical, code 32, 0.3 V). The offset became 1.98 ps, the gain 1.062 to 1.072 and the change from the fourth cycle to the fifth 0.002 fC, against -41.2 ps, 0.62 and 0.52 fC with the follower. The follower has one unit (3.37 uA) in each tail, which is small against the 108 uA that it parks.
+
+## Attempt 2c: stronger follower, not kept
+
+Four units in each follower tail in place of one (run `build/runs/pump_helper/c2`, typical, code 32) moved the 0.3 V point to an offset of -35.2 ps and a gain of 0.696 to 0.722, and the 0.9 V point to 22.2 ps and 0.900 to 0.935. The gain improved at both ends, but the offset at 0.9 V became worse than with attempt 2b (9.18 ps), so the follower went back to one unit. A stiffer parking node needs more than tail current, for example a second gain stage or a follower that sees the switch nodes, and it was not tried.
+
+## State after attempt 2
+
+Attempt 2b is in circuits/. It is better than attempt 1 at every point where both were measured, and at typical, code 32 and 0.6 V the offset went from -8.7 ps to -1.08 ps and the gain from 1.70 to 2.71 to 0.945 to 0.979. It does not meet the targets across the range. The offset is within 2 ps only at code 32 and 0.6 V at typical and slow_hot. It is 3.7 and -2.9 ps at codes 20 and 48, -5 ps at fast_cold, -41 ps at 0.3 V and 9 ps at 0.9 V. The gain is within 10 % at 0.6 V except at fast_cold and +50 ps (0.893), and it falls to 0.87 at 0.9 V and 0.62 at 0.3 V. Slow_hot and fast_cold were run only at code 32 and 0.6 V, and codes 20 and 48 only at typical and 0.6 V.
+
+mlc_pfd has 30 transistors (26 before) and mlc_cp is unchanged at 168. The two new PFD nodes are ordinary inverter outputs with l=0.3u devices. The whole-loop lock run was not timed with these cells. benches/blocks/pfd.sp and benches/blocks/cp.sp run with them at typical (runs `block_pfd`, 36 s, and `block_cp`, 3 min).
