@@ -14,8 +14,10 @@ import sim
 # The bench runs the reference at 500 MHz to save time. The decision is held long before the inputs fall.
 PERIOD = 2e-9
 EDGE = 50e-12
-SPAN_PS = 32.0
-STEPS = 11
+# Source lags span +-64 ps, because under mismatch the receiver and the fdiv inverters alone can skew
+# the pins by about 28 ps (sample 19 at slow_hot). Twelve halvings resolve 0.03 ps.
+SPAN_PS = 64.0
+STEPS = 12
 
 DECK = """mlc_bbpd arbiter offset, one mismatch sample
 * cells: mlc_refbuf mlc_pulsegen mlc_lockdet mlc_bbpd
@@ -113,7 +115,8 @@ def mismatch_header():
                           r"\1_mismatch", sim.header())
     if count == 0:
         raise sim.SimError("no MOS corner section in the model lines to switch to mismatch")
-    return text
+    # signoff's model lines carry a seed of their own, which would give every sample the same draw
+    return re.sub(r"(?im)^\s*\.option\s+seed\s*=\s*\S+\s*$\n?", "", text)
 
 
 def sample(folder, seed, models=None):

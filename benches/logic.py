@@ -70,6 +70,11 @@ def state_cycles(mode):
             "align": align, "locked": 4000, "fail": 1000}
 
 
+def quiet_inputs(dut):
+    for name in ("clk_logic", "fdiv", "early", "in_window", "reg_addr", "reg_wdata", "reg_we"):
+        getattr(dut, name).value = 0
+
+
 def unknown_count(dut):
     return sum(1 for name in OUTPUTS if not getattr(dut, name).value.is_resolvable)
 
@@ -131,13 +136,7 @@ class Bench:
 
         dut = self.dut
         dut.rst_n.value = 0
-        dut.clk_logic.value = 0
-        dut.fdiv.value = 0
-        dut.early.value = 0
-        dut.in_window.value = 0
-        dut.reg_addr.value = 0
-        dut.reg_wdata.value = 0
-        dut.reg_we.value = 0
+        quiet_inputs(dut)
         await Timer(20, unit="ns")
         dut.rst_n.value = 1
         self.plant.time = 20e-9
@@ -539,13 +538,7 @@ async def reset_case(bench, case, name):
 async def reset_test(dut):
     from cocotb.triggers import Timer
 
-    dut.clk_logic.value = 0
-    dut.fdiv.value = 0
-    dut.early.value = 0
-    dut.in_window.value = 0
-    dut.reg_addr.value = 0
-    dut.reg_wdata.value = 0
-    dut.reg_we.value = 0
+    quiet_inputs(dut)
     dut.rst_n.value = 0
     await Timer(1, unit="ns")
     unknown = unknown_count(dut)

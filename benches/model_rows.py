@@ -62,13 +62,13 @@ def main():
     print(f"model: corner {sim.corner()['name']}", flush=True)
     rows = {}
     try:
-        with ThreadPoolExecutor(1) as pool:
+        with ThreadPoolExecutor(3) as pool:
             lock.stage(f"arbiter under mismatch, {ARBITER_SAMPLES} samples, beside the rest")
             spread = pool.submit(arbiter.measure, where / "arbiter", ARBITER_SAMPLES, 1, ARBITER_WORKERS)
+            modes = {name: pool.submit(mode_rows, mode, where / name) for name, mode in loop.MODES.items()}
             lock.stage("delay line codes")
             pulse, _ = injection.delay_sweep(where / "delay")
-            for name, mode in loop.MODES.items():
-                rows[name] = mode_rows(mode, where / name)
+            rows = {name: future.result() for name, future in modes.items()}
             mismatch = spread.result()
     except (sim.SimError, ValueError, KeyError) as failure:
         sys.exit(f"model: {failure}")

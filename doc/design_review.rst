@@ -169,28 +169,33 @@ with their numbers, and the lock runs are recorded in ``doc/lock-runs.rst``.
        29.5 ps after ref_buf (typical / slow_hot / fast_cold), while the logic aligns on the arbiter,
        whose zero is near 0 ps. The pump would then hold the free-running frequency far from 32 fref.
      - high
-     - mlc_pfd is now two dynamic flip-flops with one reset and an enable, and mlc_cp drives each
-       switch pair from its own complementary pair. The offset fell to about a quarter, but not to
-       2 ps, and the gain is still about twice the code current (``doc/notes/pump-offset.md``). The
-       lock bench now aligns on the arbiter's zero, as the logic does, and parks vctrl where the
-       pump's offset is balanced by the injection.
+     - mlc_pfd is now two dynamic flip-flops with one reset, an enable and a 190 ps reset delay,
+       and mlc_cp drives each switch pair from its own complementary pair (attempt 2b in
+       ``doc/notes/pump-offset.md``). At the trim's code and vctrl the offset is -11.1 / 2.7 / -2.6 ps
+       in m64 and -0.6 / -0.5 / -2.7 ps in m50 (typical / slow_hot / fast_cold). It grows at low
+       vctrl, where the parking node's follower gives way. The lock bench now aligns on the
+       arbiter's zero, as the logic does, and parks vctrl where the injection balances the pump's
+       offset.
      - The model bench's pump runs at the trim's code and vctrl in each mode (project rows
        pump_offset, pump_gain and timing_budget, open). Lock rows of loop64 and loop50.
    * - L2
      - The lock run took 4.6 to 5.1 s per simulated ns with three side by side, and CI took 55 to
        96 minutes for one mode.
      - high
-     - Leaner PFD and pump (2.6 s/ns in a frozen free run, against 3.2). The pump bench steps at
-       3 ps, the arbiter's mismatch samples run once a corner in the model bench rather than in
-       each lock bench, and .ci/run prints each stage's wall time.
+     - The pump bench steps at 3 ps, the arbiter's mismatch samples run once a corner in the model
+       bench rather than in each lock bench, the longest benches start first, and .ci/run prints
+       each stage's wall time. The lock transient still runs at 3.8 to 4.3 s/ns with six side by
+       side, and .ci/run took 84 minutes (``doc/lock-runs.rst``).
      - CI stage times; ``doc/notes/loop-presets.md``; open row ``lock_run_time``.
    * - L3
      - At ss, 1.14 V, -40 C with wcs passives the whole loop had no operating point.
      - high
      - The cause is mlc_tspc16's dynamic nodes, held only by leakage while ck_cmos is static. The
-       lock deck sets the divider's flip-flop outputs with .ic, as a reset would. A reset in the
-       divider itself is not designed yet.
-     - ``doc/notes/slow-cold-op.md``; free run at slow_cold in ``doc/crossings.rst``.
+       lock deck sets the divider's flip-flop outputs with .ic, as a reset would, which gave the
+       deck its operating point with the PFD before its reset delay. With the reset delay the slow_cold
+       free run fails again, so the case is open. A reset in the divider itself is not designed yet.
+     - ``doc/notes/slow-cold-op.md``; free run at slow_cold in ``doc/crossings.rst``; open rows
+       ``crossings`` and ``tspc16_reset``.
    * - L4
      - The tank bench loaded the tank with stand-ins.
      - medium
@@ -212,7 +217,7 @@ with their numbers, and the lock runs are recorded in ``doc/lock-runs.rst``.
      - ``make lock`` printed nothing for an hour.
      - low
      - The lock bench prints each stage and the simulated time every 40 ns.
-     - any ``make lock`` run.
+     - any ``make lock`` run; ``doc/notes/loop-presets.md`` has the first version's failure.
    * - L8
      - A phase window of 78 ps can't be seen by logic at fref/2.
      - medium
@@ -229,9 +234,10 @@ with their numbers, and the lock runs are recorded in ``doc/lock-runs.rst``.
      - The operating point could leave the PFD's dn set, so the pump ran before the first reference
        edge and vctrl started 151 mV from its preset.
      - high
-     - The PFD's en holds it reset until half a reference period before the first edge, and the
-       pump's cp_en rises on that edge. The lock bench prints vctrl at the first edge and fails the
-       run when it is more than 1 mV from the preset.
+     - The PFD's en holds it reset at the operating point, and the pump's cp_en rises on the first
+       reference edge. The lock bench prints vctrl at the first edge beside the same instant of a
+       free run at the same presets, and fails the run when the two differ by more than 1 mV. The
+       oscillator's start-up moves vctrl by about 1.5 mV through the varactor in both runs.
      - every lock run (vctrl_first_edge).
 
 Review of the next step
@@ -250,9 +256,11 @@ Review of the next step
      - The pump's gain near zero lag was five to six times its code current, so the trimmed loop
        would sit near 4 MHz with about 40 degrees of margin.
      - high
-     - The new drivers bring it to about twice the code current, not yet within 10 %. The model
-       takes the measured gain at plus and minus 5 ps, so the bandwidth and margin rows show its
-       effect.
+     - The PFD's reset delay lets every switch gate finish its swing, and the gain came to 0.83 to
+       0.97 of the code current at the trim's code and vctrl, within 10 % except m64 at typical
+       (0.83 at 0.45 V). The model takes the measured gain at plus and minus 5 ps, and the bandwidth
+       is 0.76 to 1.07 MHz with 62 degrees of margin. With this pump the lock runs ring about lock
+       at typical and slow_hot (``doc/notes/lock-ringing.md``).
      - model bench: bandwidth, margin and pump_gain rows (open).
    * - N2
      - In settled lock the pump holds fdiv at its own zero, so a frozen-pump read of the arbiter sees
@@ -269,7 +277,7 @@ Review of the next step
    * - N4
      - The speed aim was set on frozen free runs, not on the lock run.
      - high
-     - The lock run's own rate is read from its progress lines and recorded.
+     - The lock run's own rate is measured in the sign-off run and recorded.
      - ``doc/lock-runs.rst``; open row ``lock_run_time``.
    * - N5
      - The check of vctrl inside the force-tap window can't be made on silicon.

@@ -20,31 +20,40 @@ keeps the free-running frequency on 32 fref, so the injection only has to correc
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), from the benches of
-`signoff run signoff/mainlane_clock.toml`. Figures marked "not built" have no bench yet and stand in
-`signoff/pending`.
+`signoff run signoff/mainlane_clock.toml` in `.ci/run` on a clean clone of commit f2e4594, except the
+m50 lock run at typical (commit c946b04, see `doc/lock-runs.rst`). Rows that miss, and figures
+marked "not built", stand in `signoff/pending` with their reasons.
 
-| row | limit | typical | slow_hot | fast_cold | run |
+| row | limit | typical | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|
-| tuning below / above 6.4 GHz | at least 5 % | 9.1 / 10.1 % | 12.8 / 7.4 % | 5.7 / 12.5 % | tank |
-| tuning below / above 5.0 GHz | at least 5 % | 8.6 / 9.7 % | 11.5 / 7.3 % | 5.7 / 12.0 % | tank |
-| overlap of adjacent codes, m64 / m50 | at least 30 % | 140 / 138 % | 110 / 115 % | 168 / 156 % | tank |
-| start-up gain gm Rp, switch on | over 1 | 2.11 | 1.54 | 2.60 | tank |
-| lock from a 90 degree step, m64 | at most 40 cycles | 15 | 20 | 13 | loop64 |
-| cycles held after lock, m64 | at least 40 | 85 | 80 | 87 | loop64 |
-| reference spur at the tank, m64 | at most -40 dBc | -37.8 dBc | -42.8 dBc | -37.9 dBc | loop64 |
-| power, m64, loop with four loaded drivers | at most 30 mW (typical) | 20.9 mW | 17.1 mW | 26.5 mW | loop64 |
+| tuning below / above 6.4 GHz | at least 5 % | 9.9 / 8.8 % | 13.4 / 6.1 % | 6.6 / 11.1 % | tank |
+| tuning below / above 5.0 GHz | at least 5 % | 9.3 / 8.5 % | 12.2 / 6.1 % | 6.5 / 10.7 % | tank |
+| overlap of adjacent codes, m64 / m50 | at least 30 % | 143 / 140 % | 112 / 118 % | 169 / 160 % | tank |
+| start-up gain gm Rp, m64 | over 1 | 2.06 | 1.51 | 2.55 | tank |
+| lock from a 90 degree step, m64 | at most 40 cycles | 100 (rings) | 100 (rings) | 38 | loop64 |
+| cycles held after lock, m64 | at least 40 | 0 | 0 | 62 | loop64 |
+| reference spur at the tank, m64 | at most -40 dBc | -33.4 dBc | -32.7 dBc | -40.8 dBc | loop64 |
+| lock / held, m50 | at most 40 / at least 40 | 58HELD | 100 / 0 (rings) | 30 / 70 | loop50 |
+| reference spur at the tank, m50 | at most -40 dBc | -37.7DBC | -42.0 dBc | -38.3 dBc | loop50 |
+| power, m64, loop with four loaded drivers | at most 30 mW (typical) | 20.9 mW | 17.1 mW | 26.4 mW | loop64 |
+| tracking-loop bandwidth, m64 / m50 | 0.75 to 1.25 MHz | 0.76 / 1.07 MHz | 1.03 / 1.07 MHz | 0.97 / 1.00 MHz | model |
+| phase margin, m64 / m50 | at least 55 degrees | 61.7 / 62.7 | 62.7 / 62.7 | 62.7 / 62.7 | model |
+| cold start, m64 / m50 | at most 200 us | 154 / 171 us | 154 / 171 us | 154 / 171 us | model |
+| pump offset at the trim, m64 / m50 | within 2 ps (own row) | -11.1 / -0.6 ps | 2.7 / -0.5 ps | -2.6 / -2.7 ps | model |
+| logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 21, 0 | | | logic |
 | quadrature error, duty | 2 degrees, 50 +- 2 % | not built | | | qdiv |
-| lock, hold and spur, m50 | as m64 | not built | | | loop50 |
-| jitter, bandwidth, margin, cold start | | not built | | | model |
+| jitter, supply jitter, model against lock run | | not built | | | model, loop |
 
-The lock run starts from presets that loop64 finds at the corner from free runs of the whole loop
-(bank code and vctrl within 20 ppm of 32 fref), the pump code from the trim rule, and inj_dly from
-the delay line sweep and the injection's per-pulse transfer. At typical the injection's beta is 0.18
-(lock range 5.8 MHz), and the power splits into 4.8 mW for the oscillator, 4.1 mW for the divider and
-converter, 11.3 mW for the four drivers, 0.2 mW for the reference path and 0.6 mW for the pump and
-bias.
+"Rings" means the loop reached lock and then oscillated about it by 20 to 30 degrees at 3 to 4 MHz
+(`doc/notes/lock-ringing.md`). Bandwidth and margin are those of the tracking loop with injection
+off, from the measured Kvco at the preset and the pump's measured gain at plus and minus 5 ps of lag.
+Cold start is counted through the logic's own windows, without a Kvco retry, which no corner needed.
+At typical in m64 the power splits into about 4.8 mW for the oscillator, 4.1 mW for the divider and
+converter, 11.3 mW for the four drivers and the rest for the reference path, pump, detectors and bias.
 
-![lock transient](doc/plots/lock64_typical.png)
+![lock transient at typical, ringing](doc/plots/lock64_typical.png)
+
+![lock transient at fast_cold](doc/plots/lock64_fast_cold.png)
 
 ![tuning ranges](doc/plots/tuning_typical.png)
 
@@ -66,33 +75,43 @@ clock inputs of the eight samplers and 300 um of wire that load each driver in e
 | mlc_cml2cmos | CML to rail-to-rail | i_p i_n ck_cmos |
 | mlc_tspc16 | divide-by-16 | ck_cmos fdiv |
 | mlc_tspc2 | reference divide-by-2 for the logic | ref_buf clk_logic |
-| mlc_pfd | phase-frequency detector of kit flip-flops | ref_buf fdiv up dn |
+| mlc_pfd | phase-frequency detector, two dynamic flip-flops with a delayed reset and an enable | ref_buf fdiv en up dn |
 | mlc_bbpd | arbiter for the injection alignment | ref_buf fdiv early |
+| mlc_lockdet | phase window of about +-40 ps for the lock detector, one sample a cycle | ref_buf fdiv en in_window |
 | mlc_cp | charge pump, 6-bit current, freeze and force taps | up dn icp5..0 cp_en vforce1 vforce0 vctrl ibias |
 | mlc_lpf | passive second-order filter returned to vdd | vctrl |
 | mlc_bias | beta multiplier and V/R reference, 20 uA outputs | en ib_vco ib_inj ib_qdiv ib_cp ib_drv0..3 |
 | mlc_driver | CML output driver | in_p in_n out_p out_n ibias |
 
-The calibration and lock logic is not built yet; the rules it must follow are in `doc/logic.rst`.
-The design review and the cases it raised are in `doc/design_review.rst`, and each design failure met
-so far has a short note in `doc/notes/`.
+The calibration and lock logic is synthesisable SystemVerilog in `rtl/` (mlc_logic with its
+sequencer, register block, counter and synchronisers), clocked by clk_logic at fref/2.
+`doc/logic.rst` gives its start-up sequence, its rules and its register map. The phase-domain model
+in `model/` holds the tracking loop, the calibration's windows and trim, the plant that the logic
+bench closes its loops around, the counter-based Kvco estimator and the jitter integrator. The noise
+part of the model is not built yet. The design review and the cases it raised are in
+`doc/design_review.rst`, the lock runs in `doc/lock-runs.rst`, the crossing corners in
+`doc/crossings.rst`, and each design failure met so far has a short note in `doc/notes/`.
 
 ## Running it
 
-The project needs ngspice 45 with its OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11
-with NumPy, SciPy, matplotlib and pytest, and `signoff`, the project's sign-off tool, which judges
-every bench against the specification's limits. Only a run that ends in SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45 with its OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
+Verilog 13, Python 3.11 with the packages pinned in `requirements.txt`, and `signoff`, the project's
+sign-off tool, which judges every bench against the specification's limits. Only a run that ends in
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`. Every make target that runs Python installs the pinned packages first.
 
 ```
-make lock      # the typical lock run of the 6.4 GHz mode, with its plot in doc/plots/
+make lock      # whole-transistor lock run from a 90 degree step: make lock MODE=m50 CORNER=slow_hot
 make test      # the unit tests (pytest)
 ```
 
-A lock run simulates about 640 kit devices for 505 ns at 3.125 ps a step and takes about an hour of
-one thread per corner, so the whole sign-off run takes about an hour and a half on 8 cores.
+A lock run first finds the presets that the logic would leave at its corner from free runs of the
+whole loop and from block runs, then simulates the whole loop, about 700 kit devices, for 100
+reference cycles at 3.125 ps a step. It prints each stage as it starts and the simulated time every
+40 ns, and it takes 45 to 60 minutes of one thread, more with other runs beside it.
 
-`make tables` rebuilds the sizing tables in `build/sizing/`, `make tank CORNER=slow_hot` runs the
-oscillator bench at a corner, `make behavioural` runs the behavioural loop, and `make signoff` runs
-`signoff run signoff/mainlane_clock.toml` whole. CI (`.ci/run`) installs the Python packages, builds
-the tables, runs the tests and the whole sign-off run, and prints `signoff/pending`.
+`make tank CORNER=slow_hot` runs the oscillator bench at a corner, `make model` the model rows,
+`make logic` the logic bench, `make crossings` the block benches, tank bench and a free run at the
+crossing corners (outside CI), and `make signoff` the whole sign-off run. CI (`.ci/run`) installs the
+packages, builds the sizing tables, runs the tests and the whole sign-off run, prints the wall time
+of each stage, and prints `signoff/pending`.

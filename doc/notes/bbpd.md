@@ -38,3 +38,28 @@ At typical the decision is right at plus and minus 1 ps, the offset is 0 and the
 ## How the spread was run
 
 Each sample is one ngspice run with the kit's mos_tt_mismatch section and `.option seed=N` for N = 1 to 32 (`set rndseed` is ignored by this ngspice). The inputs are driven through 300 Ohm from 40 ps ramps, so that no driver mismatch enters. The offset of a sample is the mean of two bisections of the fdiv lead, one from each held state, to 0.016 ps.
+
+## Mismatch samples under signoff were all the same
+
+In the first sign-off run with 20 mismatch samples a corner (commit f2e4594) every sample gave the same
+offset, with a spread of 1e-16 ps. signoff's model lines carry `.option seed=1`, and it took
+precedence over each sample's own `.option seed`. benches/arbiter.py now drops the seed line from the
+model lines it switches to the mismatch sections. A scratch rerun of two samples with the line
+dropped gave 2.72 and -0.43 ps, against 3.30 ps for both before.
+
+## Source span
+
+With the seeds working, sample 19 at slow_hot stopped the bench: the bisection of the source lag ran
+to the edge of its +-32 ps span, while the offset at the pins was 4.3 ps. Under mismatch the receiver
+and the fdiv inverters skew the pins by about 28 ps for that sample. The span is now +-64 ps with one
+more halving, which keeps 0.03 ps of resolution. The offsets without mismatch (1.174 / 1.218 /
+0.799 ps at typical / slow_hot / fast_cold) came out the same as with the old span.
+
+| corner | mean (ps) | rms (ps) | mean plus 3 sigma (ps) | worst sample (ps) |
+|---|---|---|---|---|
+| typical | 1.25 | 1.94 | 7.06 | 3.98 |
+| slow_hot | 1.31 | 2.86 | 9.90 | 6.36 |
+| fast_cold | 0.85 | 1.36 | 4.95 | 2.79 |
+
+Figures from `benches/arbiter.py`'s measure() with seeds 1 to 20 on the schematic (run folders
+`build/runs/arbiter/<corner>`), with the loads of the loop deck, mlc_lockdet among them.

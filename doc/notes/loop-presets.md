@@ -39,3 +39,16 @@ See `slow-cold-op.md`. The lock deck sets the four flip-flop outputs of mlc_tspc
 as a reset would. A 1 ns ramp of the divider supply also gave an operating point, but the divider's
 bias then took about 25 ns to come up, and fdiv toggled once in a 14 ns free run at typical, slow_hot
 and slow_cold, too late for the presets' free runs.
+
+## The first reference edge came 4 oscillator cycles off
+
+In the first lock run with the new detector (m64, typical) fdiv rose 664 ps before the first reference
+edge instead of about 50 ps, the pump drove vctrl from 0.49 V to 0.13 V, and the loop slipped for all
+100 cycles. The start had been taken from the first fdiv edge of a free run at a nearby vctrl, 2.8 ns
+into the run, while the oscillator was still growing. At that amplitude the divider's first count
+depends on small differences between runs, and the lock run counted four oscillator cycles fewer.
+The lock bench now runs one more free run at exactly the lock presets, with loop_en rising at the
+same time as in the lock run, and starts the reference after the first fdiv edge past 10 ns. That
+free run is the lock run itself up to the first reference edge, so vctrl at that edge is compared with
+it (1.5 mV of the varactor's own start-up drift was seen in both). The last free run must cover a whole
+fdiv period past 10 ns, which at 156.25 MHz is 16.4 ns, so it runs longer than the preset runs.

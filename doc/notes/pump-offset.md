@@ -72,3 +72,11 @@ Four units in each follower tail in place of one (run `build/runs/pump_helper/c2
 Attempt 2b is in circuits/. It is better than attempt 1 at every point where both were measured, and at typical, code 32 and 0.6 V the offset went from -8.7 ps to -1.08 ps and the gain from 1.70 to 2.71 to 0.945 to 0.979. It does not meet the targets across the range. The offset is within 2 ps only at code 32 and 0.6 V at typical and slow_hot. It is 3.7 and -2.9 ps at codes 20 and 48, -5 ps at fast_cold, -41 ps at 0.3 V and 9 ps at 0.9 V. The gain is within 10 % at 0.6 V except at fast_cold and +50 ps (0.893), and it falls to 0.87 at 0.9 V and 0.62 at 0.3 V. Slow_hot and fast_cold were run only at code 32 and 0.6 V, and codes 20 and 48 only at typical and 0.6 V.
 
 mlc_pfd has 30 transistors (26 before) and mlc_cp is unchanged at 168. The two new PFD nodes are ordinary inverter outputs with l=0.3u devices. The whole-loop lock run was not timed with these cells. benches/blocks/pfd.sp and benches/blocks/cp.sp run with them at typical (runs `block_pfd`, 36 s, and `block_cp`, 3 min).
+
+## Bench time
+
+benches/pump.py now steps at 3 ps at most. On the lock bench's deck at typical (code 27, 0.453 V, seven
+lags) 3 ps steps gave every charge within 0.002 fC of the 1 ps run in about a third of the time, and
+10 ps steps were 0.09 fC off (scratch runs of that deck). The model bench runs the pump at the trim's
+code and vctrl in each mode with the nine default lags, and the lock bench with seven, which it needs
+only for the pump's zero.

@@ -16,3 +16,14 @@ cycles), so the pump had not quite settled either.
 Next steps, not yet tried: a smaller burst for the same beta (beta is 0.18, so there is room to
 lower it towards 0.12 where the lock time still meets 40 cycles), and a longer run for the settled
 value.
+
+## Attempt 2: new detector and pump, aligned on the arbiter
+
+The sign-off run of commit f2e4594 gave -33.4 dBc at typical, -32.7 dBc at slow_hot and -40.8 dBc at
+fast_cold (m64, last 20 of 100 cycles). The run started with vctrl where the injection balances the
+pump's offset (balance_offset_ppm 457, -33 and 136), with the reference aligned on the arbiter. At
+typical and slow_hot the loop rings about lock (`lock-ringing.md`), so these two figures are not those
+of a settled loop, and vctrl still moved by 3.5 and 2.5 MHz-worth over the last 20 cycles. At
+fast_cold, where the loop settled (drift 195 kHz), the spur meets the limit by 0.8 dB. The model that
+would say where the loop settles and how much the drift moves the spur is not built, so the 1 dB
+claim of a settled reading was not shown.
