@@ -33,8 +33,8 @@ marked "not built", stand in `signoff/pending` with their reasons.
 | lock from a 90 degree step, m64 | at most 40 cycles | 100 (rings) | 100 (rings) | 38 | loop64 |
 | cycles held after lock, m64 | at least 40 | 0 | 0 | 62 | loop64 |
 | reference spur at the tank, m64 | at most -40 dBc | -33.4 dBc | -32.7 dBc | -40.8 dBc | loop64 |
-| lock / held, m50 | at most 40 / at least 40 | 58HELD | 100 / 0 (rings) | 30 / 70 | loop50 |
-| reference spur at the tank, m50 | at most -40 dBc | -37.7DBC | -42.0 dBc | -38.3 dBc | loop50 |
+| lock / held, m50 | at most 40 / at least 40 | 58 / 42 | 100 / 0 (rings) | 30 / 70 | loop50 |
+| reference spur at the tank, m50 | at most -40 dBc | -37.7 dBc | -42.0 dBc | -38.3 dBc | loop50 |
 | power, m64, loop with four loaded drivers | at most 30 mW (typical) | 20.9 mW | 17.1 mW | 26.4 mW | loop64 |
 | tracking-loop bandwidth, m64 / m50 | 0.75 to 1.25 MHz | 0.76 / 1.07 MHz | 1.03 / 1.07 MHz | 0.97 / 1.00 MHz | model |
 | phase margin, m64 / m50 | at least 55 degrees | 61.7 / 62.7 | 62.7 / 62.7 | 62.7 / 62.7 | model |
