@@ -361,6 +361,14 @@ async def cold_case(bench, case, name):
     return finish(result, checks)
 
 
+async def locked_start(bench, mode, name, limit):
+    """Cold start up to lock or failure, with the summary and the lock checks."""
+    await bench.start(start_writes(mode))
+    await bench.run(limit, lambda: int(bench.dut.cal_fail.value) or bench.locked_for(SETTLED_S))
+    result = summary(bench, name)
+    return result, lock_checks(result, bench)
+
+
 async def slow_case(bench, case, name):
     """The delay line slows after lock, and the planned realignment must bring the timing back."""
     dut = bench.dut
@@ -369,10 +377,7 @@ async def slow_case(bench, case, name):
     interval = calibration.window_seconds(calibration.WINDOWS["realign_interval"], mode)
     track = {"pll_free": 0, "pll_other": 0, "align_frozen": 0, "align_other": 0, "lock_drop": 0, "back": None}
 
-    await bench.start(start_writes(mode))
-    await bench.run(220e-6, lambda: int(dut.cal_fail.value) or bench.locked_for(SETTLED_S))
-    result = summary(bench, name)
-    checks = lock_checks(result, bench)
+    result, checks = await locked_start(bench, mode, name, 220e-6)
     if not checks["lock"]:
         return finish(result, checks)
 
@@ -418,10 +423,7 @@ async def slip_case(bench, case, name):
     track = {"misses": 0, "run_start": None, "loss": None, "lock_fall": None, "lock_after": 0, "inside": 0,
              "samples": 0}
 
-    await bench.start(start_writes(mode))
-    await bench.run(260e-6, lambda: int(dut.cal_fail.value) or bench.locked_for(SETTLED_S))
-    result = summary(bench, name)
-    checks = lock_checks(result, bench)
+    result, checks = await locked_start(bench, mode, name, 260e-6)
     if not checks["lock"]:
         return finish(result, checks)
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
 import sim  # noqa: E402
 
 LAGS_PS = (-50, -20, -5, -1, 0, 1, 5, 20, 50)
@@ -25,10 +26,6 @@ def folder():
     return sim.ROOT / "build/runs/pump" / sim.corner()["name"]
 
 
-def bits(code):
-    return ["hi" if (code >> k) & 1 else "lo" for k in reversed(range(6))]
-
-
 def square(name, node, delay, period):
     return f"v{name} {node} 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})"
 
@@ -38,7 +35,7 @@ def deck(code, vctrl, period, lags):
 
     Every pump pushes into its own source at vctrl. ref_buf and fdiv come from square waves through
     200 ohm with 40 ps edges, and en rises half a period before the first reference edge."""
-    code_bits = " ".join(bits(code))
+    code_bits = " ".join(loop.level(bit) for bit in loop.bits(code, 6))
     window = (FIRST_EDGE + (CYCLES - 1.5) * period, FIRST_EDGE + (CYCLES - 0.5) * period)
     previous = (window[0] - period, window[0])
     lines = []

@@ -153,7 +153,10 @@ Review of the first loop
 
 The first transistor loop was reviewed from its runs. Each case below came from a run, and the last
 column names the run that now covers it. Figures that are still open stand in ``signoff/pending``
-with their numbers, and the lock runs are recorded in ``doc/lock-runs.rst``.
+with their numbers, and the lock runs are recorded in ``doc/lock-runs.rst``. The figures in the two
+tables below come from the schematic, in the sign-off run of commit f2e4594 (``.ci/run`` on a clean
+clone), unless the note named beside them says otherwise. Bandwidth and margin are model figures
+fed by that run's block benches.
 
 .. list-table::
    :header-rows: 1

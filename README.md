@@ -19,7 +19,9 @@ keeps the free-running frequency on 32 fref, so the injection only has to correc
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the benches of
+No layout is drawn yet, so every circuit figure below comes from the schematic. The model rows
+(bandwidth, margin, cold start) are model figures fed by schematic block runs at each corner, and the
+logic row comes from the logic bench in Icarus. All come from the benches of
 `signoff run signoff/mainlane_clock.toml` in `.ci/run` on a clean clone of commit f2e4594, except the
 m50 lock run at typical (commit c946b04, see `doc/lock-runs.rst`). Rows that miss, and figures
 marked "not built", stand in `signoff/pending` with their reasons.

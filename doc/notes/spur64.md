@@ -19,7 +19,7 @@ value.
 
 ## Attempt 2: new detector and pump, aligned on the arbiter
 
-The sign-off run of commit f2e4594 gave -33.4 dBc at typical, -32.7 dBc at slow_hot and -40.8 dBc at
+The sign-off run of commit f2e4594 (schematic, `.ci/run` on a clean clone) gave -33.4 dBc at typical, -32.7 dBc at slow_hot and -40.8 dBc at
 fast_cold (m64, last 20 of 100 cycles). The run started with vctrl where the injection balances the
 pump's offset (balance_offset_ppm 457, -33 and 136), with the reference aligned on the arbiter. At
 typical and slow_hot the loop rings about lock (`lock-ringing.md`), so these two figures are not those
