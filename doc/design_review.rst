@@ -186,7 +186,7 @@ fed by that run's block benches.
        96 minutes for one mode.
      - high
      - The pump bench steps at 3 ps, the arbiter's mismatch samples run once a corner in the model
-       bench rather than in each lock bench, the longest benches start first, and .ci/run prints
+       bench rather than in each lock bench, the model bench runs its two modes side by side, and .ci/run prints
        each stage's wall time. The lock transient still runs at 3.8 to 4.3 s/ns with six side by
        side, and .ci/run took 84 minutes (``doc/lock-runs.rst``).
      - CI stage times; ``doc/notes/loop-presets.md``; open row ``lock_run_time``.
