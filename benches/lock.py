@@ -20,11 +20,12 @@ import measure  # noqa: E402
 import pump  # noqa: E402
 import sim  # noqa: E402
 from model import calibration  # noqa: E402
+from model import step as step_model  # noqa: E402
 
 # bank codes that bracket the target at 0.5 vdd over the corners, for the first interpolation
 FIRST_CODES = {"m64": (8, 20), "m50": (8, 20)}
-# reference cycles of the lock run from the 90 degree step
-CYCLES = {"m64": 100, "m50": 100}
+# reference cycles of the lock run from the 90 degree step: at most 40 to lock and 40 held, and 5 more
+CYCLES = {"m64": 85, "m50": 85}
 # second-round points around the quadratic's estimate of vctrl
 NEAR = 0.03
 FREE_STOP = 16e-9
@@ -36,6 +37,8 @@ WORKERS = 4
 REPORT_EVERY = 40e-9
 # lags of the pump run in the presets: enough for the zero and the gain near it
 PUMP_LAGS_PS = (-20, -5, -1, 0, 1, 5, 20)
+# decks the pump's lags are dealt over, run side by side
+PUMP_DECKS = 3
 
 
 def folder(mode):
@@ -134,20 +137,27 @@ def preset_vctrl(mode, presets, band, runs, where):
 
 
 def block_runs(mode, presets, where):
-    """Delay line codes, injection transfer at the preset, pump at its code and vctrl, arbiter without mismatch."""
+    """Delay line codes, injection transfer at the preset, pump at its code and vctrl, arbiter without mismatch.
+
+    The pump and the arbiter need nothing from the delay line, so they run beside its sweep, and the
+    transfer, which needs the sweep's middle code, follows it."""
     setup = injection.Mode(mode.name, mode.f_ref, mode.f_osc, mode.tap_on, mode.width_sel, presets.band, presets.vctrl)
-    pulse, buffer = injection.delay_sweep(where / "delay")
-    sweep = {"pulse": pulse, "buffer": float(np.median(buffer))}
+
+    def delay_and_transfer():
+        pulse, buffer = injection.delay_sweep(where / "delay")
+        transfer = injection.transfer(setup, 64, pulse[64], where / "transfer", WORKERS)
+        return {"pulse": pulse, "buffer": float(np.median(buffer))}, transfer
+
     jobs = {
-        "transfer": lambda: injection.transfer(setup, 64, pulse[64], where / "transfer", WORKERS),
+        "delay": delay_and_transfer,
         "pump": lambda: pump.measure(presets.icp, presets.vctrl, where / "pump", period=1 / mode.f_ref,
-                                     lags_ps=PUMP_LAGS_PS),
+                                     lags_ps=PUMP_LAGS_PS, decks=PUMP_DECKS),
         "arbiter": lambda: arbiter.nominal(where / "arbiter"),
     }
     with ThreadPoolExecutor(len(jobs)) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
-    results["sweep"] = sweep
+    results["sweep"], results["transfer"] = results.pop("delay")
     return results
 
 
@@ -297,6 +307,17 @@ def main():
     say("vctrl_drift_khz", abs(result["vctrl_drift_mv"]) * 1e-3 * kvco / 1e3)
 
     phase = result["phase"] - result["final_phase_deg"]
+
+    # the step model at this corner, from the block runs above, on the same step
+    setup = step_model.StepLoop(
+        f_ref=mode.f_ref, f_osc=mode.f_osc, kvco=kvco,
+        current=gain["icp_ua"] * 1e-6 * float(np.mean([gain["gain_ratio"][lag] for lag in (-5, 5)])),
+        transfer=tuple(transfer["curve"]), x_pump=-360 * mode.f_osc * residual, df_free=balance)
+    settled = step_model.settled(setup)
+    modelled = step_model.run(setup, settled + phase[0], len(phase))
+    modelled -= modelled[-20:].mean()
+    say("step_error_pct", step_model.error_pct(modelled, phase))
+    np.savetxt(where / "phase_model.txt", modelled, fmt="%.4f")
     if abs(first_edge - expected) > 1e-3:
         sys.exit(f"loop{tag}: vctrl is {first_edge:.4f} V at the first reference edge, against {expected:.4f} V "
                  f"in the free run at the same presets")

@@ -14,6 +14,7 @@ import arbiter  # noqa: E402
 import injection  # noqa: E402
 import lock  # noqa: E402
 import loop  # noqa: E402
+import noise  # noqa: E402
 import pump  # noqa: E402
 import sim  # noqa: E402
 from model import calibration  # noqa: E402
@@ -24,6 +25,8 @@ GAIN_LAGS_PS = (-5, 5)
 # arbiter mismatch samples, and the runs of them at once
 ARBITER_SAMPLES = 20
 ARBITER_WORKERS = 4
+PUMP_DECKS = 2
+TRANSFER_WORKERS = 2
 
 
 def folder():
@@ -32,8 +35,9 @@ def folder():
     return sim.ROOT / "build/runs/model" / sim.corner()["name"]
 
 
-def mode_rows(mode, where):
-    """Band, trim and vctrl as the logic leaves them, then the pump there and the loop's crossover."""
+def mode_rows(mode, where, sweep):
+    """Band, trim and vctrl as the logic leaves them, then the pump and the injection there, the loop's
+    crossover and the noise estimate."""
     vdd = sim.corner()["vdd"]
     presets = loop.Presets(band=15, vctrl=0.5 * vdd, icp=32, inj_dly=64)
     lock.stage(f"{mode.name}: band search at 0.5 vdd")
@@ -43,8 +47,12 @@ def mode_rows(mode, where):
     icp, dn, counts, runs = lock.trim(mode, presets, band, middle, where / "presets")
     lock.stage(f"{mode.name}: vctrl for 32 fref")
     vctrl, kvco, _, _ = lock.preset_vctrl(mode, presets, band, runs, where / "presets")
-    lock.stage(f"{mode.name}: pump at code {icp} and {vctrl:.3f} V")
-    gain = pump.measure(icp, vctrl, where / "pump", period=1 / mode.f_ref)
+    lock.stage(f"{mode.name}: pump at code {icp} and {vctrl:.3f} V, injection transfer at band {band}")
+    setup = injection.Mode(mode.name, mode.f_ref, mode.f_osc, mode.tap_on, mode.width_sel, band, vctrl)
+    with ThreadPoolExecutor(2) as pool:
+        pumped = pool.submit(pump.measure, icp, vctrl, where / "pump", 1 / mode.f_ref, pump.LAGS_PS, PUMP_DECKS)
+        transfer = injection.transfer(setup, 64, sweep.result()[64], where / "transfer", TRANSFER_WORKERS)
+        gain = pumped.result()
 
     # tracking loop with injection off, the pump at its small-signal gain
     ratio = float(np.mean([gain["gain_ratio"][lag] for lag in GAIN_LAGS_PS]))
@@ -52,8 +60,12 @@ def mode_rows(mode, where):
     bandwidth, margin = tracking.crossover(current, abs(kvco))
     retry = not calibration.reach_ok(counts[0], counts[1], mode.name)
     cold = calibration.cold_start_seconds(mode.name, retry=retry)
+
+    lock.stage(f"{mode.name}: noise estimate")
+    estimate = noise.rows(mode.name, band, vctrl, icp, transfer["beta"], kvco, current, where / "noise")
     return {"band": band, "icp": icp, "dn": dn, "vctrl": vctrl, "kvco": kvco, "gain": ratio, "current": current,
-            "bandwidth": bandwidth, "margin": margin, "retry": retry, "cold": cold, "pump": gain}
+            "bandwidth": bandwidth, "margin": margin, "retry": retry, "cold": cold, "pump": gain,
+            "beta": transfer["beta"], "noise": estimate}
 
 
 def main():
@@ -62,14 +74,13 @@ def main():
     print(f"model: corner {sim.corner()['name']}", flush=True)
     rows = {}
     try:
-        with ThreadPoolExecutor(3) as pool:
-            lock.stage(f"arbiter under mismatch, {ARBITER_SAMPLES} samples, beside the rest")
+        with ThreadPoolExecutor(4) as pool:
+            lock.stage(f"arbiter under mismatch, {ARBITER_SAMPLES} samples, and delay line codes, beside the rest")
             spread = pool.submit(arbiter.measure, where / "arbiter", ARBITER_SAMPLES, 1, ARBITER_WORKERS)
-            modes = {name: pool.submit(mode_rows, mode, where / name) for name, mode in loop.MODES.items()}
-            lock.stage("delay line codes")
-            pulse, _ = injection.delay_sweep(where / "delay")
+            sweep = pool.submit(lambda: injection.delay_sweep(where / "delay")[0])
+            modes = {name: pool.submit(mode_rows, mode, where / name, sweep) for name, mode in loop.MODES.items()}
             rows = {name: future.result() for name, future in modes.items()}
-            mismatch = spread.result()
+            pulse, mismatch = sweep.result(), spread.result()
     except (sim.SimError, ValueError, KeyError) as failure:
         sys.exit(f"model: {failure}")
 
@@ -98,6 +109,13 @@ def main():
         lock.say(f"pm{tag}_deg", row["margin"])
         lock.say(f"kvco{tag}_retry", int(row["retry"]))
         lock.say(f"cold{tag}_us", row["cold"] * 1e6)
+        lock.say(f"beta{tag}", row["beta"])
+        estimate = row["noise"]
+        for name, key in ((f"jitter{tag}_ps", "jitter_ps"), (f"supply_jitter{tag}_ps", "supply_jitter_ps"),
+                          (f"jitter{tag}_osc_ps", "jitter_osc_ps"), (f"jitter{tag}_ref_ps", "jitter_ref_ps"),
+                          (f"jitter{tag}_pump_ps", "jitter_pump_ps"), (f"jitter{tag}_free_ps", "jitter_free_ps"),
+                          (f"gamma{tag}_rms", "gamma_rms"), (f"pushing{tag}_mhz_per_v", "pushing_mhz_per_v")):
+            lock.say(name, estimate[key])
         if not math.isfinite(row["bandwidth"]):
             sys.exit(f"model: no crossover in {name}")
 

@@ -30,8 +30,9 @@ def square(name, node, delay, period):
     return f"v{name} {node} 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})"
 
 
-def deck(code, vctrl, period, lags):
-    """One PFD and pump per lag, each with its own sources, plus two pumps held up and down for the currents.
+def deck(code, vctrl, period, lags, held=True):
+    """One PFD and pump per lag, each with its own sources, and with held=True two pumps held up and
+    down for the currents.
 
     Every pump pushes into its own source at vctrl. ref_buf and fdiv come from square waves through
     200 ohm with 40 ps edges, and en rises half a period before the first reference edge."""
@@ -52,7 +53,7 @@ def deck(code, vctrl, period, lags):
                   f".meas tran before{index} integ i(vhold{index}) from={previous[0]:.6e} to={previous[1]:.6e}",
                   ""]
     # held pumps for the code current
-    for side, inputs in (("up", "hi lo"), ("dn", "lo hi")):
+    for side, inputs in (("up", "hi lo"), ("dn", "lo hi")) if held else ():
         lines += [f"iib_{side} vdd ib_{side} 20u",
                   f"vhold_{side} out_{side} 0 {vctrl}",
                   f"xcp_{side} {inputs} {code_bits} hi lo lo out_{side} ib_{side} vdd 0 mlc_cp",
@@ -73,20 +74,35 @@ ven en 0 pwl(0 0 {FIRST_EDGE - period / 2:.6e} 0 {FIRST_EDGE - period / 2 + EDGE
 """
 
 
-def measure(code, vctrl, folder, period=5e-9, lags_ps=LAGS_PS):
+def measure(code, vctrl, folder, period=5e-9, lags_ps=LAGS_PS, decks=1):
     """Offset, code current, gain against lag and mismatch of the PFD and pump at one code and vctrl.
 
     offset_ps is the lag of fdiv behind ref_buf (positive: fdiv late) at zero net charge per cycle,
     interpolated between the two lags that bracket it. The gain at a lag L is
     (Q(L) - Q(0)) / (L * I), with Q the net charge per cycle and I the code current (the mean of
-    the held up and down currents at vctrl), so 1 is a pump that delivers exactly its code current."""
+    the held up and down currents at vctrl), so 1 is a pump that delivers exactly its code current.
+    The lags are dealt over decks runs side by side, the first of which also holds the held pumps;
+    every deck has the same sources and window, so the split changes the time and not the charges."""
     lags = [lag * 1e-12 for lag in lags_ps]
     if 0 not in lags_ps:
         raise ValueError("the lags must include 0")
     name = f"c{code:02d}_v{round(vctrl * 100):03d}"
-    values, log = sim.run(deck(code, vctrl, period, lags), Path(folder) / name, "pump")
-    if missed := sim.failed_measures(log):
-        raise sim.SimError(f"{name}: measures found nothing: {', '.join(missed)}")
+    groups = [list(range(len(lags)))[k::decks] for k in range(decks)]
+
+    def run(k):
+        where = Path(folder) / (name if decks == 1 else f"{name}_{k}")
+        values, log = sim.run(deck(code, vctrl, period, [lags[i] for i in groups[k]], held=k == 0), where, "pump")
+        if missed := sim.failed_measures(log):
+            raise sim.SimError(f"{where.name}: measures found nothing: {', '.join(missed)}")
+        return values
+
+    with ThreadPoolExecutor(decks) as pool:
+        results = list(pool.map(run, range(decks)))
+    values = dict(results[0])
+    for k, group in enumerate(groups):
+        for local, index in enumerate(group):
+            for key in ("charge", "before"):
+                values[f"{key}{index}"] = results[k][f"{key}{local}"]
     charges = np.array([values[f"charge{index}"] for index in range(len(lags))])
     before = np.array([values[f"before{index}"] for index in range(len(lags))])
     up, down = values["i_up"], -values["i_dn"]

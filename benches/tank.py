@@ -17,7 +17,8 @@ LIMITS = (0.2, 1.0)
 TAPS = (0.25, 0.5, 0.75)
 KVCO_CODES = (0, 15, 31)
 KVCO_DELTA = 0.1
-JOBS = int(os.environ.get("MLC_JOBS", 2))
+# four at once, so the tank benches free their sign-off slots early for the lock runs queued behind them
+JOBS = int(os.environ.get("MLC_JOBS", 4))
 
 # run timing (ns): start-up with a kick, then each vctrl level settles and is timed over whole cycles
 START = 2.0

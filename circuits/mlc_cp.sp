@@ -47,19 +47,30 @@ xa1_m2 pbias a1_a vdd vdd sg13_lv_pmos w=4u l=1u
 xcc pbias rep cap_cmim w=36.5u l=36.5u
 
 * dummy buffer: holds the parking node at vctrl, same amplifier as a follower
-xa2_nt a2_tn ibias vss vss sg13_lv_nmos w=4u l=2u
-xa2_n1 a2_a vctrl a2_tn vss sg13_lv_nmos w=2u l=0.5u
-xa2_n2 dummy dummy a2_tn vss sg13_lv_nmos w=2u l=0.5u
-xa2_pt a2_tp pfix vdd vdd sg13_lv_pmos w=4u l=0.5u
-xa2_p1 a2_c vctrl a2_tp vdd sg13_lv_pmos w=4u l=0.5u
-xa2_p2 a2_d dummy a2_tp vdd sg13_lv_pmos w=4u l=0.5u
-xa2_c1 a2_c a2_c vss vss sg13_lv_nmos w=1u l=1u
-xa2_c2 dummy a2_c vss vss sg13_lv_nmos w=1u l=1u
-xa2_d1 a2_d a2_d vss vss sg13_lv_nmos w=1u l=1u
-xa2_d2 a2_a a2_d vss vss sg13_lv_nmos w=1u l=1u
-xa2_m1 a2_a a2_a vdd vdd sg13_lv_pmos w=4u l=1u
-xa2_m2 dummy a2_a vdd vdd sg13_lv_pmos w=4u l=1u
-xcd dummy vss cap_cmim w=36.5u l=36.5u
+* Sixteen units a device and a small load put its time constant near 1 ns. Each change from park to
+* out moves 0.18 fC a mV between the parking node and vctrl, so a node that lags by tens of ns feeds
+* charge back into the loop and makes it ring about lock.
+xa2_nt a2_tn ibias vss vss sg13_lv_nmos w=4u l=2u m=16
+xa2_n1 a2_a vctrl a2_tn vss sg13_lv_nmos w=2u l=0.5u m=16
+xa2_n2 dummy dummy a2_tn vss sg13_lv_nmos w=2u l=0.5u m=16
+xa2_pt a2_tp pfix vdd vdd sg13_lv_pmos w=4u l=0.5u m=16
+xa2_p1 a2_c vctrl a2_tp vdd sg13_lv_pmos w=4u l=0.5u m=16
+xa2_p2 a2_d dummy a2_tp vdd sg13_lv_pmos w=4u l=0.5u m=16
+* low-voltage cascodes on vcn and vcp hold each mirror output at its diode's drain voltage
+xa2_c1 a2_cm a2_c vss vss sg13_lv_nmos w=1u l=1u m=16
+xa2_c1c a2_c vcn a2_cm vss sg13_lv_nmos w=2u l=0.5u m=16
+xa2_c2 a2_co a2_c vss vss sg13_lv_nmos w=1u l=1u m=16
+xa2_c2c dummy vcn a2_co vss sg13_lv_nmos w=2u l=0.5u m=16
+xa2_d1 a2_dm a2_d vss vss sg13_lv_nmos w=1u l=1u m=16
+xa2_d1c a2_d vcn a2_dm vss sg13_lv_nmos w=2u l=0.5u m=16
+xa2_d2 a2_do a2_d vss vss sg13_lv_nmos w=1u l=1u m=16
+xa2_d2c a2_a vcn a2_do vss sg13_lv_nmos w=2u l=0.5u m=16
+xa2_m1 a2_am a2_a vdd vdd sg13_lv_pmos w=4u l=1u m=16
+xa2_m1c a2_a vcp a2_am vdd sg13_lv_pmos w=4u l=0.5u m=16
+xa2_m2 a2_om a2_a vdd vdd sg13_lv_pmos w=4u l=1u m=16
+xa2_m2c dummy vcp a2_om vdd sg13_lv_pmos w=4u l=0.5u m=16
+* about 0.2 pF, enough to soak up the switch edges
+xcd dummy vss cap_cmim w=12u l=12u
 
 * current units
 * PMOS w=4u l=0.5u at 0.83 uA/um (pmos table, gm/ID 15)
@@ -240,6 +251,12 @@ cw_vcn vcn 0 2f
 cw_vcp vcp 0 2f
 cw_sd sd 0 4f
 cw_dummy dummy 0 5f
+cw_a2cm a2_cm 0 1f
+cw_a2co a2_co 0 1f
+cw_a2dm a2_dm 0 1f
+cw_a2do a2_do 0 1f
+cw_a2am a2_am 0 1f
+cw_a2om a2_om 0 1f
 cw_pbias pbias 0 10f
 cw_ibias ibias 0 5f
 cw_ibx ib_x 0 2f

@@ -32,8 +32,39 @@ pump's proportional path through R form a second loop there with little damping,
 pump's larger gain happened to damp. This has not been checked: the step model of the combined loop
 (injection and pump together) that would show it is not built.
 
-## Next steps
+## Cause: the pump's parking node
 
-Build the combined step model (model_step rows), check the ringing against these runs, and then pick
-R, C2 and the pump code with it rather than from the tracking loop alone. A smaller pump offset at low
-vctrl (the parking-node follower, `pump-offset.md`) would remove most of the typical m64 residual.
+We reran the first 200 ns of the m64 typical lock deck of that sign-off run with the pump, the oscillator
+and the filter each joined to vctrl through a 0 V source, so that each one's current into vctrl could be
+integrated cycle by cycle, and with the pump's parking node (`dummy`) saved (scratch run of the deck, 11
+minutes on one core). The oscillator's varactors moved under 0.8 fC a cycle. The pump delivered up to 5 fC
+a cycle while fdiv was only 8 to 20 ps from its zero, where the code current gives about 0.7 fC. A fit of
+the pump's charge per cycle over cycles 4 to 38 gives
+
+    Q = 0.17 fC/ps x (fdiv lag) + 0.18 fC/mV x (dummy - vctrl) + 0.08 fC
+
+and the parking node wandered from -15 to +41 mV about vctrl with the ringing. The follower that holds it
+has one 3.4 uA unit in each tail and 2.7 pF on its output, so it restores the node in about 100 ns, and
+every change of a switch pair from park to out moves the charge of the switch nodes by 0.18 fC for each
+mV of difference. At the ringing's rate that charge is larger than the pump's own and lags it, which is
+what sustains the ringing.
+
+Two more 200 ns runs of the same deck confirmed it:
+
+| parking node | dummy - vctrl over the run | phase after 100 ns |
+|---|---|---|
+| follower of attempt 2b | -15 to +41 mV, growing | rings, 8 to 20 ps |
+| follower tails 8 times larger, same load | -15 to +10 mV | rings, 8 to 12 ps |
+| held at vctrl by an ideal source (diagnosis only) | 0 | settles at 10.6 to 10.9 ps, no ringing |
+
+The filter's second pole (4 MHz) is not the cause. The step model of the whole loop (`model/step.py`,
+injection and pump together, cycle by cycle) settles the same step within about 20 cycles without ringing,
+and agrees with the transistor runs that did settle (m64 and m50 at fast_cold) within 11.5 and 9.3 % of
+the step.
+
+## Fix
+
+The follower must put the parking node back within a fraction of a reference cycle, so that the next
+pulse sees no difference. Its time constant is its load over its transconductance, and the charge it lets
+through scales as the switch-node capacitance over (gm T), so a stronger follower with a small load is
+needed rather than a larger capacitor. This is attempt 3 of the pump (`pump-offset.md`).

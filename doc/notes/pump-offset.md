@@ -67,6 +67,44 @@ Away from 0.6 V the pump is far off both targets. At 0.3 V the offset is -41 ps 
 
 Four units in each follower tail in place of one (run `build/runs/pump_helper/c2`, typical, code 32) moved the 0.3 V point to an offset of -35.2 ps and a gain of 0.696 to 0.722, and the 0.9 V point to 22.2 ps and 0.900 to 0.935. The gain improved at both ends, but the offset at 0.9 V became worse than with attempt 2b (9.18 ps), so the follower went back to one unit. A stiffer parking node needs more than tail current, for example a second gain stage or a follower that sees the switch nodes, and it was not tried.
 
+## Attempt 3: a fast parking node
+
+The lock runs with attempt 2b rang about lock at 3 to 4 MHz (`lock-ringing.md`). The cause is the
+follower's speed, not its offset. With one 3.4 uA unit in each tail and 2.7 pF on its output, the
+parking node takes about 100 ns to follow vctrl, and every change of a switch pair from park to out then
+moves 0.18 fC for each mV between the two nodes. In the m64 typical lock deck the node wandered from -15
+to +41 mV about vctrl, and that charge outweighed the pump's own.
+
+Attempt 3 makes the follower 16 times stronger (m=16 on every device of the amplifier, 54 uA in each
+tail) and shrinks its capacitor from 36.5 um to 12 um square (about 0.2 pF), so that its time constant is
+near a nanosecond and the node is back at vctrl long before the next pulse. A first version (3a) kept the
+follower's plain mirrors. Version 3b puts low-voltage cascodes on vcn and vcp on all three mirrors, which
+hold each mirror's output device at its diode's drain voltage. Runs at typical, code 27, seven or nine
+lags (`build/runs/pump/typical`, pump bench):
+
+| vctrl (V) | 2b offset (code 32) | 3a offset | 3b offset | 3b gain ratio |
+|---|---|---|---|---|
+| 0.30 | -41.2 | about -60 | -39.7 | 0.79 to 0.90 |
+| 0.45 | | -20.4 | -13.1 | 0.95 to 1.02 |
+| 0.60 | -1.08 | -1.3 | -1.19 | 1.05 to 1.09 |
+| 0.90 | 9.18 | 18.0 | 18.0 | 0.98 to 1.01 |
+
+In the first 200 ns of the m64 typical lock deck, 3a held the parking node 8 to 9 mV above vctrl with no
+swing, and the phase came within 0.2 ps of its final value by cycle 20 and stayed there to the end of the
+200 ns run, with no ringing (scratch run of the sign-off deck with 3a spliced in). So the dynamics are fixed. The static offset is not. At 0.3 V
+the parking node sits 15 mV above vctrl between pulses (3a probe run), and the offset still runs from
+-40 ps at 0.3 V to +18 ps at 0.9 V. The cascodes halved it at 0.45 V and did nothing at the ends, so the
+rest comes from the input pairs, whose two drains sit at different voltages, the n pair's at the output
+and at the PMOS mirror's diode. At the ends of the range one pair runs out of tail headroom, and its
+drain mismatch then sets the offset. A version 3c with the n pair three times wider, for more tail headroom near 0.45 V, gave
+-43.5 / -13.2 / -1.26 / +19.2 ps at the same four points, no better than 3b, so the n pair's headroom
+is not what sets the offset at 0.45 V. What does was not found. Input cascodes or a folded-cascode
+follower are the next things to try. Attempt 3b is in circuits/.
+
+With 3b the m64 typical lock bench locks in 16 cycles and holds 69 (`doc/lock-runs.rst`). The pump's
+gain at 0.6 V rose to 1.05 to 1.09, and at the m50 trim (code 36, 0.64 V) to 1.103, just over the
+1.1 row, which 2b met. The old follower's lag used to pull that gain down.
+
 ## State after attempt 2
 
 Attempt 2b is in circuits/. It is better than attempt 1 at every point where both were measured, and at typical, code 32 and 0.6 V the offset went from -8.7 ps to -1.08 ps and the gain from 1.70 to 2.71 to 0.945 to 0.979. It does not meet the targets across the range. The offset is within 2 ps only at code 32 and 0.6 V at typical and slow_hot. It is 3.7 and -2.9 ps at codes 20 and 48, -5 ps at fast_cold, -41 ps at 0.3 V and 9 ps at 0.9 V. The gain is within 10 % at 0.6 V except at fast_cold and +50 ps (0.893), and it falls to 0.87 at 0.9 V and 0.62 at 0.3 V. Slow_hot and fast_cold were run only at code 32 and 0.6 V, and codes 20 and 48 only at typical and 0.6 V.
