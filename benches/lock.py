@@ -325,7 +325,8 @@ def main():
         say(f"phase_cycle{k:03d}", phase[k])
     np.savetxt(where / "phase.txt", phase, fmt="%.4f")
     if args.plot:
-        subprocess.run([sys.executable, str(sim.ROOT / "doc/plots/lock.py"), str(where / "phase.txt"), "--out", args.plot,
+        subprocess.run([sys.executable, str(sim.ROOT / "doc/plots/lock.py"), str(where / "phase.txt"),
+                        "--model", str(where / "phase_model.txt"), "--out", args.plot,
                         "--title", f"m{tag} lock from a 90 degree step, {sim.corner()['name']}, schematic (loop{tag})"],
                        check=True)
 

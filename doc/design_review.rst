@@ -178,7 +178,8 @@ fed by that run's block benches.
        in m64 and -0.6 / -0.5 / -2.7 ps in m50 (typical / slow_hot / fast_cold). It grows at low
        vctrl, where the parking node's follower gives way. The lock bench now aligns on the
        arbiter's zero, as the logic does, and parks vctrl where the injection balances the pump's
-       offset.
+       offset. Attempt 3 made the follower fast enough to end the ringing about lock, but left the
+       static offset (-12.6 ps at the m64 trim at typical), so the m64 spur stays over its limit.
      - The model bench's pump runs at the trim's code and vctrl in each mode (project rows
        pump_offset, pump_gain and timing_budget, open). Lock rows of loop64 and loop50.
    * - L2
@@ -188,7 +189,11 @@ fed by that run's block benches.
      - The pump bench steps at 3 ps, the arbiter's mismatch samples run once a corner in the model
        bench rather than in each lock bench, the model bench runs its two modes side by side, and .ci/run prints
        each stage's wall time. The lock transient still runs at 3.8 to 4.3 s/ns with six side by
-       side, and .ci/run took 84 minutes (``doc/lock-runs.rst``).
+       side, and .ci/run took 84 minutes (``doc/lock-runs.rst``). The lock run is now 85 cycles
+       long (40 to lock, 40 held and 5 more), the lock bench runs its block runs side by side and
+       deals the pump's lags over three decks, and the tank bench runs four decks at once. The
+       sign-off run is CPU-bound: from the times of single runs we estimate its runs at about 600
+       minutes of one core, and ``.ci/run`` of commit 24d2ffe took 86 minutes.
      - CI stage times; ``doc/notes/loop-presets.md``; open row ``lock_run_time``.
    * - L3
      - At ss, 1.14 V, -40 C with wcs passives the whole loop had no operating point.
@@ -262,8 +267,10 @@ Review of the next step
      - The PFD's reset delay lets every switch gate finish its swing, and the gain came to 0.83 to
        0.97 of the code current at the trim's code and vctrl, within 10 % except m64 at typical
        (0.83 at 0.45 V). The model takes the measured gain at plus and minus 5 ps, and the bandwidth
-       is 0.76 to 1.07 MHz with 62 degrees of margin. With this pump the lock runs ring about lock
-       at typical and slow_hot (``doc/notes/lock-ringing.md``).
+       is 0.76 to 1.07 MHz with 62 degrees of margin. With this pump the lock runs rang about lock
+       at typical and slow_hot. The cause was the slow follower on the pump's parking node
+       (``doc/notes/lock-ringing.md``), and attempt 3 of the pump, a follower sixteen times
+       stronger on a small load, removed it. Its gain is 0.95 to 1.10 at the trims at typical.
      - model bench: bandwidth, margin and pump_gain rows (open).
    * - N2
      - In settled lock the pump holds fdiv at its own zero, so a frozen-pump read of the arbiter sees

@@ -15,11 +15,10 @@ the last 20 cycles, and the spur is read from those 20 cycles.
 Runs
 ----
 
-The m64 runs and the m50 runs at slow_hot and fast_cold are from ``.ci/run`` on a clean clone of
-commit f2e4594 (run folders ``build/signoff/mainlane_clock/spec/loop64`` and ``loop50``). The m50
-run at typical is from ``signoff sim signoff/mainlane_clock.toml loop50 --corner typical`` on a clean
-clone of commit c946b04, which gives the last free run a whole fdiv period past settling. In f2e4594
-that free run ended 0.4 ns before the first pulse at m50 typical, and the bench stopped.
+Every run below is from ``.ci/run`` on a clean clone of commit 24d2ffe with an empty HOME (run folders
+``build/signoff/mainlane_clock/spec/loop64`` and ``loop50``), with attempt 3b of the pump
+(``doc/notes/pump-offset.md``). "Step model" is the largest gap between the transistor run and the step
+model of ``model/step.py`` on the same step, fed by the bench's own block runs, as a share of the step.
 
 .. list-table::
    :header-rows: 1
@@ -39,12 +38,12 @@ that free run ended 0.4 ns before the first pulse at m50 typical, and the bench 
      - 8, 38, 60
      - 18, 36, 38
    * - vctrl at the first edge (V)
-     - 0.484
-     - 0.525
-     - 0.641
-     - 0.644
-     - 0.560
-     - 0.646
+     - 0.488
+     - 0.533
+     - 0.643
+     - 0.645
+     - 0.564
+     - 0.645
    * - beta
      - 0.182
      - 0.116
@@ -53,72 +52,93 @@ that free run ended 0.4 ns before the first pulse at m50 typical, and the bench 
      - 0.159
      - 0.226
    * - pump offset at the preset (ps)
-     - -11.1
-     - 2.7
-     - -2.7
-     - -0.7
-     - -0.5
-     - -2.8
+     - -12.6
+     - -3.8
+     - -3.3
+     - -1.0
+     - -4.1
+     - -2.3
    * - balance offset (ppm)
-     - 457
-     - -33
-     - 136
-     - 59
-     - 24
-     - 120
+     - 513
+     - 118
+     - 160
+     - 72
+     - 110
+     - 103
    * - vctrl at the first edge against the free run (mV)
-     - 0.009
-     - 0.004
-     - 0.012
+     - 0.003
+     - 0.001
+     - 0.008
      - 0.004
      - 0.000
-     - 0.007
+     - 0.004
    * - lock (cycles, at most 40)
-     - 100 (rings)
-     - 100 (rings)
-     - 38
-     - 58
-     - 100 (rings)
-     - 30
+     - 16
+     - 50
+     - 14
+     - 10
+     - 24
+     - 10
    * - held (cycles, at least 40)
-     - 0
-     - 0
-     - 62
-     - 42
-     - 0
-     - 70
+     - 69
+     - 35
+     - 71
+     - 75
+     - 61
+     - 75
    * - spur (dBc, at most -40)
-     - -33.4
-     - -32.7
-     - -40.8
-     - -37.7
-     - -42.0
-     - -38.3
+     - -34.1
+     - -44.9
+     - -40.1
+     - -38.6
+     - -40.4
+     - -38.5
+   * - step model (%, at most 20)
+     - 9.0
+     - 6.8
+     - 8.4
+     - 4.3
+     - 8.0
+     - 5.3
    * - power (mW)
-     - 20.9
-     - 17.1
-     - 26.4
-     - 19.7
-     - 15.9
-     - 24.9
+     - 21.1
+     - 17.3
+     - 26.7
+     - 19.9
+     - 16.0
+     - 25.2
    * - vctrl drift over the last 20 cycles (kHz)
-     - 3521
-     - 2538
-     - 195
-     - 480
-     - 4403
-     - 232
+     - 49
+     - 181
+     - 36
+     - 2
+     - 21
+     - 6
 
-"Rings" means that the loop reached the lock point and then oscillated about it by 20 to 30
-degrees at 3 to 4 MHz without settling (``doc/notes/lock-ringing.md``). The first loop, with the kit
-flip-flop PFD and a pump of five to six times its code current in gain, locked m64 in 15 / 20 / 13
-cycles, aligned on the measured pump offset rather than on the arbiter.
+Every run settles. m64 at slow_hot, with the weakest injection, overshoots to +4.7 and then -6.0
+degrees about cycle 45 before it settles, so it leaves the 5 degree band late and misses both lock
+rows. The step model does not show that overshoot, so something of the pump's follower is probably
+still left at slow_hot. The m64 spur at typical follows the pump's static offset of -12.6 ps, which
+the injection must hold as 513 ppm of frequency.
+
+The runs of commit f2e4594, with attempt 2b of the pump, rang about lock at 3 to 4 MHz at typical and
+slow_hot (``doc/notes/lock-ringing.md``), and the first loop, with the kit flip-flop PFD, locked m64
+in 15 / 20 / 13 cycles aligned on the measured pump offset rather than on the arbiter.
 
 Run time
 --------
 
-In the same ``.ci/run`` the whole-loop transients took 3.8 to 4.3 s per simulated ns (34 to 44
-minutes for 515 to 659 ns), with six of them and the model and tank benches side by side on the
-8-core machine, against an aim of 2 s/ns. Each lock bench took 61 to 68 minutes from its start, of
-which the presets and block runs took about 25. The sign-off stage took 81 minutes and the whole of
-``.ci/run`` 84 minutes, against the 75 aimed at. The figures come from the run folders' file times.
+In the same ``.ci/run`` signoff ran eight benches at a time, the three tank benches and five lock
+benches first. The lock benches took 72 to 80 minutes, of which 35 to 37 went to the presets and block
+runs, three and a half times their time on an idle machine (10 minutes), and 37 to 43 to the whole-loop
+transients, at 5.0 to 5.2 s per simulated ns for the 440 ns of m64 and 4.1 to 4.6 s/ns for the 557
+to 563 ns of m50. The model benches took 15 to 33 minutes and the tank benches 13 to 14. The sign-off
+stage took 86 minutes and the whole of ``.ci/run`` 5180 s (86 minutes), against the 75 aimed at. For
+the first 17 minutes one more lock run and a pump bench of ours ran beside it. The figures come from
+the run folders' file times and CI's stage lines.
+
+The run is CPU-bound. From single runs we estimate its work at about 600 minutes of one core, of
+which the whole-loop free runs of the presets (ten in each lock bench and eighteen in each model
+bench, about a minute each) are a fifth. A free run without the PFD, arbiter, lock detector and pump,
+which do not load the tank, gave a frequency 2.6 ppm from that of the whole loop at m64, band 12 and
+0.483 V (scratch run) in about a third of the time. It is not used yet.

@@ -20,11 +20,11 @@ keeps the free-running frequency on 32 fref, so the injection only has to correc
 ## Results
 
 No layout is drawn yet, so every circuit figure below comes from the schematic. The model rows
-(bandwidth, margin, cold start) are model figures fed by schematic block runs at each corner, and the
-logic row comes from the logic bench in Icarus. All come from the benches of
-`signoff run signoff/mainlane_clock.toml` in `.ci/run` on a clean clone of commit f2e4594, except the
-m50 lock run at typical (commit c946b04, see `doc/lock-runs.rst`). Rows that miss, and figures
-marked "not built", stand in `signoff/pending` with their reasons.
+(bandwidth, margin, cold start, jitter) are model figures fed by schematic block runs at each corner,
+and the logic row comes from the logic bench in Icarus. All come from the benches of
+`signoff run signoff/mainlane_clock.toml` in `.ci/run` on a clean clone of commit 24d2ffe
+(`doc/lock-runs.rst`). Rows that miss, and figures marked "not built", stand in `signoff/pending`
+with their reasons.
 
 | row | limit | typical | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|
@@ -32,30 +32,36 @@ marked "not built", stand in `signoff/pending` with their reasons.
 | tuning below / above 5.0 GHz | at least 5 % | 9.3 / 8.5 % | 12.2 / 6.1 % | 6.5 / 10.7 % | tank |
 | overlap of adjacent codes, m64 / m50 | at least 30 % | 143 / 140 % | 112 / 118 % | 169 / 160 % | tank |
 | start-up gain gm Rp, m64 | over 1 | 2.06 | 1.51 | 2.55 | tank |
-| lock from a 90 degree step, m64 | at most 40 cycles | 100 (rings) | 100 (rings) | 38 | loop64 |
-| cycles held after lock, m64 | at least 40 | 0 | 0 | 62 | loop64 |
-| reference spur at the tank, m64 | at most -40 dBc | -33.4 dBc | -32.7 dBc | -40.8 dBc | loop64 |
-| lock / held, m50 | at most 40 / at least 40 | 58 / 42 | 100 / 0 (rings) | 30 / 70 | loop50 |
-| reference spur at the tank, m50 | at most -40 dBc | -37.7 dBc | -42.0 dBc | -38.3 dBc | loop50 |
-| power, m64, loop with four loaded drivers | at most 30 mW (typical) | 20.9 mW | 17.1 mW | 26.4 mW | loop64 |
-| tracking-loop bandwidth, m64 / m50 | 0.75 to 1.25 MHz | 0.76 / 1.07 MHz | 1.03 / 1.07 MHz | 0.97 / 1.00 MHz | model |
-| phase margin, m64 / m50 | at least 55 degrees | 61.7 / 62.7 | 62.7 / 62.7 | 62.7 / 62.7 | model |
+| lock from a 90 degree step, m64 | at most 40 cycles | 16 | 50 | 14 | loop64 |
+| cycles held after lock, m64 | at least 40 | 69 | 35 | 71 | loop64 |
+| reference spur at the tank, m64 | at most -40 dBc | -34.1 dBc | -44.9 dBc | -40.1 dBc | loop64 |
+| lock / held, m50 | at most 40 / at least 40 | 10 / 75 | 24 / 61 | 10 / 75 | loop50 |
+| reference spur at the tank, m50 | at most -40 dBc | -38.6 dBc | -40.4 dBc | -38.5 dBc | loop50 |
+| step model against transistors, m64 / m50 | at most 20 % | 9.0 / 4.3 % | 6.8 / 8.0 % | 8.4 / 5.3 % | loop64, loop50 |
+| power, m64, loop with four loaded drivers | at most 30 mW (typical) | 21.1 mW | 17.3 mW | 26.7 mW | loop64 |
+| tracking-loop bandwidth, m64 / m50 | 0.75 to 1.25 MHz | 0.88 / 1.15 MHz | 1.14 / 1.16 MHz | 1.08 / 1.09 MHz | model |
+| phase margin, m64 / m50 | at least 55 degrees | 62.5 / 62.6 | 62.6 / 62.6 | 62.7 / 62.7 | model |
 | cold start, m64 / m50 | at most 200 us | 154 / 171 us | 154 / 171 us | 154 / 171 us | model |
-| pump offset at the trim, m64 / m50 | within 2 ps (own row) | -11.1 / -0.6 ps | 2.7 / -0.5 ps | -2.6 / -2.7 ps | model |
+| jitter, m64 / m50, estimate | at most 1.5 ps | 0.10 / 0.11 ps | 0.15 / 0.14 ps | 0.10 / 0.10 ps | model |
+| supply jitter, 10 mV at 1 MHz, m64 / m50, estimate | at most 1 ps (stretch) | 5.8 / 5.3 ps | 6.0 / 5.4 ps | 6.6 / 6.0 ps | model |
+| pump offset at the trim, m64 / m50 | within 2 ps (own row) | -12.6 / -1.0 ps | -3.8 / -4.1 ps | -3.3 / -2.3 ps | model |
 | logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 21, 0 | | | logic |
 | quadrature error, duty | 2 degrees, 50 +- 2 % | not built | | | qdiv |
-| jitter, supply jitter, model against lock run | | not built | | | model, loop |
 
-"Rings" means the loop reached lock and then oscillated about it by 20 to 30 degrees at 3 to 4 MHz
-(`doc/notes/lock-ringing.md`). Bandwidth and margin are those of the tracking loop with injection
-off, from the measured Kvco at the preset and the pump's measured gain at plus and minus 5 ps of lag.
-Cold start is counted through the logic's own windows, without a Kvco retry, which no corner needed.
-At typical in m64 the power splits into about 4.8 mW for the oscillator, 4.1 mW for the divider and
-converter, 11.3 mW for the four drivers and the rest for the reference path, pump, detectors and bias.
+Bandwidth and margin are those of the tracking loop with injection off, from the measured Kvco at the
+preset and the pump's measured gain at plus and minus 5 ps of lag. Cold start is counted through the
+logic's own windows, without a Kvco retry, which no corner needed. The jitter figures are estimates
+from simulated sensitivities and device noise (`doc/notes/noise-model.md`), and the pump's noise
+sets most of them. At typical in m64 the power splits into about 4.8 mW for the oscillator, 4.1 mW for
+the divider and converter, 11.3 mW for the four drivers and the rest for the reference path, pump,
+detectors and bias. The m64 lock at slow_hot overshoots once by 6 degrees before it settles, and the
+m64 spur at typical follows the pump's static offset (`doc/lock-runs.rst`).
 
-![lock transient at typical, ringing](doc/plots/lock64_typical.png)
+![lock transient at typical](doc/plots/lock64_typical.png)
 
-![lock transient at fast_cold](doc/plots/lock64_fast_cold.png)
+![lock transient at slow_hot](doc/plots/lock64_slow_hot.png)
+
+![phase noise by source, m64, estimate](doc/plots/noise64_typical.png)
 
 ![tuning ranges](doc/plots/tuning_typical.png)
 
@@ -89,8 +95,12 @@ The calibration and lock logic is synthesisable SystemVerilog in `rtl/` (mlc_log
 sequencer, register block, counter and synchronisers), clocked by clk_logic at fref/2.
 `doc/logic.rst` gives its start-up sequence, its rules and its register map. The phase-domain model
 in `model/` holds the tracking loop, the calibration's windows and trim, the plant that the logic
-bench closes its loops around, the counter-based Kvco estimator and the jitter integrator. The noise
-part of the model is not built yet. The design review and the cases it raised are in
+bench closes its loops around, the counter-based Kvco estimator, the jitter integrator, the whole
+loop's cycle-by-cycle step response (`model/step.py`, injection and pump together), which the lock
+bench sets beside the transistor run, and the noise estimate (`model/noise.py`, fed by the runs of
+`benches/noise.py`). ngspice has no periodic noise analysis and its devices are silent in transient, so
+the jitter figures are estimates from simulated sensitivities and device noise
+(`doc/notes/noise-model.md`). The design review and the cases it raised are in
 `doc/design_review.rst`, the lock runs in `doc/lock-runs.rst`, the crossing corners in
 `doc/crossings.rst`, and each design failure met so far has a short note in `doc/notes/`.
 
@@ -108,9 +118,10 @@ make test      # the unit tests (pytest)
 ```
 
 A lock run first finds the presets that the logic would leave at its corner from free runs of the
-whole loop and from block runs, then simulates the whole loop, about 700 kit devices, for 100
+whole loop and from block runs, then simulates the whole loop, about 700 kit devices, for 85
 reference cycles at 3.125 ps a step. It prints each stage as it starts and the simulated time every
-40 ns, and it takes 45 to 60 minutes of one thread, more with other runs beside it.
+40 ns. At typical the presets took 10 minutes and the m64 transient 27 minutes with one other lock run
+beside it; the m50 run is 557 ns against 440 ns.
 
 `make tank CORNER=slow_hot` runs the oscillator bench at a corner, `make model` the model rows,
 `make logic` the logic bench, `make crossings` the block benches, tank bench and a free run at the

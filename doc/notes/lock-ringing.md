@@ -68,3 +68,12 @@ The follower must put the parking node back within a fraction of a reference cyc
 pulse sees no difference. Its time constant is its load over its transconductance, and the charge it lets
 through scales as the switch-node capacitance over (gm T), so a stronger follower with a small load is
 needed rather than a larger capacitor. This is attempt 3 of the pump (`pump-offset.md`).
+
+## Result
+
+With attempt 3b of the pump the sign-off run of commit 24d2ffe settled at all six corners: m64 in 16 /
+50 / 14 cycles and m50 in 10 / 24 / 10 (typical / slow_hot / fast_cold), and the step model follows
+each run within 4 to 9 % of the step (`doc/lock-runs.rst`). m64 at slow_hot, with the weakest injection
+(beta 0.116), still overshoots once, to +4.7 and then -6.0 degrees about cycle 45, which the step model
+does not show, so it misses the lock rows by 10 cycles. A follower with more current, or one that sees
+the switch nodes, is the next step there.
