@@ -74,6 +74,10 @@ A call of `noise.rows()` takes 70 to 105 s with two ngspice at once (about 150 s
 
 ## Figures at typical
 
+These are hand runs of `python3 benches/noise.py` at typical on the schematic, made while pump attempt 3 was
+being changed, so they are model figures and not those of a sign-off run. The sign-off run of commit 24d2ffe
+gave 0.103 / 0.112 ps of jitter and 5.8 / 5.3 ps of supply jitter at typical (README).
+
 The m64 figures are at band 12, vctrl 0.48 V, icp 27, beta 0.18, Kvco 100 MHz/V and a pump current of
 91 uA. The m50 figures are at band 13, vctrl 0.64 V, icp 36, beta 0.23, Kvco 90 MHz/V and 121 uA (the
 m64 current scaled by the code).
