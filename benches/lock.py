@@ -39,6 +39,8 @@ REPORT_EVERY = 40e-9
 PUMP_LAGS_PS = (-20, -5, -1, 0, 1, 5, 20)
 # decks the pump's lags are dealt over, run side by side
 PUMP_DECKS = 3
+# inj_dly where the logic's alignment search starts
+ALIGN_START = 64
 
 
 def folder(mode):
@@ -60,13 +62,15 @@ def parallel(job, items):
         return list(pool.map(job, items))
 
 
-def free_run(mode, presets, where, stop=FREE_STOP):
+def free_run(mode, presets, where, stop=FREE_STOP, detectors=True):
     """The whole loop with the reference held low, the PFD held reset and the pump parked.
 
     Gives the free-running frequency, the tank's rising crossings and the fdiv edges. Up to the first
-    reference edge the lock run is this same circuit, so these times hold there too."""
+    reference edge the lock run is this same circuit, so these times hold there too. The search runs
+    leave the detectors and pump out (detectors=False), which takes about a third of the time and
+    moved the frequency by 2.6 ppm (m64, band 12, 0.483 V, typical)."""
     text = loop.deck(mode, presets, stop, 0, data="free.txt", title="free-running loop, pump parked",
-                     pump_enabled=False)
+                     pump_enabled=False, detectors=detectors)
     sim.run(text, where, "free")
     time, values = measure.read_columns(where / "free.txt", loop.COLUMNS)
     zeros = measure.crossings(time, values["tank"])
@@ -83,7 +87,7 @@ def free_run(mode, presets, where, stop=FREE_STOP):
 
 def runs_at(mode, presets, points, where):
     return parallel(lambda point: free_run(mode, replace(presets, band=point[0], vctrl=point[1]),
-                                           where / f"band{point[0]:02d}_{point[1]:.4f}"), points)
+                                           where / f"band{point[0]:02d}_{point[1]:.4f}", detectors=False), points)
 
 
 def search_band(mode, presets, where):
@@ -136,29 +140,22 @@ def preset_vctrl(mode, presets, band, runs, where):
     return vctrl, kvco, nearest, scatter
 
 
-def block_runs(mode, presets, where):
-    """Delay line codes, injection transfer at the preset, pump at its code and vctrl, arbiter without mismatch.
+def early_runs(pool, where):
+    """Delay line codes and the arbiter without mismatch need no preset, so they run beside the search."""
+    return {"delay": pool.submit(injection.delay_sweep, where / "delay"),
+            "arbiter": pool.submit(arbiter.nominal, where / "arbiter")}
 
-    The pump and the arbiter need nothing from the delay line, so they run beside its sweep, and the
-    transfer, which needs the sweep's middle code, follows it."""
+
+def block_runs(mode, presets, where, early):
+    """Injection transfer at the preset and pump at its code and vctrl, side by side, with the early runs."""
     setup = injection.Mode(mode.name, mode.f_ref, mode.f_osc, mode.tap_on, mode.width_sel, presets.band, presets.vctrl)
-
-    def delay_and_transfer():
-        pulse, buffer = injection.delay_sweep(where / "delay")
+    with ThreadPoolExecutor(1) as pool:
+        pumped = pool.submit(pump.measure, presets.icp, presets.vctrl, where / "pump", 1 / mode.f_ref,
+                             PUMP_LAGS_PS, PUMP_DECKS)
+        pulse, buffer = early["delay"].result()
         transfer = injection.transfer(setup, 64, pulse[64], where / "transfer", WORKERS)
-        return {"pulse": pulse, "buffer": float(np.median(buffer))}, transfer
-
-    jobs = {
-        "delay": delay_and_transfer,
-        "pump": lambda: pump.measure(presets.icp, presets.vctrl, where / "pump", period=1 / mode.f_ref,
-                                     lags_ps=PUMP_LAGS_PS, decks=PUMP_DECKS),
-        "arbiter": lambda: arbiter.nominal(where / "arbiter"),
-    }
-    with ThreadPoolExecutor(len(jobs)) as pool:
-        futures = {name: pool.submit(job) for name, job in jobs.items()}
-        results = {name: future.result() for name, future in futures.items()}
-    results["sweep"], results["transfer"] = results.pop("delay")
-    return results
+        return {"sweep": {"pulse": pulse, "buffer": float(np.median(buffer))}, "transfer": transfer,
+                "pump": pumped.result(), "arbiter": early["arbiter"].result()}
 
 
 def wrap(value, period):
@@ -170,8 +167,8 @@ def align(mode, free, blocks):
 
     In lock the pulse centre sits at the transfer curve's stable zero after a rising tank crossing, and
     fdiv follows a rising crossing by the dividers' delay, which the free run gives. The search ends
-    on the code that puts fdiv nearest the arbiter's own zero. The settled loop then holds fdiv at the
-    pump's zero instead, and the injection holds the difference."""
+    on the code nearest its start that puts fdiv at the arbiter's own zero. The settled loop then
+    holds fdiv at the pump's zero instead, and the injection holds the difference."""
     period = 1 / mode.f_osc
     sweep, lock_phase = blocks["sweep"], blocks["transfer"]["offset_deg"] / 360
     zeros, fdiv = free["zeros"], free["fdiv"]
@@ -182,8 +179,16 @@ def align(mode, free, blocks):
 
     # fdiv lag behind ref_buf for each code, with the injection holding the tank
     lags = np.array([wrap(lock_phase * period - divider - value, period) for value in pulse])
-    code = int(np.argmin(np.abs(lags - arbiter_zero)))
-    return code, lags[code] - arbiter_zero, wrap(lags[code] - pump_zero, period)
+    errors = np.array([wrap(lag - arbiter_zero, period) for lag in lags])
+
+    # The line spans more than one oscillator period, so the arbiter's zero recurs once a period. The
+    # search drags the oscillator along from its start code and ends on the zero nearest it.
+    candidates = [k if abs(errors[k]) <= abs(errors[k + 1]) else k + 1 for k in range(len(errors) - 1)
+                  if errors[k] * errors[k + 1] <= 0 and abs(errors[k + 1] - errors[k]) < period / 2]
+    if not candidates:
+        raise sim.SimError("the arbiter's zero lies outside the delay line's span")
+    code = min(candidates, key=lambda k: abs(k - ALIGN_START))
+    return code, errors[code], wrap(lags[code] - pump_zero, period)
 
 
 def reference_start(mode, final, blocks, code):
@@ -225,16 +230,22 @@ def main():
     print(f"loop{tag}: corner {sim.corner()['name']}, {cycles} reference cycles", flush=True)
 
     try:
-        stage("band search at 0.5 vdd")
-        band, seen = search_band(mode, presets, where / "presets")
-        middle = next(run for run in seen if run["band"] == band)
-        stage(f"pump trim at band {band}")
-        icp, dn, counts, runs = trim(mode, presets, band, middle, where / "presets")
-        stage("vctrl for 32 fref")
-        vctrl, kvco, free, scatter = preset_vctrl(mode, presets, band, runs, where / "presets")
-        presets = replace(presets, band=band, vctrl=vctrl, icp=icp)
-        stage("block runs: delay line, injection transfer, pump, arbiter")
-        blocks = block_runs(mode, presets, where / "blocks")
+        with ThreadPoolExecutor(3) as pool:
+            stage("delay line codes and arbiter, beside the presets")
+            early = early_runs(pool, where / "blocks")
+            stage("band search at 0.5 vdd")
+            band, seen = search_band(mode, presets, where / "presets")
+            middle = next(run for run in seen if run["band"] == band)
+            stage(f"pump trim at band {band}")
+            icp, dn, counts, runs = trim(mode, presets, band, middle, where / "presets")
+            stage("vctrl for 32 fref")
+            vctrl, kvco, _, scatter = preset_vctrl(mode, presets, band, runs, where / "presets")
+            presets = replace(presets, band=band, vctrl=vctrl, icp=icp)
+            # The divider's delay is read with the detectors on fdiv, as in the lock run.
+            stage("block runs: injection transfer and pump, and the whole loop at the preset")
+            whole = pool.submit(free_run, mode, presets, where / "presets" / "whole")
+            blocks = block_runs(mode, presets, where / "blocks", early)
+            free = whole.result()
         code, error, residual = align(mode, free, blocks)
         # Park vctrl where the pump's net charge is zero with injection on: the free-running offset that
         # moves the injection's static phase by the residual timing error.
@@ -323,6 +334,7 @@ def main():
                  f"in the free run at the same presets")
     for k in range(0, len(phase), 10):
         say(f"phase_cycle{k:03d}", phase[k])
+    say("bench_cpu_min", sim.cpu_minutes(), 4)
     np.savetxt(where / "phase.txt", phase, fmt="%.4f")
     if args.plot:
         subprocess.run([sys.executable, str(sim.ROOT / "doc/plots/lock.py"), str(where / "phase.txt"),

@@ -95,8 +95,11 @@ def progress(stop, every):
 
 
 def deck(mode, presets, stop, ref_cycles, data="loop.txt", title="whole clock multiplier loop",
-         pump_enabled=True, step=STEP, report_every=None):
-    """The lock deck: every block as transistors, the coil model, four drivers on their lane loads."""
+         pump_enabled=True, step=STEP, report_every=None, detectors=True):
+    """The lock deck: every block as transistors, the coil model, four drivers on their lane loads.
+
+    detectors=False leaves out the PFD, arbiter, lock detector and pump, for free runs that only need
+    the frequency. vctrl is then held by the filter alone."""
     band = " ".join(level(b) for b in bits(presets.band, 5))
     icp = " ".join(level(b) for b in bits(presets.icp, 6))
     delay = " ".join(level(b) for b in bits(presets.inj_dly, 7))
@@ -105,8 +108,19 @@ def deck(mode, presets, stop, ref_cycles, data="loop.txt", title="whole clock mu
     supplies = "\n".join(f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES)
     loop_en, cp_en = enables(presets, ref_cycles, pump_enabled)
     control = progress(stop, report_every) if report_every else "run"
+    cells = "mlc_bias mlc_vco mlc_refbuf mlc_pulsegen mlc_inj mlc_qdiv mlc_cml2cmos mlc_tspc16 mlc_tspc2 mlc_lpf mlc_driver"
+    if detectors:
+        cells += " mlc_pfd mlc_bbpd mlc_lockdet mlc_cp"
+        pump = f"""* detectors, pump and filter
+xpfd ref_buf fdiv loop_en up dn vdd_pump 0 mlc_pfd
+xbbpd ref_buf fdiv early vdd_pump 0 mlc_bbpd
+xlockdet ref_buf fdiv loop_en in_window vdd_pump 0 mlc_lockdet
+xcp up dn {icp} cp_en lo lo vctrl ib_cp vdd_pump 0 mlc_cp
+xlpf vctrl vdd_pump 0 mlc_lpf"""
+    else:
+        pump = "* filter only\nxlpf vctrl vdd_pump 0 mlc_lpf"
     return f"""{title}
-* cells: mlc_bias mlc_vco mlc_refbuf mlc_pulsegen mlc_inj mlc_qdiv mlc_cml2cmos mlc_tspc16 mlc_tspc2 mlc_pfd mlc_bbpd mlc_lockdet mlc_cp mlc_lpf mlc_driver
+* cells: {cells}
 {supplies}
 vlanes vdd_lanes 0 {{vdd}}
 vhi hi 0 {{vdd}}
@@ -138,12 +152,7 @@ xdiv2 ref_buf clk_logic vdd_ref 0 mlc_tspc2
 vloop_en loop_en 0 PWL({loop_en})
 vcp_en cp_en 0 PWL({cp_en})
 
-* detectors, pump and filter
-xpfd ref_buf fdiv loop_en up dn vdd_pump 0 mlc_pfd
-xbbpd ref_buf fdiv early vdd_pump 0 mlc_bbpd
-xlockdet ref_buf fdiv loop_en in_window vdd_pump 0 mlc_lockdet
-xcp up dn {icp} cp_en lo lo vctrl ib_cp vdd_pump 0 mlc_cp
-xlpf vctrl vdd_pump 0 mlc_lpf
+{pump}
 
 * drivers on their lanes
 xdrv0 i_p i_n out0_p out0_n ib_drv0 vdd_drv 0 mlc_driver

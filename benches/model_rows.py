@@ -118,6 +118,7 @@ def main():
             lock.say(name, estimate[key])
         if not math.isfinite(row["bandwidth"]):
             sys.exit(f"model: no crossover in {name}")
+    lock.say("bench_cpu_min", sim.cpu_minutes(), 4)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import argparse
 import glob
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -99,7 +100,10 @@ def run(deck, folder, name="run", cells=None, label=None, models=None):
         cells = named[1].split()
     (folder / "cells.spice").write_text(netlist(cells))
     (folder / "header.spice").write_text(header() if models is None else models)
-    text = f"{title}\n.include header.spice\n.include cells.spice\n{body}"
+    # KLU took 14 % less time than Sparse on the whole loop with the same crossings to 0.2 fs. This
+    # ngspice has no noise analysis with KLU, so noise decks keep Sparse.
+    solver = "" if re.search(r"(?im)^\s*\.?noise\s", body) else ".option klu\n"
+    text = f"{title}\n.include header.spice\n.include cells.spice\n{solver}{body}"
     path = folder / f"{name}.sp"
     path.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
@@ -116,6 +120,12 @@ def run(deck, folder, name="run", cells=None, label=None, models=None):
     if process.returncode or errors:
         raise SimError(f"{path}: {errors[0] if errors else 'ngspice exit ' + str(process.returncode)}")
     return figures(log), log
+
+
+def cpu_minutes():
+    """Processor time of every finished ngspice run of this bench so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def figures(log):

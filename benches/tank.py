@@ -237,6 +237,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"bench_cpu_min = {sim.cpu_minutes():.4g}")
     needed = ["tune64_below_pct", "tune64_above_pct", "tune50_below_pct", "tune50_above_pct",
               "overlap64_pct", "overlap50_pct", "startup64_gain"]
     if missing := [name for name in needed if name not in figures]:

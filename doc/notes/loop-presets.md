@@ -52,3 +52,27 @@ same time as in the lock run, and starts the reference after the first fdiv edge
 free run is the lock run itself up to the first reference edge, so vctrl at that edge is compared with
 it (1.5 mV of the varactor's own start-up drift was seen in both). The last free run must cover a whole
 fdiv period past 10 ns, which at 156.25 MHz is 16.4 ns, so it runs longer than the preset runs.
+
+## Search runs without the detectors
+
+The presets took 35 to 37 minutes of each lock bench in a sign-off run with eight benches at a time,
+most of it in ten whole-loop free runs of 16 ns. The PFD, arbiter, lock detector and pump do nothing
+in a free run (the reference is held low and the pump parked), but they are about half the loop's
+devices. The band search, the trim's two tap runs and the two runs near the vctrl root now leave
+them out and keep the loop filter on vctrl (`loop.deck(..., detectors=False)`). At m64, band 12 and
+0.483 V such a run gave a frequency 2.6 ppm from the whole loop's, against a lock range of about
+900 ppm, in about a third of the time. The divider's delay, which the alignment needs, changes with
+the load on fdiv, so it is read from one whole-loop free run at the preset, beside the pump and
+injection runs. The final free run at the lock presets stays the whole loop, because up to the first
+reference edge it is the lock run itself. The delay-line sweep and the arbiter run, which need no
+preset, now run beside the search.
+
+## The alignment picked a zero the logic would not reach
+
+The delay line spans 289 ps at typical, nearly two periods of 6.4 GHz, so the arbiter's zero recurs
+every 66 codes or so. The bench took the code with the smallest error over the whole line. In a run
+at m64 typical, a 0.15 mV change of the vctrl at which the divider delay was read moved that choice
+from code 74 to code 8, because the two codes' errors were +0.27 and -0.27 ps. The logic's binary
+search starts at code 64 and drags the oscillator along in sub-steps, so it ends on the zero nearest
+64. The bench now lists every zero of the error along the line and keeps the one nearest 64
+(`lock.align`). At m64 typical the sign-off run's choice (74) was already that one.
