@@ -31,10 +31,13 @@ vref ref_src 0 pwl({ref})
 rref ref_src ref_in 50
 xrefbuf ref_in ref_buf vdd 0 mlc_refbuf
 
-* fdiv from a kit inverter pair of the divider's output strength
+* fdiv through a copy of mlc_tspc16's output buffer
+* A kit inv_8 in its place gave fdiv an edge 8 ps faster and moved the offset by 1.7 ps.
 vdiv div_src 0 pwl({div})
-xdiv1 div_mid div_src vdd 0 sg13g2_inv_2
-xdiv2 fdiv div_mid vdd 0 sg13g2_inv_8
+xbp1 div_mid div_src vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xbn1 div_mid div_src 0 0 sg13_lv_nmos w=1.2u l=0.13u
+xbp2 fdiv div_mid vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=2
+xbn2 fdiv div_mid 0 0 sg13_lv_nmos w=3.8u l=0.13u ng=2
 
 * loads: pulse generator at code 0, lock detector, then PFD, TSPC, counter and wire as capacitance
 xpulse ref_buf lo lo lo lo lo lo lo hi hi pulse_p pulse_n vdd 0 mlc_pulsegen

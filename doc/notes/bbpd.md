@@ -63,3 +63,95 @@ more halving, which keeps 0.03 ps of resolution. The offsets without mismatch (1
 
 Figures from `benches/arbiter.py`'s measure() with seeds 1 to 20 on the schematic (run folders
 `build/runs/arbiter/<corner>`), with the loads of the loop deck, mlc_lockdet among them.
+
+## Three-gate arbiter in the cell
+
+The three-gate arbiter is now in `circuits/mlc_bbpd.sp`, with the same subckt name and ports, and the receiver is unchanged. Each side has three sg13g2_nand2_2 in parallel, with the input on B (the NMOS next to vss, in the kit's Y A B order) and the cross-coupling on A. The decision path is loaded evenly. Each arbiter node carries the three A pins of the other side and one inv_1, and each input drives one B and one C pin of the NAND3 pair, as before. The hold latch was not even, because the early inverter hangs on hold_bar alone, so a dummy inv_1 now sits on hold. The wire estimate on the two arbiter nodes went from 0.5 to 1 fF for the longer row.
+
+All figures below come from `benches/arbiter.py` (measure() with 20 samples from seed 1, and nominal()), called from scripts in `build/runs/bbpd3/` with that folder's `cells*.sp` as the netlist. Offsets are in ps, mean plus 3 sigma is |mean| + 3 rms.
+
+| arbiter, receiver, fdiv driver | corner | mean | rms | mean + 3 sigma | worst sample | nominal |
+|---|---|---|---|---|---|---|
+| one nand2_1 (committed cell), bench inv_8 | typical | 1.25 | 1.94 | 7.06 | 3.98 | 1.17 |
+| | slow_hot | 1.31 | 2.86 | 9.90 | 6.36 | 1.22 |
+| | fast_cold | 0.85 | 1.36 | 4.95 | 2.79 | 0.80 |
+| three nand2_2, bench inv_8 | typical | 0.96 | 0.80 | 3.38 | 2.71 | 0.98 |
+| | slow_hot | 1.43 | 1.08 | 4.66 | 3.73 | 1.45 |
+| | fast_cold | not run | | | | 0.56 |
+| three nand2_2, refbuf 11u/5.5u, bench inv_8 | typical | -1.48 | 0.71 | 3.61 | 2.76 | -1.50 |
+| | slow_hot | not run | | | | -2.22 |
+| | fast_cold | not run | | | | -0.83 |
+| three nand2_2, mlc_tspc16 output stage | typical | -0.67 | 0.81 | 3.12 | 1.94 | -0.73 |
+| three nand2_2, refbuf 11u/5.5u, mlc_tspc16 stage widened | typical | -0.90 | 0.72 | 3.07 | 2.21 | -0.99 |
+
+The three-gate arbiter cuts the rms spread by 2.4 times at typical and 2.7 times at slow_hot, but mean plus 3 sigma is still 3.1 to 4.7 ps against the 2 ps of the timing budget. The largest shift with the held state was 0.11 ps at typical and 0.20 ps at slow_hot.
+
+## Loads on ref_buf and fdiv
+
+The arbiter adds about 25 fF on each input. We measured the edges (20 to 80 %) and the receiver delay (ref_in to ref_buf at half supply) in the arbiter bench's deck without mismatch, with its pulse generator and lock detector loads. The fdiv rows come either from the bench's sg13g2_inv_2 and sg13g2_inv_8 or from a copy of the mlc_tspc16 output stage (2.4u/1.2u, then 7.5u/3.8u at ng=2) driven by the bench's 50 ps source in place of q4.
+
+| typical / slow_hot (ps) | one nand2_1 | three nand2_2 | three nand2_2, refbuf 11u/5.5u |
+|---|---|---|---|
+| ref_buf rise | 36.6 / 50.8 | 46.8 / 64.2 | 36.9 / 50.2 |
+| ref_buf fall | 35.1 / 49.6 | 41.7 / 58.7 | 36.1 / 50.4 |
+| refbuf delay, rising | 93.2 / 126.1 | 98.6 / 133.4 | 95.2 / 128.1 |
+| refbuf delay, falling | 111.7 / 151.4 | 117.7 / 159.7 | 117.4 / 158.1 |
+| fdiv rise, bench inv_8 | 34.2 / 47.1 | 41.6 / 56.7 | 41.7 / 56.8 |
+| fdiv fall, bench inv_8 | 33.8 / 47.3 | 38.5 / 53.7 | 38.5 / 53.7 |
+| fdiv rise, mlc_tspc16 stage | 39.7 / 55.2 | 49.7 / 68.2 | not run |
+| fdiv fall, mlc_tspc16 stage | 37.9 / 53.6 | 44.7 / 63.0 | not run |
+| fdiv rise, mlc_tspc16 stage widened | not run | 39.6 / 54.7 | 39.7 / 54.9 |
+| fdiv fall, mlc_tspc16 stage widened | not run | 36.9 / 51.7 | 36.9 / 51.7 |
+
+The ref_buf rising edge slows by 28 % at typical and 26 % at slow_hot, and the falling edge by 19 % and 18 %. A copy of mlc_refbuf with the output stage widened to 11u/5.5u (ng=2) in `build/runs/bbpd3/mlc_refbuf.sp` gives the old edge back. Its rising delay is then 2.0 ps longer than with the one-gate arbiter at both corners, against 5.4 and 7.3 ps with the committed receiver. The falling delay stays 5.7 and 6.7 ps longer, because the wider stage loads the Schmitt node. The widened stage in the fdiv rows is 3.2u/1.6u, then 10u/5u at ng=2.
+
+The mlc_tspc16 output stage is weaker than the sg13g2_inv_8 (8.96u/5.92u) that the bench puts in its place, so the real fdiv edges are 16 % slower than the bench's with the old arbiter and 19 % slower with the new one. With the new arbiter its rising edge slows by 25 % at typical and 24 % at slow_hot, to 50 ps and 68 ps.
+
+## Edge match sets the mean offset
+
+The nominal offset follows the difference between the ref_buf and fdiv rising edges, at about 0.24 ps of offset per ps of edge difference (positive when ref_buf is the slower edge). On a linear edge this places the arbiter's decision near a third of the supply, well below the half-supply points where the bench measures the lag. Speeding up one input alone therefore moves the offset rather than removing it.
+
+| receiver | fdiv driver | ref_buf rise | fdiv rise | nominal offset |
+|---|---|---|---|---|
+| committed | bench inv_8 | 46.8 | 41.6 | 0.98 |
+| committed | mlc_tspc16 stage | 46.5 | 49.7 | -0.73 |
+| committed | mlc_tspc16 stage widened | 46.8 | 39.6 | 1.51 |
+| 11u/5.5u | bench inv_8 | 36.9 | 41.7 | -1.50 |
+| 11u/5.5u | mlc_tspc16 stage | not run | not run | -3.22 |
+| 11u/5.5u | mlc_tspc16 stage widened | 37.0 | 39.7 | -0.99 |
+
+Figures at typical in ps. With the one-gate arbiter and the real mlc_tspc16 stage the nominal offset was -0.75 ps. The bench's inv_8 makes fdiv 8 ps faster than the real stage, which moves the nominal offset by 1.7 ps, so the arbiter bench now drives fdiv through a copy of the real stage. With it the nominal offset at typical is -0.69 ps (scratch run of `arbiter.nominal`).
+
+For mlc_tspc16 this means that the 25 fF alone does not call for a change, because with the committed receiver the real stage gives -0.73 ps, the closest to zero of the pairs we ran. If mlc_refbuf is widened to give the injection path its old edge, the mlc_tspc16 output stage must be widened with it (the 10u/5u row above). That stage puts 4.8 um instead of 3.6 um on q4, which must still be checked in `benches/blocks/tspc16.sp`. We have not run that bench or the loop with any of these cells.
+
+## Where the remaining spread comes from
+
+We switched the kit mismatch off in chosen parts with `mm_ok=0` on the devices of our cells and on a renamed copy of the kit cells (typical, 20 samples, committed receiver, bench inv_8). With mismatch off everywhere, two samples both gave the nominal 0.976 ps.
+
+| mismatch in | mean | rms | worst sample |
+|---|---|---|---|
+| every device | 0.96 | 0.80 | 2.71 |
+| mlc_bbpd only | 1.23 | 0.56 | 2.40 |
+| every device but mlc_bbpd | 0.98 | 0.41 | 1.92 |
+| mlc_refbuf only | 0.93 | 0.27 | 1.57 |
+
+The arbiter alone gives 0.56 ps here against 0.38 ps in the block bench, most likely because the threshold spread of its input devices is turned into time by an edge that is slower in this deck. Outside the arbiter, mismatch in mlc_refbuf changes the shape of the ref_buf edge and so the time between its third-supply and half-supply points, which gives 0.27 ps. The remaining 0.30 ps (in quadrature) is in the fdiv inverters, the lock detector and the pulse generator, which we did not split further.
+
+The one variant we tried was the wider receiver above. Its spread of 0.71 ps is within the sampling error of 20 samples of the 0.80 ps before, and it moves the mean to -1.48 ps. With the mlc_tspc16 stage widened as well, so that both edges are back near their old values, the spread was 0.72 ps and the mean -0.90 ps. Faster edges alone therefore do not bring the spread under 0.6 ps.
+
+## Recommendation
+
+The three-gate arbiter cuts the spread and mean plus 3 sigma at both corners we ran and can go into `circuits/mlc_bbpd.sp`, although its nominal offset at slow_hot is 0.23 ps larger than before. It does not meet the 2 ps budget in any of the five arrangements we ran (best 3.07 ps), and even with zero mean the rms of 0.7 to 0.8 ps gives more than 2 ps. The whole loop has not been run with it. mlc_refbuf should stay as committed unless the mlc_tspc16 output stage is widened with it, because the wider receiver alone puts the offset at -1.5 ps in the bench and -3.2 ps with the real divider stage.
+
+Runs, all under `build/runs/bbpd3/` (netlists `cells_old.sp` with the committed cells, `cells.sp` with the new arbiter, `cells_w11.sp` with the new arbiter and the wider receiver):
+
+| run | folder |
+|---|---|
+| mismatch, three nand2_2 | `mc3/<corner>` |
+| nominal, three nand2_2 | `nom3/<corner>` |
+| mismatch and nominal, refbuf 11u/5.5u | `mc3w11/typical`, `nom3w11/<corner>` |
+| mismatch, mlc_tspc16 stage | `mc3tspc/typical` |
+| mismatch, refbuf 11u/5.5u and mlc_tspc16 stage widened | `mc3fast/typical` |
+| nominal, mlc_tspc16 stage and widened stage | `nomtspc_<netlist>/typical`, `nomtspcwide_<netlist>/typical` |
+| mismatch confined | `quiet`, `arbonly`, `arbquiet`, `refonly`, each `/typical` |
+| edges and delay | `loads_<old or new>_<inv8 or tspc>/<corner>`, `loads_w11_inv8/<corner>`, `loads_cells_tspc_wide/<corner>`, `loads_cells_w11_tspc_wide/<corner>` |
