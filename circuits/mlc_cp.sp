@@ -2,7 +2,7 @@
 
 .subckt mlc_cp up dn icp5 icp4 icp3 icp2 icp1 icp0 cp_en vforce1 vforce0 vctrl ibias vdd vss
 
-* bias input, 20 uA into six units, cascoded like the outputs so that the units copy it exactly
+* bias input, 20 uA into six units, cascoded so that the diode drain sits near the unit drains
 xnb ib_x ibias vss vss sg13_lv_nmos w=4u l=2u m=6
 xnbc ibias vcn ib_x vss sg13_lv_nmos w=3u l=0.5u m=2
 
@@ -10,22 +10,28 @@ xnbc ibias vcn ib_x vss sg13_lv_nmos w=3u l=0.5u m=2
 xnf pfix ibias vss vss sg13_lv_nmos w=4u l=2u
 xpf pfix pfix vdd vdd sg13_lv_pmos w=4u l=0.5u
 
-* cascode gate bias: one unit current through rppd (60 and 90 kOhm) above a unit diode
-* This holds the sink drains near 0.15 V and the source drains near vdd - 0.2 V, so the output current barely
-* moves with vctrl and the large array drains never swing when the pump switches.
+* cascode gate bias: one unit current through rppd (104 and 90 kOhm) above a unit diode
+* This holds the sink drains near 0.18 V and the source drains near vdd - 0.2 V at typical. The short
+* cascodes need about 0.15 V more gate drive on vcn than long ones, which the 200u resistor gives.
 xcn_src vcn pfix vdd vdd sg13_lv_pmos w=4u l=0.5u
-xcn_r vcn vcn_d vss rppd w=0.5u l=115u
+xcn_r vcn vcn_d vss rppd w=0.5u l=200u
 xcn_d vcn_d vcn_d vss vss sg13_lv_nmos w=4u l=2u
 xcp_src vcp ibias vss vss sg13_lv_nmos w=4u l=2u
 xcp_r vcp_d vcp vss rppd w=0.5u l=172u
 xcp_d vcp_d vcp_d vdd vdd sg13_lv_pmos w=4u l=0.5u
+* about 1 pF each
+* The cascode sources swing by 0.2 to 0.4 V at every switch change and kick the gates through
+* their gate capacitance. Without these the kicks moved vcn by 50 mV during each pulse.
+xcvn vcn vss cap_cmim w=26u l=26u
+xcvp vcp vdd cap_cmim w=26u l=26u
 
-* replica, four units and one of the eight steering switch fingers
+* replica, four units, one of the eight steering switch fingers and one cascode finger, in the
+* order of the output branch
 xnr_src rep_nx ibias vss vss sg13_lv_nmos w=4u l=2u m=4
-xnr_cas rep_n vcn rep_nx vss sg13_lv_nmos w=4u l=0.5u
-xnr_sw rep vdd rep_n vss sg13_lv_nmos w=1u l=0.13u
-xpr_sw rep vss rep_p vdd sg13_lv_pmos w=0.5u l=0.13u
-xpr_cas rep_p vcp rep_px vdd sg13_lv_pmos w=8u l=0.5u
+xnr_sw rep_n vdd rep_nx vss sg13_lv_nmos w=1u l=0.13u
+xnr_cas rep vcn rep_n vss sg13_lv_nmos w=2u l=0.13u
+xpr_cas rep vcp rep_p vdd sg13_lv_pmos w=4u l=0.13u
+xpr_sw rep_p vss rep_px vdd sg13_lv_pmos w=0.5u l=0.13u
 xpr_src rep_px pbias vdd vdd sg13_lv_pmos w=4u l=0.5u m=4
 
 * matching amplifier: drives pbias until the replica node sits at vctrl
@@ -47,28 +53,21 @@ xa1_m2 pbias a1_a vdd vdd sg13_lv_pmos w=4u l=1u
 xcc pbias rep cap_cmim w=36.5u l=36.5u
 
 * dummy buffer: holds the parking node at vctrl, same amplifier as a follower
-* Sixteen units a device and a small load put its time constant near 1 ns. Each change from park to
-* out moves 0.18 fC a mV between the parking node and vctrl, so a node that lags by tens of ns feeds
-* charge back into the loop and makes it ring about lock.
+* Sixteen units a device and a small load put its time constant near 1 ns. A node that lags by tens
+* of ns feeds charge back into the loop and makes it ring about lock.
 xa2_nt a2_tn ibias vss vss sg13_lv_nmos w=4u l=2u m=16
 xa2_n1 a2_a vctrl a2_tn vss sg13_lv_nmos w=2u l=0.5u m=16
 xa2_n2 dummy dummy a2_tn vss sg13_lv_nmos w=2u l=0.5u m=16
 xa2_pt a2_tp pfix vdd vdd sg13_lv_pmos w=4u l=0.5u m=16
 xa2_p1 a2_c vctrl a2_tp vdd sg13_lv_pmos w=4u l=0.5u m=16
 xa2_p2 a2_d dummy a2_tp vdd sg13_lv_pmos w=4u l=0.5u m=16
-* low-voltage cascodes on vcn and vcp hold each mirror output at its diode's drain voltage
-xa2_c1 a2_cm a2_c vss vss sg13_lv_nmos w=1u l=1u m=16
-xa2_c1c a2_c vcn a2_cm vss sg13_lv_nmos w=2u l=0.5u m=16
-xa2_c2 a2_co a2_c vss vss sg13_lv_nmos w=1u l=1u m=16
-xa2_c2c dummy vcn a2_co vss sg13_lv_nmos w=2u l=0.5u m=16
-xa2_d1 a2_dm a2_d vss vss sg13_lv_nmos w=1u l=1u m=16
-xa2_d1c a2_d vcn a2_dm vss sg13_lv_nmos w=2u l=0.5u m=16
-xa2_d2 a2_do a2_d vss vss sg13_lv_nmos w=1u l=1u m=16
-xa2_d2c a2_a vcn a2_do vss sg13_lv_nmos w=2u l=0.5u m=16
-xa2_m1 a2_am a2_a vdd vdd sg13_lv_pmos w=4u l=1u m=16
-xa2_m1c a2_a vcp a2_am vdd sg13_lv_pmos w=4u l=0.5u m=16
-xa2_m2 a2_om a2_a vdd vdd sg13_lv_pmos w=4u l=1u m=16
-xa2_m2c dummy vcp a2_om vdd sg13_lv_pmos w=4u l=0.5u m=16
+* plain mirrors, because cascodes on vcn and vcp here gave the same offset once those nodes were decoupled
+xa2_c1 a2_c a2_c vss vss sg13_lv_nmos w=1u l=1u m=16
+xa2_c2 dummy a2_c vss vss sg13_lv_nmos w=1u l=1u m=16
+xa2_d1 a2_d a2_d vss vss sg13_lv_nmos w=1u l=1u m=16
+xa2_d2 a2_a a2_d vss vss sg13_lv_nmos w=1u l=1u m=16
+xa2_m1 a2_a a2_a vdd vdd sg13_lv_pmos w=4u l=1u m=16
+xa2_m2 dummy a2_a vdd vdd sg13_lv_pmos w=4u l=1u m=16
 * about 0.2 pF, enough to soak up the switch edges
 xcd dummy vss cap_cmim w=12u l=12u
 
@@ -88,9 +87,6 @@ xn2 nx ng2 vss vss sg13_lv_nmos w=4u l=2u m=4
 xn1 nx ng1 vss vss sg13_lv_nmos w=4u l=2u m=2
 xn0 nx ng0 vss vss sg13_lv_nmos w=4u l=2u m=1
 
-* cascodes, eight replica cascodes each
-xpc su vcp px vdd sg13_lv_pmos w=8u l=0.5u m=8
-xnc sd vcn nx vss sg13_lv_nmos w=4u l=0.5u m=8
 
 * code bits: a set bit passes the bias lines, a clear bit ties the unit gates to the rails
 xi5p icpb5 icp5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -130,15 +126,24 @@ xo0p pg0 icp0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xg0n ng0 icp0 ibias vss sg13_lv_nmos w=0.6u l=0.13u
 xo0n ng0 icpb0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* steering switches, eight replica fingers each
-* The NMOS fingers are 1u. With 1.5u the charge moved by their gate edges held the gain 5 % below
-* the code current.
+* steering switches on the unit drains, eight replica fingers each
+* Their sources sit near a rail, so the overdrive no longer depends on vctrl.
 * Each pair is driven by its own copy of one complementary signal pair, so the out and park
 * gates of both sides move at the same times.
-xsu_out vctrl pu_out su vdd sg13_lv_pmos w=0.5u l=0.13u m=8
-xsu_park dummy pu_park su vdd sg13_lv_pmos w=0.5u l=0.13u m=8
-xsd_out vctrl nd_out sd vss sg13_lv_nmos w=1u l=0.13u m=8
-xsd_park dummy nd_park sd vss sg13_lv_nmos w=1u l=0.13u m=8
+xsu_out pxo pu_out px vdd sg13_lv_pmos w=0.5u l=0.13u m=8
+xsu_park pxp pu_park px vdd sg13_lv_pmos w=0.5u l=0.13u m=8
+xsd_out nxo nd_out nx vss sg13_lv_nmos w=1u l=0.13u m=8
+xsd_park nxp nd_park nx vss sg13_lv_nmos w=1u l=0.13u m=8
+
+* cascodes, one per switch, eight replica cascodes each
+* A cascode whose switch is off keeps conducting until its source has fallen (or risen) by 0.2 to 0.3 V,
+* and the unit drains refill that node at the next change, more slowly than the shortest pulse. Short,
+* narrow devices keep that charge small. The droop stops at vctrl or at dummy, which leaves an offset
+* that still moves with vctrl (pump-offset.md, attempt 4).
+xpc_out vctrl vcp pxo vdd sg13_lv_pmos w=4u l=0.13u m=8
+xpc_park dummy vcp pxp vdd sg13_lv_pmos w=4u l=0.13u m=8
+xnc_out vctrl vcn nxo vss sg13_lv_nmos w=2u l=0.13u m=8
+xnc_park dummy vcn nxp vss sg13_lv_nmos w=2u l=0.13u m=8
 
 * up complements: u_on follows up, u_off is its complement
 * Cross-coupled NANDs make both high for one gate delay at each edge, so each pair turns its
@@ -244,19 +249,15 @@ xt3_p vctrl sel3_b tap3 vdd sg13_lv_pmos w=2u l=0.13u
 
 * estimated wire loads
 cw_vctrl vctrl 0 10f
-cw_su su 0 4f
+cw_pxo pxo 0 2f
+cw_pxp pxp 0 2f
 cw_px px 0 4f
 cw_nx nx 0 4f
 cw_vcn vcn 0 2f
 cw_vcp vcp 0 2f
-cw_sd sd 0 4f
+cw_nxo nxo 0 2f
+cw_nxp nxp 0 2f
 cw_dummy dummy 0 5f
-cw_a2cm a2_cm 0 1f
-cw_a2co a2_co 0 1f
-cw_a2dm a2_dm 0 1f
-cw_a2do a2_do 0 1f
-cw_a2am a2_am 0 1f
-cw_a2om a2_om 0 1f
 cw_pbias pbias 0 10f
 cw_ibias ibias 0 5f
 cw_ibx ib_x 0 2f

@@ -118,3 +118,74 @@ lags) 3 ps steps gave every charge within 0.002 fC of the 1 ps run in about a th
 10 ps steps were 0.09 fC off (scratch runs of that deck). The model bench runs the pump at the trim's
 code and vctrl in each mode with the nine default lags, and the lock bench with seven, which it needs
 only for the pump's zero.
+
+## Attempt 4: steering switches ahead of the cascodes
+
+Attempt 4 moves the out and park switches of each side to the drains of the unit arrays and gives each switch its own cascode. On the up side the path is px, PMOS out switch, PMOS out cascode (gate vcp), vctrl, and beside it px, PMOS park switch, PMOS park cascode, dummy. The down side is the same from nx with cascodes on vcn. The replica keeps the order of an output branch (unit, switch finger, cascode finger, rep). Every switch now has its source near a rail, so its overdrive no longer depends on vctrl, and no node swings between dummy and vctrl. The drivers, the unit arrays and the matching amplifier are unchanged. The cell and its runs are in `build/runs/pump_sw`.
+
+The first version (4a, run `a4raw`) kept the long cascodes of 3b (PMOS 8u x 8, NMOS 4u x 8, l=0.5u) and their bias. At typical and code 27 its gain was 1.00 to 1.07 at every level, but the offset was -39.7, -28.8 and +5.8 ps at 0.3, 0.6 and 0.9 V, no better than 3b.
+
+### Cause
+
+Probes of the zero-lag deck (runs `probe_a4raw`) show that a cascode whose switch is off keeps conducting until its source has moved far enough to cut it off. Over the 4.5 ns off time at 0.3 V, pxo falls from 0.95 to 0.76 V and nxo rises from 0.19 V to 0.30 V. At the next change the array drain refills that node by charge sharing, so px drops by 40 mV and has come back only to 19 mV below its level when a 430 ps pulse ends. The array capacitance on px (all 63 units, used or not) times that 19 mV, a few fC, goes to vctrl on top of the code current times the pulse width. The droop stops at the cascode's drain, so the PMOS droop is cut short at high vctrl (pxo cannot fall below 0.9 V at 0.9 V) and the NMOS droop at low vctrl. The excess therefore still moves with vctrl, from about +3.7 fC at 0.3 V to -0.6 fC at 0.9 V in 4a.
+
+Holding dummy at vctrl with an ideal source (diagnosis only) left 4a at +3.7, +3.7 and +1.6 fC, so with long cascodes the follower is a small part of it. The park branches droop in the same way and stop at dummy, so dummy still matters once the main term is made small, by about 0.2 fC for each mV between dummy and vctrl with the short cascodes below (4b against 4b with an ideal source at 0.3 V, where the follower sat 9 mV above vctrl).
+
+### Sized variants
+
+Smaller cascodes keep less charge on the drooping node and let px recover faster. The table gives the net charge at zero lag (fC) at typical and code 27 from one-lag probe decks (runs `probe_<variant>`). At about 87 uA, 1 fC is about -11.5 ps of offset.
+
+| variant | 0.3 V | 0.6 V | 0.9 V |
+|---|---|---|---|
+| 4a, long cascodes | 3.76 | 2.72 | -0.57 |
+| 4a, dummy held by an ideal source | 3.70 | 3.67 | 1.65 |
+| l=0.25u cascodes | 1.60 | 1.08 | -1.17 |
+| 4b: PMOS 4u x 8, NMOS 2u x 8, l=0.13u, vcn raised | 1.11 | 0.12 | -0.71 |
+| 4b, dummy held by an ideal source | -1.02 | -0.43 | 0.78 |
+| 4b, plain follower mirrors | -0.17 | -0.06 | 0.70 |
+| 4c: 4b with plain follower mirrors and 1 pF on vcn and vcp | 1.12 | 0.06 | -1.29 |
+
+The short cascodes need about 0.15 V more on vcn than long ones, which an rppd of 200u in place of 115u gives (sink drains near 0.18 V at typical). Once the follower cascodes were taken off vcn and vcp (4b with plain mirrors), the switch changes moved vcn by 50 mV and vcp by 30 mV peak to peak during each pulse at 0.9 V, through the gate capacitance of the pump cascodes, whose sources now swing. With 1 pF on each node the follower type no longer made a difference (4b with its cascoded follower and the caps gave 0.98, 0.05 and -1.20 fC), so 4c keeps the plain mirrors of 3a and has 170 transistors against 174 in 3b. Narrower PMOS cascodes (2u x 8) lost their headroom at slow_hot (+6.5 fC at 0.9 V), and 1u PMOS switch fingers tilted the 0.9 V end further (-1.35 fC at typical).
+
+### Attempt 4c on the pump bench
+
+Nine lags (-50 to 50 ps), one deck for each point, run `build/runs/pump_sw/a4c`:
+
+| corner, code, vctrl | offset (ps) | gain ratio | code current (uA) | mismatch (%) |
+|---|---|---|---|---|
+| typical, 27, 0.30 V | -12.73 | 1.011 to 1.043 | 85.1 | 0.06 |
+| typical, 27, 0.45 V | -2.36 | 1.009 to 1.041 | 85.9 | 0.14 |
+| typical, 27, 0.60 V | -0.69 | 1.008 to 1.039 | 86.5 | 0.22 |
+| typical, 27, 0.90 V | 14.06 | 1.007 to 1.051 | 87.5 | 0.54 |
+| typical, 20, 0.60 V | 2.05 | 0.975 to 1.008 | 64.8 | 0.31 |
+| typical, 48, 0.60 V | 3.26 | 1.035 to 1.075 | 148.1 | 1.89 |
+| typical, 37, 0.65 V | -0.31 | 1.031 to 1.063 | 116.8 | 0.42 |
+| slow_hot, 27, 0.30 V | -17.85 | 1.025 to 1.048 | 86.3 | 0.02 |
+| slow_hot, 27, 0.60 V | -8.36 | 1.038 to 1.056 | 88.6 | 0.86 |
+| slow_hot, 27, 0.90 V | -9.65 | 1.019 to 1.066 | 90.9 | 3.67 |
+| slow_hot, 37, 0.65 V | 4.10 | 1.047 to 1.071 | 117.7 | 2.15 |
+| fast_cold, 27, 0.30 V | -7.65 | 0.976 to 1.029 | 84.7 | 0.03 |
+| fast_cold, 27, 0.60 V | 3.70 | 0.961 to 1.016 | 85.9 | 0.02 |
+| fast_cold, 27, 0.90 V | 10.53 | 0.963 to 1.024 | 86.8 | 0.12 |
+| fast_cold, 37, 0.65 V | 1.07 | 0.997 to 1.047 | 116.3 | 0.09 |
+
+The gain is within 10 % at every point, including 0.3 V, where 3b gave 0.79 to 0.90. The offset is within 2 ps only near 0.6 V at typical (codes 27 and 37) and at fast_cold with code 37. At typical it still runs from -12.7 ps at 0.3 V to +14.1 ps at 0.9 V, against -39.7 and +18.0 ps for 3b, and at slow_hot it runs from -17.9 to -8.4 ps at code 27. What is left is the droop that stops at vctrl or at dummy. The charge settles within 0.04 fC from the fourth to the fifth cycle everywhere.
+
+The headroom check (held pumps swept over vctrl, runs `dc_final_<corner>_<code>`) shows where the bias runs short. At code 20 every unit array has at least 0.13 V across it at every corner. At code 48 the short cascodes need more gate drive, so the PMOS units are left with 0.10 to 0.14 V at typical (px at 1.06 to 1.10 V) and 0.07 to 0.11 V at slow_hot, and the NMOS units with 0.13 to 0.17 V. At slow_hot and 0.9 V the PMOS out cascode has 44 mV across it at code 20 and 70 mV at code 48, so it leaves saturation. These are the points where up and down part (1.9 % at typical and code 48, 2.1 % and 3.7 % at slow_hot). The code current is about 5 % below that of 3b (86.5 against 91.4 uA at typical, code 27, 0.6 V), because the bias input keeps its long cascode.
+
+benches/blocks/cp.sp was run at typical with 4c and with 3b, each given as the cell netlist (runs `block_cp` and `block_cp_3b`).
+
+| figure | 3b | 4c |
+|---|---|---|
+| code 32 current (uA) | 107.7 | 101.7 |
+| spread of the code 32 current over 0.3 to 0.9 V (%) | 1.00 | 2.58 |
+| mismatch over 0.3 to 0.9 V at codes 24, 32 and 63 (%) | 0.34, 0.025, 6.5 | 0.76, 0.026, 11.5 |
+| static phase offset at 0.4, 0.6 and 0.8 V (ps) | -33.3, -15.5, -20.1 | 16.9, 18.4, 27.8 |
+| supply while switching at code 32 (uA) | 351 | 343 |
+| frozen drift (uV) | 3.5 | 4.6 |
+
+The force taps and their settling times are unchanged. The block bench drives the pump from a PFD model of kit cells with a shorter reset path than mlc_pfd, and we think its shorter pulses leave the unit drains further from recovery, which would explain why 4c is offset positive there at every level.
+
+A pump deck with nine lags and the held pumps took 298 s for 3b and 281 s for 4c on one core (typical, code 27, 0.6 V, runs `a3b_time` and `a4c`, three runs side by side). 4a, with 176 transistors, took about 380 s while the machine was more heavily loaded.
+
+A pump that meets the offset target will need the off cascode to stop conducting at once rather than by its own droop, for example by switching its gate to the rail together with its switch, so that its source keeps its level between pulses. This was not tried. Attempt 4c is now in circuits/ in place of 3b, because its gain holds within 10 % at every point measured; its offset at slow_hot is worse than 3b's at the m64 trim (about -10 against -3.8 ps, interpolated from the table above). Its lock runs are in `doc/lock-runs.rst`.
