@@ -53,8 +53,11 @@ plots: build/tank_typical.txt
 build/tank_typical.txt:
 	$(MAKE) tank CORNER=typical
 
+# With -j 13 signoff starts ten benches at once (eight by default), so all six lock benches are in
+# the first wave. The model bench runs at the lowest priority (its command in the configuration), so
+# the lock runs, the longest chain, keep the cores they need.
 signoff: $(PACKAGES)
-	signoff run signoff/mainlane_clock.toml
+	signoff run -j 13 signoff/mainlane_clock.toml
 
 clean:
 	rm -rf build

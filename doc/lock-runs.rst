@@ -15,10 +15,11 @@ the last 20 cycles, and the spur is read from those 20 cycles.
 Runs
 ----
 
-Every run below is from ``.ci/run`` on a clean clone of commit 24d2ffe with an empty HOME (run folders
-``build/signoff/mainlane_clock/spec/loop64`` and ``loop50``), with attempt 3b of the pump
-(``doc/notes/pump-offset.md``). "Step model" is the largest gap between the transistor run and the step
-model of ``model/step.py`` on the same step, fed by the bench's own block runs, as a share of the step.
+Every run below is from the sign-off stage of ``.ci/run`` on a clean clone of commit fe63551 with an
+empty HOME (run folders ``build/signoff/mainlane_clock/spec/loop64`` and ``loop50``), with attempt 4c
+of the pump (``doc/notes/pump-offset.md``) and the three-gate arbiter (``doc/notes/bbpd.md``). "Step
+model" is the largest gap between the transistor run and the step model of ``model/step.py`` on the
+same step, fed by the bench's own block runs, as a share of the step.
 
 .. list-table::
    :header-rows: 1
@@ -31,19 +32,19 @@ model of ``model/step.py`` on the same step, fed by the bench's own block runs, 
      - m50 slow_hot
      - m50 fast_cold
    * - band, pump code, inj_dly
-     - 12, 27, 74
-     - 7, 27, 69
-     - 18, 27, 33
-     - 13, 36, 117
-     - 8, 38, 60
-     - 18, 36, 38
+     - 12, 27, 72
+     - 7, 27, 67
+     - 18, 27, 31
+     - 13, 36, 24
+     - 8, 38, 57
+     - 18, 36, 36
    * - vctrl at the first edge (V)
-     - 0.488
-     - 0.533
-     - 0.643
-     - 0.645
-     - 0.564
-     - 0.645
+     - 0.458
+     - 0.534
+     - 0.623
+     - 0.642
+     - 0.552
+     - 0.635
    * - beta
      - 0.182
      - 0.116
@@ -52,93 +53,101 @@ model of ``model/step.py`` on the same step, fed by the bench's own block runs, 
      - 0.159
      - 0.226
    * - pump offset at the preset (ps)
-     - -12.6
-     - -3.8
-     - -3.3
-     - -1.0
-     - -4.1
      - -2.3
+     - -8.0
+     - +4.0
+     - -0.9
+     - +4.1
+     - +0.9
    * - balance offset (ppm)
-     - 513
-     - 118
-     - 160
-     - 72
-     - 110
-     - 103
+     - 48
+     - 136
+     - -198
+     - 19
+     - -112
+     - -74
    * - vctrl at the first edge against the free run (mV)
-     - 0.003
+     - 0.002
+     - 0.002
      - 0.001
-     - 0.008
-     - 0.004
-     - 0.000
-     - 0.004
+     - 0.003
+     - -0.003
+     - 0.003
    * - lock (cycles, at most 40)
-     - 16
-     - 50
      - 14
+     - 54
+     - 13
      - 10
-     - 24
+     - 26
      - 10
    * - held (cycles, at least 40)
-     - 69
-     - 35
      - 71
+     - 31
+     - 72
      - 75
-     - 61
+     - 59
      - 75
    * - spur (dBc, at most -40)
-     - -34.1
-     - -44.9
-     - -40.1
-     - -38.6
-     - -40.4
-     - -38.5
+     - -39.8
+     - -41.5
+     - -36.6
+     - -38.4
+     - -41.5
+     - -37.3
    * - step model (%, at most 20)
-     - 9.0
-     - 6.8
-     - 8.4
-     - 4.3
-     - 8.0
-     - 5.3
+     - 6.3
+     - 6.4
+     - 9.5
+     - 4.2
+     - 6.2
+     - 5.2
    * - power (mW)
      - 21.1
      - 17.3
      - 26.7
-     - 19.9
+     - 19.8
      - 16.0
      - 25.2
    * - vctrl drift over the last 20 cycles (kHz)
-     - 49
-     - 181
-     - 36
-     - 2
-     - 21
-     - 6
+     - 18
+     - 288
+     - 35
+     - 42
+     - 68
+     - 48
 
-Every run settles. m64 at slow_hot, with the weakest injection, overshoots to +4.7 and then -6.0
-degrees about cycle 45 before it settles, so it leaves the 5 degree band late and misses both lock
-rows. The step model does not show that overshoot, so something of the pump's follower is probably
-still left at slow_hot. The m64 spur at typical follows the pump's static offset of -12.6 ps, which
-the injection must hold as 513 ppm of frequency.
+Every run settles. m64 at slow_hot, with the weakest injection, still settles late (54 cycles) and
+misses both lock rows, and the step model does not show why. The spur follows the free-running offset
+that the injection must hold to balance the pump's offset: at m64 typical it went from -34.1 dBc with
+pump 3b (-12.6 ps, 513 ppm) to -39.8 dBc with 4c (-2.3 ps, 48 ppm), while at fast_cold, where the
+offset is now +4.0 ps, it lost 3.5 dB (``doc/notes/spur64.md``).
 
-The runs of commit f2e4594, with attempt 2b of the pump, rang about lock at 3 to 4 MHz at typical and
-slow_hot (``doc/notes/lock-ringing.md``), and the first loop, with the kit flip-flop PFD, locked m64
-in 15 / 20 / 13 cycles aligned on the measured pump offset rather than on the arbiter.
+The runs of commit 24d2ffe, with attempt 3b of the pump and the one-gate arbiter, gave lock / held /
+spur of 16 / 69 / -34.1, 50 / 35 / -44.9 and 14 / 71 / -40.1 in m64 and 10 / 75 / -38.6, 24 / 61 /
+-40.4 and 10 / 75 / -38.5 in m50 (typical / slow_hot / fast_cold). The runs of commit f2e4594, with
+attempt 2b, rang about lock at 3 to 4 MHz at typical and slow_hot (``doc/notes/lock-ringing.md``), and
+the first loop, with the kit flip-flop PFD, locked m64 in 15 / 20 / 13 cycles aligned on the measured
+pump offset rather than on the arbiter.
 
 Run time
 --------
 
-In the same ``.ci/run`` signoff ran eight benches at a time, the three tank benches and five lock
-benches first. The lock benches took 72 to 80 minutes, of which 35 to 37 went to the presets and block
-runs, three and a half times their time on an idle machine (10 minutes), and 37 to 43 to the whole-loop
-transients, at 5.0 to 5.2 s per simulated ns for the 440 ns of m64 and 4.1 to 4.6 s/ns for the 557
-to 563 ns of m50. The model benches took 15 to 33 minutes and the tank benches 13 to 14. The sign-off
-stage took 86 minutes and the whole of ``.ci/run`` 5180 s (86 minutes), against the 75 aimed at. For
-the first 17 minutes one more lock run and a pump bench of ours ran beside it. The figures come from
-the run folders' file times and CI's stage lines.
+The lock bench now leaves the detectors and the pump out of its search runs, runs the delay-line sweep
+and the arbiter beside the search, reads the divider's delay from one whole-loop free run beside the
+pump and injection runs, and every transient deck uses the KLU solver (``doc/notes/loop-presets.md``).
+KLU took 14 % less time than Sparse on a 9 ns whole-loop run, with tank crossings within 0.2 fs. This
+ngspice has no noise analysis with KLU, so the noise decks keep Sparse. Each bench prints the
+processor time of its ngspice runs (bench_cpu_min).
 
-The run is CPU-bound. From single runs we estimate its work at about 600 minutes of one core, of
-which the whole-loop free runs of the presets (ten in each lock bench and eighteen in each model
-bench, about a minute each) are a fifth. A free run without the PFD, arbiter, lock detector and pump,
-which do not load the tank, gave a frequency 2.6 ppm from that of the whole loop at m64, band 12 and
-0.483 V (scratch run) in about a third of the time. It is not used yet.
+In the sign-off run of commit fe63551, with eight benches at a time, the lock benches spent 20 to 23
+minutes on presets and block runs (35 to 37 before) and 44 to 52 minutes on the whole-loop transients,
+at 6.2 to 6.4 s per simulated ns in m64 and 4.6 to 5.5 s/ns in m50, because the model benches ran
+beside them. loop50 at fast_cold could start only when the first tank bench ended, 17 minutes in.
+The benches took about 540 minutes of one core: 48 to 56 for each lock bench, 56 to 60 for each model
+bench and 17 to 18 for each tank bench. The sign-off stage took 4834 s (81 minutes) up to its faults,
+and the run was stopped there. Eight cores need at least 68 minutes for that work, so the model bench
+must get cheaper before CI can keep a margin under 75 minutes.
+
+``make signoff`` now passes -j 13, which lets signoff start ten benches at once (all six lock benches in
+the first wave), and the model bench runs at the lowest priority, so the lock transients, the longest
+chain, keep their cores.

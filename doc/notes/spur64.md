@@ -27,3 +27,17 @@ of a settled loop, and vctrl still moved by 3.5 and 2.5 MHz-worth over the last 
 fast_cold, where the loop settled (drift 195 kHz), the spur meets the limit by 0.8 dB. The model that
 would say where the loop settles and how much the drift moves the spur is not built, so the 1 dB
 claim of a settled reading was not shown.
+
+## Attempt 3: pumps 3b and 4c
+
+With pump attempt 3b (sign-off run of commit 24d2ffe) every lock run settled, and the spur was
+-34.1 / -44.9 / -40.1 dBc (typical / slow_hot / fast_cold). At typical the pump's zero sat 12.6 ps
+from the arbiter's, so the injection had to hold 513 ppm of free-running offset, and the spur follows
+that offset. Pump attempt 4c (sign-off run of commit fe63551) moved the pump's zero at the m64 trim to
+-2.3 / -8.0 / +4.0 ps, and the spur to -39.8 / -41.5 / -36.6 dBc. Typical is now 0.2 dB short of the
+limit, and fast_cold, where the offset changed sign, lost 3.5 dB. The balance offsets were 48 / 136 /
+-198 ppm, so the spur tracks the offset that the injection holds, whatever its sign. In m50 the same
+runs gave -38.4 / -41.5 / -37.3 dBc with balance offsets of 19 / -112 / -74 ppm, so m50 at typical
+and fast_cold is short by more than the offset explains, and something else (probably the pulse
+itself) sets its floor. The spur needs the pump's offset within about 2 ps at every corner, which
+is the pump_offset row.
