@@ -8,8 +8,9 @@ bench and a short free run of the whole loop are run once at each of them. They 
 ``build/runs/crossings/summary.md``. A bench that exits with an error, or runs longer than 40 minutes,
 is listed as failed. Any bench script takes a crossing by name from ``$MLC_CORNER``.
 
-The figures below were taken with attempt 2b of the pump. The crossings were not run again after
-attempt 3b, which changed the pump's parking-node follower.
+The figures below were taken with attempt 2b of the pump and the one-gate arbiter. The crossings were
+not run again after attempts 3b and 4c of the pump, the three-gate arbiter or the move to the KLU
+solver.
 
 Corners
 -------

@@ -179,7 +179,12 @@ fed by that run's block benches.
        vctrl, where the parking node's follower gives way. The lock bench now aligns on the
        arbiter's zero, as the logic does, and parks vctrl where the injection balances the pump's
        offset. Attempt 3 made the follower fast enough to end the ringing about lock, but left the
-       static offset (-12.6 ps at the m64 trim at typical), so the m64 spur stays over its limit.
+       static offset (-12.6 ps at the m64 trim at typical). Attempt 4c puts the steering switches on
+       the unit drains with a short cascode per branch. Its gain holds 0.96 to 1.08 of the code
+       current everywhere measured, and the offset at the trims is -2.3 / -8.0 / +4.0 ps in m64 and
+       -0.9 / +4.1 / +0.9 ps in m50. The arbiter is now three nand2_2 a side, with mean plus 3 sigma
+       of 3.1 / 4.3 / 2.1 ps under mismatch, so the timing budget is 8.3 / 16.0 / 8.2 ps in m64 and
+       6.8 / 12.1 / 5.1 ps in m50.
      - The model bench's pump runs at the trim's code and vctrl in each mode (project rows
        pump_offset, pump_gain and timing_budget, open). Lock rows of loop64 and loop50.
    * - L2
@@ -192,8 +197,12 @@ fed by that run's block benches.
        side, and .ci/run took 84 minutes (``doc/lock-runs.rst``). The lock run is now 85 cycles
        long (40 to lock, 40 held and 5 more), the lock bench runs its block runs side by side and
        deals the pump's lags over three decks, and the tank bench runs four decks at once. The
-       sign-off run is CPU-bound: from the times of single runs we estimate its runs at about 600
-       minutes of one core, and ``.ci/run`` of commit 24d2ffe took 86 minutes.
+       sign-off run is CPU-bound. The lock bench's search runs leave the detectors and pump out, the
+       runs that need no preset start with the search, transient decks use KLU, and every bench
+       prints its processor time. In the sign-off run of commit fe63551 the benches took about 540
+       minutes of one core (the model benches 56 to 60 each) and the sign-off stage 81 minutes up to
+       its faults. All six lock benches now start in the first wave and the model bench runs at the
+       lowest priority (``doc/lock-runs.rst``).
      - CI stage times; ``doc/notes/loop-presets.md``; open row ``lock_run_time``.
    * - L3
      - At ss, 1.14 V, -40 C with wcs passives the whole loop had no operating point.
@@ -270,8 +279,9 @@ Review of the next step
        is 0.76 to 1.07 MHz with 62 degrees of margin. With this pump the lock runs rang about lock
        at typical and slow_hot. The cause was the slow follower on the pump's parking node
        (``doc/notes/lock-ringing.md``), and attempt 3 of the pump, a follower sixteen times
-       stronger on a small load, removed it. Its gain is 0.95 to 1.10 at the trims at typical.
-     - model bench: bandwidth, margin and pump_gain rows (open).
+       stronger on a small load, removed it. With attempt 4c the gain at the trims is 0.96 to 1.07 of
+       the code current at every corner, and the bandwidth 0.85 to 1.11 MHz with 62 degrees of margin.
+     - model bench: bandwidth, margin and pump_gain rows (met in the sign-off run of fe63551).
    * - N2
      - In settled lock the pump holds fdiv at its own zero, so a frozen-pump read of the arbiter sees
        only the offsets, and realignment would walk the injection away.

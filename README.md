@@ -22,7 +22,7 @@ keeps the free-running frequency on 32 fref, so the injection only has to correc
 No layout is drawn yet, so every circuit figure below comes from the schematic. The model rows
 (bandwidth, margin, cold start, jitter) are model figures fed by schematic block runs at each corner,
 and the logic row comes from the logic bench in Icarus. All come from the benches of
-`signoff run signoff/mainlane_clock.toml` in `.ci/run` on a clean clone of commit 24d2ffe
+`signoff run signoff/mainlane_clock.toml` in `.ci/run` on a clean clone of commit fe63551
 (`doc/lock-runs.rst`). Rows that miss, and figures marked "not built", stand in `signoff/pending`
 with their reasons.
 
@@ -32,19 +32,20 @@ with their reasons.
 | tuning below / above 5.0 GHz | at least 5 % | 9.3 / 8.5 % | 12.2 / 6.1 % | 6.5 / 10.7 % | tank |
 | overlap of adjacent codes, m64 / m50 | at least 30 % | 143 / 140 % | 112 / 118 % | 169 / 160 % | tank |
 | start-up gain gm Rp, m64 | over 1 | 2.06 | 1.51 | 2.55 | tank |
-| lock from a 90 degree step, m64 | at most 40 cycles | 16 | 50 | 14 | loop64 |
-| cycles held after lock, m64 | at least 40 | 69 | 35 | 71 | loop64 |
-| reference spur at the tank, m64 | at most -40 dBc | -34.1 dBc | -44.9 dBc | -40.1 dBc | loop64 |
-| lock / held, m50 | at most 40 / at least 40 | 10 / 75 | 24 / 61 | 10 / 75 | loop50 |
-| reference spur at the tank, m50 | at most -40 dBc | -38.6 dBc | -40.4 dBc | -38.5 dBc | loop50 |
-| step model against transistors, m64 / m50 | at most 20 % | 9.0 / 4.3 % | 6.8 / 8.0 % | 8.4 / 5.3 % | loop64, loop50 |
+| lock from a 90 degree step, m64 | at most 40 cycles | 14 | 54 | 13 | loop64 |
+| cycles held after lock, m64 | at least 40 | 71 | 31 | 72 | loop64 |
+| reference spur at the tank, m64 | at most -40 dBc | -39.8 dBc | -41.5 dBc | -36.6 dBc | loop64 |
+| lock / held, m50 | at most 40 / at least 40 | 10 / 75 | 26 / 59 | 10 / 75 | loop50 |
+| reference spur at the tank, m50 | at most -40 dBc | -38.4 dBc | -41.5 dBc | -37.3 dBc | loop50 |
+| step model against transistors, m64 / m50 | at most 20 % | 6.3 / 4.2 % | 6.4 / 6.2 % | 9.5 / 5.2 % | loop64, loop50 |
 | power, m64, loop with four loaded drivers | at most 30 mW (typical) | 21.1 mW | 17.3 mW | 26.7 mW | loop64 |
-| tracking-loop bandwidth, m64 / m50 | 0.75 to 1.25 MHz | 0.88 / 1.15 MHz | 1.14 / 1.16 MHz | 1.08 / 1.09 MHz | model |
-| phase margin, m64 / m50 | at least 55 degrees | 62.5 / 62.6 | 62.6 / 62.6 | 62.7 / 62.7 | model |
+| tracking-loop bandwidth, m64 / m50 | 0.75 to 1.25 MHz | 0.85 / 1.07 MHz | 1.10 / 1.11 MHz | 0.95 / 0.99 MHz | model |
+| phase margin, m64 / m50 | at least 55 degrees | 62.3 / 62.7 | 62.7 / 62.7 | 62.7 / 62.7 | model |
 | cold start, m64 / m50 | at most 200 us | 154 / 171 us | 154 / 171 us | 154 / 171 us | model |
-| jitter, m64 / m50, estimate | at most 1.5 ps | 0.10 / 0.11 ps | 0.15 / 0.14 ps | 0.10 / 0.10 ps | model |
-| supply jitter, 10 mV at 1 MHz, m64 / m50, estimate | at most 1 ps (stretch) | 5.8 / 5.3 ps | 6.0 / 5.4 ps | 6.6 / 6.0 ps | model |
-| pump offset at the trim, m64 / m50 | within 2 ps (own row) | -12.6 / -1.0 ps | -3.8 / -4.1 ps | -3.3 / -2.3 ps | model |
+| jitter, m64 / m50, estimate | at most 1.5 ps | 0.10 / 0.11 ps | 0.15 / 0.13 ps | 0.10 / 0.10 ps | model |
+| supply jitter, 10 mV at 1 MHz, m64 / m50, estimate | at most 1 ps (stretch) | 5.8 / 5.3 ps | 6.0 / 5.4 ps | 6.7 / 6.1 ps | model |
+| pump offset at the trim, m64 / m50 | within 2 ps (own row) | -2.3 / -0.9 ps | -8.0 / +4.1 ps | +4.0 / +0.9 ps | model |
+| timing budget, m64 / m50 | at most 6 ps (own row) | 8.3 / 6.8 ps | 16.0 / 12.1 ps | 8.2 / 5.1 ps | model |
 | logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 21, 0 | | | logic |
 | quadrature error, duty | 2 degrees, 50 +- 2 % | not built | | | qdiv |
 
@@ -54,8 +55,8 @@ logic's own windows, without a Kvco retry, which no corner needed. The jitter fi
 from simulated sensitivities and device noise (`doc/notes/noise-model.md`), and the pump's noise
 sets most of them. At typical in m64 the power splits into about 4.8 mW for the oscillator, 4.1 mW for
 the divider and converter, 11.3 mW for the four drivers and the rest for the reference path, pump,
-detectors and bias. The m64 lock at slow_hot overshoots once by 6 degrees before it settles, and the
-m64 spur at typical follows the pump's static offset (`doc/lock-runs.rst`).
+detectors and bias. The m64 lock at slow_hot settles late (54 cycles), and the spur in both modes
+follows the pump's static offset, which the injection must hold (`doc/lock-runs.rst`).
 
 ![lock transient at typical](doc/plots/lock64_typical.png)
 

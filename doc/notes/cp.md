@@ -1,6 +1,6 @@
 # Charge pump
 
-mlc_cp is a current-steering pump. A PMOS source array and an NMOS sink array, each binary-weighted in units of 3.37 uA (1, 2, 4, 8, 16 and 32 units for icp0 to icp5), sit behind fixed-gate cascodes. Each side's current is steered either into vctrl or into a parking node that a unity-gain follower holds at vctrl, so the sources never stop and their drains never swing. The 20 uA ibias enters a cascoded diode of six units. A replica of four units, with its own cascodes and one finger of each steering switch, runs at all times, and an amplifier drives the PMOS gate line pbias until the replica's middle node sits at vctrl. The up and down currents are therefore equal at whatever voltage vctrl has. The amplifier and the follower each have an NMOS and a PMOS input pair feeding one PMOS mirror, so they work from 0.2 to 1.0 V.
+mlc_cp is a current-steering pump. A PMOS source array and an NMOS sink array, each binary-weighted in units of 3.37 uA (1, 2, 4, 8, 16 and 32 units for icp0 to icp5), feed steering switches on their drains. Each switch has its own short fixed-gate cascode, one into vctrl and one into a parking node that a unity-gain follower holds at vctrl, so the sources never stop and no node swings between vctrl and the parking node (attempt 4c in doc/notes/pump-offset.md; earlier attempts had one cascode a side with the switches behind it). The 20 uA ibias enters a cascoded diode of six units. A replica of four units, with its own cascodes and one finger of each steering switch, runs at all times, and an amplifier drives the PMOS gate line pbias until the replica's middle node sits at vctrl. The up and down currents are therefore equal at whatever voltage vctrl has. The amplifier and the follower each have an NMOS and a PMOS input pair feeding one PMOS mirror, so they work from 0.2 to 1.0 V.
 
 Each side makes a complementary pair from its input with cross-coupled NANDs (u_on and u_off, d_on and d_off), which are both high for one gate delay at each edge, so each switch pair turns its new switch on before the old one off. The up side drives its PMOS gates through one inverter each, the down side its NMOS gates through two. The last pull-down on nd_out is 1.4u against 2u on nd_park, which holds the down pulse about 3 ps longer and centres the offset between codes 20 and 48 at typical. cp_en enters the first NAND and the NAND3 of each side, so cp_en = 0 holds both sides parked, no current reaches vctrl, and the sources keep running so the loop restarts without a bias transient. The force ladder is four 10 kOhm rppd segments between an 80 ohm PMOS switch at vdd and an 80 ohm NMOS switch at vss, which are on only while vforce is not 00. Transmission gates connect vctrl to the 0.25, 0.5 or 0.75 vdd tap.
 

@@ -77,3 +77,8 @@ each run within 4 to 9 % of the step (`doc/lock-runs.rst`). m64 at slow_hot, wit
 (beta 0.116), still overshoots once, to +4.7 and then -6.0 degrees about cycle 45, which the step model
 does not show, so it misses the lock rows by 10 cycles. A follower with more current, or one that sees
 the switch nodes, is the next step there.
+
+With attempt 4c of the pump (sign-off run of commit fe63551) the runs settled again at all six
+corners, m64 in 14 / 54 / 13 cycles and m50 in 10 / 26 / 10. m64 at slow_hot now has a pump offset of
+-8.0 ps at its trim and a vctrl drift of 288 kHz over the last 20 cycles, and it still settles too
+late for the lock rows. Its slow settling has not been traced to a cause.

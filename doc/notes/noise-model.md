@@ -76,7 +76,8 @@ A call of `noise.rows()` takes 70 to 105 s with two ngspice at once (about 150 s
 
 These are hand runs of `python3 benches/noise.py` at typical on the schematic, made while pump attempt 3 was
 being changed, so they are model figures and not those of a sign-off run. The sign-off run of commit 24d2ffe
-gave 0.103 / 0.112 ps of jitter and 5.8 / 5.3 ps of supply jitter at typical (README).
+gave 0.103 / 0.112 ps of jitter and 5.8 / 5.3 ps of supply jitter at typical, and that of commit
+fe63551, with pump attempt 4c, 0.101 / 0.109 ps and 5.8 / 5.3 ps (README).
 
 The m64 figures are at band 12, vctrl 0.48 V, icp 27, beta 0.18, Kvco 100 MHz/V and a pump current of
 91 uA. The m50 figures are at band 13, vctrl 0.64 V, icp 36, beta 0.23, Kvco 90 MHz/V and 121 uA (the
