@@ -202,7 +202,7 @@ fed by that run's block benches.
        prints its processor time. In the sign-off run of commit fe63551 the benches took about 540
        minutes of one core (the model benches 56 to 60 each) and the sign-off stage 81 minutes up to
        its faults. All six lock benches now start in the first wave and the model bench runs at the
-       lowest priority (``doc/lock-runs.rst``).
+       lowest priority, and ``.ci/run`` of commit c14ad85 took 61 minutes (``doc/lock-runs.rst``).
      - CI stage times; ``doc/notes/loop-presets.md``; open row ``lock_run_time``.
    * - L3
      - At ss, 1.14 V, -40 C with wcs passives the whole loop had no operating point.

@@ -145,9 +145,15 @@ at 6.2 to 6.4 s per simulated ns in m64 and 4.6 to 5.5 s/ns in m50, because the 
 beside them. loop50 at fast_cold could start only when the first tank bench ended, 17 minutes in.
 The benches took about 540 minutes of one core: 48 to 56 for each lock bench, 56 to 60 for each model
 bench and 17 to 18 for each tank bench. The sign-off stage took 4834 s (81 minutes) up to its faults,
-and the run was stopped there. Eight cores need at least 68 minutes for that work, so the model bench
-must get cheaper before CI can keep a margin under 75 minutes.
+and the run was stopped there. The same processes take more processor time when more of them share
+the cores: in the run below the benches took about 465 minutes of one core (lock benches 40 to 48,
+model 51 to 54, tank 15 to 16).
 
-``make signoff`` now passes -j 13, which lets signoff start ten benches at once (all six lock benches in
-the first wave), and the model bench runs at the lowest priority, so the lock transients, the longest
-chain, keep their cores.
+``make signoff`` now passes -j 13, which lets signoff start all six lock benches in the first wave
+(with eight at a time loop50 at fast_cold waited for a tank bench), and the model bench runs at the
+lowest priority, so the lock transients, the longest chain, keep their cores. In ``.ci/run`` on a clean
+clone of commit c14ad85 with an empty HOME (figures identical to those above), the lock benches spent
+19 minutes on presets and block runs and 23 to 30 minutes on the transients, at 3.2 to 3.4 s/ns in m64
+and 3.0 to 3.2 s/ns in m50. The model benches, which had the spare cores only, ended 59 minutes in.
+The stages took: packages 2 s, tables 14 s, test 2 s, sign-off 3668 s (spec 3535 s, faults 133 s),
+in all 3686 s (61 minutes). The lock transient is still over the 2 s/ns aimed at.
