@@ -27,9 +27,10 @@ class Mode:
 
 RISE = 50e-12
 LOOP_EN = 1e-9
-# 50 steps of the 6.4 GHz cycle; the trapezoidal rule at 4 ps stopped the deck at the bias supply
-STEP = "3.125p"
 MODES = {"m64": Mode("m64", 200e6, 1, 1), "m50": Mode("m50", 156.25e6, 0, 0)}
+# time step of every whole-loop deck in each mode; presets must be found at the lock run's own step
+# 50 steps of the 6.4 GHz cycle; the trapezoidal rule at 4 ps stopped the deck at the bias supply
+STEPS = {"m64": "3.125p", "m50": "3.125p"}
 
 
 @dataclass
@@ -95,11 +96,12 @@ def progress(stop, every):
 
 
 def deck(mode, presets, stop, ref_cycles, data="loop.txt", title="whole clock multiplier loop",
-         pump_enabled=True, step=STEP, report_every=None, detectors=True):
+         pump_enabled=True, step=None, report_every=None, detectors=True):
     """The lock deck: every block as transistors, the coil model, four drivers on their lane loads.
 
     detectors=False leaves out the PFD, arbiter, lock detector and pump, for free runs that only need
     the frequency. vctrl is then held by the filter alone."""
+    step = step or STEPS[mode.name]
     band = " ".join(level(b) for b in bits(presets.band, 5))
     icp = " ".join(level(b) for b in bits(presets.icp, 6))
     delay = " ".join(level(b) for b in bits(presets.inj_dly, 7))

@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -24,6 +25,11 @@ FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+
 
 class SimError(RuntimeError):
     pass
+
+
+# processor seconds of every finished ngspice run of this process, by run folder
+LEDGER = []
+LEDGER_LOCK = threading.Lock()
 
 
 def corners():
@@ -114,6 +120,11 @@ def run(deck, folder, name="run", cells=None, label=None, models=None):
             lines.append(line)
             if label and line.startswith("progress "):
                 print(f"{label}: {line.strip()}", flush=True)
+        # reaped here rather than by Popen, for the run's own processor time
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        with LEDGER_LOCK:
+            LEDGER.append((folder.resolve(), usage.ru_utime + usage.ru_stime))
     log = "".join(lines)
     (folder / f"{name}.log").write_text(log)
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line) and not FAILED.match(line)]
@@ -126,6 +137,28 @@ def cpu_minutes():
     """Processor time of every finished ngspice run of this bench so far."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def cpu_by_group(root, depth=1):
+    """Processor minutes of the finished runs under root, grouped by the first depth folders below it."""
+    root = Path(root).resolve()
+    groups = {}
+    with LEDGER_LOCK:
+        entries = list(LEDGER)
+    for where, seconds in entries:
+        if not where.is_relative_to(root):
+            continue
+        parts = where.relative_to(root).parts[:depth] or ("top",)
+        key = re.sub(r"\W", "_", "_".join(parts)).lower()
+        groups[key] = groups.get(key, 0.0) + seconds / 60
+    return groups
+
+
+def print_cpu(root, depth=1):
+    """bench_cpu_min and one cpu_GROUP_min line a group of run folders."""
+    for key, minutes in sorted(cpu_by_group(root, depth).items()):
+        print(f"cpu_{key}_min = {minutes:.4g}", flush=True)
+    print(f"bench_cpu_min = {cpu_minutes():.4g}", flush=True)
 
 
 def figures(log):
