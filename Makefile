@@ -5,7 +5,7 @@ CORNER ?= typical
 MODE ?= m64
 PACKAGES := build/.packages
 
-.PHONY: all packages tables test lock tank model logic crossings behavioural plots signoff clean
+.PHONY: all packages tables test lock locks tank model logic crossings behavioural plots signoff clean
 
 all: tables
 
@@ -26,8 +26,15 @@ test: $(PACKAGES)
 # whole-transistor lock run from the 90 degree step: make lock MODE=m50 CORNER=slow_hot
 lock: $(PACKAGES)
 	mkdir -p build
-	MLC_CORNER=$(CORNER) $(PYTHON) benches/lock.py --mode $(MODE) --plot doc/plots/lock$(MODE:m%=%)_$(CORNER).png \
-		| tee build/lock_$(MODE)_$(CORNER).txt
+	$(if $(MLC_WORKERS),MLC_WORKERS=$(MLC_WORKERS)) MLC_CORNER=$(CORNER) $(PYTHON) benches/lock.py --mode $(MODE) --run whole \
+		--plot doc/plots/lock$(MODE:m%=%)_$(CORNER).png | tee build/lock_$(MODE)_$(CORNER).txt
+
+# every mode and corner, whole transistors: make -j 6 locks (one ngspice a run, so -j is the core count)
+LOCK_RUNS := $(foreach mode,m64 m50,$(foreach corner,typical slow_hot fast_cold,lock-$(mode)-$(corner)))
+locks: $(LOCK_RUNS)
+
+lock-%: $(PACKAGES)
+	$(MAKE) --no-print-directory lock MODE=$(word 1,$(subst -, ,$*)) CORNER=$(word 2,$(subst -, ,$*)) MLC_WORKERS=1
 
 tank: $(PACKAGES)
 	mkdir -p build
@@ -53,11 +60,9 @@ plots: build/tank_typical.txt
 build/tank_typical.txt:
 	$(MAKE) tank CORNER=typical
 
-# With -j 13 signoff starts ten benches at once (eight by default), so all six lock benches are in
-# the first wave. The model bench runs at the lowest priority (its command in the configuration), so
-# the lock runs, the longest chain, keep the cores they need.
+# One bench a core: every bench keeps one ngspice run going at a time under sign-off.
 signoff: $(PACKAGES)
-	signoff run -j 13 signoff/mainlane_clock.toml
+	MLC_WORKERS=1 signoff run -j $(shell nproc) signoff/mainlane_clock.toml
 
 clean:
 	rm -rf build

@@ -17,30 +17,36 @@ import arbiter  # noqa: E402
 import injection  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
+import presets as search  # noqa: E402
 import pump  # noqa: E402
+import settling  # noqa: E402
 import sim  # noqa: E402
-from model import calibration  # noqa: E402
 from model import step as step_model  # noqa: E402
 
-# bank codes that bracket the target at 0.5 vdd over the corners, for the first interpolation
-FIRST_CODES = {"m64": (8, 20), "m50": (8, 20)}
 # reference cycles of the lock run from the 90 degree step: at most 40 to lock and 40 held, and 5 more
 CYCLES = {"m64": 85, "m50": 85}
-# second-round points around the quadratic's estimate of vctrl
-NEAR = 0.03
+# reference edge of the whole-loop run at the preset, for the loop's own pulse delay
+PROBE_EDGE = 15e-9
+PROBE_AFTER = 1e-9
 FREE_STOP = 16e-9
 # the oscillator's bias settles within about 10 ns of start-up, so the frequency is read after it
 FREE_SETTLED = 10e-9
-# runs at once; each ngspice run is one thread
+# threads of the pools; sim.run holds the ngspice runs at once to sim.workers
 WORKERS = 4
 # simulated time between progress lines of the whole-loop run
 REPORT_EVERY = 40e-9
-# lags of the pump run in the presets: enough for the zero and the gain near it
-PUMP_LAGS_PS = (-20, -5, -1, 0, 1, 5, 20)
+# lags of the pump run in the presets: the zero within +-12 ps (-8.0 ps at m64 slow_hot) and the gain
+# at +-5 ps, which the step model takes
+PUMP_LAGS_PS = (-12, -5, 0, 5, 12)
 # decks the pump's lags are dealt over, run side by side
-PUMP_DECKS = 3
+PUMP_DECKS = 2
 # inj_dly where the logic's alignment search starts
 ALIGN_START = 64
+# the one whole-transistor lock run that sign-off keeps; every other mode and corner runs split
+WHOLE_IN_SIGNOFF = ("m64", "typical")
+# split run on transistors: cycles in lock, for the spur, then cycles after a 90 degree step
+IN_LOCK = 20
+AFTER_STEP = 10
 
 
 def folder(mode):
@@ -62,82 +68,50 @@ def parallel(job, items):
         return list(pool.map(job, items))
 
 
-def free_run(mode, presets, where, stop=FREE_STOP, detectors=True):
+def free_run(mode, presets, where, stop=FREE_STOP, probe=None):
     """The whole loop with the reference held low, the PFD held reset and the pump parked.
 
     Gives the free-running frequency, the tank's rising crossings and the fdiv edges. Up to the first
-    reference edge the lock run is this same circuit, so these times hold there too. The search runs
-    leave the detectors and pump out (detectors=False), which takes about a third of the time and
-    moved the frequency by 2.6 ppm (m64, band 12, 0.483 V, typical)."""
-    text = loop.deck(mode, presets, stop, 0, data="free.txt", title="free-running loop, pump parked",
-                     pump_enabled=False, detectors=detectors)
+    reference edge the lock run is this same circuit, so these times hold there too.
+
+    With probe, one reference edge comes at that time, and the run also gives the delays from the
+    reference's mid-swing crossing to ref_buf and to the injection pulse's centre with the loop's own
+    loads. Everything else is read before the edge."""
+    vdd = sim.corner()["vdd"]
+    if probe is None:
+        text = loop.deck(mode, presets, stop, 0, data="free.txt", title="free-running loop, pump parked",
+                         pump_enabled=False)
+    else:
+        text = loop.deck(mode, replace(presets, ref_start=probe), stop, 1, data="free.txt",
+                         title="free-running loop, pump parked, one reference edge", pump_enabled=False,
+                         probes=("ref_in", "pulse_p"))
     sim.run(text, where, "free")
     time, values = measure.read_columns(where / "free.txt", loop.COLUMNS)
+    end = time[-1] if probe is None else probe
     zeros = measure.crossings(time, values["tank"])
+    zeros = zeros[zeros < end]
     settled = zeros[zeros > FREE_SETTLED]
     if len(settled) < 10:
         raise sim.SimError(f"{where}: the oscillator did not start")
     frequency = (len(settled) - 1) / (settled[-1] - settled[0])
-    fdiv = measure.crossings(time, values["fdiv"], sim.corner()["vdd"] / 2)
-    if len(fdiv) < 2:
+    fdiv = measure.crossings(time, values["fdiv"], vdd / 2)
+    fdiv = fdiv[fdiv < end]
+    if len(fdiv) < (2 if probe is None else 1):
         raise sim.SimError(f"{where}: fdiv does not toggle")
-    return {"frequency": frequency, "zeros": zeros, "fdiv": fdiv, "vctrl": presets.vctrl, "band": presets.band,
-            "time": time, "vctrl_trace": values["vctrl"]}
-
-
-def runs_at(mode, presets, points, where):
-    return parallel(lambda point: free_run(mode, replace(presets, band=point[0], vctrl=point[1]),
-                                           where / f"band{point[0]:02d}_{point[1]:.4f}", detectors=False), points)
-
-
-def search_band(mode, presets, where):
-    """The code the logic's band search keeps: the one whose frequency at 0.5 vdd is nearest 32 fref.
-
-    The binary search with its neighbour compare ends on that code, so two runs that bracket the
-    target, a linear estimate and the estimate's neighbours find it with five runs."""
-    middle = sim.corner()["vdd"] / 2
-    low, high = FIRST_CODES[mode.name]
-    first = runs_at(mode, presets, [(low, middle), (high, middle)], where)
-    slope = (first[1]["frequency"] - first[0]["frequency"]) / (high - low)
-    guess = int(np.clip(round(low + (mode.f_osc - first[0]["frequency"]) / slope), 1, 30))
-    codes = [code for code in (guess - 1, guess, guess + 1) if code not in (low, high)]
-    seen = first + runs_at(mode, presets, [(code, middle) for code in codes], where)
-    nearest = min(seen, key=lambda run: abs(run["frequency"] - mode.f_osc))
-    if nearest["band"] in (0, 31) or nearest["band"] not in (guess - 1, guess, guess + 1):
-        raise sim.SimError(f"band search left the bracket: {[(r['band'], r['frequency']) for r in seen]}")
-    return nearest["band"], seen
-
-
-def trim(mode, presets, band, middle_run, where):
-    """Pump code from integer fdiv counts at the 0.25 and 0.75 vdd taps, as the logic counts them."""
-    vdd = sim.corner()["vdd"]
-    taps = runs_at(mode, presets, [(band, 0.25 * vdd), (band, 0.75 * vdd)], where)
-    window = calibration.window_seconds(calibration.WINDOWS["kvco"][mode.name], mode.name)
-    counts = [math.floor(run["frequency"] / 32 * window) for run in taps]
-    dn = abs(counts[1] - counts[0])
-    return calibration.trim_code(dn, mode.name), dn, counts, taps + [middle_run]
-
-
-def preset_vctrl(mode, presets, band, runs, where):
-    """vctrl for 32 fref at the band: a quadratic through the tap runs, then two runs near its root."""
-    def root(points):
-        voltages = np.array([run["vctrl"] for run in points])
-        frequencies = np.array([run["frequency"] for run in points])
-        fit = np.polyfit(voltages, frequencies - mode.f_osc, 2)
-        roots = [r.real for r in np.roots(fit) if abs(r.imag) < 1e-12 and 0.1 < r.real < 1.1]
-        if not roots:
-            raise sim.SimError(f"no vctrl gives 32 fref at code {band}: {list(zip(voltages, frequencies))}")
-        return min(roots, key=lambda r: abs(r - np.median(voltages))), fit
-
-    guess, _ = root(runs)
-    near = runs_at(mode, presets, [(band, guess - NEAR), (band, guess + NEAR)], where)
-    points = near + sorted(runs, key=lambda run: abs(run["vctrl"] - guess))[:1]
-    vctrl, fit = root(points)
-    kvco = float(np.polyval(np.polyder(fit), vctrl))
-    scatter = float(np.max(np.abs(np.polyval(fit, [r["vctrl"] for r in points])
-                                  - np.array([r["frequency"] for r in points]) + mode.f_osc)))
-    nearest = min(points, key=lambda run: abs(run["vctrl"] - vctrl))
-    return vctrl, kvco, nearest, scatter
+    result = {"frequency": frequency, "zeros": zeros, "fdiv": fdiv, "vctrl": presets.vctrl, "band": presets.band,
+              "time": time, "vctrl_trace": values["vctrl"]}
+    if probe is not None:
+        _, probed = measure.read_columns(where / "probes.txt", ["ref_in", "pulse_p"])
+        edge = measure.crossings(time, probed["ref_in"], vdd / 2)
+        buffered = measure.crossings(time, values["ref_buf"], vdd / 2)
+        rises = measure.crossings(time, probed["pulse_p"], vdd / 2)
+        falls = measure.crossings(time, probed["pulse_p"], vdd / 2, rising=False)
+        if len(edge) != 1 or len(buffered) != 1 or len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+            raise sim.SimError(f"{where}: {len(edge)} reference edges, {len(buffered)} buffered and {len(rises)} "
+                               "pulses after the probe edge, expected one each")
+        result["buffer"] = float(buffered[0] - edge[0])
+        result["pulse"] = float((rises[0] + falls[0]) / 2 - edge[0])
+    return result
 
 
 def early_runs(pool, where):
@@ -177,8 +151,9 @@ def align(mode, free, blocks):
     arbiter_zero = blocks["arbiter"]["offset_ps"] * 1e-12
     pump_zero = blocks["pump"]["offset_ps"] * 1e-12
 
-    # fdiv lag behind ref_buf for each code, with the injection holding the tank
-    lags = np.array([wrap(lock_phase * period - divider - value, period) for value in pulse])
+    # fdiv lag behind ref_buf for each code, with the injection holding the tank: the pulse centre
+    # sits lock_phase periods after a rising crossing, and fdiv a divider delay after one
+    lags = np.array([wrap(value + divider - lock_phase * period, period) for value in pulse])
     errors = np.array([wrap(lag - arbiter_zero, period) for lag in lags])
 
     # The line spans more than one oscillator period, so the arbiter's zero recurs once a period. The
@@ -188,11 +163,11 @@ def align(mode, free, blocks):
     if not candidates:
         raise sim.SimError("the arbiter's zero lies outside the delay line's span")
     code = min(candidates, key=lambda k: abs(k - ALIGN_START))
-    return code, errors[code], wrap(lags[code] - pump_zero, period)
+    return code, errors[code], wrap(lags[code] - pump_zero, period), divider
 
 
-def reference_start(mode, final, blocks, code):
-    """Start of the reference for a first pulse 90 degrees after the lock point.
+def reference_start(mode, final, blocks, code, error_deg=90.0):
+    """Start of the reference for a first pulse error_deg after the lock point.
 
     final is a free run at the lock run's own presets, which is the lock run itself up to the first
     reference edge. The first edge follows the first fdiv edge after the oscillator has settled, at
@@ -204,142 +179,252 @@ def reference_start(mode, final, blocks, code):
     if len(settled) == 0:
         raise sim.SimError("no fdiv edge after the oscillator has settled")
     pump_zero = blocks["pump"]["offset_ps"] * 1e-12
-    start = settled[0] + period / 4 - pump_zero - sweep["buffer"]
+    start = settled[0] + error_deg / 360 * period - pump_zero - sweep["buffer"]
     centre = start + sweep["pulse"][code]
     if centre > zeros[-1]:
         raise sim.SimError("the free run ends before the first pulse")
     before = zeros[zeros <= centre][-1]
-    shift = wrap((lock_phase + 0.25) * period - (centre - before), period)
+    shift = wrap((lock_phase + error_deg / 360) * period - (centre - before), period)
     # the reference source's edge takes 50 ps from 0 to vdd, so it starts half of that earlier
     return start + shift - loop.RISE / 2
 
 
-def main():
-    parser = argparse.ArgumentParser(description="lock run on transistors from a 90 degree phase step")
-    parser.add_argument("--mode", choices=sorted(loop.MODES), required=True)
-    parser.add_argument("--cycles", type=int, default=None)
-    parser.add_argument("--plot", default=None, help="write the lock transient as a PNG here")
-    args = parser.parse_args()
-    mode = loop.MODES[args.mode]
-    cycles = args.cycles or CYCLES[mode.name]
-    tag = mode.name[1:]
-    where = folder(mode)
-    where.mkdir(parents=True, exist_ok=True)
+def presets_at_corner(mode, cycles, where):
+    """The logic's presets, the block runs, and the whole loop's free runs at them.
+
+    The search gives the band, pump code and vctrl. A whole-loop free run at that vctrl gives the
+    divider's delay and the frequency, from which vctrl is corrected; the alignment and the balance
+    against the pump's offset follow, and a last free run at exactly the lock presets checks them."""
     vdd = sim.corner()["vdd"]
     presets = loop.Presets(band=15, vctrl=0.5 * vdd, icp=32, inj_dly=64, cycles=cycles)
-    print(f"loop{tag}: corner {sim.corner()['name']}, {cycles} reference cycles", flush=True)
+    with ThreadPoolExecutor(3) as pool:
+        stage("delay line codes and arbiter, beside the presets")
+        early = early_runs(pool, where / "blocks")
+        stage("band search, pump trim and vctrl for 32 fref")
+        found = search.find(mode, where / "presets", WORKERS)
+        presets = replace(presets, band=found["band"], vctrl=found["vctrl"], icp=found["icp"])
+        stage("block runs: injection transfer and pump, and the whole loop at the preset")
+        whole = pool.submit(free_run, mode, presets, where / "presets" / "whole", PROBE_EDGE + PROBE_AFTER,
+                            probe=PROBE_EDGE)
+        blocks = block_runs(mode, presets, where / "blocks", early)
+        free = whole.result()
+    # The delay-line sweep loads ref_buf and the pulse with less than the loop does (13 ps later in
+    # the loop at m64 typical). Its code-to-code steps stand, and the loop's own delays at the preset
+    # code replace its offsets.
+    sweep = blocks["sweep"]
+    shift = free["pulse"] - float(sweep["pulse"][presets.inj_dly])
+    blocks["sweep"] = {"pulse": sweep["pulse"] + shift, "buffer": free["buffer"], "shift": shift,
+                       "buffer_shift": free["buffer"] - sweep["buffer"]}
+    kvco = found["kvco"]
+    # the whole loop against the search's own deck at the same band and vctrl
+    offset = free["frequency"] - float(np.polyval(found["fit"], presets.vctrl))
+    fit = np.array(found["fit"], dtype=float)
+    fit[-1] += offset
+    vctrl = presets.vctrl - (free["frequency"] - mode.f_osc) / kvco
+    code, error, residual, divider = align(mode, free, blocks)
+    # Park vctrl where the pump's net charge is zero with injection on: the free-running offset that
+    # moves the injection's static phase by the residual timing error.
+    beta = blocks["transfer"]["beta"]
+    balance = beta * mode.f_ref * mode.f_osc * residual
+    presets = replace(presets, inj_dly=code, vctrl=vctrl + balance / kvco)
+    stage("free run at the lock presets")
+    # long enough for a whole fdiv period after the oscillator has settled, and the first pulse
+    final = free_run(mode, presets, where / "presets" / "final", FREE_SETTLED + 1 / mode.f_ref + 2e-9)
+    return {"presets": presets, "found": found, "blocks": blocks, "kvco": kvco, "fit": fit, "code": code,
+            "error": error, "residual": residual, "divider": divider, "balance": balance, "final": final,
+            "whole_offset_ppm": 1e6 * offset / mode.f_osc,
+            "preset_offset_ppm": 1e6 * (final["frequency"] - mode.f_osc - balance) / mode.f_osc}
 
-    try:
-        with ThreadPoolExecutor(3) as pool:
-            stage("delay line codes and arbiter, beside the presets")
-            early = early_runs(pool, where / "blocks")
-            stage("band search at 0.5 vdd")
-            band, seen = search_band(mode, presets, where / "presets")
-            middle = next(run for run in seen if run["band"] == band)
-            stage(f"pump trim at band {band}")
-            icp, dn, counts, runs = trim(mode, presets, band, middle, where / "presets")
-            stage("vctrl for 32 fref")
-            vctrl, kvco, _, scatter = preset_vctrl(mode, presets, band, runs, where / "presets")
-            presets = replace(presets, band=band, vctrl=vctrl, icp=icp)
-            # The divider's delay is read with the detectors on fdiv, as in the lock run.
-            stage("block runs: injection transfer and pump, and the whole loop at the preset")
-            whole = pool.submit(free_run, mode, presets, where / "presets" / "whole")
-            blocks = block_runs(mode, presets, where / "blocks", early)
-            free = whole.result()
-        code, error, residual = align(mode, free, blocks)
-        # Park vctrl where the pump's net charge is zero with injection on: the free-running offset that
-        # moves the injection's static phase by the residual timing error.
-        beta = blocks["transfer"]["beta"]
-        balance = beta * mode.f_ref * mode.f_osc * residual
-        presets = replace(presets, inj_dly=code, vctrl=vctrl + balance / kvco)
-        stage("free run at the lock presets")
-        # long enough for a whole fdiv period after the oscillator has settled, and the first pulse
-        final = free_run(mode, presets, where / "presets" / "final", FREE_SETTLED + 1 / mode.f_ref + 2e-9)
-        start = reference_start(mode, final, blocks, code)
-        presets = replace(presets, ref_start=start)
-        expected = float(np.interp(start + loop.RISE / 2, final["time"], final["vctrl_trace"]))
-    except (sim.SimError, ValueError, KeyError) as failure:
-        sys.exit(f"loop{tag}: {failure}")
 
-    # block figures
-    transfer, sweep, gain = blocks["transfer"], blocks["sweep"], blocks["pump"]
+def step_setup(mode, kvco, blocks, residual, balance):
+    gain = blocks["pump"]
+    return step_model.StepLoop(
+        f_ref=mode.f_ref, f_osc=mode.f_osc, kvco=kvco,
+        current=gain["icp_ua"] * 1e-6 * float(np.mean([gain["gain_ratio"][lag] for lag in (-5, 5)])),
+        transfer=tuple(blocks["transfer"]["curve"]), x_pump=-360 * mode.f_osc * residual, df_free=balance)
+
+
+def transistor_run(mode, corner, cycles, error_deg, where, tag, step_at=None):
+    """The whole loop on transistors from a first pulse error_deg after the lock point, with a 90
+    degree reference step at cycle step_at where given."""
+    presets = corner["presets"]
+    start = reference_start(mode, corner["final"], corner["blocks"], corner["code"], error_deg)
+    presets = replace(presets, ref_start=start, cycles=cycles, step_at=step_at,
+                      step_shift=0.25 / mode.f_osc if step_at is not None else 0.0)
+    expected = float(np.interp(start + loop.RISE / 2, corner["final"]["time"], corner["final"]["vctrl_trace"]))
+    stop = presets.ref_start + (cycles + 0.5) / mode.f_ref
+    stage(f"whole-loop transistor run, {cycles} cycles, {stop * 1e9:.0f} ns")
+    text = loop.deck(mode, presets, stop, cycles + 1, report_every=REPORT_EVERY)
+    sim.run(text, where, "lock", label=f"loop{tag}")
+    result = loop.figures(where, mode, presets, sim.corner()["vdd"], first=0 if step_at is not None else None)
+    # The loop must start where the presets put it. The oscillator's start-up moves vctrl through the
+    # varactor before the first edge, in the free run as in the lock run, so the two are compared there.
+    result["vctrl_first_edge"] = float(result["vctrl"][0])
+    result["vctrl_first_edge_free"] = expected
+    return result
+
+
+def settling_run(mode, corner, cycles, where):
+    """The settling run with behavioural oscillator and dividers, from the same 90 degree step."""
+    stage(f"settling run, behavioural oscillator and dividers, {cycles} cycles")
+    blocks = corner["blocks"]
+    lock_lag = blocks["pump"]["offset_ps"] * 1e-12 + corner["residual"]
+    presets = replace(corner["presets"], cycles=cycles)
+    return settling.run(mode, presets, corner["fit"], blocks, corner["code"], corner["divider"], lock_lag, where)
+
+
+def say_blocks(mode, corner, tag):
+    transfer, sweep, gain = corner["blocks"]["transfer"], corner["blocks"]["sweep"], corner["blocks"]["pump"]
+    presets, found = corner["presets"], corner["found"]
     say(f"beta{tag}", transfer["beta"])
     say(f"lock_range{tag}_mhz", transfer["beta"] * mode.f_ref / (2 * math.pi) / 1e6)
     for k, value in enumerate(transfer["curve"]):
         say(f"transfer{tag}_e{k * 15:03d}", value)
     span = sweep["pulse"][-1] - sweep["pulse"][0]
-    largest = float(np.max(np.diff(sweep["pulse"])))
     say("dly_span_ps", span * 1e12)
     say("dly_step_ps", span / 127 * 1e12)
-    say("dly_step_max_ps", largest * 1e12)
+    say("dly_step_max_ps", float(np.max(np.diff(sweep["pulse"]))) * 1e12)
     say("pump_offset_ps", gain["offset_ps"])
     say("pump_icp_ua", gain["icp_ua"])
     say("pump_gain_ratio_min", gain["gain_ratio_min"])
     say("pump_gain_ratio_max", gain["gain_ratio_max"])
-    say("bbpd_offset_ps", blocks["arbiter"]["offset_ps"])
+    say("bbpd_offset_ps", corner["blocks"]["arbiter"]["offset_ps"])
+    say("divider_delay_ps", corner["divider"] * 1e12)
+    say("pulse_load_shift_ps", sweep["shift"] * 1e12)
+    say("buffer_load_shift_ps", sweep["buffer_shift"] * 1e12)
 
     # presets, as the logic leaves them
     say("preset_band", presets.band)
     say("preset_icp", presets.icp)
     say("preset_inj_dly", presets.inj_dly)
     say("preset_vctrl", presets.vctrl)
-    say("trim_dn", dn)
-    say("kvco_mhz_per_v", kvco / 1e6)
-    say("free_fit_scatter_ppm", 1e6 * scatter / mode.f_osc)
-    say("align_error_ps", error * 1e12)
-    say("balance_offset_ppm", 1e6 * balance / mode.f_osc)
-
-    # whole loop
-    period = 1 / mode.f_ref
-    stop = presets.ref_start + (cycles + 0.5) * period
-    stage(f"whole-loop lock run, {stop * 1e9:.0f} ns")
-    text = loop.deck(mode, presets, stop, cycles + 1, report_every=REPORT_EVERY)
-    try:
-        sim.run(text, where / "lock", "lock", label=f"loop{tag}")
-        result = loop.figures(where / "lock", mode, presets, vdd)
-    except (sim.SimError, ValueError) as failure:
-        sys.exit(f"loop{tag}: {failure}")
+    say("trim_dn", found["dn"])
+    say("kvco_mhz_per_v", corner["kvco"] / 1e6)
+    say("search_vctrl", found["vctrl"])
+    say("whole_loop_offset_ppm", corner["whole_offset_ppm"])
+    say("preset_offset_ppm", corner["preset_offset_ppm"])
+    say("align_error_ps", corner["error"] * 1e12)
+    say("timing_residual_ps", corner["residual"] * 1e12)
+    say("balance_offset_ppm", 1e6 * corner["balance"] / mode.f_osc)
 
 
-    # The loop must start where the presets put it. The oscillator's start-up moves vctrl through the
-    # varactor before the first edge, in the free run as in the lock run, so the two are compared there.
-    first_edge = float(result["vctrl"][0])
-    say("vctrl_first_edge", first_edge)
-    say("vctrl_first_edge_free", expected)
-    say("vctrl_first_edge_error_mv", 1e3 * (first_edge - expected))
-
-    say("lock_cycles", result["lock_cycles"])
-    say("held_cycles", result["held_cycles"])
+def say_transistors(result, prefix=""):
+    say(f"{prefix}vctrl_first_edge", result["vctrl_first_edge"])
+    say(f"{prefix}vctrl_first_edge_free", result["vctrl_first_edge_free"])
+    say(f"{prefix}vctrl_first_edge_error_mv", 1e3 * (result["vctrl_first_edge"] - result["vctrl_first_edge_free"]))
     say("spur_dbc", result["spur_dbc"])
     say("power_mw", result["power_mw"])
     for name, value in result["power"].items():
         say(f"power_{name.removeprefix('vdd_')}_mw", 1e3 * value)
-    say("pfd_offset_ps", result["pfd_offset_ps"])
-    say("vctrl_drift_khz", abs(result["vctrl_drift_mv"]) * 1e-3 * kvco / 1e3)
+    say(f"{prefix}fdiv_lag_ps", result["pfd_offset_ps"])
+    say(f"{prefix}count_errors", result["count_errors"])
+    say(f"{prefix}fdiv_periods", result["fdiv_periods"])
 
-    phase = result["phase"] - result["final_phase_deg"]
 
-    # the step model at this corner, from the block runs above, on the same step
-    setup = step_model.StepLoop(
-        f_ref=mode.f_ref, f_osc=mode.f_osc, kvco=kvco,
-        current=gain["icp_ua"] * 1e-6 * float(np.mean([gain["gain_ratio"][lag] for lag in (-5, 5)])),
-        transfer=tuple(transfer["curve"]), x_pump=-360 * mode.f_osc * residual, df_free=balance)
-    settled = step_model.settled(setup)
-    modelled = step_model.run(setup, settled + phase[0], len(phase))
+def check_transistors(result, tag):
+    """The transistor run must start where the presets put it and count 32 tank cycles an fdiv period."""
+    if abs(result["vctrl_first_edge"] - result["vctrl_first_edge_free"]) > 1e-3:
+        sys.exit(f"loop{tag}: vctrl is {result['vctrl_first_edge']:.4f} V at the first reference edge, against "
+                 f"{result['vctrl_first_edge_free']:.4f} V in the free run at the same presets")
+    if result["count_errors"]:
+        sys.exit(f"loop{tag}: {result['count_errors']} of {result['fdiv_periods']} fdiv periods do not hold 32 "
+                 f"tank cycles")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="lock runs of the whole loop at this corner")
+    parser.add_argument("--mode", choices=sorted(loop.MODES), required=True)
+    parser.add_argument("--run", choices=("auto", "whole", "split"), default="auto",
+                        help="whole: every block on transistors from the 90 degree step; split: the settling run "
+                             "and cycles on transistors started in lock; auto: whole for m64 at typical only")
+    parser.add_argument("--cycles", type=int, default=None)
+    parser.add_argument("--plot", default=None, help="write the lock transient as a PNG here")
+    args = parser.parse_args()
+    mode = loop.MODES[args.mode]
+    cycles = args.cycles or CYCLES[mode.name]
+    tag = mode.name[1:]
+    corner_name = sim.corner()["name"]
+    kind = args.run
+    if kind == "auto":
+        kind = "whole" if (mode.name, corner_name) == WHOLE_IN_SIGNOFF else "split"
+    where = folder(mode)
+    where.mkdir(parents=True, exist_ok=True)
+    print(f"loop{tag}: corner {corner_name}, {kind} run", flush=True)
+
+    try:
+        corner = presets_at_corner(mode, cycles, where)
+        say_blocks(mode, corner, tag)
+        setup = step_setup(mode, corner["kvco"], corner["blocks"], corner["residual"], corner["balance"])
+        settled = step_model.settled(setup)
+        if kind == "whole":
+            with ThreadPoolExecutor(2) as pool:
+                behavioural = pool.submit(settling_run, mode, corner, cycles, where / "settling")
+                result = transistor_run(mode, corner, cycles, 90.0, where / "lock", tag)
+                behavioural = behavioural.result()
+        else:
+            # in lock at the phase where the settling run ends, then a 90 degree step
+            behavioural = settling_run(mode, corner, cycles, where / "settling")
+            result = transistor_run(mode, corner, IN_LOCK + AFTER_STEP, behavioural["final_error_deg"],
+                                    where / "lock", tag, step_at=IN_LOCK)
+    except (sim.SimError, ValueError, KeyError) as failure:
+        sys.exit(f"loop{tag}: {failure}")
+
+    # settling run, against the step model on the same step
+    phase_b = behavioural["phase"] - behavioural["final_phase_deg"]
+    modelled = step_model.run(setup, settled + phase_b[0], len(phase_b))
     modelled -= modelled[-20:].mean()
-    say("step_error_pct", step_model.error_pct(modelled, phase))
-    np.savetxt(where / "phase_model.txt", modelled, fmt="%.4f")
-    if abs(first_edge - expected) > 1e-3:
-        sys.exit(f"loop{tag}: vctrl is {first_edge:.4f} V at the first reference edge, against {expected:.4f} V "
-                 f"in the free run at the same presets")
+    say("settling_lock_cycles", behavioural["lock_cycles"])
+    say("settling_held_cycles", behavioural["held_cycles"])
+    say("settling_step_error_pct", step_model.error_pct(modelled, phase_b))
+    say("settling_fdiv_lag_ps", behavioural["fdiv_lag_ps"])
+    say("settling_vctrl_drift_khz", abs(behavioural["vctrl_drift_mv"]) * 1e-3 * corner["kvco"] / 1e3)
+    say_transistors(result)
+
+    if kind == "whole":
+        phase = result["phase"] - result["final_phase_deg"]
+        modelled = step_model.run(setup, settled + phase[0], len(phase))
+        modelled -= modelled[-20:].mean()
+        print("# lock_cycles, held_cycles, spur, power and step error: whole loop on transistors", flush=True)
+        say("lock_cycles", result["lock_cycles"])
+        say("held_cycles", result["held_cycles"])
+        say("step_error_pct", step_model.error_pct(modelled, phase))
+        say("settling_gap_deg", float(np.max(np.abs(phase_b - phase))))
+        say("vctrl_drift_khz", abs(result["vctrl_drift_mv"]) * 1e-3 * corner["kvco"] / 1e3)
+    else:
+        # in lock before the step, the reference for both runs' step responses
+        phase = result["phase"] - float(np.mean(result["phase"][:IN_LOCK]))
+        band = float(np.max(np.abs(phase[:IN_LOCK])))
+        after = phase[IN_LOCK:]
+        modelled = step_model.run(setup, settled + after[0], len(after)) - settled
+        print("# lock_cycles and held_cycles: settling run; spur, power and step error: transistors in lock",
+              flush=True)
+        say("lock_cycles", behavioural["lock_cycles"])
+        say("held_cycles", behavioural["held_cycles"])
+        say("in_lock_start_deg", behavioural["final_error_deg"])
+        say("in_lock_band_deg", band)
+        say("step_deg", after[0])
+        say("step_corrected_pct", 100 * (1 - abs(after[-1]) / abs(after[0])))
+        say("step_error_pct", step_model.error_pct(modelled, after, least=AFTER_STEP))
+        say("vctrl_drift_khz", abs(result["vctrl_drift_mv"]) * 1e-3 * corner["kvco"] / 1e3)
     for k in range(0, len(phase), 10):
         say(f"phase_cycle{k:03d}", phase[k])
-    say("bench_cpu_min", sim.cpu_minutes(), 4)
+    sim.print_cpu(where, depth=2)
     np.savetxt(where / "phase.txt", phase, fmt="%.4f")
-    if args.plot:
+    np.savetxt(where / "phase_settling.txt", phase_b, fmt="%.4f")
+    np.savetxt(where / "phase_model.txt", modelled, fmt="%.4f")
+
+    check_transistors(result, tag)
+    if kind == "split":
+        if band > 5:
+            sys.exit(f"loop{tag}: the transistor run started {band:.1f} degrees out of lock")
+        if not abs(after[1]) < abs(after[0]) or abs(after[-1]) >= abs(after[0]):
+            sys.exit(f"loop{tag}: the transistors do not correct the step ({after[0]:.1f}, {after[1]:.1f}, "
+                     f"{after[-1]:.1f} degrees)")
+    if args.plot and kind == "whole":
         subprocess.run([sys.executable, str(sim.ROOT / "doc/plots/lock.py"), str(where / "phase.txt"),
-                        "--model", str(where / "phase_model.txt"), "--out", args.plot,
-                        "--title", f"m{tag} lock from a 90 degree step, {sim.corner()['name']}, schematic (loop{tag})"],
+                        "--model", str(where / "phase_model.txt"), "--settling", str(where / "phase_settling.txt"),
+                        "--out", args.plot,
+                        "--title", f"m{tag} lock from a 90 degree step, {corner_name}, schematic (loop{tag})"],
                        check=True)
 
 

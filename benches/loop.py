@@ -41,6 +41,16 @@ class Presets:
     inj_dly: int
     ref_start: float = 6e-9
     cycles: int = 110
+    # a reference phase step: every edge from step_at on comes step_shift later
+    step_at: int | None = None
+    step_shift: float = 0.0
+
+    def edges(self, period):
+        """Mid-swing crossings of the reference source's rising edges."""
+        times = self.ref_start + RISE / 2 + np.arange(self.cycles) * period
+        if self.step_at is not None:
+            times[self.step_at:] += self.step_shift
+        return times
 
 
 # With ck_cmos held, mlc_tspc16's dynamic nodes are held by leakage alone, and at ss and -40 C the
@@ -56,11 +66,11 @@ def level(bit):
     return "hi" if bit else "lo"
 
 
-def reference(start, period, cycles, rise=RISE, high="{vdd}"):
-    """PWL of a square reference: edges every period from start."""
+def reference(start, period, cycles, rise=RISE, high="{vdd}", step_at=None, step_shift=0.0):
+    """PWL of a square reference: edges every period from start, those from step_at on step_shift later."""
     points = ["0 0"]
     for k in range(cycles):
-        t = start + k * period
+        t = start + k * period + (step_shift if step_at is not None and k >= step_at else 0.0)
         points += [f"{t:.6e} 0", f"{t + rise:.6e} {high}", f"{t + period / 2:.6e} {high}",
                    f"{t + period / 2 + rise:.6e} 0"]
     return " ".join(points)
@@ -96,31 +106,24 @@ def progress(stop, every):
 
 
 def deck(mode, presets, stop, ref_cycles, data="loop.txt", title="whole clock multiplier loop",
-         pump_enabled=True, step=None, report_every=None, detectors=True):
-    """The lock deck: every block as transistors, the coil model, four drivers on their lane loads.
-
-    detectors=False leaves out the PFD, arbiter, lock detector and pump, for free runs that only need
-    the frequency. vctrl is then held by the filter alone."""
+         pump_enabled=True, step=None, report_every=None, probes=()):
+    """The lock deck: every block as transistors, the coil model, four drivers on their lane loads."""
     step = step or STEPS[mode.name]
     band = " ".join(level(b) for b in bits(presets.band, 5))
     icp = " ".join(level(b) for b in bits(presets.icp, 6))
     delay = " ".join(level(b) for b in bits(presets.inj_dly, 7))
     period = 1 / mode.f_ref
-    ref = reference(presets.ref_start, period, ref_cycles) if ref_cycles else "0 0"
+    ref = reference(presets.ref_start, period, ref_cycles, step_at=presets.step_at,
+                    step_shift=presets.step_shift) if ref_cycles else "0 0"
     supplies = "\n".join(f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES)
     loop_en, cp_en = enables(presets, ref_cycles, pump_enabled)
     control = progress(stop, report_every) if report_every else "run"
-    cells = "mlc_bias mlc_vco mlc_refbuf mlc_pulsegen mlc_inj mlc_qdiv mlc_cml2cmos mlc_tspc16 mlc_tspc2 mlc_lpf mlc_driver"
-    if detectors:
-        cells += " mlc_pfd mlc_bbpd mlc_lockdet mlc_cp"
-        pump = f"""* detectors, pump and filter
-xpfd ref_buf fdiv loop_en up dn vdd_pump 0 mlc_pfd
-xbbpd ref_buf fdiv early vdd_pump 0 mlc_bbpd
-xlockdet ref_buf fdiv loop_en in_window vdd_pump 0 mlc_lockdet
-xcp up dn {icp} cp_en lo lo vctrl ib_cp vdd_pump 0 mlc_cp
-xlpf vctrl vdd_pump 0 mlc_lpf"""
-    else:
-        pump = "* filter only\nxlpf vctrl vdd_pump 0 mlc_lpf"
+    # more nodes, written to probes.txt
+    saved = " ".join(f"v({node})" for node in probes)
+    if probes:
+        control += f"\nwrdata probes.txt {saved}"
+    cells = ("mlc_bias mlc_vco mlc_refbuf mlc_pulsegen mlc_inj mlc_qdiv mlc_cml2cmos mlc_tspc16 mlc_tspc2 mlc_lpf "
+             "mlc_driver mlc_pfd mlc_bbpd mlc_lockdet mlc_cp")
     return f"""{title}
 * cells: {cells}
 {supplies}
@@ -154,7 +157,12 @@ xdiv2 ref_buf clk_logic vdd_ref 0 mlc_tspc2
 vloop_en loop_en 0 PWL({loop_en})
 vcp_en cp_en 0 PWL({cp_en})
 
-{pump}
+* detectors, pump and filter
+xpfd ref_buf fdiv loop_en up dn vdd_pump 0 mlc_pfd
+xbbpd ref_buf fdiv early vdd_pump 0 mlc_bbpd
+xlockdet ref_buf fdiv loop_en in_window vdd_pump 0 mlc_lockdet
+xcp up dn {icp} cp_en lo lo vctrl ib_cp vdd_pump 0 mlc_cp
+xlpf vctrl vdd_pump 0 mlc_lpf
 
 * drivers on their lanes
 xdrv0 i_p i_n out0_p out0_n ib_drv0 vdd_drv 0 mlc_driver
@@ -170,7 +178,7 @@ xlanes3 out3_p out3_n vdd_lanes 0 mlc_lanes
 .ic v(vctrl)={presets.vctrl} v(tank_p)={{vdd+0.05}} v(tank_n)={{vdd-0.05}}
 {DIVIDER_START}
 .option method=trap
-.save v(tank_p) v(tank_n) v(vctrl) v(fdiv) v(ref_buf) {' '.join(f'i(v{name})' for name in SUPPLIES)}
+.save v(tank_p) v(tank_n) v(vctrl) v(fdiv) v(ref_buf) {' '.join(f'i(v{name})' for name in SUPPLIES)} {saved}
 .tran {step} {stop:.4e} 0 {step}
 .control
 {control}
@@ -180,26 +188,37 @@ wrdata {data} v(tank_p)-v(tank_n) v(vctrl) v(fdiv) v(ref_buf) {' '.join(f'i(v{na
 """
 
 
-def figures(folder, mode, presets, vdd, data="loop.txt"):
-    """Lock, hold, spur and power of a finished lock run."""
+def figures(folder, mode, presets, vdd, data="loop.txt", first=None):
+    """Lock, hold, spur and power of a finished lock run.
+
+    Spur, power, the fdiv lag and the vctrl drift come from the 20 cycles from cycle first on (the
+    last 20 by default). Counts are the tank's rising crossings in each fdiv period, which must be 32."""
     time, values = measure.read_columns(folder / data, COLUMNS)
     period = 1 / mode.f_ref
-    edges = presets.ref_start + RISE / 2 + np.arange(presets.cycles) * period
+    edges = presets.edges(period)
     if edges[-1] + 2 / mode.f_osc >= time[-1]:
         raise ValueError(f"{folder / data}: the run ends at {time[-1] * 1e9:.1f} ns, before its last reference cycle")
     phase = measure.phase_per_cycle(time, values["tank"], edges, mode.f_osc)
     cycles, held, final = measure.lock(phase)
-    tail_start = edges[-1] + period - 20 * period
-    spur = measure.spur(time, values["tank"], tail_start, tail_start + 20 * period, mode.f_ref, mode.f_osc)
-    window = time >= tail_start
+    first = presets.cycles - 20 if first is None else first
+    if first < 0 or first + 20 > presets.cycles:
+        raise ValueError(f"no 20 cycles from cycle {first} in a run of {presets.cycles}")
+    tail_start = edges[first]
+    tail_stop = tail_start + 20 * period
+    spur = measure.spur(time, values["tank"], tail_start, tail_stop, mode.f_ref, mode.f_osc)
+    window = (time >= tail_start) & (time <= tail_stop)
     power = {name: -vdd * np.trapezoid(values[f"i_{name}"][window], time[window]) / (time[window][-1] - time[window][0])
              for name in SUPPLIES}
     vctrl = np.interp(edges, time, values["vctrl"])
     fdiv_edges = measure.crossings(time, values["fdiv"], vdd / 2)
     ref_edges = measure.crossings(time, values["ref_buf"], vdd / 2)
-    tail_refs = ref_edges[ref_edges >= tail_start]
+    tail_refs = ref_edges[(ref_edges >= tail_start) & (ref_edges < tail_stop)]
     offsets = [fdiv_edges[np.argmin(np.abs(fdiv_edges - t))] - t for t in tail_refs]
+    zeros = measure.crossings(time, values["tank"])
+    running = fdiv_edges[(fdiv_edges > edges[0] - period) & (fdiv_edges < edges[-1])]
+    counts = np.diff(np.searchsorted(zeros, running))
     return {"phase": phase, "lock_cycles": cycles, "held_cycles": held, "final_phase_deg": final,
             "spur_dbc": spur, "power": power, "power_mw": 1e3 * sum(power.values()), "vctrl": vctrl,
             "pfd_offset_ps": 1e12 * float(np.mean(offsets)) if offsets else math.nan,
-            "vctrl_drift_mv": 1e3 * (vctrl[-1] - vctrl[-20])}
+            "vctrl_drift_mv": 1e3 * (vctrl[first + 19] - vctrl[first]),
+            "count_errors": int(np.count_nonzero(counts != 32)), "fdiv_periods": len(counts)}

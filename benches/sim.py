@@ -48,6 +48,30 @@ def corner():
     return table[name]
 
 
+def workers(default):
+    """ngspice runs a bench keeps going at once: $MLC_WORKERS where set (one under sign-off, whose own
+    -j counts the benches), else the bench's default for hand runs."""
+    value = os.environ.get("MLC_WORKERS")
+    if value is None:
+        return default
+    if not value.isdigit() or int(value) < 1:
+        raise SimError(f"MLC_WORKERS must be a whole number of at least 1, not {value!r}")
+    return int(value)
+
+
+SLOTS = None
+SLOTS_LOCK = threading.Lock()
+
+
+def slots():
+    """The semaphore that holds this process to workers(4) ngspice runs at once, whatever its pools."""
+    global SLOTS
+    with SLOTS_LOCK:
+        if SLOTS is None:
+            SLOTS = threading.BoundedSemaphore(workers(4))
+        return SLOTS
+
+
 def pdk():
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, KIT).is_dir():
@@ -114,7 +138,7 @@ def run(deck, folder, name="run", cells=None, label=None, models=None):
     path.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
     lines = []
-    with subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=subprocess.PIPE,
+    with slots(), subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True) as process:
         for line in process.stdout:
             lines.append(line)

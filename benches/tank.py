@@ -17,8 +17,8 @@ LIMITS = (0.2, 1.0)
 TAPS = (0.25, 0.5, 0.75)
 KVCO_CODES = (0, 15, 31)
 KVCO_DELTA = 0.1
-# four at once, so the tank benches free their sign-off slots early for the lock runs queued behind them
-JOBS = int(os.environ.get("MLC_JOBS", 4))
+# four at once on a hand run, one under sign-off
+JOBS = sim.workers(4)
 
 # run timing (ns): start-up with a kick, then each vctrl level settles and is timed over whole cycles
 START = 2.0
@@ -237,7 +237,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"bench_cpu_min = {sim.cpu_minutes():.4g}")
+    sim.print_cpu(folder(), depth=1)
     needed = ["tune64_below_pct", "tune64_above_pct", "tune50_below_pct", "tune50_above_pct",
               "overlap64_pct", "overlap50_pct", "startup64_gain"]
     if missing := [name for name in needed if name not in figures]:

@@ -69,11 +69,11 @@ def settled(setup, cycles=4000):
     return float(run(setup, setup.x_pump, cycles)[-1])
 
 
-def error_pct(model, measured):
-    """Largest gap between two step responses, each about its own final mean, as a share of the step."""
+def error_pct(model, measured, least=20):
+    """Largest gap between two step responses, each about its settled phase, as a share of the step."""
     model, measured = np.asarray(model, dtype=float), np.asarray(measured, dtype=float)
-    if len(model) != len(measured) or len(measured) < 20:
-        raise ValueError("the step responses must have the same length, at least 20 cycles")
+    if len(model) != len(measured) or len(measured) < least:
+        raise ValueError(f"the step responses must have the same length, at least {least} cycles")
     step = abs(measured[0])
     if step == 0:
         raise ValueError("the measured response starts at its final mean")

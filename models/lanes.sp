@@ -30,19 +30,15 @@ xmbias bias bias vss vss sg13_lv_nmos w=2u l=0.26u
 * two samplers a lane, each a clock pair of 4u/0.13u on a 220 uA tail
 * The clock drains go straight to vdd in place of the track and latch pairs above them. Both are
 * AC ground for the gate's Miller charge, and the lock run needs the fewer devices.
-xck1p vdd tap1_p tail1 vss sg13_lv_nmos w=4u l=0.13u m=2
-xck1n vdd tap1_n tail1 vss sg13_lv_nmos w=4u l=0.13u m=2
-xtl1 tail1 bias vss vss sg13_lv_nmos w=8u l=0.26u m=2
-
-xck2p vdd tap2_p tail2 vss sg13_lv_nmos w=4u l=0.13u m=2
-xck2n vdd tap2_n tail2 vss sg13_lv_nmos w=4u l=0.13u m=2
-xtl2 tail2 bias vss vss sg13_lv_nmos w=8u l=0.26u m=2
-
-xck3p vdd tap3_p tail3 vss sg13_lv_nmos w=4u l=0.13u m=2
-xck3n vdd tap3_n tail3 vss sg13_lv_nmos w=4u l=0.13u m=2
-xtl3 tail3 bias vss vss sg13_lv_nmos w=8u l=0.26u m=2
-
-xck4p vdd far_p tail4 vss sg13_lv_nmos w=4u l=0.13u m=2
-xck4n vdd far_n tail4 vss sg13_lv_nmos w=4u l=0.13u m=2
-xtl4 tail4 bias vss vss sg13_lv_nmos w=8u l=0.26u m=2
+* The eight samplers share one tail of eight units. The taps are within 2 ps of each other, so the
+* tails moved together anyway, and the driver bench reads the same to four digits.
+xck1p vdd tap1_p tail vss sg13_lv_nmos w=4u l=0.13u m=2
+xck1n vdd tap1_n tail vss sg13_lv_nmos w=4u l=0.13u m=2
+xck2p vdd tap2_p tail vss sg13_lv_nmos w=4u l=0.13u m=2
+xck2n vdd tap2_n tail vss sg13_lv_nmos w=4u l=0.13u m=2
+xck3p vdd tap3_p tail vss sg13_lv_nmos w=4u l=0.13u m=2
+xck3n vdd tap3_n tail vss sg13_lv_nmos w=4u l=0.13u m=2
+xck4p vdd far_p tail vss sg13_lv_nmos w=4u l=0.13u m=2
+xck4n vdd far_n tail vss sg13_lv_nmos w=4u l=0.13u m=2
+xtail tail bias vss vss sg13_lv_nmos w=8u l=0.26u m=8
 .ends mlc_lanes

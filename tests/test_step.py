@@ -54,6 +54,13 @@ def test_error_pct_rejects_garbled_input(model, measured):
         step.error_pct(model, measured)
 
 
+def test_error_pct_over_ten_cycles_after_a_step():
+    measured = 90.0 * 0.8 ** np.arange(10)
+    assert step.error_pct(0.5 * measured, measured, least=10) == pytest.approx(50.0)
+    with pytest.raises(ValueError):
+        step.error_pct(measured[:9], measured[:9], least=10)
+
+
 def test_pull_interpolates_and_wraps():
     setup = step.StepLoop(200e6, 6.4e9, 100e6, 0.0, linear(0.2))
     assert setup.pull(15.0) == pytest.approx(-3.0)

@@ -13,6 +13,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("phase", help="phase.txt of a lock run, degrees against the final mean")
     parser.add_argument("--model", default=None, help="phase_model.txt of the same run, the step model beside it")
+    parser.add_argument("--settling", default=None, help="phase_settling.txt of the same run, the settling run beside it")
     parser.add_argument("--out", default="doc/plots/lock64_typical.png")
     parser.add_argument("--title", default="m64 lock from a 90 degree step, typical, schematic (loop64)")
     args = parser.parse_args()
@@ -27,6 +28,12 @@ def main():
         if model.size != phase.size or not np.all(np.isfinite(model)):
             raise SystemExit(f"lock plot: {args.model} does not match {args.phase}")
         axis.plot(np.arange(model.size), model, "-", lw=1.0, label="step model")
+    if args.settling:
+        settled = np.loadtxt(args.settling, ndmin=1)
+        if settled.size != phase.size or not np.all(np.isfinite(settled)):
+            raise SystemExit(f"lock plot: {args.settling} does not match {args.phase}")
+        axis.plot(np.arange(settled.size), settled, "--", lw=1.0, label="settling run (behavioural oscillator)")
+    if args.model or args.settling:
         axis.legend(fontsize=8)
     axis.set_xlabel("reference cycle after the step")
     axis.set_ylabel("oscillator phase error (deg)")

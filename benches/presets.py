@@ -1,0 +1,279 @@
+#!/usr/bin/env python3
+"""Band, pump trim and vctrl as the logic leaves them, from the oscillator on the loads it has in the loop."""
+
+import argparse
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import loop  # noqa: E402
+import measure  # noqa: E402
+import sim  # noqa: E402
+from model import calibration  # noqa: E402
+
+# bank codes that bracket 32 fref at 0.5 vdd over the corners, for the first interpolation
+FIRST_CODES = (8, 20)
+# The bias settles within about 10 ns of start-up, so a run's first level is read from there on.
+START = 10e-9
+WINDOW = 3e-9
+# A later bank code ramps in RAMP and is read after SETTLE. The bank's switch nodes take about 5 ns
+# to settle, and at 4 ns the frequency is still about 50 ppm short of its final value, which is
+# plenty for choosing between codes about 5000 ppm apart.
+RAMP = 50e-12
+SETTLE = 4e-9
+BAND_WINDOW = 2e-9
+# second-round vctrl points around the quadratic's estimate, as the whole-loop search takes them
+NEAR = 0.03
+
+# inj_dly of the loop's free runs
+INJ_DLY = 64
+
+CELLS = "mlc_bias mlc_vco mlc_lpf mlc_pulsegen mlc_inj mlc_qdiv mlc_cml2cmos mlc_tspc16 mlc_driver"
+
+
+def windows(count):
+    """Start, read-from and read-to times of each level of a stepped run."""
+    result = [(0.0, START, START + WINDOW)]
+    for index in range(1, count):
+        begin = START + WINDOW + (index - 1) * (SETTLE + BAND_WINDOW)
+        result.append((begin, begin + SETTLE, begin + SETTLE + BAND_WINDOW))
+    return result
+
+
+def stepped(values, spans, digits=6):
+    """PWL that holds each value over its span and ramps to the next in RAMP."""
+    points = [(0.0, values[0])]
+    for (begin, _, _), value, previous in zip(spans[1:], values[1:], values[:-1]):
+        if value != previous:
+            points += [(begin, previous), (begin + RAMP, value)]
+    return " ".join(f"{time:.6e} {value:.{digits}g}" for time, value in points)
+
+
+def deck(mode, bands, vctrl):
+    """mlc_vco on mlc_coil with mlc_bias, the loop filter, the idle injection pair, the dividers and the
+    four drivers on their lanes, as in the loop; the bank code steps through the bands in one run.
+
+    vctrl starts on the filter at its preset, as in the loop, because a step of vctrl takes as long to
+    settle as a start-up (the varactor gates are AC-coupled). Without the pulse generator behind the
+    pair, the frequency came out 440 ppm low."""
+    vdd = sim.corner()["vdd"]
+    spans = windows(len(bands))
+    step = loop.STEPS[mode.name]
+    stop = spans[-1][2] + 0.05e-9
+    bank = "\n".join(f"vband{bit} band{bit} 0 pwl({stepped([vdd * ((band >> bit) & 1) for band in bands], spans)})"
+                     for bit in reversed(range(5)))
+    return f"""oscillator on its loop loads, bank code stepped
+* cells: {CELLS}
+vdd vdd 0 {{vdd}}
+vlanes vdd_lanes 0 {{vdd}}
+vhi hi 0 {{vdd}}
+vlo lo 0 0
+vtap tap_on 0 {'{vdd}' if mode.tap_on else 0}
+
+* bias
+xbias hi ib_vco ib_inj ib_qdiv ib_cp ib_drv0 ib_drv1 ib_drv2 ib_drv3 vdd 0 mlc_bias
+
+* oscillator on the coil, vctrl on the filter
+{bank}
+xcoil tank_p tank_n tap_p tap_n vdd 0 mlc_coil
+xvco tank_p tank_n tap_p tap_n vctrl band4 band3 band2 band1 band0 tap_on ib_vco vdd 0 mlc_vco
+xlpf vctrl vdd 0 mlc_lpf
+
+* injection pair, idle behind the pulse generator with the reference held low
+vref_buf ref_buf 0 0
+xpulse ref_buf {' '.join(loop.level(bit) for bit in loop.bits(INJ_DLY, 7))} {loop.level(mode.width_sel)} hi pulse_p pulse_n vdd 0 mlc_pulsegen
+xinj pulse_p pulse_n tank_p tank_n ib_inj vdd 0 mlc_inj
+
+* dividers
+xqdiv tank_p tank_n i_p i_n q_p q_n ib_qdiv vdd 0 mlc_qdiv
+xconv i_p i_n ck_cmos vdd 0 mlc_cml2cmos
+xdiv16 ck_cmos fdiv vdd 0 mlc_tspc16
+
+* drivers on their lanes
+{chr(10).join(f"xdrv{k} {'i' if k % 2 == 0 else 'q'}_p {'i' if k % 2 == 0 else 'q'}_n out{k}_p out{k}_n ib_drv{k} vdd 0 mlc_driver" for k in range(4))}
+{chr(10).join(f"xlanes{k} out{k}_p out{k}_n vdd_lanes 0 mlc_lanes" for k in range(4))}
+
+.ic v(vctrl)={vctrl} v(tank_p)={{vdd+0.05}} v(tank_n)={{vdd-0.05}}
+{loop.DIVIDER_START}
+.option method=trap
+.save v(tank_p) v(tank_n)
+.tran {step} {stop:.4e} 0 {step}
+.control
+run
+wrdata osc.txt v(tank_p)-v(tank_n)
+.endc
+.end
+"""
+
+
+def frequency(zeros, begin, end):
+    """Frequency from the rising crossings inside [begin, end], first to last."""
+    inside = zeros[(zeros >= begin) & (zeros <= end)]
+    if len(inside) < 10:
+        raise ValueError(f"{len(inside)} rising crossings from {begin * 1e9:.2f} to {end * 1e9:.2f} ns")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def read_levels(path, bands, vctrl):
+    """Points of a finished run, one a bank code, from its differential tank wave."""
+    try:
+        time, values = measure.read_columns(path, ["tank"])
+        zeros = measure.crossings(time, values["tank"])
+        found = [frequency(zeros, begin, end) for _, begin, end in windows(len(bands))]
+    except ValueError as error:
+        raise sim.SimError(f"{path}: {error}") from None
+    return [{"band": band, "vctrl": vctrl, "frequency": value} for band, value in zip(bands, found)]
+
+
+def sweep(mode, bands, vctrl, where):
+    """One run at vctrl through the bank codes; the frequency of each as a point dict."""
+    where = Path(where)
+    sim.run(deck(mode, bands, vctrl), where, "osc")
+    return read_levels(where / "osc.txt", bands, vctrl)
+
+
+def nearest_band(points, target):
+    """The code whose frequency is nearest the target, and the neighbour still to run for that.
+
+    The frequency falls as the code rises, so only the neighbour on the target's side can be nearer."""
+    middle = {point["band"]: point["frequency"] for point in points}
+    code = min(middle, key=lambda band: abs(middle[band] - target))
+    neighbour = code + 1 if middle[code] > target else code - 1
+    missing = [] if neighbour in middle or not 0 <= neighbour < calibration.BAND_CODES else [neighbour]
+    return code, missing
+
+
+def guess_band(points, target):
+    """Code nearest 32 fref on the line through the first two codes."""
+    (low, f_low), (high, f_high) = [(point["band"], point["frequency"]) for point in points[:2]]
+    slope = (f_high - f_low) / (high - low)
+    if not slope < 0:
+        raise sim.SimError(f"the frequency does not fall with the code: {f_low:.6e} Hz at {low}, {f_high:.6e} Hz at {high}")
+    return int(np.clip(round(low + (target - f_low) / slope), 1, calibration.BAND_CODES - 2))
+
+
+def quadratic_root(points, target):
+    """vctrl where the quadratic through the points gives the target, the root nearest their median,
+    and the slope there; as the whole-loop search takes them."""
+    voltages = np.array([point["vctrl"] for point in points])
+    frequencies = np.array([point["frequency"] for point in points])
+    coefficients = np.polyfit(voltages, frequencies - target, 2)
+    roots = [r.real for r in np.roots(coefficients) if abs(r.imag) < 1e-12 and 0.1 < r.real < 1.1]
+    if not roots:
+        raise ValueError(f"no vctrl gives {target:.6e} Hz: {list(zip(voltages, frequencies))}")
+    vctrl = float(min(roots, key=lambda r: abs(r - np.median(voltages))))
+    coefficients[-1] += target
+    return vctrl, float(np.polyval(np.polyder(coefficients), vctrl)), coefficients
+
+
+def fit(points, degree=3):
+    """Least-squares polynomial of frequency (Hz) against vctrl (V), numpy's order, and its largest miss in ppm."""
+    voltages = np.array([point["vctrl"] for point in points])
+    frequencies = np.array([point["frequency"] for point in points])
+    if len(points) <= degree:
+        raise ValueError(f"{len(points)} points for a fit of degree {degree}")
+    coefficients = np.polyfit(voltages, frequencies, degree)
+    miss = np.abs(np.polyval(coefficients, voltages) - frequencies) / frequencies
+    return coefficients, float(np.max(miss) * 1e6)
+
+
+def counts(f_low, f_high, mode_name):
+    """Integer fdiv counts at the two force taps over the logic's kvco window, their difference and the code."""
+    window = calibration.window_seconds(calibration.WINDOWS["kvco"][mode_name], mode_name)
+    taps = [math.floor(value / calibration.DIVIDE * window) for value in (f_low, f_high)]
+    dn = abs(taps[1] - taps[0])
+    return taps, dn, calibration.trim_code(dn, mode_name)
+
+
+def find(mode, where, workers=1):
+    """Band, icp code, dN, tap counts, vctrl for 32 fref and kvco there, with the fit and every point run.
+
+    The band runs step the bank code at 0.5 vdd: the two FIRST_CODES, then the line's estimate and
+    both its neighbours. Each vctrl at the band is a run of its own: the two force
+    taps, then two points NEAR either side of the quadratic's root. workers runs those pairs side by side."""
+    where = Path(where)
+    vdd = sim.corner()["vdd"]
+    middle = round(0.5 * vdd, 4)
+    target = mode.f_osc
+    points = sweep(mode, list(FIRST_CODES), middle, where / "first")
+    guess = guess_band(points, target)
+    bands = [guess] + [code for code in (guess - 1, guess + 1) if code not in FIRST_CODES]
+    points += sweep(mode, bands, middle, where / f"band{guess:02d}")
+    for _ in range(calibration.BAND_CODES):
+        band, missing = nearest_band(points, target)
+        if not missing:
+            break
+        points += sweep(mode, missing, middle, where / f"band{missing[0]:02d}")
+    else:
+        raise sim.SimError(f"{mode.name}: the band search did not settle")
+    if band in (0, calibration.BAND_CODES - 1):
+        raise sim.SimError(f"{mode.name}: 32 fref lies at the end of the bank, code {band}")
+
+    def runs(voltages):
+        with ThreadPoolExecutor(sim.workers(workers)) as pool:
+            found = pool.map(lambda volts: sweep(mode, [band], volts, where / f"band{band:02d}_{volts:.4f}")[0], voltages)
+            return list(found)
+
+    low, high = round(0.25 * vdd, 4), round(0.75 * vdd, 4)
+    taps = runs([low, high])
+    tap_counts, dn, icp = counts(taps[0]["frequency"], taps[1]["frequency"], mode.name)
+    centre = [point for point in points if point["band"] == band][0]
+    try:
+        guess_vctrl, _, _ = quadratic_root(taps + [centre], target)
+        near = runs([round(guess_vctrl - NEAR, 4), round(guess_vctrl + NEAR, 4)])
+        nearest_tap = min(taps + [centre], key=lambda point: abs(point["vctrl"] - guess_vctrl))
+        vctrl, kvco, local = quadratic_root(near + [nearest_tap], target)
+        curve, scatter = fit(sorted(taps + [centre] + near, key=lambda point: point["vctrl"]))
+    except ValueError as error:
+        raise sim.SimError(f"{mode.name}, band {band}: {error}") from None
+    points += taps + near
+    return {"band": band, "icp": icp, "dn": dn, "counts": tap_counts, "vctrl": vctrl, "kvco": kvco,
+            "fit": curve, "window": (low, high), "scatter_ppm": scatter, "local": local,
+            "points": [(point["band"], point["vctrl"], point["frequency"]) for point in points]}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="the logic's presets from the oscillator on its loop loads")
+    parser.add_argument("--mode", choices=sorted(loop.MODES), required=True)
+    parser.add_argument("--whole", action="store_true", help="also run the whole loop free at the preset")
+    parser.add_argument("--dir", default=None)
+    args = parser.parse_args()
+    mode = loop.MODES[args.mode]
+    where = Path(args.dir or os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build/runs/presets" / sim.corner()["name"])
+    where = where / mode.name
+    try:
+        found = find(mode, where, sim.workers(1))
+    except (sim.SimError, ValueError) as error:
+        sys.exit(f"presets: {error}")
+    tag = mode.name[1:]
+    for band, volts, value in found["points"]:
+        print(f"point{tag}_b{band:02d}_v{round(volts * 1e4):04d}_ghz = {value / 1e9:.7f}")
+    for key in ("band", "icp", "dn", "vctrl", "scatter_ppm"):
+        print(f"{key}{tag} = {found[key]:.6g}")
+    print(f"kvco{tag}_mhz_per_v = {found['kvco'] / 1e6:.6g}")
+    print(f"counts{tag}_low = {found['counts'][0]}")
+    print(f"counts{tag}_high = {found['counts'][1]}")
+    if args.whole:
+        # the loaded oscillator against the whole loop, detectors on, at the same band and vctrl
+        import lock
+        presets = loop.Presets(band=found["band"], vctrl=found["vctrl"], icp=found["icp"], inj_dly=INJ_DLY)
+        try:
+            own = sweep(mode, [found["band"]], found["vctrl"], where / "preset")[0]["frequency"]
+            whole = lock.free_run(mode, presets, where / "whole")["frequency"]
+        except (sim.SimError, ValueError) as error:
+            sys.exit(f"presets: {error}")
+        print(f"preset{tag}_ghz = {own / 1e9:.7f}")
+        print(f"whole{tag}_ghz = {whole / 1e9:.7f}")
+        print(f"whole{tag}_minus_preset_ppm = {1e6 * (whole - own) / own:.4g}")
+        print(f"whole{tag}_vctrl_correction_mv = {1e3 * (mode.f_osc - whole) / found['kvco']:.4g}")
+    sim.print_cpu(where, depth=1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,207 @@
+"""Settling run of the loop with a behavioural oscillator and dividers, fitted to the corner's block runs.
+
+The reference buffer, pulse generator, PFD, arbiter, lock detector, pump, filter and bias stay on
+transistors. The oscillator is its excess phase theta against 32 fref. It runs at the frequency
+that the presets' runs give against vctrl, and each injection pulse moves it by the injection
+bench's own transfer curve at the phase where the pulse lands. fdiv is 1/32 of the oscillator's
+phase, a fixed divider delay after a rising tank crossing.
+"""
+
+import math
+from dataclasses import replace
+
+import numpy as np
+
+import loop
+import measure
+import sim
+
+# injection Fourier terms fitted to the transfer curve
+HARMONICS = 5
+# 10 % to 90 % time of the fdiv edge, about that of mlc_tspc16's output buffer on its load
+FDIV_EDGE = 30e-12
+# step of the settling run: ten points a pulse, and the transistor edges shorten it where they need
+STEP = 25e-12
+# time the transistor blocks get to settle before the first reference edge
+START = 6e-9
+# the held phase follows theta with a 10 ps time constant between pulses
+HOLD = 1e11
+COLUMNS = ["theta", "vctrl", "fdiv", "ref_buf"]
+
+
+def fourier(curve):
+    """a0 and (a_n, b_n) of a transfer curve given at equal errors over a period, in radians."""
+    values = np.radians(np.asarray(curve, dtype=float))
+    errors = 2 * np.pi * np.arange(len(values)) / len(values)
+    columns = [np.ones_like(errors)]
+    for n in range(1, HARMONICS + 1):
+        columns += [np.cos(n * errors), np.sin(n * errors)]
+    coefficients = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)[0]
+    return coefficients[0], [(coefficients[2 * n - 1], coefficients[2 * n]) for n in range(1, HARMONICS + 1)]
+
+
+def transfer_expression(curve, error):
+    constant, terms = fourier(curve)
+    parts = [f"{constant:.8e}"]
+    for n, (a, b) in enumerate(terms, 1):
+        parts.append(f"{a:.8e}*cos({n}*({error}))+{b:.8e}*sin({n}*({error}))")
+    return "+".join(parts)
+
+
+def polynomial_expression(coefficients, variable):
+    """Horner form of numpy polynomial coefficients, highest power first."""
+    text = f"{coefficients[0]:.10e}"
+    for value in coefficients[1:]:
+        text = f"({text})*{variable}+{value:.10e}"
+    return text
+
+
+def windows(centres, width):
+    """PWL of unit-area triangles centred on the pulse centres, the hold around them, and the centre
+    time of the nearest pulse in ns (a staircase that steps halfway between pulses)."""
+    kick, hold, centre = ["0 0"], ["0 0"], [f"0 {centres[0] * 1e9:.9f}"]
+    guard = 5e-12
+    for k, t in enumerate(centres):
+        kick += [f"{t - width / 2:.9e} 0", f"{t:.9e} {2 / width:.6e}", f"{t + width / 2:.9e} 0"]
+        hold += [f"{t - width / 2 - guard - 1e-12:.9e} 0", f"{t - width / 2 - guard:.9e} 1",
+                 f"{t + width / 2 + guard:.9e} 1", f"{t + width / 2 + guard + 1e-12:.9e} 0"]
+        if k + 1 < len(centres):
+            middle = (t + centres[k + 1]) / 2
+            centre += [f"{middle:.9e} {t * 1e9:.9f}", f"{middle + 1e-12:.9e} {centres[k + 1] * 1e9:.9f}"]
+    return " ".join(kick), " ".join(hold), " ".join(centre)
+
+
+def start_phase(mode, fit, vctrl, lock_phase, centre, ref_buf, divider, lock_lag, error_deg):
+    """theta at time zero for a first pulse error_deg after the lock point, with fdiv on the edge of
+    the 32 nearest its lag in lock (lock_lag behind ref_buf) less the step.
+
+    The tank's rising crossings are where 2 pi f_osc t + theta is a whole number of turns, and fdiv
+    rises a divider delay after every 32nd of them."""
+    omega = 2 * math.pi * mode.f_osc
+    drift = 2 * math.pi * (np.polyval(fit, vctrl) - mode.f_osc) * centre
+    base = (2 * math.pi * (lock_phase + error_deg / 360) - omega * centre - drift) % (2 * math.pi)
+    target = ref_buf + lock_lag - error_deg / 360 / mode.f_osc
+    best = None
+    for turn in range(32):
+        theta = base + 2 * math.pi * turn
+        # fdiv rises where omega (t - divider) + theta crosses a multiple of 64 pi
+        k = round((omega * (target - divider) + theta) / (64 * math.pi))
+        edge = divider + (64 * math.pi * k - theta) / omega
+        if best is None or abs(edge - target) < abs(best[1] - target):
+            best = (theta, edge)
+    return best[0]
+
+
+def deck(mode, presets, fit, curve, lock_phase, centre_delay, width, divider, theta0, cycles, stop,
+         data="settling.txt"):
+    """The settling deck. centre_delay is the pulse centre after the reference's mid-swing crossing at
+    the preset's inj_dly, divider the fdiv edge after a rising tank crossing."""
+    period = 1 / mode.f_ref
+    edges = presets.ref_start + loop.RISE / 2 + np.arange(cycles) * period
+    kick, hold, centre = windows(edges + centre_delay, width)
+    icp = " ".join(loop.level(b) for b in loop.bits(presets.icp, 6))
+    delay = " ".join(loop.level(b) for b in loop.bits(presets.inj_dly, 7))
+    loop_en, cp_en = loop.enables(presets, cycles, True)
+    omega = 2 * math.pi * mode.f_osc
+    error = f"{omega:.10e}*v(centre)*1e-9+v(held)-{2 * math.pi * lock_phase:.10e}"
+    steep = 2 * math.atanh(0.8) / (omega / 32 * FDIV_EDGE)
+    return f"""settling run, behavioural oscillator and dividers
+* cells: mlc_bias mlc_refbuf mlc_pulsegen mlc_tspc2 mlc_pfd mlc_bbpd mlc_lockdet mlc_cp mlc_lpf
+vvdd_ref vdd_ref 0 {{vdd}}
+vvdd_pump vdd_pump 0 {{vdd}}
+vvdd_bias vdd_bias 0 {{vdd}}
+vhi hi 0 {{vdd}}
+vlo lo 0 0
+
+* reference through 50 ohm
+vref ref_src 0 PWL({loop.reference(presets.ref_start, period, cycles + 1)})
+rref ref_src ref_in 50
+
+* bias
+xbias hi ib_vco ib_inj ib_qdiv ib_cp ib_drv0 ib_drv1 ib_drv2 ib_drv3 vdd_bias 0 mlc_bias
+
+* reference path, with the pulse generator and logic divider as its load
+xrefbuf ref_in ref_buf vdd_ref 0 mlc_refbuf
+xpulse ref_buf {delay} {loop.level(mode.width_sel)} hi pulse_p pulse_n vdd_ref 0 mlc_pulsegen
+xdiv2 ref_buf clk_logic vdd_ref 0 mlc_tspc2
+
+* behavioural oscillator: excess phase against 32 fref, pulled once a pulse by the transfer curve
+vkick kick 0 PWL({kick})
+vhold hold 0 PWL({hold})
+vcentre centre 0 PWL({centre})
+btheta 0 theta i = 2*pi*({polynomial_expression(fit, "v(vctrl)")}-{mode.f_osc:.10e}) + v(kick)*({transfer_expression(curve, error)})
+ctheta theta 0 1
+rtheta theta 0 1e13
+bheld 0 held i = {HOLD:.3e}*(v(theta)-v(held))*(1-v(hold))
+cheld held 0 1
+rheld held 0 1e13
+
+* behavioural dividers: fdiv rises a divider delay after every 32nd rising tank crossing
+bfdiv fdiv 0 v = {{vdd}}/2*(1+tanh({steep:.6e}*sin(({omega:.10e}*(time-{divider:.6e})+v(theta))/32)))
+
+* logic outputs that hand the loop over
+vloop_en loop_en 0 PWL({loop_en})
+vcp_en cp_en 0 PWL({cp_en})
+
+* detectors, pump and filter
+xpfd ref_buf fdiv loop_en up dn vdd_pump 0 mlc_pfd
+xbbpd ref_buf fdiv early vdd_pump 0 mlc_bbpd
+xlockdet ref_buf fdiv loop_en in_window vdd_pump 0 mlc_lockdet
+xcp up dn {icp} cp_en lo lo vctrl ib_cp vdd_pump 0 mlc_cp
+xlpf vctrl vdd_pump 0 mlc_lpf
+
+.ic v(vctrl)={presets.vctrl} v(theta)={theta0:.10e} v(held)={theta0:.10e}
+.option method=trap
+.save v(theta) v(vctrl) v(fdiv) v(ref_buf)
+.tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}
+.control
+run
+wrdata {data} v(theta) v(vctrl) v(fdiv) v(ref_buf)
+.endc
+.end
+"""
+
+
+def phases(time, theta, edges, f_osc):
+    """Lag of the first rising tank crossing after each reference edge, in degrees of the oscillator,
+    unwrapped from cycle to cycle, as measure.phase_per_cycle reads it from a tank waveform."""
+    if edges[-1] >= time[-1]:
+        raise ValueError("the settling run ends before its last reference edge")
+    phase = 2 * np.pi * f_osc * edges + np.interp(edges, time, theta)
+    return np.degrees(np.unwrap((-phase) % (2 * np.pi)))
+
+
+def run(mode, presets, fit, blocks, code, divider, lock_lag, where, error_deg=90.0):
+    """Settling run from a first pulse error_deg after the lock point; phase per cycle, lock, hold,
+    and the fdiv lag behind ref_buf over the last 20 cycles."""
+    sweep, transfer = blocks["sweep"], blocks["transfer"]
+    presets = replace(presets, ref_start=START)
+    period = 1 / mode.f_ref
+    first = presets.ref_start + loop.RISE / 2
+    centre_delay = float(sweep["pulse"][code])
+    lock_phase = transfer["offset_deg"] / 360
+    theta0 = start_phase(mode, fit, presets.vctrl, lock_phase, first + centre_delay, first + sweep["buffer"],
+                         divider, lock_lag, error_deg)
+    # the pulse is about half an oscillator period wide; only the kick's area counts
+    width = 0.5 / mode.f_osc
+    stop = presets.ref_start + (presets.cycles + 0.5) * period
+    text = deck(mode, presets, fit, transfer["curve"], lock_phase, centre_delay, width, divider, theta0,
+                presets.cycles, stop)
+    sim.run(text, where, "settling")
+    time, values = measure.read_columns(where / "settling.txt", COLUMNS)
+    edges = first + np.arange(presets.cycles) * period
+    phase = phases(time, values["theta"], edges, mode.f_osc)
+    cycles, held, final = measure.lock(phase)
+    vdd = sim.corner()["vdd"]
+    fdiv_edges = measure.crossings(time, values["fdiv"], vdd / 2)
+    ref_edges = measure.crossings(time, values["ref_buf"], vdd / 2)
+    tail = ref_edges[ref_edges >= edges[-20]]
+    offsets = [fdiv_edges[np.argmin(np.abs(fdiv_edges - t))] - t for t in tail]
+    vctrl = np.interp(edges, time, values["vctrl"])
+    # The pulse centre follows the edge by centre_delay, so the lag x of the first rising crossing
+    # puts the pulse 360 f_osc centre_delay - x degrees after the crossing before it.
+    settled = (360 * mode.f_osc * centre_delay - final - 360 * lock_phase + 180) % 360 - 180
+    return {"phase": phase, "lock_cycles": cycles, "held_cycles": held, "final_phase_deg": final,
+            "final_error_deg": float(settled),
+            "fdiv_lag_ps": 1e12 * float(np.mean(offsets)), "vctrl": vctrl,
+            "vctrl_drift_mv": 1e3 * (vctrl[-1] - vctrl[-20])}

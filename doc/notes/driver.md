@@ -1,6 +1,6 @@
 # Output driver
 
-mlc_driver is two CML stages in a row. A pre-driver (12u pair, 0.45 mA into 760 ohm) takes the divider's output and hands a 0.34 V swing at about vdd - 0.18 V to the output pair (24u, 1.8 mA into 200 ohm rppd loads), which drives the lane clock spine. Both tails are mirrored from the 20 uA ibias through one diode. Every bench loads each driver output pair with mlc_lanes (models/lanes.sp), our estimate of four lanes. Each lane has two samplers whose clock pairs are 4u/0.13u devices on a 220 uA tail, and a wide NMOS with its gate at vdd stands in for the track and latch pairs above each clock device. The lanes hang off 300 um of wire per side, modelled as four 75 um pi sections (7.7 ohm and 15 fF each), with one lane at each tap. The whole load is about 126 fF a side at 3.2 GHz. The lanes have their own supply pins, so their current stays out of the driver's figures.
+mlc_driver is two CML stages in a row. A pre-driver (12u pair, 0.45 mA into 760 ohm) takes the divider's output and hands a 0.34 V swing at about vdd - 0.18 V to the output pair (24u, 1.8 mA into 200 ohm rppd loads), which drives the lane clock spine. Both tails are mirrored from the 20 uA ibias through one diode. Every bench loads each driver output pair with mlc_lanes (models/lanes.sp), our estimate of four lanes. Each lane has two samplers whose clock pairs are 4u/0.13u devices with their drains at vdd, which stands in for the track and latch pairs above them, and the eight samplers share one tail of eight 220 uA units. The lanes hang off 300 um of wire per side, modelled as four 75 um pi sections (7.7 ohm and 15 fF each), with one lane at each tap. The whole load is about 126 fF a side at 3.2 GHz. The lanes have their own supply pins, so their current stays out of the driver's figures.
 
 ## Results
 

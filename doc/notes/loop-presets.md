@@ -76,3 +76,28 @@ from code 74 to code 8, because the two codes' errors were +0.27 and -0.27 ps. T
 search starts at code 64 and drags the oscillator along in sub-steps, so it ends on the zero nearest
 64. The bench now lists every zero of the error along the line and keeps the one nearest 64
 (`lock.align`). At m64 typical the sign-off run's choice (74) was already that one.
+
+## The loop's pulse came 11 to 13 ps later than the delay-line sweep said
+
+The first transistor run started in lock (m64, typical, code 71) settled about 32 degrees of the
+oscillator away from the phase it was started at, and took 15 cycles to get there. The start had been
+taken from the delay-line sweep, which loads ref_buf with 20 fF and puts the injection pair's drains on
+vdd. A whole-loop run with one reference edge gave 579.0 ps from the reference's mid-swing crossing to
+the pulse centre at code 71, against 566.0 ps in the sweep, and 92.4 ps to ref_buf against 87.2 ps.
+The loop's ref_buf carries the PFD, arbiter, lock detector, logic divider and pulse generator, and the
+pulse drives the injection pair on a running tank.
+
+The whole-loop free run at the preset now fires one reference edge at 15 ns, after everything it is
+read for, and gives both delays with the loop's own loads at the preset code. The sweep's code-to-code
+steps are kept and its offsets replaced, so the alignment, the reference start and the settling run
+all use the loop's delays (pulse_load_shift_ps and buffer_load_shift_ps in the lock bench's output:
++11.3 ps and +5.9 ps at m64 typical, code 64).
+
+## The alignment used the negative of fdiv's lag
+
+`lock.align` took the lag of fdiv behind ref_buf at each code as lock_phase T - divider - pulse. In
+lock the pulse centre sits lock_phase T after a rising tank crossing and fdiv rises a divider delay
+after one, so fdiv's lag is pulse + divider - lock_phase T, wrapped to one oscillator period. The old
+form found the code where fdiv leads by the arbiter's offset instead of lagging by it, which moves
+the choice by about one code (twice the arbiter's 0.7 ps) and gave the wrong sign to the timing
+residual that sets the balance point. The lock bench now uses the lag as derived here.
