@@ -60,9 +60,12 @@ plots: build/tank_typical.txt
 build/tank_typical.txt:
 	$(MAKE) tank CORNER=typical
 
-# One bench a core: every bench keeps one ngspice run going at a time under sign-off.
+# Half as many benches at once as cores, each with two ngspice runs of its own, so the runs at once
+# stay at the core count and a long bench's chain runs two wide.
+CORES := $(shell nproc)
+BENCHES := $(shell echo $$(( $(CORES) / 2 > 1 ? $(CORES) / 2 : 1 )))
 signoff: $(PACKAGES)
-	MLC_WORKERS=1 signoff run -j $(shell nproc) signoff/mainlane_clock.toml
+	MLC_WORKERS=2 signoff run -j $(BENCHES) signoff/mainlane_clock.toml
 
 clean:
 	rm -rf build

@@ -15,9 +15,39 @@ import sim
 PERIOD = 2e-9
 EDGE = 50e-12
 # Source lags span +-64 ps, because under mismatch the receiver and the fdiv inverters alone can skew
-# the pins by about 28 ps (sample 19 at slow_hot). Twelve halvings resolve 0.03 ps.
+# the pins by about 28 ps (sample 19 at slow_hot). The first run, at zero source lag, gives that skew,
+# and the search then halves a window of +-8 ps about the pins' zero six times, to 0.25 ps. The second
+# side starts from the first side's flip, +-1 ps, and halves three times. A sample's offset is the
+# mean of 40 such flips over the 20 samples, so the 0.25 ps steps move the mean by about 0.01 ps.
 SPAN_PS = 64.0
-STEPS = 12
+WINDOW_PS = 8.0
+STEPS = 6
+SECOND_PS = 1.0
+SECOND_STEPS = 3
+MAX_STEP = "5p"
+
+PROBE = """  let lag = (lower + upper) / 2
+  let t1 = {start} + 1e-12 * first
+  let t2 = {start} + {period} + 1e-12 * lag
+  let t1b = t1 + {edge}
+  let t1c = t1 + {half_period}
+  let t1d = t1c + {edge}
+  let t2b = t2 + {edge}
+  let t2c = t2 + {half_period}
+  let t2d = t2c + {edge}
+  alter @vdiv[pwl] = [ 0 {vdd_value} $&t1 {vdd_value} $&t1b 0 $&t1c 0 $&t1d {vdd_value} $&t2 {vdd_value} $&t2b 0 $&t2c 0 $&t2d {vdd_value} ]
+  tran 5p {stop} 0 {max_step}
+  meas tran early_end find v(early) at={judge}
+  meas tran tref when v(ref_buf)=$&half rise=2
+  meas tran tdiv when v(fdiv)=$&half rise=2
+  if early_end > half
+    let lower = lag
+    let moved_low = 1
+  else
+    let upper = lag
+    let moved_high = 1
+  end
+  let skew = 1e12 * (tdiv - tref) - lag"""
 
 DECK = """mlc_bbpd arbiter offset, one mismatch sample
 * cells: mlc_refbuf mlc_pulsegen mlc_lockdet mlc_bbpd
@@ -54,50 +84,54 @@ cearly early 0 5f
 
 .control
 let half = 0.5 * {vdd_value}
+let found_low = vector(2)
+let found_high = vector(2)
 let results = vector(2)
 let skews = vector(2)
-let side = 0
-repeat 2
-  let lower = -{span}
-  let upper = {span}
-  repeat {steps}
-    let lag = (lower + upper) / 2
-    if side = 0
-      let first = -50
-    else
-      let first = 50
-    end
-    let t1 = {start} + 1e-12 * first
-    let t2 = {start} + {period} + 1e-12 * lag
-    let t1b = t1 + {edge}
-    let t1c = t1 + {half_period}
-    let t1d = t1c + {edge}
-    let t2b = t2 + {edge}
-    let t2c = t2 + {half_period}
-    let t2d = t2c + {edge}
-    alter @vdiv[pwl] = [ 0 {vdd_value} $&t1 {vdd_value} $&t1b 0 $&t1c 0 $&t1d {vdd_value} $&t2 {vdd_value} $&t2b 0 $&t2c 0 $&t2d {vdd_value} ]
-    tran 5p {stop}
-    meas tran early_end find v(early) at={judge}
-    meas tran tref when v(ref_buf)=$&half rise=2
-    meas tran tdiv when v(fdiv)=$&half rise=2
-    if early_end > half
-      let lower = lag
-    else
-      let upper = lag
-    end
-    let skews[side] = 1e12 * (tdiv - tref) - lag
-  end
-  let results[side] = (lower + upper) / 2 + skews[side]
-  let side = side + 1
+let first = -50
+let lower = -{span}
+let upper = {span}
+let moved_low = 0
+let moved_high = 0
+{probe}
+let edge_low = -skew - {window}
+let edge_high = -skew + {window}
+if edge_low > lower
+  let lower = edge_low
+  let moved_low = 0
 end
+if edge_high < upper
+  let upper = edge_high
+  let moved_high = 0
+end
+repeat {steps}
+{probe}
+end
+let found_low[0] = moved_low
+let found_high[0] = moved_high
+let skews[0] = skew
+let centre = (lower + upper) / 2
+let results[0] = centre + skew
+let first = 50
+let lower = centre - {second}
+let upper = centre + {second}
+let moved_low = 0
+let moved_high = 0
+repeat {second_steps}
+{probe}
+end
+let found_low[1] = moved_low
+let found_high[1] = moved_high
+let skews[1] = skew
+let results[1] = (lower + upper) / 2 + skew
 let offset_ps = mean(results)
 let hysteresis_ps = results[1] - results[0]
-let edge_low = abs(results[0] - skews[0])
-let edge_high = abs(results[1] - skews[1])
+let found_0 = found_low[0] * found_high[0]
+let found_1 = found_low[1] * found_high[1]
 echo "offset_ps = $&offset_ps"
 echo "hysteresis_ps = $&hysteresis_ps"
-echo "bound_low_ps = $&edge_low"
-echo "bound_high_ps = $&edge_high"
+echo "found_0 = $&found_0"
+echo "found_1 = $&found_1"
 .endc
 .end
 """
@@ -126,15 +160,19 @@ def sample(folder, seed, models=None):
     vdd = float(sim.corner()["vdd"])
     start = 0.5e-9
     ref = pwl(start, vdd)
-    deck = DECK.format(seed=seed, ref=ref, div=ref, vdd_value=vdd, span=SPAN_PS, steps=STEPS,
-                       start=start, period=PERIOD, half_period=PERIOD / 2, edge=EDGE,
-                       stop=f"{start + 1.5 * PERIOD + 0.9e-9:.4g}", judge=f"{start + 1.5 * PERIOD + 0.8e-9:.4g}")
+    timing = dict(start=start, period=PERIOD, half_period=PERIOD / 2, edge=EDGE, max_step=MAX_STEP,
+                  vdd_value=vdd, stop=f"{start + 1.5 * PERIOD + 0.9e-9:.4g}",
+                  judge=f"{start + 1.5 * PERIOD + 0.8e-9:.4g}")
+    probe = PROBE.format(**timing)
+    deck = DECK.format(seed=seed, ref=ref, div=ref, span=SPAN_PS, window=WINDOW_PS, steps=STEPS,
+                       second=SECOND_PS, second_steps=SECOND_STEPS, probe=probe, **timing)
     values, log = sim.run(deck, folder, f"sample{seed}", models=models)
     if missed := sim.failed_measures(log):
         raise sim.SimError(f"sample {seed}: measures found nothing: {', '.join(missed)}")
-    for bound in ("bound_low_ps", "bound_high_ps"):
-        if values[bound] > SPAN_PS * (1 - 0.5 ** (STEPS - 1)):
-            raise sim.SimError(f"sample {seed}: the flip lies outside +-{SPAN_PS} ps")
+    if values.get("found_0") != 1:
+        raise sim.SimError(f"sample {seed}: the flip lies outside +-{WINDOW_PS} ps of the pins' zero")
+    if values.get("found_1") != 1:
+        raise sim.SimError(f"sample {seed}: the second side's flip lies over {SECOND_PS} ps from the first's")
     return values["offset_ps"], values["hysteresis_ps"]
 
 
@@ -143,7 +181,7 @@ def measure(folder, samples=20, seed=1, workers=1):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     models = mismatch_header()
-    with ThreadPoolExecutor(workers) as pool:
+    with ThreadPoolExecutor(sim.workers(workers)) as pool:
         results = list(pool.map(lambda index: sample(folder / f"sample{seed + index}", seed + index, models),
                                 range(samples)))
     offsets = np.array([offset for offset, _ in results])

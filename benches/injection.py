@@ -12,8 +12,14 @@ import numpy as np
 import measure
 import sim
 
+# the curve is given at POINTS phase errors, from a fit through runs at ERRORS of them
 POINTS = 24
+ERRORS = 16
 HARMONICS = 5
+# The pulse fires FIRE into the run and the phase is compared over cycles COMPARE after it. Fired at
+# 5 ns, beta64 came out 1 % low, because the oscillator had not settled.
+FIRE = 8e-9
+COMPARE = (12, 24)
 CELLS = "mlc_vco mlc_refbuf mlc_pulsegen mlc_inj"
 
 
@@ -152,14 +158,15 @@ def evaluate(angle, coefficients):
 
 
 def transfer(mode, code, centre_delay, folder, workers):
-    """Phase change of the oscillator for one pulse at POINTS phase errors over one period, in degrees.
+    """Phase change of the oscillator for one pulse, in degrees, at ERRORS phase errors over one period
+    and, from a fit of HARMONICS harmonics, at POINTS.
 
-    The pulse fires 8 ns in, after the start-up kick has died down, and the phase is compared with the
-    run without a pulse over 16 to 32 oscillator cycles after it."""
+    The pulse fires FIRE into the run, after the start-up kick has died down, and the phase is compared
+    with the run without a pulse over the COMPARE cycles after it."""
     period = 1 / mode.f_osc
     step = period / 64
-    fire = 8e-9
-    stop = fire + 34 * period + 1e-9
+    fire = FIRE
+    stop = fire + (COMPARE[1] + 2) * period + 0.2e-9
     run = lambda name, edge: sim.run(transfer_deck(mode, code, edge, stop, step), folder / name, name)
 
     run(f"{mode.name}_free", None)
@@ -168,14 +175,14 @@ def transfer(mode, code, centre_delay, folder, workers):
     f_free = (len(local) - 1) / (free[local[-1]] - free[local[0]])
     anchor = free[np.searchsorted(free, fire)]
 
-    targets = np.arange(POINTS) / POINTS
+    targets = np.arange(ERRORS) / ERRORS
     edges = [anchor + share / f_free - centre_delay for share in targets]
-    with ThreadPoolExecutor(workers) as pool:
-        list(pool.map(lambda k: run(f"{mode.name}_e{k:02d}", edges[k]), range(POINTS)))
+    with ThreadPoolExecutor(sim.workers(workers)) as pool:
+        list(pool.map(lambda k: run(f"{mode.name}_e{k:02d}", edges[k]), range(ERRORS)))
 
     vdd = float(sim.corner()["vdd"])
     raw, change = [], []
-    for k in range(POINTS):
+    for k in range(ERRORS):
         time, wave, zeros = zero_crossings(folder / f"{mode.name}_e{k:02d}" / "wave.txt")
         on = measure.crossings(time, wave["pulse_p"], vdd / 2)
         off = measure.crossings(time, wave["pulse_p"], vdd / 2, rising=False)
@@ -184,7 +191,7 @@ def transfer(mode, code, centre_delay, folder, workers):
         centre = (on[0] + off[0]) / 2
         before = free[free <= centre][-1]
         raw.append(2 * np.pi * ((centre - before) * f_free % 1.0))
-        late = (free > centre + 16 * period) & (free < centre + 32 * period)
+        late = (free > centre + COMPARE[0] * period) & (free < centre + COMPARE[1] * period)
         count = min(len(free), len(zeros))
         shift = zeros[:count][late[:count]] - free[:count][late[:count]]
         if len(shift) < 10:

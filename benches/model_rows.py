@@ -15,6 +15,7 @@ import injection  # noqa: E402
 import lock  # noqa: E402
 import loop  # noqa: E402
 import noise  # noqa: E402
+import presets  # noqa: E402
 import pump  # noqa: E402
 import sim  # noqa: E402
 from model import calibration  # noqa: E402
@@ -22,11 +23,10 @@ from model import loop as tracking  # noqa: E402
 
 # lags of the small-signal pump gain; 1 ps is left out because the charge is read to 0.1 ps of lag
 GAIN_LAGS_PS = (-5, 5)
-# arbiter mismatch samples, and the runs of them at once
+# arbiter mismatch samples
 ARBITER_SAMPLES = 20
-ARBITER_WORKERS = 4
-PUMP_DECKS = 2
-TRANSFER_WORKERS = 2
+# ngspice runs at once in a hand run; sign-off sets one
+WORKERS = 4
 
 
 def folder():
@@ -38,21 +38,15 @@ def folder():
 def mode_rows(mode, where, sweep):
     """Band, trim and vctrl as the logic leaves them, then the pump and the injection there, the loop's
     crossover and the noise estimate."""
-    vdd = sim.corner()["vdd"]
-    presets = loop.Presets(band=15, vctrl=0.5 * vdd, icp=32, inj_dly=64)
-    lock.stage(f"{mode.name}: band search at 0.5 vdd")
-    band, seen = lock.search_band(mode, presets, where / "presets")
-    middle = next(run for run in seen if run["band"] == band)
-    lock.stage(f"{mode.name}: pump trim at band {band}")
-    icp, dn, counts, runs = lock.trim(mode, presets, band, middle, where / "presets")
-    lock.stage(f"{mode.name}: vctrl for 32 fref")
-    vctrl, kvco, _, _ = lock.preset_vctrl(mode, presets, band, runs, where / "presets")
+    lock.stage(f"{mode.name}: band, pump trim and vctrl from the loaded oscillator")
+    found = presets.find(mode, where / "presets", 2)
+    band, icp, dn, counts, vctrl, kvco = (found[key] for key in ("band", "icp", "dn", "counts", "vctrl", "kvco"))
     lock.stage(f"{mode.name}: pump at code {icp} and {vctrl:.3f} V, injection transfer at band {band}")
     setup = injection.Mode(mode.name, mode.f_ref, mode.f_osc, mode.tap_on, mode.width_sel, band, vctrl)
-    with ThreadPoolExecutor(2) as pool:
-        pumped = pool.submit(pump.measure, icp, vctrl, where / "pump", 1 / mode.f_ref, pump.LAGS_PS, PUMP_DECKS)
-        transfer = injection.transfer(setup, 64, sweep.result()[64], where / "transfer", TRANSFER_WORKERS)
-        gain = pumped.result()
+    with ThreadPoolExecutor(sim.workers(2)) as pool:
+        pumped = pool.submit(pump.measure, icp, vctrl, where / "pump", 1 / mode.f_ref, pump.LAGS_PS, 2)
+        transferred = pool.submit(injection.transfer, setup, 64, sweep.result()[64], where / "transfer", 2)
+        gain, transfer = pumped.result(), transferred.result()
 
     # tracking loop with injection off, the pump at its small-signal gain
     ratio = float(np.mean([gain["gain_ratio"][lag] for lag in GAIN_LAGS_PS]))
@@ -74,9 +68,9 @@ def main():
     print(f"model: corner {sim.corner()['name']}", flush=True)
     rows = {}
     try:
-        with ThreadPoolExecutor(4) as pool:
+        with ThreadPoolExecutor(sim.workers(WORKERS)) as pool:
             lock.stage(f"arbiter under mismatch, {ARBITER_SAMPLES} samples, and delay line codes, beside the rest")
-            spread = pool.submit(arbiter.measure, where / "arbiter", ARBITER_SAMPLES, 1, ARBITER_WORKERS)
+            spread = pool.submit(arbiter.measure, where / "arbiter", ARBITER_SAMPLES, 1, 2)
             sweep = pool.submit(lambda: injection.delay_sweep(where / "delay")[0])
             modes = {name: pool.submit(mode_rows, mode, where / name, sweep) for name, mode in loop.MODES.items()}
             rows = {name: future.result() for name, future in modes.items()}
@@ -99,6 +93,7 @@ def main():
         lock.say(f"vctrl{tag}", row["vctrl"])
         lock.say(f"kvco{tag}_mhz_per_v", row["kvco"] / 1e6)
         lock.say(f"pump_offset{tag}_ps", gain["offset_ps"])
+        lock.say(f"pump_offset{tag}_beyond_lags", int(gain["offset_beyond_lags"]))
         lock.say(f"pump_gain{tag}_min", gain["gain_ratio_min"])
         lock.say(f"pump_gain{tag}_max", gain["gain_ratio_max"])
         lock.say(f"pump_mismatch{tag}_pct", gain["mismatch_pct"])
@@ -118,7 +113,7 @@ def main():
             lock.say(name, estimate[key])
         if not math.isfinite(row["bandwidth"]):
             sys.exit(f"model: no crossover in {name}")
-    lock.say("bench_cpu_min", sim.cpu_minutes(), 4)
+    sim.print_cpu(where, depth=2)
 
 
 if __name__ == "__main__":

@@ -23,7 +23,7 @@ from model import noise as model  # noqa: E402
 COIL_HENRY = {"m64": 1.50e-9, "m50": 2.2e-9}
 # ISF kicks: count over one cycle, oscillator cycles apart, charge and width of the triangle
 KICKS = 32
-SPACING = 12
+SPACING = 8
 KICK_CHARGE = 4e-15
 KICK_WIDTH = 6e-12
 # the bias settles within about 12 ns of the start
@@ -117,7 +117,7 @@ def free_run(mode, band, vctrl, folder, supply_offset=0.0):
 
 def pushing(mode, band, vctrl, folder):
     """Free-running frequency against vdd_vco, from runs at +-PUSH about the corner's supply."""
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(sim.workers(WORKERS)) as pool:
         high, low = pool.map(lambda offset: free_run(mode, band, vctrl, Path(folder) / f"push_{offset:+.3f}", offset),
                              (PUSH, -PUSH))
     return push_figures(high["f_free"], low["f_free"])
@@ -184,7 +184,7 @@ def isf(mode, band, vctrl, folder, free=None, runs=None):
     free = free or free_run(mode, band, vctrl, folder / "free")
     kicks = kick_times(free)
     if runs is None:
-        with ThreadPoolExecutor(WORKERS) as pool:
+        with ThreadPoolExecutor(sim.workers(WORKERS)) as pool:
             runs = list(pool.map(lambda job: job(), kick_jobs(mode, band, vctrl, folder, free)))
     reference, single, double = runs
     f_free = free["f_free"]
@@ -379,7 +379,7 @@ def measure_all(mode_name, band, vctrl, icp_code, folder):
     """Every run the noise model needs at this corner, two ngspice at a time."""
     mode = loop.MODES[mode_name]
     folder = Path(folder)
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(sim.workers(WORKERS)) as pool:
         free = pool.submit(free_run, mode, band, vctrl, folder / "free")
         pump = pool.submit(pump_noise, icp_code, vctrl, folder / "pump")
         reference = pool.submit(reference_noise, mode, folder / "reference")

@@ -172,15 +172,16 @@ def quadratic_root(points, target):
     return vctrl, float(np.polyval(np.polyder(coefficients), vctrl)), coefficients
 
 
-def fit(points, degree=3):
-    """Least-squares polynomial of frequency (Hz) against vctrl (V), numpy's order, and its largest miss in ppm."""
+def fit(points):
+    """Polynomial of frequency (Hz) against vctrl (V) through every point, numpy's order.
+
+    A cubic over the five points of a band missed them by up to 50 ppm (m64, typical), because the
+    three varactor slices bend the curve, and gave a slope 10 % above the local one at the preset."""
     voltages = np.array([point["vctrl"] for point in points])
     frequencies = np.array([point["frequency"] for point in points])
-    if len(points) <= degree:
-        raise ValueError(f"{len(points)} points for a fit of degree {degree}")
-    coefficients = np.polyfit(voltages, frequencies, degree)
-    miss = np.abs(np.polyval(coefficients, voltages) - frequencies) / frequencies
-    return coefficients, float(np.max(miss) * 1e6)
+    if len(set(voltages)) != len(points) or len(points) < 2:
+        raise ValueError(f"the fit needs distinct vctrl points, got {sorted(voltages)}")
+    return np.polyfit(voltages, frequencies, len(points) - 1)
 
 
 def counts(f_low, f_high, mode_name):
@@ -195,8 +196,10 @@ def find(mode, where, workers=1):
     """Band, icp code, dN, tap counts, vctrl for 32 fref and kvco there, with the fit and every point run.
 
     The band runs step the bank code at 0.5 vdd: the two FIRST_CODES, then the line's estimate and
-    both its neighbours. Each vctrl at the band is a run of its own: the two force
-    taps, then two points NEAR either side of the quadratic's root. workers runs those pairs side by side."""
+    both its neighbours. Each vctrl at the band is a run of its own: the two force taps, then two
+    points NEAR either side of the quadratic's root. workers runs each pair side by side. fit passes
+    through the five points at the band, over the force-tap window, and local is the quadratic that
+    vctrl and kvco come from."""
     where = Path(where)
     vdd = sim.corner()["vdd"]
     middle = round(0.5 * vdd, 4)
@@ -223,18 +226,18 @@ def find(mode, where, workers=1):
     low, high = round(0.25 * vdd, 4), round(0.75 * vdd, 4)
     taps = runs([low, high])
     tap_counts, dn, icp = counts(taps[0]["frequency"], taps[1]["frequency"], mode.name)
-    centre = [point for point in points if point["band"] == band][0]
+    centre = [point for point in points if point["band"] == band][-1]
     try:
         guess_vctrl, _, _ = quadratic_root(taps + [centre], target)
         near = runs([round(guess_vctrl - NEAR, 4), round(guess_vctrl + NEAR, 4)])
         nearest_tap = min(taps + [centre], key=lambda point: abs(point["vctrl"] - guess_vctrl))
         vctrl, kvco, local = quadratic_root(near + [nearest_tap], target)
-        curve, scatter = fit(sorted(taps + [centre] + near, key=lambda point: point["vctrl"]))
+        curve = fit(taps + [centre] + near)
     except ValueError as error:
         raise sim.SimError(f"{mode.name}, band {band}: {error}") from None
     points += taps + near
     return {"band": band, "icp": icp, "dn": dn, "counts": tap_counts, "vctrl": vctrl, "kvco": kvco,
-            "fit": curve, "window": (low, high), "scatter_ppm": scatter, "local": local,
+            "fit": curve, "window": (low, high), "local": local,
             "points": [(point["band"], point["vctrl"], point["frequency"]) for point in points]}
 
 
@@ -254,7 +257,7 @@ def main():
     tag = mode.name[1:]
     for band, volts, value in found["points"]:
         print(f"point{tag}_b{band:02d}_v{round(volts * 1e4):04d}_ghz = {value / 1e9:.7f}")
-    for key in ("band", "icp", "dn", "vctrl", "scatter_ppm"):
+    for key in ("band", "icp", "dn", "vctrl"):
         print(f"{key}{tag} = {found[key]:.6g}")
     print(f"kvco{tag}_mhz_per_v = {found['kvco'] / 1e6:.6g}")
     print(f"counts{tag}_low = {found['counts'][0]}")

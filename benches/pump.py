@@ -14,7 +14,9 @@ import sim  # noqa: E402
 LAGS_PS = (-50, -20, -5, -1, 0, 1, 5, 20, 50)
 EDGE = 40e-12
 SOURCE_OHMS = 200
-CYCLES = 5
+# The fourth cycle's charge is within 0.006 fC of the fifth's (code 27, 0.453 V, typical); the third
+# is 0.02 fC off, which moves the offset by 0.25 ps.
+CYCLES = 4
 FIRST_EDGE = 3e-9
 # The charge per cycle is read to 0.01 fC (0.1 ps of lag at 100 uA). Steps of at most 3 ps give the
 # charges of 1 ps steps within 0.002 fC in a third of the time; 10 ps steps are 0.09 fC off.
@@ -30,14 +32,15 @@ def square(name, node, delay, period):
     return f"v{name} {node} 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})"
 
 
-def deck(code, vctrl, period, lags, held=True):
-    """One PFD and pump per lag, each with its own sources, and with held=True two pumps held up and
-    down for the currents.
+def deck(code, vctrl, period, lags, cycles=None):
+    """One PFD and pump per lag, each with its own sources.
 
     Every pump pushes into its own source at vctrl. ref_buf and fdiv come from square waves through
-    200 ohm with 40 ps edges, and en rises half a period before the first reference edge."""
+    200 ohm with 40 ps edges, and en rises half a period before the first reference edge. The charge
+    is read over the last of the cycles, and over the one before it for the settling."""
+    cycles = cycles or CYCLES
     code_bits = " ".join(loop.level(bit) for bit in loop.bits(code, 6))
-    window = (FIRST_EDGE + (CYCLES - 1.5) * period, FIRST_EDGE + (CYCLES - 0.5) * period)
+    window = (FIRST_EDGE + (cycles - 1.5) * period, FIRST_EDGE + (cycles - 0.5) * period)
     previous = (window[0] - period, window[0])
     lines = []
     for index, lag in enumerate(lags):
@@ -52,12 +55,6 @@ def deck(code, vctrl, period, lags, held=True):
                   f".meas tran charge{index} integ i(vhold{index}) from={window[0]:.6e} to={window[1]:.6e}",
                   f".meas tran before{index} integ i(vhold{index}) from={previous[0]:.6e} to={previous[1]:.6e}",
                   ""]
-    # held pumps for the code current
-    for side, inputs in (("up", "hi lo"), ("dn", "lo hi")) if held else ():
-        lines += [f"iib_{side} vdd ib_{side} 20u",
-                  f"vhold_{side} out_{side} 0 {vctrl}",
-                  f"xcp_{side} {inputs} {code_bits} hi lo lo out_{side} ib_{side} vdd 0 mlc_cp",
-                  f".meas tran i_{side} avg i(vhold_{side}) from={window[0]:.6e} to={window[1]:.6e}"]
     stop = window[1] + 0.1e-9
     return f"""PFD and pump: net charge per cycle against the lag of fdiv
 * cells: mlc_pfd mlc_cp
@@ -74,15 +71,63 @@ ven en 0 pwl(0 0 {FIRST_EDGE - period / 2:.6e} 0 {FIRST_EDGE - period / 2 + EDGE
 """
 
 
+def held_deck(code, vctrl):
+    """Two pumps held up and down into vctrl, for the code current at the operating point."""
+    code_bits = " ".join(loop.level(bit) for bit in loop.bits(code, 6))
+    lines = []
+    for side, inputs in (("up", "hi lo"), ("dn", "lo hi")):
+        lines += [f"iib_{side} vdd ib_{side} 20u",
+                  f"vhold_{side} out_{side} 0 {vctrl}",
+                  f"xcp_{side} {inputs} {code_bits} hi lo lo out_{side} ib_{side} vdd 0 mlc_cp"]
+    return f"""pump held up and held down
+* cells: mlc_cp
+vdd vdd 0 {{vdd}}
+vhi hi 0 {{vdd}}
+vlo lo 0 0
+{chr(10).join(lines)}
+.control
+op
+let i_up = i(vhold_up)
+let i_dn = i(vhold_dn)
+print i_up i_dn
+.endc
+.end
+"""
+
+
+def zero_lag(lags, charges):
+    """Lag of zero net charge, between the two lags that bracket it, and whether it lies beyond them.
+
+    The net charge must rise with the lag. With one sign over every lag the zero is put on the line
+    through the two lags at the end nearer it, and flagged, so that a pump far off (a crossed code
+    bit, for one) still gives its other figures and fails its offset row."""
+    order = np.argsort(lags)
+    lag_sorted, charge_sorted = np.asarray(lags, dtype=float)[order], np.asarray(charges, dtype=float)[order]
+    if len(lag_sorted) < 2 or not np.all(np.isfinite(charge_sorted)):
+        raise ValueError(f"no zero from lags {list(lag_sorted)} and charges {list(charge_sorted)}")
+    if charge_sorted[-1] <= charge_sorted[0]:
+        raise ValueError("the net charge does not rise with the lag")
+    crossing = np.nonzero(np.diff(np.sign(charge_sorted)))[0]
+    if len(crossing) > 1:
+        raise ValueError(f"the net charge crosses zero {len(crossing)} times over the lags")
+    beyond = len(crossing) == 0
+    if beyond:
+        k = 0 if charge_sorted[0] > 0 else len(lag_sorted) - 2
+    else:
+        k = crossing[0]
+    step = (lag_sorted[k + 1] - lag_sorted[k]) / (charge_sorted[k + 1] - charge_sorted[k])
+    return float(lag_sorted[k] - charge_sorted[k] * step), beyond
+
+
 def measure(code, vctrl, folder, period=5e-9, lags_ps=LAGS_PS, decks=1):
     """Offset, code current, gain against lag and mismatch of the PFD and pump at one code and vctrl.
 
     offset_ps is the lag of fdiv behind ref_buf (positive: fdiv late) at zero net charge per cycle,
-    interpolated between the two lags that bracket it. The gain at a lag L is
+    interpolated between the two lags that bracket it (see zero_lag for a zero beyond them). The gain at a lag L is
     (Q(L) - Q(0)) / (L * I), with Q the net charge per cycle and I the code current (the mean of
-    the held up and down currents at vctrl), so 1 is a pump that delivers exactly its code current.
-    The lags are dealt over decks runs side by side, the first of which also holds the held pumps;
-    every deck has the same sources and window, so the split changes the time and not the charges."""
+    the held up and down currents at vctrl, from an operating point), so 1 is a pump that delivers
+    exactly its code current. The lags are dealt over decks runs side by side; every deck has the same
+    sources and window, so the split changes the time and not the charges."""
     lags = [lag * 1e-12 for lag in lags_ps]
     if 0 not in lags_ps:
         raise ValueError("the lags must include 0")
@@ -91,14 +136,17 @@ def measure(code, vctrl, folder, period=5e-9, lags_ps=LAGS_PS, decks=1):
 
     def run(k):
         where = Path(folder) / (name if decks == 1 else f"{name}_{k}")
-        values, log = sim.run(deck(code, vctrl, period, [lags[i] for i in groups[k]], held=k == 0), where, "pump")
+        values, log = sim.run(deck(code, vctrl, period, [lags[i] for i in groups[k]]), where, "pump")
         if missed := sim.failed_measures(log):
             raise sim.SimError(f"{where.name}: measures found nothing: {', '.join(missed)}")
         return values
 
-    with ThreadPoolExecutor(decks) as pool:
+    held, _ = sim.run(held_deck(code, vctrl), Path(folder) / f"{name}_held", "held")
+    if "i_up" not in held or "i_dn" not in held:
+        raise sim.SimError(f"{name}_held: no held currents")
+    with ThreadPoolExecutor(sim.workers(decks)) as pool:
         results = list(pool.map(run, range(decks)))
-    values = dict(results[0])
+    values = dict(held)
     for k, group in enumerate(groups):
         for local, index in enumerate(group):
             for key in ("charge", "before"):
@@ -107,16 +155,14 @@ def measure(code, vctrl, folder, period=5e-9, lags_ps=LAGS_PS, decks=1):
     before = np.array([values[f"before{index}"] for index in range(len(lags))])
     up, down = values["i_up"], -values["i_dn"]
     current = (up + down) / 2
-    order = np.argsort(lags)
-    lag_sorted, charge_sorted = np.array(lags)[order], charges[order]
-    crossing = np.nonzero(np.diff(np.sign(charge_sorted)))[0]
-    if len(crossing) != 1:
-        raise sim.SimError(f"{name}: the net charge crosses zero {len(crossing)} times over the lags")
-    k = crossing[0]
-    offset = lag_sorted[k] - charge_sorted[k] * (lag_sorted[k + 1] - lag_sorted[k]) / (charge_sorted[k + 1] - charge_sorted[k])
+    try:
+        offset, beyond = zero_lag(lags, charges)
+    except ValueError as error:
+        raise sim.SimError(f"{name}: {error}") from None
     zero = charges[lags_ps.index(0)]
     ratios = [(q - zero) / (lag * current) for q, lag in zip(charges, lags) if lag != 0]
-    return {"offset_ps": offset * 1e12, "icp_ua": current * 1e6, "gain_ratio_min": min(ratios),
+    return {"offset_ps": offset * 1e12, "offset_beyond_lags": beyond, "icp_ua": current * 1e6,
+            "gain_ratio_min": min(ratios),
             "gain_ratio_max": max(ratios), "mismatch_pct": 200 * abs(up - down) / (up + down),
             "settle_fc": float(np.max(np.abs(charges - before))) * 1e15,
             "gain_ratio": {lag: ratio for lag, ratio in zip([lag for lag in lags_ps if lag != 0], ratios)},
@@ -138,7 +184,7 @@ def main():
         return point, measure(point[0], point[1], where, args.period)
 
     try:
-        with ThreadPoolExecutor(WORKERS) as pool:
+        with ThreadPoolExecutor(sim.workers(WORKERS)) as pool:
             results = list(pool.map(job, points))
     except (sim.SimError, ValueError) as error:
         sys.exit(f"pump: {error}")

@@ -2,6 +2,7 @@
 """Tank bench: mlc_vco on the coil with the cells that load it in the loop, at every bank code, force tap and pump limit, in both modes."""
 
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -23,8 +24,8 @@ JOBS = sim.workers(4)
 # run timing (ns): start-up with a kick, then each vctrl level settles and is timed over whole cycles
 START = 2.0
 SETTLE = 0.6
-CYCLES = 6
-KVCO_CYCLES = 10
+CYCLES = 4
+KVCO_CYCLES = 6
 
 CELLS = "mlc_vco mlc_inj mlc_qdiv mlc_cml2cmos mlc_driver"
 
@@ -237,7 +238,14 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    sim.print_cpu(folder(), depth=1)
+    # processor minutes by kind of run, summed over the codes
+    kinds = {}
+    for name, minutes in sim.cpu_by_group(folder()).items():
+        kind = re.sub(r"_code\d+$", "", name)
+        kinds[kind] = kinds.get(kind, 0.0) + minutes
+    for kind, minutes in sorted(kinds.items()):
+        print(f"cpu_{kind}_min = {minutes:.4g}")
+    print(f"bench_cpu_min = {sim.cpu_minutes():.4g}")
     needed = ["tune64_below_pct", "tune64_above_pct", "tune50_below_pct", "tune50_above_pct",
               "overlap64_pct", "overlap50_pct", "startup64_gain"]
     if missing := [name for name in needed if name not in figures]:

@@ -99,14 +99,16 @@ def test_quadratic_root_and_slope():
         presets.quadratic_root(points, 7.0e9)
 
 
-def test_fit_over_the_window():
-    volts = np.linspace(0.3, 0.9, 5)
-    points = [{"vctrl": v, "frequency": 6.3e9 + 200e6 * v - 50e6 * v ** 2 + 10e6 * v ** 3} for v in volts]
-    coefficients, scatter = presets.fit(points)
-    assert scatter < 1e-6
-    assert coefficients == pytest.approx([10e6, -50e6, 200e6, 6.3e9], rel=1e-6)
-    with pytest.raises(ValueError, match="points"):
-        presets.fit(points[:3])
+def test_fit_passes_through_every_point():
+    volts = [0.3, 0.4224, 0.4824, 0.6, 0.9]
+    curve = lambda v: 6.3e9 + 200e6 * v - 50e6 * v ** 2 + 10e6 * v ** 3
+    points = [{"vctrl": v, "frequency": curve(v)} for v in volts]
+    coefficients = presets.fit(points)
+    assert len(coefficients) == 5
+    assert np.polyval(coefficients, volts) == pytest.approx([curve(v) for v in volts], rel=1e-12)
+    assert np.polyval(coefficients, 0.7) == pytest.approx(curve(0.7), rel=1e-9)
+    with pytest.raises(ValueError, match="distinct"):
+        presets.fit(points + points[:1])
 
 
 def test_counts_and_code_as_the_logic_takes_them():

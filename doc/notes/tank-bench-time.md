@@ -113,3 +113,24 @@ the tuning and overlap rows, had the later one (md5 008c7622). The typical run h
 | startup64 gain | 2.06 | 1.51 | 2.55 |
 | processor minutes | 15.16 | 14.35 | 15.80 |
 
+
+## Fewer timed cycles
+
+Each vctrl level of a sweep is now timed over 4 cycles instead of 6, and each Kvco level over 6
+instead of 10. Both counts are even, so the divider's alternate-period load still averages out, and
+the crossing times resolve the frequency to about a ppm over 4 cycles. The settling before each level
+is unchanged. At typical (hand run in /work/runs/lock/tank4, three ngspice at a time, beside other
+work) the bench took 12.8 processor minutes against 15.2, and its figures moved by at most 0.01 point
+of tuning and 1.1 points of overlap.
+
+| figure, typical | 6 and 10 cycles | 4 and 6 cycles |
+|---|---|---|
+| tune64 below / above | 9.906 / 8.756 % | 9.908 / 8.746 % |
+| tune50 below / above | 9.347 / 8.458 % | 9.348 / 8.453 % |
+| overlap64 / overlap50 | 142.9 / 140.3 % | 141.9 / 139.3 % |
+| reach, steps, m64 / m50 | 2.41 / 2.39 | 2.40 / 2.38 |
+| Kvco spread m64 / m50 | 20.1 / 20.5 % | 19.9 / 19.5 % |
+| startup64 gain | 2.06 | 2.06 |
+
+The bench stays well above the 5 processor minutes a corner that the sign-off budget gives it. The
+settling after start-up and after each step sets its length, as described above.

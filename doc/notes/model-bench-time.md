@@ -1,0 +1,115 @@
+# Model bench time
+
+The model bench (`benches/model_rows.py`) feeds the tracking-loop, cold-start, noise and pump rows
+from block runs on the schematic at each corner. Its figures come from the schematic through the
+model. The aim was at most about 10 minutes of one core a corner. The bench now takes 36 minutes at
+typical, against 61 minutes for the same bench before, so the aim is missed. This note says where the
+time goes, what was cut, and why each figure still holds.
+
+## Where the time went
+
+Both runs were made on this machine at typical, the first with up to four ngspice at once
+(`/work/runs/model/typical`, 20:32 to 20:51), the second with two (`/work/runs/model/lean/typical`,
+21:52 to 22:07). The minutes are processor time from `sim.print_cpu` by run folder.
+
+| group | before (min) | after (min) | what runs |
+| --- | --- | --- | --- |
+| arbiter | 23.3 | 10.5 | 20 mismatch samples, a bisection of short transients each |
+| pump, m64 / m50 | 5.7 / 7.8 | 3.9 / 4.4 | one PFD and pump a lag, 9 lags |
+| presets, m64 / m50 | 4.8 / 4.4 | 3.1 / 2.9 | band, trim and vctrl |
+| transfer, m64 / m50 | 4.5 / 4.3 | 2.7 / 2.9 | free run and one run a phase error |
+| noise, m64 / m50 | 2.6 / 2.5 | 2.0 / 2.1 | free run, kicks, .noise, pushing |
+| delay line | 1.5 | 1.2 | one sweep of the 128 codes |
+| total | 61.3 | 35.7 | |
+
+The machine was shared with other benches in both runs, and single groups (the delay line, which did
+not change) moved by 20 % between them, so a ratio under 1.3 says little.
+
+## What was cut
+
+**Presets.** The band, pump trim and vctrl were found with nine whole-loop free runs of 16 ns a mode
+(`lock.search_band`, `lock.trim`, `lock.preset_vctrl`). They now come from `benches/presets.py`:
+mlc_vco on the coil with mlc_bias, the loop filter on vctrl, the injection pair behind an idle
+mlc_pulsegen, the dividers and the four drivers on their lanes, at the loop's own 3.125 ps step with
+the trapezoidal rule. The bank code steps inside a run (two codes, then the estimate and both its
+neighbours), and each vctrl is a run of 13 ns of its own, read from 10 to 13 ns. The rules are those
+of the whole-loop search, so the figures match it.
+
+| figure, typical | whole-loop search | presets.py |
+| --- | --- | --- |
+| band m64 / m50 | 12 / 13 | 12 / 13 |
+| icp code m64 / m50 | 27 / 36 | 27 / 36 |
+| dN m64 / m50 | 68 / 49 | 68 / 49 |
+| vctrl m64 / m50 | 0.4534 / 0.6410 V | 0.4540 / 0.6409 V |
+| kvco m64 / m50 | 100.2 / 95.3 MHz/V | 100.5 / 95.3 MHz/V |
+
+At band 12 and 0.3 V (m64) the deck ran at 6.3838222 GHz over 10 to 16 ns, the same to 0.1 ppm as the
+whole loop without its detectors, and 0.1 ppm apart at m50, band 13. At the preset the whole loop
+with its detectors ran 4.3 ppm above the deck (m64) and 6.4 ppm below it (m50), and 16 ppm and
+-6.7 ppm from 32 fref, so the lock bench's one whole-loop run corrects vctrl by -1.0 and +0.35 mV
+(`python3 benches/presets.py --mode m64 --whole`, folder `/work/runs/model/presets_typical`).
+
+Two things did not work. Without mlc_pulsegen, with ideal sources holding pulse_p low and pulse_n
+high, the deck ran 440 ppm low: the pair's gate-drain capacitance sees the gate driver's impedance in
+the loop. And a step of vctrl inside a run settles no faster than a start-up. After a step of 0.15 V
+the frequency was still 75 ppm off 4 ns later and 12 ppm off 10 ns later, because the varactor gates
+are AC-coupled through about 10 kOhm. A step of the bank code is 50 ppm off after 4 ns, which is
+plenty for a choice between codes some 5000 ppm apart, so only the bank code steps.
+
+**Arbiter.** Each of the 20 samples ran 24 transients (two sides of twelve halvings over +-64 ps, to
+0.03 ps). Now the first transient, at zero source lag, gives the skew between the pins, six halvings
+of +-8 ps around the pins' zero follow, and the second side halves +-1 ps around the first side's flip
+three times: ten transients at 0.25 ps. The deck and seeds are unchanged, so every sample has the
+same mismatch draw. Over samples 1 to 6 the offsets moved by -0.09 to +0.06 ps. Over all 20 the mean
+went from -0.661 to -0.677 ps, the sigma from 0.821 to 0.843 ps and the mean plus 3 sigma from 3.125
+to 3.205 ps, well inside the 6 ps budget and the sampling error of 20 samples (about 16 % in sigma).
+A larger time step was tried and dropped: at most 10 ps and 20 ps it moved single samples by up to
+0.07 and 0.16 ps, against 0.02 ps between 2.5 ps and 5 ps.
+
+**Pump.** The charge is read over the fourth reference cycle instead of the fifth, and the held
+currents come from an operating point instead of two more pumps in the transient. The held currents
+are the same to five digits (85.895 uA at code 27). Three cycles were 0.02 fC short and moved the
+offset by 0.25 ps, so four it is. The time step stays at 3 ps fixed, because a free step of at most
+15 ps gave gains from 0.37 to 1.52. The nine lags (0, 1, 5, 20 and 50 ps of either sign) stay, because
+the rows need lags of 1 to 50 ps of either sign and the extremes fell at -50 and +1 ps.
+
+**Transfer.** The phase change is run at 16 phase errors instead of 24, and compared over 12 to 24
+oscillator cycles after the pulse instead of 16 to 32; the fit of five harmonics still gives the
+curve at 24 points. At m64 beta went from 0.18221 to 0.18215 and the lock point from 211.0 to 211.1
+degrees, at m50 from 0.22986 to 0.22970 and 217.6 to 217.3 degrees. Firing the pulse at 5 ns instead
+of 8 ns put beta64 1 % low, because the oscillator had not settled, so the pulse still fires at 8 ns.
+
+**Noise.** The ISF kicks come 8 cycles apart instead of 12. The 32 kicks stay, because the fit takes
+12 harmonics. gamma64 went from 0.3622 to 0.3640 and jitter64 from 0.1010 to 0.1014 ps. The
+free-running jitter, which no row uses, moved more (m50 1.90 to 1.32 ps), because it rests on the
+ISF's DC term.
+
+**Pump zero beyond the lags.** With the pump code's top and bottom bits crossed
+(`tests/faults/pump_bits_crossed.patch`), code 36 of m50 drives 5 units instead of 36, and the net
+charge stayed negative from -50 to +50 ps of lag. The bench stopped there with no row, and a stop
+catches no fault. `pump.zero_lag` now puts such a zero on the line through the two lags at the end
+nearer it and the bench prints `pump_offsetNN_beyond_lags = 1` beside it, so the other rows still
+come out and the offset row fails on its own figure.
+
+**Pools.** Every pool takes its size from `sim.workers`, so under sign-off ($MLC_WORKERS=1) the bench
+keeps one ngspice going.
+
+## Figures at typical
+
+| figure | before | after |
+| --- | --- | --- |
+| bw64 / bw50 | 0.8523 / 1.0679 MHz | 0.8545 / 1.0670 MHz |
+| pm64 / pm50 | 62.34 / 62.71 deg | 62.35 / 62.72 deg |
+| cold64 / cold50 | 154.3 / 171.3 us | 154.3 / 171.3 us |
+| jitter64 / jitter50 | 0.1010 / 0.1088 ps | 0.1014 / 0.1085 ps |
+| supply_jitter64 / 50 | 5.787 / 5.346 ps | 5.791 / 5.350 ps |
+| pump_offset64 / 50 | -2.312 / -0.853 ps | -2.238 / -0.870 ps |
+| pump_gain64 min / max | 1.0086 / 1.0384 | 1.0085 / 1.0382 |
+| pump_gain50 min / max | 1.0302 / 1.0576 | 1.0301 / 1.0586 |
+| timing_budget64 / 50 | 8.29 / 6.83 ps | 8.29 / 6.93 ps |
+
+## What would reach 10 minutes
+
+The arbiter and the pump are now two thirds of the time, and both are held by a fixed time step that
+their resolution needs (5 ps and 3 ps). The arbiter would need about three transients a sample, the
+pump a third of its copies or cycles. Neither was found without moving a figure.
