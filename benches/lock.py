@@ -208,6 +208,9 @@ def presets_at_corner(mode, cycles, where):
                             probe=PROBE_EDGE)
         blocks = block_runs(mode, presets, where / "blocks", early)
         free = whole.result()
+    if blocks["pump"]["offset_beyond_lags"]:
+        raise sim.SimError(f"the pump's zero lies beyond the lags {PUMP_LAGS_PS} ps "
+                           f"(extrapolated {blocks['pump']['offset_ps']:.1f} ps)")
     # The delay-line sweep loads ref_buf and the pulse with less than the loop does (13 ps later in
     # the loop at m64 typical). Its code-to-code steps stand, and the loop's own delays at the preset
     # code replace its offsets.

@@ -88,6 +88,17 @@ def enables(presets, ref_cycles, pump_enabled):
     return loop_en, f"0 0 {presets.ref_start:.6e} 0 {presets.ref_start + RISE:.6e} {{vdd}}"
 
 
+def detectors(code):
+    """PFD, arbiter, lock detector, pump at its code and filter, as the loop connects them."""
+    icp = " ".join(level(b) for b in bits(code, 6))
+    return f"""* detectors, pump and filter
+xpfd ref_buf fdiv loop_en up dn vdd_pump 0 mlc_pfd
+xbbpd ref_buf fdiv early vdd_pump 0 mlc_bbpd
+xlockdet ref_buf fdiv loop_en in_window vdd_pump 0 mlc_lockdet
+xcp up dn {icp} cp_en lo lo vctrl ib_cp vdd_pump 0 mlc_cp
+xlpf vctrl vdd_pump 0 mlc_lpf"""
+
+
 def progress(stop, every):
     """Control lines that stop the run every so often and print the simulated time to the terminal.
 
@@ -110,7 +121,6 @@ def deck(mode, presets, stop, ref_cycles, data="loop.txt", title="whole clock mu
     """The lock deck: every block as transistors, the coil model, four drivers on their lane loads."""
     step = step or STEPS[mode.name]
     band = " ".join(level(b) for b in bits(presets.band, 5))
-    icp = " ".join(level(b) for b in bits(presets.icp, 6))
     delay = " ".join(level(b) for b in bits(presets.inj_dly, 7))
     period = 1 / mode.f_ref
     ref = reference(presets.ref_start, period, ref_cycles, step_at=presets.step_at,
@@ -157,12 +167,7 @@ xdiv2 ref_buf clk_logic vdd_ref 0 mlc_tspc2
 vloop_en loop_en 0 PWL({loop_en})
 vcp_en cp_en 0 PWL({cp_en})
 
-* detectors, pump and filter
-xpfd ref_buf fdiv loop_en up dn vdd_pump 0 mlc_pfd
-xbbpd ref_buf fdiv early vdd_pump 0 mlc_bbpd
-xlockdet ref_buf fdiv loop_en in_window vdd_pump 0 mlc_lockdet
-xcp up dn {icp} cp_en lo lo vctrl ib_cp vdd_pump 0 mlc_cp
-xlpf vctrl vdd_pump 0 mlc_lpf
+{detectors(presets.icp)}
 
 * drivers on their lanes
 xdrv0 i_p i_n out0_p out0_n ib_drv0 vdd_drv 0 mlc_driver

@@ -99,7 +99,6 @@ def deck(mode, presets, fit, curve, lock_phase, centre_delay, width, divider, th
     period = 1 / mode.f_ref
     edges = presets.ref_start + loop.RISE / 2 + np.arange(cycles) * period
     kick, hold, centre = windows(edges + centre_delay, width)
-    icp = " ".join(loop.level(b) for b in loop.bits(presets.icp, 6))
     delay = " ".join(loop.level(b) for b in loop.bits(presets.inj_dly, 7))
     loop_en, cp_en = loop.enables(presets, cycles, True)
     omega = 2 * math.pi * mode.f_osc
@@ -143,12 +142,7 @@ bfdiv fdiv 0 v = {{vdd}}/2*(1+tanh({steep:.6e}*sin(({omega:.10e}*(time-{divider:
 vloop_en loop_en 0 PWL({loop_en})
 vcp_en cp_en 0 PWL({cp_en})
 
-* detectors, pump and filter
-xpfd ref_buf fdiv loop_en up dn vdd_pump 0 mlc_pfd
-xbbpd ref_buf fdiv early vdd_pump 0 mlc_bbpd
-xlockdet ref_buf fdiv loop_en in_window vdd_pump 0 mlc_lockdet
-xcp up dn {icp} cp_en lo lo vctrl ib_cp vdd_pump 0 mlc_cp
-xlpf vctrl vdd_pump 0 mlc_lpf
+{loop.detectors(presets.icp)}
 
 .ic v(vctrl)={presets.vctrl} v(theta)={theta0:.10e} v(held)={theta0:.10e}
 .option method=trap

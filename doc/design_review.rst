@@ -203,7 +203,15 @@ fed by that run's block benches.
        minutes of one core (the model benches 56 to 60 each) and the sign-off stage 81 minutes up to
        its faults. All six lock benches now start in the first wave and the model bench runs at the
        lowest priority, and ``.ci/run`` of commit c14ad85 took 61 minutes (``doc/lock-runs.rst``).
-     - CI stage times; ``doc/notes/loop-presets.md``; open row ``lock_run_time``.
+       The same code went red on another machine of this kind after 101 minutes, with the model and
+       logic benches starved past their time-outs. Sign-off now runs the specification's two runs
+       everywhere but m64 at typical (a settling run with behavioural oscillator and dividers, and 30
+       cycles on transistors started in lock), runs half as many benches as cores with two ngspice
+       runs in each and none at low priority, and the lock and model benches find their presets
+       from the loaded oscillator instead of whole-loop searches. ``make locks`` runs the
+       whole-transistor run at every mode and corner.
+     - CI stage times and core-minutes; ``doc/lock-runs.rst``; ``doc/notes/lock-run-time.md``;
+       ``doc/notes/settling-run.md``; open rows ``lock_run_time``, ``signoff_core_minutes`` and ``fault_circuit_model``.
    * - L3
      - At ss, 1.14 V, -40 C with wcs passives the whole loop had no operating point.
      - high

@@ -30,14 +30,263 @@ whole-transistor run at any mode and corner, and ``make -j 6 locks`` runs all si
 Whole-transistor runs
 ---------------------
 
-SECTION_WHOLE
+Every figure below comes from ``make -j 6 locks`` on commit f468476 (logs
+``build/lock_MODE_CORNER.txt``, run folders ``build/runs/loop64`` and ``loop50``), on the schematic
+with kit junction areas and estimated wire loads, one ngspice run a bench and six benches at once
+beside other work. The settling run ran in the same bench from the same presets and the same step, so
+the two can be set side by side. "Step model" is the largest gap between the transistor run and the
+step model of ``model/step.py`` as a share of the step, and "settling gap" the largest gap between
+the transistor run and the settling run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - m64 typical
+     - m64 slow_hot
+     - m64 fast_cold
+     - m50 typical
+     - m50 slow_hot
+     - m50 fast_cold
+   * - band, pump code, inj_dly
+     - 12, 27, 69
+     - 7, 27, 64
+     - 18, 27, 29
+     - 13, 36, 20
+     - 8, 38, 52
+     - 18, 36, 30
+   * - beta
+     - 0.182
+     - 0.116
+     - 0.201
+     - 0.230
+     - 0.159
+     - 0.226
+   * - pump offset at the preset (ps)
+     - -2.3
+     - -8.0
+     - +4.0
+     - -0.9
+     - +4.1
+     - +0.9
+   * - pulse delay in the loop against the sweep (ps)
+     - +11.2
+     - +13.7
+     - +7.0
+     - +15.1
+     - +21.6
+     - +14.1
+   * - timing residual (ps) and balance offset (ppm)
+     - 2.0, 74
+     - 8.0, 186
+     - -4.5, -180
+     - 0.6, 23
+     - -4.0, -98
+     - -1.0, -36
+   * - lock (cycles, at most 40)
+     - 13
+     - **52**
+     - 13
+     - 10
+     - 24
+     - 9
+   * - held (cycles, at least 40)
+     - 72
+     - **33**
+     - 72
+     - 75
+     - 61
+     - 76
+   * - spur (dBc, at most -40)
+     - -40.3
+     - -41.7
+     - **-36.4**
+     - **-37.9**
+     - **-39.4**
+     - **-36.1**
+   * - step model (%, at most 20)
+     - 6.3
+     - 7.2
+     - 9.3
+     - 3.5
+     - 5.6
+     - 4.2
+   * - power (mW)
+     - 21.1
+     - 17.3
+     - 26.7
+     - 19.8
+     - 16.0
+     - 25.2
+   * - settling run: lock / held (cycles)
+     - 15 / 70
+     - 53 / 32
+     - 17 / 68
+     - 11 / 74
+     - **42** / 43
+     - 10 / 75
+   * - settling gap (degrees)
+     - 5.1
+     - 5.2
+     - 9.6
+     - 4.9
+     - 7.8
+     - 4.6
+   * - processor minutes: transistor run, settling run, whole bench
+     - 28.8, 2.5, 46.3
+     - 28.9, 2.7, 47.0
+     - 30.2, 2.3, 47.9
+     - 35.8, 3.4, 54.5
+     - 33.2, 2.7, 50.7
+     - 35.7, 3.3, 54.4
+
+Misses are in bold. Every run counted 32 tank cycles in every fdiv period, and vctrl at the first
+edge was within 0.01 mV of the free run at the same presets. m64 at slow_hot still settles late with
+the dip to about -6 degrees near cycle 45, and the settling run shows the same dip (53 cycles against
+52; ``doc/plots/lock64_slow_hot.png``), while the step model, which has an ideal pump and filter, does
+not. The oscillator and the dividers are therefore not its cause. It lies in the transistor pump, PFD,
+filter or bias, which both runs share. In m50 at slow_hot the settling run locks in 42 cycles against
+24 on transistors, the largest disagreement between the two, and it was not traced. The spur now
+meets its limit in m64 at typical and slow_hot. The pulse delays in the loop are 7 to 22 ps longer
+than the delay-line sweep gives (``doc/notes/loop-presets.md``), and with the loop's own delays the
+alignment and the balance point changed from the runs of commit fe63551.
+
+The runs of commit fe63551, with the sweep's delays and the old sign of fdiv's lag in the alignment,
+gave lock / held / spur of 14 / 71 / -39.8, 54 / 31 / -41.5 and 13 / 72 / -36.6 in m64 and 10 / 75 /
+-38.4, 26 / 59 / -41.5 and 10 / 75 / -37.3 in m50 (typical / slow_hot / fast_cold).
 
 Sign-off runs
 -------------
 
-SECTION_SIGNOFF
+From the sign-off stage of ``.ci/run`` on a clean clone of commit 15b47ba with an empty HOME (run
+folders ``build/signoff/mainlane_clock/spec/loop64`` and ``loop50``). m64 at typical is the
+whole-transistor run, every other column the split run. "Start" is the phase where the settling run
+ended and the transistor run began, "band" the largest distance from the mean over the transistor
+run's first 20 cycles, and "corrected" the share of the 90 degree step removed after 10 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - m64 typical
+     - m64 slow_hot
+     - m64 fast_cold
+     - m50 typical
+     - m50 slow_hot
+     - m50 fast_cold
+   * - lock / held (cycles)
+     - 13 / 72
+     - **53 / 32**
+     - 17 / 68
+     - 11 / 74
+     - **42** / 43
+     - 10 / 75
+   * - settling run lock (cycles)
+     - 15
+     - 53
+     - 17
+     - 11
+     - 42
+     - 10
+   * - start, band (degrees)
+     - whole run
+     - -3.1, 1.9
+     - -18.9, 1.9
+     - -6.4, 2.3
+     - -22.9, 2.8
+     - -5.8, 2.4
+   * - spur (dBc)
+     - -40.3
+     - -42.9
+     - **-35.9**
+     - **-37.4**
+     - **-38.4**
+     - **-36.0**
+   * - step, corrected after 10 cycles
+     - whole run
+     - -92.3, 52 %
+     - -92.0, 82 %
+     - -92.3, 90 %
+     - -93.3, 74 %
+     - -92.1, 94 %
+   * - step model (%)
+     - 6.4
+     - 9.7
+     - 3.0
+     - 2.1
+     - 11.6
+     - 1.7
+   * - power (mW)
+     - 21.1
+     - 17.3
+     - 26.7
+     - 19.8
+     - 16.0
+     - 25.2
+   * - processor minutes
+     - 39.8
+     - 22.3
+     - 23.2
+     - 25.5
+     - 24.4
+     - 26.4
+
+Misses are in bold. Every transistor run counted 32 tank cycles in every fdiv period. m64 at slow_hot
+misses lock and hold in the settling run as in the whole-transistor run. m50 at slow_hot misses lock in
+the settling run only (24 cycles on whole transistors), so the row lock50 stands in
+``signoff/pending`` with both figures.
 
 Processor time
 --------------
 
-SECTION_CPU
+Every bench prints the processor minutes of its ngspice runs by group (``cpu_GROUP_min``) and in all
+(``bench_cpu_min``), and ``.ci/run`` prints the core count and each stage's processor minutes.
+
+Before, in ``.ci/run`` of commit c14ad85 on an 8-core machine of this kind, the benches took about
+465 processor minutes: 40 to 48 for each lock bench, 51 to 54 for each model bench and 15 to 16 for
+each tank bench. The same code took 691 on another such machine and went red there. The groups
+below were measured by hand at typical before the change, on a busy machine (lock bench: hand run
+in /work/runs/lock/m64_typical_split with the old search; model and tank benches: their own
+before-runs, ``doc/notes/model-bench-time.md`` and ``doc/notes/tank-bench-time.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and group
+     - before (minutes)
+     - after, sign-off run (minutes)
+   * - lock bench: band, trim and vctrl
+     - 5.0 (nine whole-loop free runs)
+     - 2.5 to 3 (loaded oscillator, ``benches/presets.py``)
+   * - lock bench: whole-loop free runs at the preset and at the lock presets
+     - 2.5
+     - 2.0 to 2.5
+   * - lock bench: delay line, arbiter, pump, transfer
+     - 1.3, 1.1, 4.3, 4.0
+     - 1.1 to 1.3, 0.4 to 0.5, 1.9 to 2.3, 2.1 to 2.6
+   * - lock bench: settling run, 85 cycles
+     - none
+     - 2.3 to 2.8
+   * - lock bench: transistor run
+     - 440 to 563 ns from the 90 degree step, 24 to 30
+     - 30 cycles in lock, 9.5 to 12; m64 typical 440 ns, 25.9
+   * - model bench, one corner
+     - 61.3 (arbiter 23.3, pumps 13.5, transfers 8.8, searches 9.2, noise 5.1, delay line 1.5)
+     - 26.8 to 30.6 (at typical by hand: arbiter 10.5, pumps 8.3, searches 6.0, transfers 5.6, noise
+       4.1, delay line 1.2)
+   * - tank bench, one corner
+     - 15.2
+     - 11.6 to 12.6
+
+In the sign-off run of commit 15b47ba on 8 cores the benches' ngspice runs took 285 processor
+minutes (the sum of their bench_cpu_min), against the 200 aimed at: 85 for loop64, 76 for loop50,
+87 for the model bench and 37 for the tank bench. The spec stage took 3601 s with the six runs of
+``make locks`` and other hand runs on the machine for its first 25 minutes.
+
+The lock transient's rate is set by its time step and its transistor count (``doc/notes/lock-run-time.md``).
+At the 3.125 ps step every deck takes 322 time points a simulated ns and 3.2 Newton iterations a point,
+and evaluating the devices takes 90 % of the time, so no single node drags the step. A 4 ps step in
+m50 was 13 % faster at typical but stopped at fast_cold, and the lane load with one shared tail took
+12 of the 594 transistors out for about 5 %. The m64 typical run of the sign-off took 25.9 processor
+minutes for 440 ns, about 3.5 s per simulated ns with its settling run beside it, against 3.2 to 3.4
+s/ns in the run of c14ad85 with six transients side by side. The 2 s/ns aimed at is not reached.

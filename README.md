@@ -22,9 +22,12 @@ keeps the free-running frequency on 32 fref, so the injection only has to correc
 No layout is drawn yet, so every circuit figure below comes from the schematic. The model rows
 (bandwidth, margin, cold start, jitter) are model figures fed by schematic block runs at each corner,
 and the logic row comes from the logic bench in Icarus. All come from the benches of
-`signoff run signoff/mainlane_clock.toml` in `.ci/run` on a clean clone of commit fe63551
-(`doc/lock-runs.rst`). Rows that miss, and figures marked "not built", stand in `signoff/pending`
-with their reasons.
+`signoff run signoff/mainlane_clock.toml` in `.ci/run` on a clean clone of commit 15b47ba
+(`doc/lock-runs.rst`). Lock and hold come from the whole-transistor run for m64 at typical and from
+the settling run (behavioural oscillator and dividers, every other block on transistors) elsewhere.
+The spur, power and step comparison come from transistor runs started in lock, or from the
+whole-transistor run for m64 at typical. Rows that miss, and figures marked "not built", stand in
+`signoff/pending` with their reasons.
 
 | row | limit | typical | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|
@@ -32,12 +35,12 @@ with their reasons.
 | tuning below / above 5.0 GHz | at least 5 % | 9.3 / 8.5 % | 12.2 / 6.1 % | 6.5 / 10.7 % | tank |
 | overlap of adjacent codes, m64 / m50 | at least 30 % | 143 / 140 % | 112 / 118 % | 169 / 160 % | tank |
 | start-up gain gm Rp, m64 | over 1 | 2.06 | 1.51 | 2.55 | tank |
-| lock from a 90 degree step, m64 | at most 40 cycles | 14 | 54 | 13 | loop64 |
-| cycles held after lock, m64 | at least 40 | 71 | 31 | 72 | loop64 |
-| reference spur at the tank, m64 | at most -40 dBc | -39.8 dBc | -41.5 dBc | -36.6 dBc | loop64 |
-| lock / held, m50 | at most 40 / at least 40 | 10 / 75 | 26 / 59 | 10 / 75 | loop50 |
-| reference spur at the tank, m50 | at most -40 dBc | -38.4 dBc | -41.5 dBc | -37.3 dBc | loop50 |
-| step model against transistors, m64 / m50 | at most 20 % | 6.3 / 4.2 % | 6.4 / 6.2 % | 9.5 / 5.2 % | loop64, loop50 |
+| lock from a 90 degree step, m64 | at most 40 cycles | 13 | 53 | 17 | loop64 |
+| cycles held after lock, m64 | at least 40 | 72 | 32 | 68 | loop64 |
+| reference spur at the tank, m64 | at most -40 dBc | -40.3 dBc | -42.9 dBc | -35.9 dBc | loop64 |
+| lock / held, m50 | at most 40 / at least 40 | 11 / 74 | 42 / 43 | 10 / 75 | loop50 |
+| reference spur at the tank, m50 | at most -40 dBc | -37.4 dBc | -38.4 dBc | -36.0 dBc | loop50 |
+| step model against transistors, m64 / m50 | at most 20 % | 6.4 / 2.1 % | 9.7 / 11.6 % | 3.0 / 1.7 % | loop64, loop50 |
 | power, m64, loop with four loaded drivers | at most 30 mW (typical) | 21.1 mW | 17.3 mW | 26.7 mW | loop64 |
 | tracking-loop bandwidth, m64 / m50 | 0.75 to 1.25 MHz | 0.85 / 1.07 MHz | 1.10 / 1.11 MHz | 0.95 / 0.99 MHz | model |
 | phase margin, m64 / m50 | at least 55 degrees | 62.3 / 62.7 | 62.7 / 62.7 | 62.7 / 62.7 | model |
@@ -55,8 +58,9 @@ logic's own windows, without a Kvco retry, which no corner needed. The jitter fi
 from simulated sensitivities and device noise (`doc/notes/noise-model.md`), and the pump's noise
 sets most of them. At typical in m64 the power splits into about 4.8 mW for the oscillator, 4.1 mW for
 the divider and converter, 11.3 mW for the four drivers and the rest for the reference path, pump,
-detectors and bias. The m64 lock at slow_hot settles late (54 cycles), and the spur in both modes
-follows the pump's static offset, which the injection must hold (`doc/lock-runs.rst`).
+detectors and bias. The m64 lock at slow_hot settles late (53 cycles in the settling run, 52 in the
+whole-transistor run of `make locks`), and the spur follows the pump's static offset, which the
+injection must hold (`doc/lock-runs.rst`).
 
 ![lock transient at typical](doc/plots/lock64_typical.png)
 
@@ -118,14 +122,19 @@ make lock      # whole-transistor lock run from a 90 degree step: make lock MODE
 make test      # the unit tests (pytest)
 ```
 
-A lock run first finds the presets that the logic would leave at its corner from free runs of the
-whole loop and from block runs, then simulates the whole loop, about 700 kit devices, for 85
-reference cycles at 3.125 ps a step. It prints each stage as it starts and the simulated time every
-40 ns. At typical the presets took 10 minutes and the m64 transient 27 minutes with one other lock run
-beside it; the m50 run is 557 ns against 440 ns.
+A lock run first finds the presets that the logic would leave at its corner, from the oscillator on
+its loop loads, block runs and two free runs of the whole loop. It then simulates the whole loop,
+about 600 kit transistors, for 85 reference cycles at 3.125 ps a step, and beside it the settling run
+with a behavioural oscillator and dividers. It prints each stage as it starts and the simulated time
+every 40 ns. One run takes 46 to 55 processor minutes, and `make -j 6 locks` runs all six modes and
+corners at once (`doc/lock-runs.rst`).
 
-`make tank CORNER=slow_hot` runs the oscillator bench at a corner, `make model` the model rows,
-`make logic` the logic bench, `make crossings` the block benches, tank bench and a free run at the
-crossing corners (outside CI), and `make signoff` the whole sign-off run. CI (`.ci/run`) installs the
-packages, builds the sizing tables, runs the tests and the whole sign-off run, prints the wall time
-of each stage, and prints `signoff/pending`.
+Sign-off keeps the whole-transistor run for m64 at typical. Everywhere else it uses the
+specification's two runs: the settling run from the 90 degree step for lock and hold, then 30 cycles
+on transistors started in lock for the spur, the power and the step comparison. `make tank
+CORNER=slow_hot` runs the oscillator bench at a corner, `make model` the model rows, `make logic`
+the logic bench, `make crossings` the block benches, tank bench and a free run at the crossing corners
+(outside CI), and `make signoff` the whole sign-off run, with half as many benches at once as cores
+and two ngspice runs in each. CI (`.ci/run`) installs the packages, builds the sizing tables, runs the
+tests and the whole sign-off run, prints the core count, the wall time and processor minutes of each
+stage, and prints `signoff/pending`.

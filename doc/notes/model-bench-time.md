@@ -108,6 +108,33 @@ keeps one ngspice going.
 | pump_gain50 min / max | 1.0302 / 1.0576 | 1.0301 / 1.0586 |
 | timing_budget64 / 50 | 8.29 / 6.83 ps | 8.29 / 6.93 ps |
 
+## Corners
+
+The lean bench ran once at each corner on a copy of the tree with the committed lanes model
+(`/work/runs/model/lean/CORNER`). The figures before are those of the sign-off run of fe63551 in the
+README and `signoff/pending`. Processor time was 35.7, 32.8 and 29.6 minutes (typical, slow_hot,
+fast_cold), the arbiter 10.5, 10.0 and 7.9 of it.
+
+| figure, m64 / m50 | typical before | typical after | slow_hot before | slow_hot after | fast_cold before | fast_cold after |
+| --- | --- | --- | --- | --- | --- | --- |
+| bandwidth (MHz) | 0.85 / 1.07 | 0.85 / 1.07 | 1.10 / 1.11 | 1.10 / 1.11 | 0.95 / 0.99 | 0.94 / 0.99 |
+| phase margin (deg) | 62.3 / 62.7 | 62.3 / 62.7 | 62.7 / 62.7 | 62.7 / 62.7 | 62.7 / 62.7 | 62.7 / 62.7 |
+| cold start (us) | 154 / 171 | 154 / 171 | 154 / 171 | 154 / 171 | 154 / 171 | 154 / 171 |
+| jitter (ps) | 0.10 / 0.11 | 0.10 / 0.11 | 0.15 / 0.13 | 0.15 / 0.13 | 0.10 / 0.10 | 0.10 / 0.10 |
+| supply jitter (ps) | 5.8 / 5.3 | 5.8 / 5.4 | 6.0 / 5.4 | 6.0 / 5.4 | 6.7 / 6.1 | 6.7 / 6.1 |
+| pump offset (ps) | -2.3 / -0.9 | -2.2 / -0.9 | -8.0 / +4.1 | -8.2 / +4.0 | +4.0 / +0.9 | +4.1 / +1.0 |
+| timing budget (ps) | 8.3 / 6.8 | 8.3 / 6.9 | 16.0 / 12.1 | 16.1 / 12.0 | 8.2 / 5.1 | 8.3 / 5.2 |
+| arbiter mean + 3 sigma (ps) | 3.1 | 3.2 | 4.3 | 4.3 | 2.1 | 2.1 |
+| largest delay step (ps) | 2.9 | 2.9 | 3.7 | 3.7 | 2.1 | 2.1 |
+
+## The planted pump fault
+
+With `tests/faults/pump_bits_crossed.patch` applied to a copy (`/work/runs/model/fault/typical`), code
+27 drives 58 units in m64 and code 36 drives 5 in m50. At typical bw64 went from 0.85 to 1.66 MHz and
+bw50 from 1.07 to 0.19 MHz, pm50 from 62.7 to 34.3 degrees, pump_gain50_min from 1.03 to 0.71, and
+the pump offsets from -2.2 to +8.3 ps and from -0.9 to +107 ps (beyond the lags). pm64 stayed at 60.1
+degrees. bandwidth64 is the row the fault is aimed at.
+
 ## What would reach 10 minutes
 
 The arbiter and the pump are now two thirds of the time, and both are held by a fixed time step that
