@@ -5,7 +5,7 @@ CORNER ?= typical
 MODE ?= m64
 PACKAGES := build/.packages
 
-.PHONY: all packages tables test lock locks tank model logic crossings behavioural plots signoff clean
+.PHONY: all packages tables test lock locks tank curves model timing logic crossings behavioural plots signoff clean
 
 all: tables
 
@@ -44,6 +44,10 @@ model: $(PACKAGES)
 	mkdir -p build
 	MLC_CORNER=$(CORNER) $(PYTHON) benches/model_rows.py | tee build/model_$(CORNER).txt
 
+timing: $(PACKAGES)
+	mkdir -p build
+	MLC_CORNER=$(CORNER) $(PYTHON) benches/timing_rows.py | tee build/timing_$(CORNER).txt
+
 logic: $(PACKAGES)
 	$(PYTHON) benches/logic.py
 
@@ -54,11 +58,17 @@ crossings: $(PACKAGES)
 behavioural: $(PACKAGES)
 	MLC_CORNER=$(CORNER) $(PYTHON) benches/behavioural/loop.py
 
-plots: build/tank_typical.txt
-	$(PYTHON) doc/plots/tuning.py build/tank_typical.txt --out doc/plots/tuning_typical.png
+# every bank code and every pair at five vctrl levels, for the tuning curves and as a check of the
+# sign-off bench's choice of pairs
+curves: $(PACKAGES)
+	mkdir -p build
+	MLC_CORNER=$(CORNER) $(PYTHON) benches/tank.py --curves | tee build/curves_$(CORNER).txt
 
-build/tank_typical.txt:
-	$(MAKE) tank CORNER=typical
+plots: build/curves_typical.txt
+	$(PYTHON) doc/plots/tuning.py build/curves_typical.txt --out doc/plots/tuning_typical.png
+
+build/curves_typical.txt:
+	$(MAKE) curves CORNER=typical
 
 # Half as many benches at once as cores, each with two ngspice runs of its own, so the runs at once
 # stay at the core count and a long bench's chain runs two wide.

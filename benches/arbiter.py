@@ -11,8 +11,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim
 
-# The bench runs the reference at 500 MHz to save time. The decision is held long before the inputs fall.
-PERIOD = 2e-9
+# The bench runs the reference at 833 MHz to save time. The decision is held long before the inputs fall.
+# Against 500 MHz, samples 1 to 6 moved by -0.01 to +0.11 ps (typical), about one 0.25 ps step on
+# one side. The decision is still read 0.8 ns after the edge, because at 0.6 ns early was still on its
+# way in sample 1 at slow_hot, and at 0.4 ns in every sample at typical.
+PERIOD = 1.2e-9
 EDGE = 50e-12
 # Source lags span +-64 ps, because under mismatch the receiver and the fdiv inverters alone can skew
 # the pins by about 28 ps (sample 19 at slow_hot). The first run, at zero source lag, gives that skew,
@@ -24,7 +27,11 @@ WINDOW_PS = 8.0
 STEPS = 6
 SECOND_PS = 1.0
 SECOND_STEPS = 3
-MAX_STEP = "5p"
+# Steps of at most 10 ps moved samples 1 to 6 by -0.11 to +0.07 ps against 5 ps, within one 0.25 ps
+# step on one side, and took a third less time.
+MAX_STEP = "10p"
+START = 0.2e-9
+JUDGE = 0.8e-9
 
 PROBE = """  let lag = (lower + upper) / 2
   let t1 = {start} + 1e-12 * first
@@ -158,11 +165,11 @@ def mismatch_header():
 
 def sample(folder, seed, models=None):
     vdd = float(sim.corner()["vdd"])
-    start = 0.5e-9
+    start = START
     ref = pwl(start, vdd)
     timing = dict(start=start, period=PERIOD, half_period=PERIOD / 2, edge=EDGE, max_step=MAX_STEP,
-                  vdd_value=vdd, stop=f"{start + 1.5 * PERIOD + 0.9e-9:.4g}",
-                  judge=f"{start + 1.5 * PERIOD + 0.8e-9:.4g}")
+                  vdd_value=vdd, stop=f"{start + 1.5 * PERIOD + JUDGE + 0.1e-9:.4g}",
+                  judge=f"{start + 1.5 * PERIOD + JUDGE:.4g}")
     probe = PROBE.format(**timing)
     deck = DECK.format(seed=seed, ref=ref, div=ref, span=SPAN_PS, window=WINDOW_PS, steps=STEPS,
                        second=SECOND_PS, second_steps=SECOND_STEPS, probe=probe, **timing)

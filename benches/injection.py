@@ -21,6 +21,9 @@ HARMONICS = 5
 FIRE = 8e-9
 COMPARE = (12, 24)
 CELLS = "mlc_vco mlc_refbuf mlc_pulsegen mlc_inj"
+# Reference period of the delay-line sweep. At 2 ns the line's reset did not finish at slow_hot and
+# the codes moved by up to 0.8 ps against 4 ns; at 3 ns by 0.006 ps.
+SWEEP_PERIOD = 3e-9
 
 
 @dataclass
@@ -45,24 +48,23 @@ def code_sources(name, code, width):
     return "\n".join(f"v{name}{k} {name}{k} 0 {level((code >> k) & 1)}" for k in reversed(range(width)))
 
 
-def sweep_deck(period, rise=50e-12):
-    """Reference path alone, every inj_dly code in turn, one code a reference period.
+def line_deck(title, period, codes, tail, rise=50e-12):
+    """Reference path alone, one reference edge a period, inj_dly codes[k] at edge k.
 
-    Each code is set 0.6 ns before its edge, while ref_in is low."""
-    edges = [period * (k + 1) for k in range(129)]
+    Each code is set 0.6 ns before its edge, while ref_in is low. tail ends the deck."""
+    edges = [period * (k + 1) for k in range(len(codes))]
     ref = ["0 0"]
     for t in edges:
         ref += [f"{t:.6e} 0", f"{t + rise:.6e} {{vdd}}", f"{t + period / 2:.6e} {{vdd}}",
                 f"{t + period / 2 + rise:.6e} 0"]
     bits = []
     for k in range(7):
-        points = ["0 0"]
-        for index, t in enumerate(edges[1:]):
-            value = (index >> k) & 1
-            points += [f"{t - 0.6e-9:.6e} {points[-1].split()[1]}", f"{t - 0.55e-9:.6e} {level(value)}"]
+        points = [f"0 {level((codes[0] >> k) & 1)}"]
+        for t, code in zip(edges[1:], codes[1:]):
+            points += [f"{t - 0.6e-9:.6e} {points[-1].split()[1]}", f"{t - 0.55e-9:.6e} {level((code >> k) & 1)}"]
         bits.append(f"vd{k} dly{k} 0 pwl({' '.join(points)})")
     stop = edges[-1] + period
-    return f"""delay line sweep
+    return f"""{title}
 * cells: mlc_refbuf mlc_pulsegen mlc_inj
 vdd vdd 0 {{vdd}}
 vref src 0 pwl({' '.join(ref)})
@@ -78,17 +80,20 @@ vtank tank vdd 0
 iib vdd ib 20u
 xinj pulse_p pulse_n tank tank ib vdd 0 mlc_inj
 .tran 5p {stop:.6e}
-.control
-run
-wrdata sweep.txt v(ref_in) v(pulse_p) v(ref_buf)
-.endc
+{tail}
 .end
 """, edges
 
 
+def sweep_deck(period):
+    """Every inj_dly code in turn, one code a reference period, after a first edge at code 0."""
+    tail = ".control\nrun\nwrdata sweep.txt v(ref_in) v(pulse_p) v(ref_buf)\n.endc"
+    return line_deck("delay line sweep", period, [0] + list(range(128)), tail)
+
+
 def delay_sweep(folder):
-    """Delays from ref_in to the pulse centre for codes 0 to 127, and to ref_buf, from one run at a 4 ns period."""
-    deck, edges = sweep_deck(4e-9)
+    """Delays from ref_in to the pulse centre for codes 0 to 127, and to ref_buf, from one run."""
+    deck, edges = sweep_deck(SWEEP_PERIOD)
     sim.run(deck, folder / "sweep", "sweep")
     time, wave = measure.read_columns(folder / "sweep" / "sweep.txt", ["ref_in", "pulse_p", "ref_buf"])
     vdd = float(sim.corner()["vdd"])
@@ -100,6 +105,24 @@ def delay_sweep(folder):
         raise sim.SimError(f"sweep: {len(starts)} reference edges, {len(rises)} pulses, {len(buffered)} buffered "
                            "edges, expected 129 each")
     return ((rises + falls) / 2 - starts)[1:], (buffered - starts)[1:]
+
+
+# edges of the one-code run; the delay is read at the last
+CODE_EDGES = 3
+
+
+def pulse_delay(code, folder):
+    """Delay from ref_in to the pulse centre at one code, as delay_sweep gives it for every code."""
+    vdd = float(sim.corner()["vdd"])
+    tail = "\n".join([f".meas tran edge when v(ref_in)={vdd / 2} rise={CODE_EDGES}",
+                      f".meas tran pulse_on when v(pulse_p)={vdd / 2} rise={CODE_EDGES}",
+                      f".meas tran pulse_off when v(pulse_p)={vdd / 2} fall={CODE_EDGES}",
+                      ".meas tran delay param='(pulse_on + pulse_off) / 2 - edge'"])
+    deck, _ = line_deck("pulse delay at one inj_dly code", SWEEP_PERIOD, [code] * CODE_EDGES, tail)
+    values, log = sim.run(deck, folder, "delay")
+    if missed := sim.failed_measures(log):
+        raise sim.SimError(f"{folder}: measures found nothing: {', '.join(missed)}")
+    return values["delay"]
 
 
 def transfer_deck(mode, code, edge, stop, step):

@@ -29,17 +29,22 @@ CYCLES = {"m64": 85, "m50": 85}
 PROBE_EDGE = 15e-9
 PROBE_AFTER = 1e-9
 FREE_STOP = 16e-9
+# The free run at the lock presets ends FINAL_AFTER past its first settled fdiv edge. An edge of the run
+# at the preset within FINAL_MARGIN of the settling time may fall on either side of it in that run.
+FINAL_AFTER = 2e-9
+FINAL_MARGIN = 50e-12
 # the oscillator's bias settles within about 10 ns of start-up, so the frequency is read after it
 FREE_SETTLED = 10e-9
 # threads of the pools; sim.run holds the ngspice runs at once to sim.workers
 WORKERS = 4
 # simulated time between progress lines of the whole-loop run
 REPORT_EVERY = 40e-9
-# lags of the pump run in the presets: the zero within +-12 ps (-8.0 ps at m64 slow_hot) and the gain
-# at +-5 ps, which the step model takes
-PUMP_LAGS_PS = (-12, -5, 0, 5, 12)
-# decks the pump's lags are dealt over, run side by side
-PUMP_DECKS = 2
+# Lags of the pump run in the presets: the gain at +-5 ps, which the step model takes, and the zero
+# between them. A zero beyond them (-8.2 ps at m64 slow_hot) brings one more run at PUMP_FAR_PS on
+# its side.
+PUMP_LAGS_PS = (-5, 0, 5)
+PUMP_FAR_PS = 12
+PUMP_DECKS = 1
 # inj_dly where the logic's alignment search starts
 ALIGN_START = 64
 # the one whole-transistor lock run that sign-off keeps; every other mode and corner runs split
@@ -128,8 +133,21 @@ def block_runs(mode, presets, where, early):
                              PUMP_LAGS_PS, PUMP_DECKS)
         pulse, buffer = early["delay"].result()
         transfer = injection.transfer(setup, 64, pulse[64], where / "transfer", WORKERS)
-        return {"sweep": {"pulse": pulse, "buffer": float(np.median(buffer))}, "transfer": transfer,
-                "pump": pumped.result(), "arbiter": early["arbiter"].result()}
+        gain = pumped.result()
+
+    # zero beyond the lags: the far lag on its side, beside lag 0 again as pump.measure needs
+    if gain["offset_beyond_lags"]:
+        far = PUMP_FAR_PS if gain["offset_ps"] > 0 else -PUMP_FAR_PS
+        extra = pump.measure(presets.icp, presets.vctrl, where / "pump_far", 1 / mode.f_ref, (far, 0), 1)
+        charges = {**gain["charge_fc"], far: extra["charge_fc"][far]}
+        lags = sorted(charges)
+        offset, beyond = pump.zero_lag(lags, [charges[lag] for lag in lags])
+        ratios = dict(gain["gain_ratio"])
+        ratios[far] = (charges[far] - charges[0]) * 1e-15 / (far * 1e-12 * gain["icp_ua"] * 1e-6)
+        gain = dict(gain, offset_ps=offset, offset_beyond_lags=beyond, charge_fc=charges, gain_ratio=ratios,
+                    gain_ratio_min=min(ratios.values()), gain_ratio_max=max(ratios.values()))
+    return {"sweep": {"pulse": pulse, "buffer": float(np.median(buffer))}, "transfer": transfer, "pump": gain,
+            "arbiter": early["arbiter"].result()}
 
 
 def wrap(value, period):
@@ -209,7 +227,7 @@ def presets_at_corner(mode, cycles, where):
         blocks = block_runs(mode, presets, where / "blocks", early)
         free = whole.result()
     if blocks["pump"]["offset_beyond_lags"]:
-        raise sim.SimError(f"the pump's zero lies beyond the lags {PUMP_LAGS_PS} ps "
+        raise sim.SimError(f"the pump's zero lies beyond {PUMP_FAR_PS} ps of lag either way "
                            f"(extrapolated {blocks['pump']['offset_ps']:.1f} ps)")
     # The delay-line sweep loads ref_buf and the pulse with less than the loop does (13 ps later in
     # the loop at m64 typical). Its code-to-code steps stand, and the loop's own delays at the preset
@@ -231,8 +249,14 @@ def presets_at_corner(mode, cycles, where):
     balance = beta * mode.f_ref * mode.f_osc * residual
     presets = replace(presets, inj_dly=code, vctrl=vctrl + balance / kvco)
     stage("free run at the lock presets")
-    # long enough for a whole fdiv period after the oscillator has settled, and the first pulse
-    final = free_run(mode, presets, where / "presets" / "final", FREE_SETTLED + 1 / mode.f_ref + 2e-9)
+    # Up to the first reference edge this run follows the one at the preset within a few ps, so that
+    # run's fdiv edges tell how long it must be: to the first edge after the oscillator has settled,
+    # then FINAL_AFTER for the first pulse.
+    edges = free["fdiv"][-1] + np.arange(3) * 32 / free["frequency"]
+    edges = np.concatenate([free["fdiv"], edges[1:]])
+    first = edges[edges > FREE_SETTLED + FINAL_MARGIN][0]
+    stop = min(first, FREE_SETTLED + 1 / mode.f_ref) + FINAL_AFTER
+    final = free_run(mode, presets, where / "presets" / "final", stop)
     return {"presets": presets, "found": found, "blocks": blocks, "kvco": kvco, "fit": fit, "code": code,
             "error": error, "residual": residual, "divider": divider, "balance": balance, "final": final,
             "whole_offset_ppm": 1e6 * offset / mode.f_osc,

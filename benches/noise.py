@@ -23,14 +23,16 @@ from model import noise as model  # noqa: E402
 COIL_HENRY = {"m64": 1.50e-9, "m50": 2.2e-9}
 # ISF kicks: count over one cycle, oscillator cycles apart, charge and width of the triangle
 KICKS = 32
-SPACING = 8
+SPACING = 6
 KICK_CHARGE = 4e-15
 KICK_WIDTH = 6e-12
 # the bias settles within about 12 ns of the start
 SETTLED = 12e-9
 # the free-running frequency is read over this window
 FREE_WINDOW = (12e-9, 18e-9)
-STEPS_PER_CYCLE = 100
+# At 64 steps a cycle the free-running frequency reads 450 to 570 ppm low (typical), the same in every
+# run of a mode. Against 100 steps gamma moved by up to 2 % and the jitter by up to 0.6 % (m50).
+STEPS_PER_CYCLE = 64
 BIAS_POINTS = 8
 PUSH = 0.01
 # PFD's shortest pulse, both pump sides on
@@ -166,11 +168,11 @@ def phase_steps(reference, kicked, kicks, f_free):
 CHARGES = (0.0, KICK_CHARGE, 2 * KICK_CHARGE)
 
 
-def kick_jobs(mode, band, vctrl, folder, free):
-    """The three kicked runs of the ISF, as calls for a pool: no charge, KICK_CHARGE and twice it."""
+def kick_jobs(mode, band, vctrl, folder, free, double=True):
+    """The kicked runs of the ISF, as calls for a pool: no charge, KICK_CHARGE and, with double, twice it."""
     kicks = kick_times(free)
     return [lambda charge=charge: kick_run(mode, band, vctrl, kicks, charge, Path(folder) / f"kick_{charge * 1e15:.0f}fc")
-            for charge in CHARGES]
+            for charge in CHARGES[:3 if double else 2]]
 
 
 def isf(mode, band, vctrl, folder, free=None, runs=None):
@@ -178,18 +180,20 @@ def isf(mode, band, vctrl, folder, free=None, runs=None):
 
     Gamma is normalised to q_max = C_tank V_amplitude, with C_tank the differential tank capacitance from
     the free-running frequency and the coil's differential inductance, and V_amplitude the differential
-    peak swing. A run at twice the charge shows how linear the kicks are. runs are the crossings of the
-    kicked runs when they were made elsewhere."""
+    peak swing. A run at twice the charge, where there is one, shows how linear the kicks are. runs are
+    the crossings of the kicked runs when they were made elsewhere."""
     folder = Path(folder)
     free = free or free_run(mode, band, vctrl, folder / "free")
     kicks = kick_times(free)
     if runs is None:
         with ThreadPoolExecutor(sim.workers(WORKERS)) as pool:
             runs = list(pool.map(lambda job: job(), kick_jobs(mode, band, vctrl, folder, free)))
-    reference, single, double = runs
+    reference, single = runs[:2]
     f_free = free["f_free"]
     steps = phase_steps(reference, single, kicks, f_free)
-    steps_double = phase_steps(reference, double, kicks, f_free)
+    # without the double run the linearity figures are left empty
+    double = runs[2] if len(runs) > 2 else None
+    steps_double = phase_steps(reference, double, kicks, f_free) if double is not None else np.full_like(steps, np.nan)
 
     # phase of each kick after the last rising crossing of the reference run
     rising = reference
@@ -319,15 +323,20 @@ def pump_noise(code, vctrl, folder):
     return {"frequency": frequency, "density": density, "i_out": values["i_out"]}
 
 
-def reference_deck(mode, levels, period):
-    """mlc_refbuf into mlc_pulsegen, fed through 50 ohm: one edge for the slope, then noise at each level."""
+def reference_deck(mode, levels, period, noise=False):
+    """mlc_refbuf into mlc_pulsegen, fed through 50 ohm: one edge for the slope and the gain at each level
+    at the foot of the noise sweep, or with noise, the noise at each level."""
     delay = "\n".join(f"vd{k} dly{k} 0 {level((INJ_DLY >> k) & 1)}" for k in reversed(range(7)))
     edge = period / 2
-    control = ["tran 1p 1.2n", "wrdata edge.txt v(ref_in) v(ref_buf)"]
+    control = [] if noise else ["tran 1p 1.2n", "wrdata edge.txt v(ref_in) v(ref_buf)"]
+    foot = NOISE_SWEEP.split()[2]
     for k, volts in enumerate(levels):
-        control += [f"alter vref dc = {volts:.4f}", "op", f"let out{k} = v(xrb.sb)", f"print out{k}",
-                    f"noise v(xrb.sb) vref {NOISE_SWEEP}", f"setplot noise{2 * k + 1}",
-                    f"wrdata ref{k}.txt onoise_spectrum inoise_spectrum"]
+        control += [f"alter vref dc = {volts:.4f}", "op", f"let out{k} = v(xrb.sb)", f"print out{k}"]
+        if noise:
+            control += [f"noise v(xrb.sb) vref {NOISE_SWEEP}", f"setplot noise{2 * k + 1}",
+                        f"wrdata ref{k}.txt onoise_spectrum inoise_spectrum"]
+        else:
+            control += [f"ac lin 1 {foot} {foot}", f"let gain{k} = mag(v(xrb.sb))", f"print gain{k}"]
     return f"""reference path noise
 * cells: mlc_refbuf mlc_pulsegen
 vdd vdd 0 {{vdd}}
@@ -351,18 +360,21 @@ xpg ref_buf dly6 dly5 dly4 dly3 dly2 dly1 dly0 wsel en pulse_p pulse_n vdd 0 mlc
 def reference_noise(mode, folder):
     """Timing noise of the receiver, as its input noise at the threshold over the input edge's slope.
 
-    The receiver is noised at each level of REF_LEVELS, and the level of the largest gain to ref_buf is
-    taken as its threshold. The input noise there is over the slope of ref_in at that level, in an edge
-    of REF_RISE through 50 ohm."""
+    The receiver's gain to ref_buf is taken at each level of REF_LEVELS, at the foot of the noise sweep,
+    and the level of the largest gain is taken as its threshold. Only that level is noised, because the
+    gain is the ratio of output to input noise there. The input noise is over the slope of ref_in at
+    that level, in an edge of REF_RISE through 50 ohm."""
     folder = Path(folder)
     levels = REF_LEVELS * float(sim.corner()["vdd"]) / 1.2
     values, _ = sim.run(reference_deck(mode, levels, 1.2e-9), folder, "reference")
-    tables = [np.loadtxt(folder / f"ref{k}.txt", ndmin=2) for k in range(len(levels))]
-    if any(table.shape[1] != 4 or table.shape[0] < 10 or not np.all(table[:, [1, 3]] > 0) for table in tables):
-        raise sim.SimError(f"{folder}: a receiver noise table is garbled")
-    gains = [float(table[0, 1] / table[0, 3]) for table in tables]
+    gains = [values.get(f"gain{k}", math.nan) for k in range(len(levels))]
+    if not np.all(np.isfinite(gains)):
+        raise sim.SimError(f"{folder}: no receiver gain at some levels")
     best = int(np.argmax(gains))
-    table = tables[best]
+    sim.run(reference_deck(mode, [levels[best]], 1.2e-9, noise=True), folder / "noise", "reference")
+    table = np.loadtxt(folder / "noise" / "ref0.txt", ndmin=2)
+    if table.shape[1] != 4 or table.shape[0] < 10 or not np.all(table[:, [1, 3]] > 0):
+        raise sim.SimError(f"{folder}: the receiver noise table is garbled")
     frequency, output, inputs = table[:, 0], table[:, 1] ** 2, table[:, 3] ** 2
     time_points, wave = measure.read_columns(folder / "edge.txt", ["ref_in", "ref_buf"])
     threshold = levels[best]
@@ -375,8 +387,9 @@ def reference_noise(mode, folder):
             "gain": gains[best], "slope": float(slope), "ref_buf": values.get(f"out{best}", math.nan)}
 
 
-def measure_all(mode_name, band, vctrl, icp_code, folder):
-    """Every run the noise model needs at this corner, two ngspice at a time."""
+def measure_all(mode_name, band, vctrl, icp_code, folder, double=True):
+    """Every run the noise model needs at this corner, two ngspice at a time; double adds the ISF's
+    linearity run."""
     mode = loop.MODES[mode_name]
     folder = Path(folder)
     with ThreadPoolExecutor(sim.workers(WORKERS)) as pool:
@@ -384,7 +397,7 @@ def measure_all(mode_name, band, vctrl, icp_code, folder):
         pump = pool.submit(pump_noise, icp_code, vctrl, folder / "pump")
         reference = pool.submit(reference_noise, mode, folder / "reference")
         free = free.result()
-        kicked = [pool.submit(job) for job in kick_jobs(mode, band, vctrl, folder, free)]
+        kicked = [pool.submit(job) for job in kick_jobs(mode, band, vctrl, folder, free, double)]
         devices = pool.submit(device_noise, mode, band, vctrl, folder / "devices", free)
         pushed = [pool.submit(free_run, mode, band, vctrl, folder / f"push_{offset:+.3f}", offset)
                   for offset in (PUSH, -PUSH)]
@@ -486,10 +499,10 @@ def save_spectra(result, mode_name, folder):
     return path
 
 
-def rows(mode_name, band, vctrl, icp_code, beta, kvco_hz_per_v, pump_current_a, folder):
+def rows(mode_name, band, vctrl, icp_code, beta, kvco_hz_per_v, pump_current_a, folder, double=True):
     """Jitter by source and supply jitter in lock at this corner, an estimate from the model."""
     try:
-        runs = measure_all(mode_name, band, vctrl, icp_code, folder)
+        runs = measure_all(mode_name, band, vctrl, icp_code, folder, double)
         result = estimate(runs, beta, kvco_hz_per_v, pump_current_a)
         save_spectra(result, mode_name, folder)
         return result

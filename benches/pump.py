@@ -21,6 +21,12 @@ FIRST_EDGE = 3e-9
 # The charge per cycle is read to 0.01 fC (0.1 ps of lag at 100 uA). Steps of at most 3 ps give the
 # charges of 1 ps steps within 0.002 fC in a third of the time; 10 ps steps are 0.09 fC off.
 STEP = "3p"
+# The settling error of a cycle is common to every lag, so it drops out of Q(+5 ps) - Q(-5 ps): the
+# third cycle gives it within 0.07 % of the fourth (code 27, 0.453 V, typical).
+GAIN_LAG_PS = 5
+GAIN_CYCLES = 3
+# lags that may run a cycle short, see measure
+FAR_PS = 20
 WORKERS = 3
 
 
@@ -95,6 +101,14 @@ print i_up i_dn
 """
 
 
+def held_currents(code, vctrl, where):
+    """Up and down code currents at vctrl, both positive."""
+    held, _ = sim.run(held_deck(code, vctrl), where, "held")
+    if "i_up" not in held or "i_dn" not in held:
+        raise sim.SimError(f"{Path(where).name}: no held currents")
+    return held["i_up"], -held["i_dn"]
+
+
 def zero_lag(lags, charges):
     """Lag of zero net charge, between the two lags that bracket it, and whether it lies beyond them.
 
@@ -119,7 +133,7 @@ def zero_lag(lags, charges):
     return float(lag_sorted[k] - charge_sorted[k] * step), beyond
 
 
-def measure(code, vctrl, folder, period=5e-9, lags_ps=LAGS_PS, decks=1):
+def measure(code, vctrl, folder, period=5e-9, lags_ps=LAGS_PS, decks=1, far_ps=None):
     """Offset, code current, gain against lag and mismatch of the PFD and pump at one code and vctrl.
 
     offset_ps is the lag of fdiv behind ref_buf (positive: fdiv late) at zero net charge per cycle,
@@ -127,39 +141,52 @@ def measure(code, vctrl, folder, period=5e-9, lags_ps=LAGS_PS, decks=1):
     (Q(L) - Q(0)) / (L * I), with Q the net charge per cycle and I the code current (the mean of
     the held up and down currents at vctrl, from an operating point), so 1 is a pump that delivers
     exactly its code current. The lags are dealt over decks runs side by side; every deck has the same
-    sources and window, so the split changes the time and not the charges."""
+    sources and window, so the split changes the time and not the charges.
+
+    With far_ps, the lags of at least that size go in a deck of their own, one cycle shorter, and
+    their charges are moved by the last cycle's settling at zero lag. The settling of a cycle is
+    common to every lag within 0.005 fC (code 27, 0.453 V, typical), which is 0.1 % of the gain at
+    50 ps, and the lags near the zero keep every cycle."""
     lags = [lag * 1e-12 for lag in lags_ps]
     if 0 not in lags_ps:
         raise ValueError("the lags must include 0")
     name = f"c{code:02d}_v{round(vctrl * 100):03d}"
-    groups = [list(range(len(lags)))[k::decks] for k in range(decks)]
+    near = [index for index, lag in enumerate(lags_ps) if far_ps is None or abs(lag) < far_ps]
+    far = [index for index in range(len(lags)) if index not in near]
+    if far:
+        groups, cycles = [near, far], [CYCLES, CYCLES - 1]
+    else:
+        groups = [near[k::decks] for k in range(decks)]
+        cycles = [CYCLES] * decks
 
     def run(k):
-        where = Path(folder) / (name if decks == 1 else f"{name}_{k}")
-        values, log = sim.run(deck(code, vctrl, period, [lags[i] for i in groups[k]]), where, "pump")
+        where = Path(folder) / (name if len(groups) == 1 else f"{name}_{k}")
+        values, log = sim.run(deck(code, vctrl, period, [lags[i] for i in groups[k]], cycles[k]), where, "pump")
         if missed := sim.failed_measures(log):
             raise sim.SimError(f"{where.name}: measures found nothing: {', '.join(missed)}")
         return values
 
-    held, _ = sim.run(held_deck(code, vctrl), Path(folder) / f"{name}_held", "held")
-    if "i_up" not in held or "i_dn" not in held:
-        raise sim.SimError(f"{name}_held: no held currents")
-    with ThreadPoolExecutor(sim.workers(decks)) as pool:
-        results = list(pool.map(run, range(decks)))
-    values = dict(held)
+    up, down = held_currents(code, vctrl, Path(folder) / f"{name}_held")
+    with ThreadPoolExecutor(sim.workers(len(groups))) as pool:
+        results = list(pool.map(run, range(len(groups))))
+    values = {}
     for k, group in enumerate(groups):
         for local, index in enumerate(group):
             for key in ("charge", "before"):
                 values[f"{key}{index}"] = results[k][f"{key}{local}"]
+    zero_index = lags_ps.index(0)
+    shift = values[f"charge{zero_index}"] - values[f"before{zero_index}"]
+    for index in far:
+        for key in ("charge", "before"):
+            values[f"{key}{index}"] += shift
     charges = np.array([values[f"charge{index}"] for index in range(len(lags))])
     before = np.array([values[f"before{index}"] for index in range(len(lags))])
-    up, down = values["i_up"], -values["i_dn"]
     current = (up + down) / 2
     try:
         offset, beyond = zero_lag(lags, charges)
     except ValueError as error:
         raise sim.SimError(f"{name}: {error}") from None
-    zero = charges[lags_ps.index(0)]
+    zero = charges[zero_index]
     ratios = [(q - zero) / (lag * current) for q, lag in zip(charges, lags) if lag != 0]
     return {"offset_ps": offset * 1e12, "offset_beyond_lags": beyond, "icp_ua": current * 1e6,
             "gain_ratio_min": min(ratios),
@@ -167,6 +194,23 @@ def measure(code, vctrl, folder, period=5e-9, lags_ps=LAGS_PS, decks=1):
             "settle_fc": float(np.max(np.abs(charges - before))) * 1e15,
             "gain_ratio": {lag: ratio for lag, ratio in zip([lag for lag in lags_ps if lag != 0], ratios)},
             "charge_fc": dict(zip(lags_ps, charges * 1e15))}
+
+
+def small_signal(code, vctrl, folder, period=5e-9, lag_ps=GAIN_LAG_PS, cycles=GAIN_CYCLES):
+    """Code current, mismatch and the gain ratio for small lags, from one deck at -lag and +lag.
+
+    The ratio is the mean of the gains at -lag and +lag of measure, (Q(+lag) - Q(-lag)) / (2 lag I), in
+    which Q(0) drops out."""
+    name = f"c{code:02d}_v{round(vctrl * 100):03d}"
+    up, down = held_currents(code, vctrl, Path(folder) / f"{name}_held")
+    lag = lag_ps * 1e-12
+    where = Path(folder) / f"{name}_gain"
+    values, log = sim.run(deck(code, vctrl, period, [-lag, lag], cycles), where, "pump")
+    if missed := sim.failed_measures(log):
+        raise sim.SimError(f"{where.name}: measures found nothing: {', '.join(missed)}")
+    current = (up + down) / 2
+    return {"icp_ua": current * 1e6, "gain_ratio": (values["charge1"] - values["charge0"]) / (2 * lag * current),
+            "mismatch_pct": 200 * abs(up - down) / (up + down)}
 
 
 def main():

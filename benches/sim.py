@@ -72,6 +72,13 @@ def slots():
         return SLOTS
 
 
+def bench_folder(bench, where=None):
+    """Where a bench writes its runs: signoff's folder, else where, else build/runs/BENCH/CORNER."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    return Path(where) if where else ROOT / "build/runs" / bench / corner()["name"]
+
+
 def pdk():
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, KIT).is_dir():

@@ -1,11 +1,33 @@
 #!/usr/bin/env python3
-"""Tank bench: mlc_vco on the coil with the cells that load it in the loop, at every bank code, force tap and pump limit, in both modes."""
+"""Tank bench: mlc_vco on the coil with the cells that load it in the loop, at the bank codes, force taps
+and pump limits that set its rows, in both modes.
 
+Every frequency is read in a fresh transient at one bank code and one fixed vctrl: a kick starts the
+tank, and four whole cycles of tank_p - tank_n are timed from READ ns on (READ_LONG for the two ends that
+set the tuning rows). A small-signal run per mode finds the tank resonance of every code at both vctrl
+limits and the start-up gain. Its overlap of each adjacent pair ranks the pairs. The transient measures
+the least screened pair and both end pairs, then every pair that the screened overlap plus its offset from
+the transient, interpolated along the band, puts within MARGIN points of the least measured overlap. Kvco
+is the central difference of fresh readings at +-0.1 V around each force tap.
+
+Where it can be wrong:
+- Bias nodes with long time constants (the m64 tail-leg gate, the varactor gates and the bank switch
+  nodes) still drift at READ, so the ends read there sit 40 to 700 ppm under their settled values. The
+  drift is nearly the same at adjacent codes, so the overlap reads about a point low. The tuning ends
+  read at READ_LONG are within about 100 ppm.
+- A pair whose transient-to-screen offset departs from the trend of its neighbours by more than MARGIN
+  would not be measured. `--curves` measures every code and every pair, for the tuning plot and as a check.
+- The amplitude still rings slightly at READ, which scatters single readings by some tens of ppm.
+"""
+
+import argparse
 import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
@@ -21,11 +43,15 @@ KVCO_DELTA = 0.1
 # four at once on a hand run, one under sign-off
 JOBS = sim.workers(4)
 
-# run timing (ns): start-up with a kick, then each vctrl level settles and is timed over whole cycles
-START = 2.0
-SETTLE = 0.6
+# fresh runs (ns): kick at the start, then whole cycles timed from the read time
+READ = 3.2
+READ_LONG = 10.0
 CYCLES = 4
-KVCO_CYCLES = 6
+
+# pair search: first the least screened pair and both ends of the band, then rounds of at most PAIRS
+MARGIN = 5.0
+PAIRS = 4
+ROUNDS = 8
 
 CELLS = "mlc_vco mlc_inj mlc_qdiv mlc_cml2cmos mlc_driver"
 
@@ -78,43 +104,47 @@ xvco tank_p tank_n tap_p tap_n vctrl band4 band3 band2 band1 band0 tap_on ibias 
 {LOADS}"""
 
 
-def level_time(mode, cycles):
-    return SETTLE + (cycles + 1.5) / MODES[mode]["slowest"] * 1e9
+def label(volts):
+    return f"freq_{round(volts * 1000):04d}"
 
 
-def sweep_deck(mode, code, voltages, cycles):
-    """One transient: start-up, then vctrl stepped through the voltages, each timed over whole cycles."""
-    span = level_time(mode, cycles)
-    points = [(0.0, voltages[0])]
-    for index, volts in enumerate(voltages[1:], 1):
-        edge = START + index * span
-        points += [(edge - 0.01, voltages[index - 1]), (edge, volts)]
-    pwl = " ".join(f"{time:.2f}n {volts}" for time, volts in points)
-    stop = START + len(voltages) * span
-    timing = "\n".join(
-        f"meas tran start{index} when dv=0 rise=1 td={START + index * span + SETTLE:.3f}n\n"
-        f"meas tran end{index} when dv=0 rise={cycles + 1} td={START + index * span + SETTLE:.3f}n\n"
-        f"let freq = {cycles}/(end{index}-start{index})\n"
-        f"echo \"freq{index} = $&freq\"\n"
-        f"let late = end{index} - {(START + (index + 1) * span) * 1e-9:.6g}\n"
-        f"echo \"late{index} = $&late\""
-        for index in range(len(voltages)))
-    return f"""tank sweep m{mode} code {code}
-{core(mode, code, f"vc vctrl 0 pwl({pwl})")}
+def points_deck(mode, code, voltages, read):
+    """One fresh transient a vctrl level, all at one code: kick, then whole cycles timed from the read time."""
+    stop = read + (CYCLES + 1.5) / MODES[mode]["slowest"] * 1e9
+    # reset before every run: the operating point would otherwise start from the last run's end
+    # and can settle in another state of the loads (6.54 instead of 6.87 GHz seen at m64 code 0)
+    runs = "\n".join(
+        f"reset\nalter vc dc = {volts}\n"
+        f"tran {MODES[mode]['step']} {stop:.3f}n\n"
+        f"let dv = v(tank_p)-v(tank_n)\n"
+        f"meas tran start when dv=0 rise=1 td={read}n\n"
+        f"meas tran end when dv=0 rise={CYCLES + 1} td={read}n\n"
+        f"let {label(volts)} = {CYCLES}/(end-start)\n"
+        f"print {label(volts)}\n"
+        f"destroy all"
+        for volts in voltages)
+    return f"""tank points m{mode} code {code}
+{core(mode, code, f"vc vctrl 0 {voltages[0]}")}
 ikick tank_n tank_p pulse(0 4m 10p 10p 10p 100p)
-.tran {MODES[mode]["step"]} {stop:.3f}n
+.save v(tank_p) v(tank_n)
 .control
-run
-let dv = v(tank_p)-v(tank_n)
-{timing}
+{runs}
 .endc
 .end
 """
 
 
 def startup_deck(mode):
-    """Operating point and differential tank admittance at every code; gain = (gm/2) / (G_tank + gm/2)."""
+    """Start-up gain = (gm/2) / (G_tank + gm/2) at mid vctrl, and the resonance at both vctrl limits, every code."""
     vdd = sim.corner()["vdd"]
+    span = f"{0.8 * MODES[mode]['target']:.4g} {1.25 * MODES[mode]['target']:.4g}"
+    screen = "".join(
+        f"  alter vc dc = {volts}\n"
+        f"  ac lin 201 {span}\n"
+        f"  let yim = imag(1/(v(tank_p)-v(tank_n)))\n"
+        f"  meas ac fres when yim=0\n"
+        f"  echo \"screen{end}$&code = $&fres\"\n"
+        for end, volts in zip(("low", "high"), LIMITS))
     return f"""tank start-up m{mode}
 {core(mode, 0, f"vc vctrl 0 {0.5 * vdd}")}
 iap 0 tank_p dc 0 ac 1
@@ -137,10 +167,11 @@ while code < 32
   alter vband3 dc = $&level
   let level = {vdd}*floor(code/16)
   alter vband4 dc = $&level
+  alter vc dc = {0.5 * vdd}
   op
   let gm = @n.xvco.xm1.nsg13_lv_nmos[gm]
   set gmpair = "$&gm"
-  ac lin 601 {0.8 * MODES[mode]["target"]:.4g} {1.25 * MODES[mode]["target"]:.4g}
+  ac lin 601 {span}
   let ydiff = 1/(v(tank_p)-v(tank_n))
   let yim = imag(ydiff)
   let yre = real(ydiff)
@@ -148,8 +179,7 @@ while code < 32
   meas ac gres find yre when yim=0
   let gain = $gmpair/(2*(gres + $gmpair/2))
   echo "gain$&code = $&gain"
-  echo "fres$&code = $&fres"
-  let code = code + 1
+{screen}  let code = code + 1
 end
 .endc
 .end
@@ -167,72 +197,141 @@ def simulate(job):
     values, log = sim.run(deck, folder() / name, name)
     if missed := sim.failed_measures(log):
         raise sim.SimError(f"{name}: measures found nothing: {', '.join(missed)}")
-    if overrun := [key for key, value in values.items() if key.startswith("late") and value > 0]:
-        raise sim.SimError(f"{name}: timing window ran into the next vctrl level: {', '.join(overrun)}")
     return name, values
 
 
-def evaluate(results, points):
-    figures = {}
-    for mode, setup in MODES.items():
-        target = setup["target"]
-        sweeps = {code: results[f"sweep{mode}_code{code:02d}"] for code in CODES}
-        low = {code: sweeps[code]["freq0"] for code in CODES}
-        high = {code: sweeps[code][f"freq{len(points) - 1}"] for code in CODES}
-        for code in CODES:
-            figures[f"reach{mode}_code{code:02d}_low_ghz"] = low[code] / 1e9
-            figures[f"reach{mode}_code{code:02d}_high_ghz"] = high[code] / 1e9
-        figures[f"tune{mode}_below_pct"] = 100 * (target - min(low.values())) / target
-        figures[f"tune{mode}_above_pct"] = 100 * (max(high.values()) - target) / target
+class Readings:
+    """Fresh-run frequencies by (mode, code, vctrl, read time), run in batches on one pool."""
 
-        # a higher code adds capacitance, so code + 1 must reach up into code's range
-        overlaps, reaches = [], []
-        for code in CODES[:-1]:
-            step = (low[code] + high[code] - low[code + 1] - high[code + 1]) / 2
-            overlaps.append(100 * (high[code + 1] - low[code]) / step)
-            reaches.append((high[code + 1] - low[code + 1]) / step)
-        figures[f"overlap{mode}_pct"] = min(overlaps)
-        figures[f"reach{mode}_steps_min"] = min(reaches)
+    def __init__(self, pool):
+        self.pool = pool
+        self.freq = {}
+        self.decks = set()
 
-        # Kvco at the force taps, central differences of +-0.1 V
-        slopes = []
-        for code in KVCO_CODES:
-            run = results[f"kvco{mode}_code{code:02d}"]
-            for index, tap in enumerate(TAPS):
-                slope = (run[f"freq{2 * index + 1}"] - run[f"freq{2 * index}"]) / (2 * KVCO_DELTA) / 1e6
-                figures[f"kvco{mode}_code{code:02d}_tap{int(tap * 100)}_mhz_per_v"] = slope
-                slopes.append((code, slope))
-        spreads = []
-        for code in KVCO_CODES:
-            values = [slope for owner, slope in slopes if owner == code]
-            spreads.append(100 * (max(values) - min(values)) / (sum(values) / len(values)))
-        figures[f"kvco{mode}_spread_pct"] = max(spreads)
-        secant = [(sweeps[code]["freq3"] - sweeps[code]["freq1"]) / (points[3] - points[1]) / 1e6 for code in CODES]
-        figures[f"kvco{mode}_secant_min_mhz_per_v"] = min(secant)
-        figures[f"kvco{mode}_secant_max_mhz_per_v"] = max(secant)
+    def run(self, kind, wanted):
+        groups = {}
+        for mode, code, volts, read in wanted:
+            if (mode, code, volts, read) not in self.freq:
+                groups.setdefault((mode, code, read), set()).add(volts)
+        jobs, keys = [], {}
+        for (mode, code, read), voltages in sorted(groups.items()):
+            name = f"{kind}{mode}_code{code:02d}"
+            while name in self.decks:
+                name += "x"
+            self.decks.add(name)
+            jobs.append((name, points_deck(mode, code, sorted(voltages), read)))
+            keys[name] = (mode, code, read)
+        for name, values in self.pool.map(simulate, jobs):
+            mode, code, read = keys[name]
+            for key, value in values.items():
+                if key.startswith("freq_"):
+                    self.freq[mode, code, int(key[5:]) / 1000, read] = value
 
-        startup = results[f"startup{mode}"]
-        figures[f"startup{mode}_gain"] = min(startup[f"gain{code}"] for code in CODES)
-        if setup["tap_on"]:
-            figures["tapsw_vgs_minus_vth_v"] = startup["tapsw_vgt"]
-            figures["tapsw_ron_ohm"] = startup["tapsw_ron"]
-    return figures
+    def __call__(self, mode, code, volts, read=READ):
+        return self.freq[mode, code, round(volts, 3), read]
+
+
+def overlap(low, high, code):
+    """Overlap of code + 1 into code as a share of the step, and the reach of code + 1 in steps."""
+    step = (low[code] + high[code] - low[code + 1] - high[code + 1]) / 2
+    return 100 * (high[code + 1] - low[code]) / step, (high[code + 1] - low[code + 1]) / step
+
+
+def search_pairs(readings, mode, screened, first):
+    """Measure pairs until no unmeasured pair can come within MARGIN of the least measured overlap."""
+    low_volts, high_volts = LIMITS
+    measured = {}
+    todo = set(first)
+    for _ in range(ROUNDS):
+        readings.run("pairs", {(mode, code, volts, READ) for pair in todo for code in (pair, pair + 1)
+                               for volts in LIMITS})
+        for pair in todo:
+            low = {code: readings(mode, code, low_volts) for code in (pair, pair + 1)}
+            high = {code: readings(mode, code, high_volts) for code in (pair, pair + 1)}
+            measured[pair] = overlap(low, high, pair)
+        least = min(value for value, _ in measured.values())
+        codes = sorted(measured)
+        offsets = [measured[pair][0] - screened[pair] for pair in codes]
+        bound = {pair: screened[pair] + np.interp(pair, codes, offsets)
+                 for pair in CODES[:-1] if pair not in measured}
+        todo = sorted((pair for pair in bound if bound[pair] < least + MARGIN), key=bound.get)[:PAIRS]
+        if not todo:
+            break
+    return measured
 
 
 def main():
-    points = LIMITS[:1] + tuple(round(tap * sim.corner()["vdd"], 4) for tap in TAPS) + LIMITS[1:]
-    kvco_points = tuple(round(tap * sim.corner()["vdd"] + sign * KVCO_DELTA, 4) for tap in TAPS for sign in (-1, 1))
-    jobs = [(f"startup{mode}", startup_deck(mode)) for mode in MODES]
-    jobs += [(f"kvco{mode}_code{code:02d}", sweep_deck(mode, code, kvco_points, KVCO_CYCLES))
-             for mode in MODES for code in KVCO_CODES]
-    jobs += [(f"sweep{mode}_code{code:02d}", sweep_deck(mode, code, points, CYCLES)) for mode in MODES for code in CODES]
+    parser = argparse.ArgumentParser(description="tank bench")
+    parser.add_argument("--curves", action="store_true",
+                        help="every code at every sweep level and every pair, for doc/plots/tuning.py")
+    args = parser.parse_args()
+    vdd = sim.corner()["vdd"]
+    points = LIMITS[:1] + tuple(round(tap * vdd, 3) for tap in TAPS) + LIMITS[1:]
+    kvco_points = [round(tap * vdd + sign * KVCO_DELTA, 3) for tap in TAPS for sign in (-1, 1)]
+    figures = {}
     try:
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            results = dict(pool.map(simulate, jobs))
+            readings = Readings(pool)
+
+            # screen and Kvco
+            startup = dict(pool.map(simulate, [(f"startup{mode}", startup_deck(mode)) for mode in MODES]))
+            readings.run("kvco", {(mode, code, volts, READ) for mode in MODES for code in KVCO_CODES
+                                  for volts in kvco_points})
+            if args.curves:
+                readings.run("curves", {(mode, code, volts, READ) for mode in MODES for code in CODES
+                                        for volts in points})
+
+            for mode, setup in MODES.items():
+                target = setup["target"]
+                run = startup[f"startup{mode}"]
+                screen_low = {code: run[f"screenlow{code}"] for code in CODES}
+                screen_high = {code: run[f"screenhigh{code}"] for code in CODES}
+                screened = {pair: overlap(screen_low, screen_high, pair)[0] for pair in CODES[:-1]}
+
+                # tuning ends, read late
+                bottom = min(CODES, key=screen_low.get)
+                top = max(CODES, key=screen_high.get)
+                readings.run("ends", {(mode, bottom, LIMITS[0], READ_LONG), (mode, top, LIMITS[1], READ_LONG)})
+                figures[f"tune{mode}_below_pct"] = 100 * (target - readings(mode, bottom, LIMITS[0], READ_LONG)) / target
+                figures[f"tune{mode}_above_pct"] = 100 * (readings(mode, top, LIMITS[1], READ_LONG) - target) / target
+
+                # overlap at the pairs the screen points to
+                first = CODES[:-1] if args.curves else {min(screened, key=screened.get), 0, CODES[-2]}
+                measured = search_pairs(readings, mode, screened, first)
+                least = min(measured, key=lambda pair: measured[pair][0])
+                figures[f"overlap{mode}_pct"] = measured[least][0]
+                figures[f"overlap{mode}_code"] = least
+                figures[f"overlap{mode}_pairs"] = len(measured)
+                figures[f"overlap{mode}_screen_pct"] = screened[least]
+                figures[f"reach{mode}_steps_min"] = min(reach for _, reach in measured.values())
+                for code in sorted({code for pair in measured for code in (pair, pair + 1)}):
+                    figures[f"reach{mode}_code{code:02d}_low_ghz"] = readings(mode, code, LIMITS[0]) / 1e9
+                    figures[f"reach{mode}_code{code:02d}_high_ghz"] = readings(mode, code, LIMITS[1]) / 1e9
+
+                # Kvco at the force taps, central differences of +-0.1 V
+                spreads = []
+                for code in KVCO_CODES:
+                    slopes = []
+                    for tap in TAPS:
+                        center = tap * vdd
+                        slope = (readings(mode, code, round(center + KVCO_DELTA, 3))
+                                 - readings(mode, code, round(center - KVCO_DELTA, 3))) / (2 * KVCO_DELTA) / 1e6
+                        figures[f"kvco{mode}_code{code:02d}_tap{int(tap * 100)}_mhz_per_v"] = slope
+                        slopes.append(slope)
+                    spreads.append(100 * (max(slopes) - min(slopes)) / (sum(slopes) / len(slopes)))
+                figures[f"kvco{mode}_spread_pct"] = max(spreads)
+                if args.curves:
+                    secant = [(readings(mode, code, points[3]) - readings(mode, code, points[1]))
+                              / (points[3] - points[1]) / 1e6 for code in CODES]
+                    figures[f"kvco{mode}_secant_min_mhz_per_v"] = min(secant)
+                    figures[f"kvco{mode}_secant_max_mhz_per_v"] = max(secant)
+
+                figures[f"startup{mode}_gain"] = min(run[f"gain{code}"] for code in CODES)
+                if setup["tap_on"]:
+                    figures["tapsw_vgs_minus_vth_v"] = run["tapsw_vgt"]
+                    figures["tapsw_ron_ohm"] = run["tapsw_ron"]
     except sim.SimError as error:
         sys.exit(f"tank: {error}")
-    try:
-        figures = evaluate(results, points)
     except KeyError as error:
         sys.exit(f"tank: a run printed no {error}")
 
@@ -241,7 +340,7 @@ def main():
     # processor minutes by kind of run, summed over the codes
     kinds = {}
     for name, minutes in sim.cpu_by_group(folder()).items():
-        kind = re.sub(r"_code\d+$", "", name)
+        kind = re.sub(r"_code\d+x*$", "", name)
         kinds[kind] = kinds.get(kind, 0.0) + minutes
     for kind, minutes in sorted(kinds.items()):
         print(f"cpu_{kind}_min = {minutes:.4g}")

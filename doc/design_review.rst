@@ -39,7 +39,7 @@ First review
      - high
      - Neighbour comparison over 1024 cycles after the search; varactor reach of at least two steps
        at slow_hot; cal_fail from the reach and the force-tap window.
-     - tank bench prints the reach of every code. Later: logic bench case 0.9 of a step above a code.
+     - tank bench prints the reach of every code it measures, and of every code with --curves (make curves). Later: logic bench case 0.9 of a step above a code.
    * - R4
      - A 6-bit delay of 4 ps a step spans less than the 5.0 GHz period at fast_cold, and a step is
        over 5 ps at slow_hot.

@@ -20,13 +20,13 @@ def read(path):
             reach[mode].setdefault(int(code), {})[end] = float(value)
     for mode, codes in reach.items():
         if len(codes) != 32 or any(len(ends) != 2 for ends in codes.values()):
-            raise SystemExit(f"tuning: {path} lacks the reach of some {mode} codes")
+            raise SystemExit(f"tuning: {path} lacks the reach of some {mode} codes (run benches/tank.py --curves)")
     return reach
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figures", help="output of benches/tank.py")
+    parser.add_argument("figures", help="output of benches/tank.py --curves")
     parser.add_argument("--out", default="doc/plots/tuning_typical.png")
     parser.add_argument("--title", default="tank bench, typical, schematic")
     args = parser.parse_args()

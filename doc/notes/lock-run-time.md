@@ -75,6 +75,45 @@ The gain is 6 to 7 % on the means, with a scatter of the same size, and the devi
 
 At 3.125 ps none does. At a longer step the stiff nodes are the inner nodes of cap_cmim. The kit's capacitor is 55 mOhm in series with the MIM capacitance, a time constant from 5 fs to 1 ps for the 0.1 to 20 pF in our cells, far below the step, and the trapezoidal rule does not damp such a mode. After any sharp change the capacitor current alternates in sign from one point to the next, and the step collapses. Both failures above show it, at the bias's own capacitors on vdd_bias (xcpg, xcpv, each from a mirror gate straight onto the ideal supply) and at the coupling capacitor of the varactor. The same failure stopped the m64 deck at 4 ps on the bias supply (loop-presets.md). The node sits inside the kit device, so no cell change removes it, and the cells were left alone. What would mend it is damping in the integration, either Gear (which damps the tank as well, and would flatter the lock) or a trapezoidal rule with a little damping, which was not tried. The PWL corners add about 2.5 points a nanosecond, under 1 %, and are not worth mending.
 
+### A 4 ps step in m50 with a damped trapezoidal rule
+
+The stop at fast_cold above comes from the undamped trapezoidal rule at the kit capacitor's inner node,
+so the same deck was run with ngspice's `xmu` option, which moves the trapezoidal rule a little towards
+backward Euler (runs xmu49_m50_fast_cold_4p and xmu45_m50_fast_cold_4p in /work/runs/rate, script
+xmu.py). Both ran to 66 ns at fast_cold at 4 ps, with 252 points and 3.47 iterations a nanosecond-point
+against 322 and 3.31 at 3.125 ps, about 18 % less work.
+
+The step is not free, though. Free runs of the whole loop at typical with no reference (band 13,
+vctrl 0.642 V, read from 14 to 24 ns; runs free_*_m50, script xmu_free.py) gave:
+
+| integration | frequency (GHz) | against 3.125 ps | tank amplitude (mV) |
+|---|---|---|---|
+| trap, 3.125 ps | 5.000055 | | 1001.8 |
+| trap, 4 ps, xmu 0.49 | 4.998696 | -272 ppm | 990.9 |
+| trap, 4 ps | 4.996755 | -660 ppm | 1004.7 |
+
+The trapezoidal rule runs an oscillator slow by about (omega h)^2 / 12, 800 ppm at 3.125 ps and 1300 ppm
+at 4 ps in m50, and the damping moves it back part of the way while taking 1 % off the amplitude. The
+lock range in m50 is about 1100 ppm of the oscillator (beta 0.23 at 156.25 MHz), and the presets, the
+transfer curve and the noise runs all run at 3.125 ps. A lock run at 4 ps would therefore start several
+hundred ppm away from the frequency its presets were found for. It would only hold if every m50 deck
+moved to the same step and option together, which would save about 18 % of the m50 runs' time. That was
+not done here; the step stays 3.125 ps in both modes.
+
+### Looser Newton tolerances
+
+The m64 deck at typical, with the reference from the free run's second fdiv edge, was timed from 12 to
+42 ns beside an unchanged copy (script tol.py in /work/runs/rate, runs tol_*_m64):
+
+| options | rate (s/ns) | iterations a point | tank crossings at the end against the unchanged deck |
+|---|---|---|---|
+| unchanged | 3.40 | 3.23 | |
+| abstol 1e-10, vntol 1e-5 | 3.39 | 3.16 | +0.003 ps |
+| unchanged (second pair) | 3.66 | 3.23 | |
+| reltol 2e-3 | 3.46 | 3.18 | +0.008 ps |
+
+Neither cut the iterations by more than 2 %, so the tolerances stay at ngspice's defaults.
+
 ## What is left
 
 The lock run is set by the device count of the pump and the detectors at a step the oscillator needs. The arbiter (mlc_bbpd) and the lock detector are 124 of the 594 PSP devices, and the lock figures read neither of their outputs. They only load ref_buf and fdiv and draw from vdd_pump. A lock deck with a stand-in for their input gates would save about a fifth of the time. That is a change of `loop.deck` and of the vdd_pump power figure, and it was not made here.

@@ -140,3 +140,160 @@ degrees. bandwidth64 is the row the fault is aimed at.
 The arbiter and the pump are now two thirds of the time, and both are held by a fixed time step that
 their resolution needs (5 ps and 3 ps). The arbiter would need about three transients a sample, the
 pump a third of its copies or cycles. Neither was found without moving a figure.
+
+## Split into model and timing benches
+
+The bench has been split by what its rows need. `benches/model_rows.py` (bench `model`) keeps the
+tracking-loop, cold-start and noise rows, and `benches/timing_rows.py` takes the pump offset, gain and
+mismatch rows, the arbiter under mismatch, the largest delay step and the timing budget. Each bench
+finds its own presets. Both take `--dir` for the run folder, and both print `sim.print_cpu` by group.
+The timing bench is run as `python3 benches/timing_rows.py`. The planted pump fault still goes with
+`model`, so the sign-off pays `model` twice and `timing` once.
+
+The figures below are from the schematic at typical, two ngspice at a time, on a copy of the tree in
+`/work/runs/h_model/tree`. The copy also held the cheaper transfer and delay sweep of
+`benches/injection.py` and the presets then in progress, so beta and the transfer time moved for
+reasons outside this note. The runs before are those of `/work/runs/model/lean/typical`, made with the
+same pump, arbiter and noise code. The minutes before are those of the last sign-off run.
+
+| group | before (min) | after (min) | bench after |
+| --- | --- | --- | --- |
+| arbiter, 20 samples | 9.4 | 4.52 | timing |
+| delay line | 1.1 | 0.04 (model), 0.70 (timing) | both |
+| presets, m64 / m50 | 2.5 / 2.3 | 2.11 / 2.03 (model), 2.42 / 2.36 (timing) | both |
+| pump, m64 / m50 | 3.4 / 3.8 | 0.44 / 0.54 (model), 2.91 / 3.40 (timing) | both |
+| transfer, m64 / m50 | 2.4 / 2.0 | 1.20 / 1.21 | model |
+| noise, m64 / m50 | 2.0 / 2.0 | 0.93 / 0.88 | model |
+| total | 30.6 | 9.38 (model), 16.31 (timing) | |
+
+The runs are `/work/runs/h_model/after/model_typical` and `/work/runs/h_model/after2/timing_typical`
+(one ngspice at a time, beside the model bench at slow_hot). At slow_hot the model bench took 9.94
+minutes (`/work/runs/h_model/after2/model_slow_hot`). The model bench meets its 10 minutes. The timing bench misses its 12 minutes by 4, because its presets
+and its nine-lag pump alone take 11.1 minutes. With the fault the sign-off now pays about 35 minutes a
+corner for the two benches, against 61 before.
+
+### Model bench
+
+**Pump.** The bandwidth needs only the mean gain at -5 and +5 ps, and that mean is
+(Q(+5) - Q(-5)) / (10 ps I), in which Q(0) drops out. `pump.small_signal` runs a deck of those two
+lags for three cycles beside the held currents. The settling of a cycle is common to every lag, so it
+drops out of the difference. In the runs before, the third cycle gave Q(+5) - Q(-5) within 0.07 % of
+the fourth (m64). The second cycle was 0.27 % short (m64) and 0.08 % long (m50), so three cycles it
+is. The gain ratio went from 1.03541 to 1.03578 (m64) and from 1.05633 to 1.05679 (m50). A deck with
+two pumps instead of five moves the same charges by about 0.1 %, because the other sources' edges
+change the time points, so this is within the run's own error.
+
+**Delay.** The transfer needs only the delay of code 64, not the sweep of 128 codes. A deck of the
+sweep's circuit held at code 64 gives it from the third edge at the sweep's period, 550.65 ps against
+550.69 ps from the sweep (`inj_delay_ps`).
+
+**Noise.** Three cuts were made in `benches/noise.py`, and the model bench passes `double=False`.
+
+| cut | m64 | m50 |
+| --- | --- | --- |
+| no kick run at twice the charge (linearity only) | no figure moves | no figure moves |
+| receiver gain by one AC point a level, noise at the threshold only | no figure moves | no figure moves |
+| ISF kicks 6 cycles apart instead of 8 | gamma -0.05 %, jitter +0.03 % | gamma +1.4 %, jitter +0.36 % |
+| 64 steps a cycle instead of 100 | gamma +0.17 %, jitter +0.07 % | gamma +2.0 %, jitter +0.59 % |
+| both | gamma +0.11 %, jitter +0.12 % | gamma +2.0 % |
+
+The single cuts were run at the presets of the run before (`/work/runs/h_model/exp/noise_*`). The
+receiver's gain at the foot of the noise sweep is the ratio of its output to its input noise there,
+so the same level is chosen. At 64 steps the free-running frequency reads 450 ppm (m64) and 570 ppm
+(m50) low, the same in every run of a mode, so pushing moved by 0.07 % and 0.22 % only. The kick
+spacing alone moved gamma by 0.5 % when it went from 12 to 8 cycles, and by 1.4 % at m50 from 8 to 6,
+so the ISF carries an error of that order from the method, and the jitter rows moved by less. The
+free-running jitter, which no row uses, moved more (m50 1.32 to 2.08 ps), because it rests on the
+ISF's DC term.
+
+| figure, typical | before | after |
+| --- | --- | --- |
+| bw64 / bw50 | 0.8545 / 1.0670 MHz | 0.8548 / 1.0674 MHz |
+| pm64 / pm50 | 62.35 / 62.72 deg | 62.35 / 62.72 deg |
+| cold64 / cold50 | 154.3 / 171.3 us | 154.3 / 171.3 us |
+| beta64 / beta50 | 0.18215 / 0.22970 | 0.18272 / 0.22976 |
+| jitter64 / jitter50 | 0.10139 / 0.10848 ps | 0.10148 / 0.10909 ps |
+| supply_jitter64 / 50 | 5.791 / 5.350 ps | 5.779 / 5.360 ps |
+
+Beta moved with the transfer runs of `benches/injection.py`, and the supply jitter with it. At the
+old beta the supply jitter moved by +0.07 % (m64) and +0.22 % (m50), with pushing.
+
+At slow_hot (`/work/runs/h_model/after2/model_slow_hot`, against `/work/runs/model/lean/slow_hot`) the
+model bench gave these figures. Beta64 went from 0.1164 to 0.1180 with the transfer runs, and the
+supply jitter64 with it. The bench was not run at fast_cold.
+
+| figure, slow_hot | before | after |
+| --- | --- | --- |
+| bw64 / bw50 | 1.1007 / 1.1067 MHz | 1.1019 / 1.1070 MHz |
+| pm64 / pm50 | 62.68 / 62.67 deg | 62.67 / 62.67 deg |
+| cold64 / cold50 | 154.3 / 171.3 us | 154.3 / 171.3 us |
+| jitter64 / jitter50 | 0.1499 / 0.1282 ps | 0.1491 / 0.1280 ps |
+| supply_jitter64 / 50 | 6.037 / 5.409 ps | 5.977 / 5.404 ps |
+
+### Timing bench
+
+**Arbiter.** Each sample still runs ten transients with the same deck and seed, so every sample keeps
+its mismatch draw. The reference now runs at 1.2 ns instead of 2 ns, the first edge comes at 0.2 ns
+instead of 0.5 ns, and the time step is at most 10 ps instead of 5 ps. Early is still read 0.8 ns
+after the decisive edge. A transient is 3.0 ns instead of 4.4 ns. On samples 1 to 6 at typical
+(`/work/runs/h_model/exp/arb`), the period alone moved the offsets by -0.01 to +0.11 ps and took 0.38
+minutes a sample against 0.52, and the 10 ps step moved them by -0.11 to +0.07 ps more and took a
+third less time. A sample's offset is the mean of two sides, each read to a 0.25 ps step, so one side
+moving by one step moves it by 0.125 ps.
+
+Two reads were tried and dropped. Read 0.4 ns after the edge, early was still on its way at typical
+(0.52 to 0.64 V against a threshold of 0.6 V). Read 0.6 ns after it, the whole timing bench ran at
+typical (`/work/runs/h_model/after/timing_typical`), but at slow_hot sample 1 was misread and the
+bench stopped, because its second side's flip lay 0.75 ps from the first
+(`/work/runs/h_model/after/timing_slow_hot`).
+
+Over all 20 samples the offsets moved by 0.082 ps rms and at most by 0.20 ps (sample 14) at typical
+(`/work/runs/h_model/after2/timing_typical`), and by 0.100 ps rms and at most 0.19 ps at slow_hot
+(`/work/runs/h_model/after2/arbiter_slow_hot`, the arbiter alone).
+
+| figure | typical before | typical after | slow_hot before | slow_hot after |
+| --- | --- | --- | --- | --- |
+| bbpd_mean_ps | -0.6767 | -0.6634 | -1.0526 | -1.0787 |
+| bbpd_sigma_ps | 0.8428 | 0.8156 | 1.0876 | 1.0942 |
+| bbpd_3sigma_ps | 3.205 | 3.110 | 4.315 | 4.361 |
+
+The sigma moved by -3.2 % and +0.6 %, against a sampling error of about 16 % for 20 samples.
+`arbiter.nominal`, which the lock bench calls, runs on the same shorter transient.
+
+**Pump.** The nine lags stay, because the gain rows need 1 to 50 ps of either sign and the zero needs
+the lags around it. Trials that stepped the lag cycle by cycle in one pump were dropped. The pump
+remembers earlier lags over many cycles, and the charges came out up to 0.065 fC (one of each lag) and
+0.045 fC (two of each) off the separate pumps, which is up to 0.5 ps of lag. Instead the lags of 20 and
+50 ps (`pump.FAR_PS`) run in a deck one cycle shorter, and their charges are moved by the last cycle's
+settling at zero lag. In the runs before, that settling was the same at every lag within 0.002 fC at
+20 ps and 0.005 fC at 50 ps, which is 0.1 % of the gain there. In the run the gains at 20 and 50 ps
+moved by -0.16 % and -0.11 % (m64), and the largest gain, at 1 ps, by +0.1 %, because its deck now
+holds other lags. A change of deck moves the charges by about 0.0001 fC, which is 0.1 % at 1 ps. The lags of 0, 1 and 5 ps keep four
+cycles, so the zero is read as before when it lies within 5 ps.
+
+| figure, typical | before | after |
+| --- | --- | --- |
+| pump_offset64 / 50 | -2.238 / -0.870 ps | -2.236 / -0.870 ps |
+| pump_gain64 min / max | 1.0085 / 1.0382 | 1.0084 / 1.0392 |
+| pump_gain50 min / max | 1.0301 / 1.0586 | 1.0300 / 1.0583 |
+| pump_mismatch64 / 50 | 0.1425 / 0.3190 % | 0.1425 / 0.3190 % |
+| dly_step_max_ps | 2.851 | 2.845 |
+| timing_budget64 / 50 | 8.294 / 6.926 ps | 8.192 / 6.826 ps |
+
+The largest delay step moved with the sweep of `benches/injection.py`, and the timing budget with it
+and the arbiter's 3 sigma.
+
+### The planted pump fault
+
+With `tests/faults/pump_bits_crossed.patch` on a copy (`/work/runs/h_model/fault_tree`, run
+`/work/runs/h_model/fault/model_typical`), `model` gave bw64 = 1.656 MHz and bw50 = 0.186 MHz, pm50 =
+34.3 degrees and no error, in 10.3 minutes. The pump's gain ratio was 1.075 at 58 units (m64) and 0.747
+at 5 units (m50).
+
+### What would reach 12 minutes for the timing bench
+
+The timing bench's presets and pump take 11.1 of its 16.3 minutes. The pump's settling takes three of
+its four cycles, and the memory that settles is the same one that spoiled the cycle-by-cycle trial.
+The arbiter could lose about a fifth more with a load deck that keeps only the input gates of the
+pulse generator, but that changes the mismatch draw of the lock detector and the arbiter, and was not
+run.

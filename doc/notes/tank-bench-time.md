@@ -134,3 +134,117 @@ of tuning and 1.1 points of overlap.
 
 The bench stays well above the 5 processor minutes a corner that the sign-off budget gives it. The
 settling after start-up and after each step sets its length, as described above.
+
+## Fresh runs at the codes that set the rows
+
+The bench no longer sweeps every code. Each frequency now comes from its own fresh transient at one
+code and one fixed vctrl, and the four timed cycles start 3.2 ns after the kick (`READ`). No vctrl or
+code step happens inside a run, so the slow settling after steps described above does not enter. What
+is left is the drift after start-up, and at READ it is nearly the same at adjacent codes. The readings
+are grouped into one deck a code, with `reset` before every `tran`.
+
+| reading | codes | read at |
+|---|---|---|
+| tuning ends, low at 0.2 V and high at 1.0 V | lowest and highest screened code (31 and 0) | 10 ns |
+| Kvco, +-0.1 V around the three taps | 0, 15 and 31 | 3.2 ns |
+| both ends of every pair measured for overlap | see below | 3.2 ns |
+
+The start-up deck now also finds the small-signal resonance of every code at 0.2 and 1.0 V. Its overlaps
+rank the pairs but do not give the large-signal figure. At typical the least pairs read 3 (m50) and
+17 (m64) points under their screened overlap, and the least large-signal pair at m64 (codes 29 and 30) is only ninth in the screen. The
+offset changes slowly along the band, though, because it comes from the varactor and switch capacitance
+under the swing. So the bench first measures the least screened pair and the two end pairs, interpolates
+the offset in code between measured pairs, and then measures every pair whose screened overlap plus the
+offset comes within 5 points (`MARGIN`) of the least measured overlap, four a round. It stops when no
+pair is left. At typical that took 7 pairs at m64 and 5 at m50, and it found the same least pairs as the
+settled runs. `benches/tank.py --curves` measures every code at the five sweep levels and every pair,
+prints the reach of every code and the secant Kvco, and is what doc/plots/tuning.py needs. It is not part
+of sign-off.
+
+### Processor time
+
+`MLC_CORNER=typical SIGNOFF_DIR=/work/runs/h_tank/before_typical python3 benches/tank.py` (before, two
+ngspice at a time) against after_typical, after_slow_hot and after_fast_cold (one ngspice a bench, two
+benches at a time). All runs are on the schematic, with models/lanes.sp md5 008c7622.
+
+| group | before, typical | after, typical | after, slow_hot |
+|---|---|---|---|
+| sweeps (all codes, 5 levels) | 12.05 | | |
+| tuning ends | | 0.51 | 0.56 |
+| pairs | | 1.70 | 2.41 |
+| Kvco | 1.85 | 2.05 | 1.93 |
+| start-up and screen | 0.58 | 1.04 | 0.64 |
+| whole bench | 14.48 | 5.30 | 5.54 |
+
+The machine was shared with other work during these runs, so the minutes are some 10 to 20 % above those
+of a quiet machine (the bench before was 12.3 minutes at typical in the last sign-off run).
+
+### Figures against settled runs
+
+The settled values come from fresh 12 ns runs at one code and one vctrl, read over four cycles from
+10.6 ns (/work/runs/h_tank/truth_typical). At m64 they still rise by some tens of ppm after that.
+
+| figure, typical | before | after | settled |
+|---|---|---|---|
+| tune64 below / above | 9.908 / 8.746 % | 9.876 / 8.768 % | 9.877 / 8.767 % |
+| tune50 below / above | 9.348 / 8.453 % | 9.341 / 8.469 % | 9.341 / 8.471 % |
+| overlap64, codes 29 and 30 | 141.9 % | 137.3 % | 138.4 % |
+| overlap50, codes 15 and 16 | 139.3 % | 139.4 % | 140.8 % |
+| reach, steps, m64 / m50 | 2.40 / 2.38 | 2.35 / 2.39 | 2.36 / 2.40 at the same pairs |
+| Kvco spread m64 / m50 | 19.9 / 19.5 % | 20.2 / 22.9 % | 21.4 / 22.5 % |
+| startup64 gain | 2.06 | 2.06 | |
+
+The old bench read each code's low end 2.6 ns after the start and its high end 9 ns after it, so the
+m64 overlap came out 3.5 points high. Reading both ends at the same time puts it 1.1 points low. The
+old Kvco readings followed a vctrl step by 0.6 ns and were up to 8 % low at the first m50 tap (95.2
+against 103.9 MHz/V at code 0). The fresh readings are within 2 % of the settled slopes at every tap,
+and mostly 0.3 to 1.5 % low.
+
+| Kvco, typical (MHz/V), taps 0.3 / 0.6 / 0.9 V | before | after | settled |
+|---|---|---|---|
+| m64 code 0 | 140.3 / 157.0 / 128.7 | 136.2 / 155.0 / 126.9 | 137.9 / 156.7 / 126.7 |
+| m64 code 15 | 108.6 / 117.1 / 111.5 | 105.9 / 119.0 / 108.7 | 106.8 / 118.9 / 110.3 |
+| m64 code 31 | 80.9 / 85.4 / 97.9 | 79.9 / 86.6 / 95.8 | 80.2 / 87.7 / 97.7 |
+| m50 code 0 | 95.2 / 109.7 / 95.5 | 102.6 / 111.1 / 94.3 | 103.9 / 111.7 / 94.9 |
+| m50 code 15 | 72.9 / 87.6 / 72.4 | 77.9 / 88.5 / 71.0 | 78.7 / 88.9 / 71.6 |
+| m50 code 31 | 61.6 / 73.2 / 60.7 | 65.1 / 75.3 / 60.0 | 65.6 / 75.5 / 60.4 |
+
+At slow_hot (after_slow_hot against /work/runs/h_tank/truth_slow_hot) the search measured 7 pairs at
+m64 and 6 at m50 and found codes 29 and 30 (m64) and 15 and 16 (m50) least, at 113.0 and 117.5 % against
+settled 113.6 and 118.6 %. The last sign-off run read 112.0 and 118.2 % there, at pairs it did not
+print. The tuning rows came to 13.44 / 6.13 % (m64) and 12.18 / 6.11 % (m50), and startup64 to 1.51,
+as before.
+
+At fast_cold (after_fast_cold, 5.75 minutes) the least pairs were 15 and 16 in both modes, at 158.9 %
+(m64) and 160.4 % (m50), against 169.0 and 160.0 % in the last sign-off run. The tuning rows came to
+6.53 / 11.14 % and 6.48 / 10.73 %. No settled runs were made at fast_cold, so the 10-point move of
+overlap64 there is not yet checked.
+
+### What was tried on the way
+
+- A bank model, 1/f² linear in the five bits, fitted to the old figures of all 32 codes, missed by up
+  to 600 ppm (m64) and 800 ppm (m50). With the ten pairwise bit products it came to 20 and 290 ppm, but
+  it then needs 16 codes, so we dropped it.
+- The small-signal overlap alone picks the wrong pair at m64 (see above). It is kept for ranking only.
+- Several `tran` runs in one deck without `reset` gave 6.54 GHz at m64 code 0 and 0.4 V instead of
+  6.87 GHz. The second operating point starts from the end of the first run and settles in another state.
+  `reset` before every run gives the same figure as a deck of its own, to 1 ppm.
+- A read time of 2.6 ns cost 4.83 minutes (/work/runs/h_tank/after1_typical) but put overlap50 at
+  139.26 %, a shade further from the settled 140.78 % than the old bench. At 3.2 ns it is 139.44 %.
+- Reading earlier than about 2.5 ns is not possible. The amplitude still rings after the kick, and the
+  frequency over two cycles wobbles by 150 to 300 ppm up to then.
+
+### Where it can be wrong
+
+A pair whose large-signal offset from the screen departs from the trend of its measured neighbours by
+more than 5 points would be missed. `--curves` measures all pairs and is the check. The ends read at
+3.2 ns sit 40 to 700 ppm under their settled values, nearly the same at adjacent codes, so the overlap
+reads about a point low. The secant Kvco over all codes is printed only with `--curves`.
+
+### Fast_cold check of the m64 overlap
+
+The new bench read overlap64 158.9 % at fast_cold (pair 15 and 16), against 169.0 % in the last
+sign-off run of the old bench. Fresh runs of 12 ns at one code and one vctrl, read at 11 ns (the same
+script as the settled table, folder /work/runs/h_tank/truth_fast_cold), give 160.8 % for codes 15 and
+16 and 166.2 % for codes 29 and 30. The new bench is therefore 1.9 points under the settled figure of
+its least pair, as at typical, and the old bench read about 8 points high at this corner.
