@@ -70,12 +70,12 @@ plots: build/curves_typical.txt
 build/curves_typical.txt:
 	$(MAKE) curves CORNER=typical
 
-# Half as many benches at once as cores, each with two ngspice runs of its own, so the runs at once
-# stay at the core count and a long bench's chain runs two wide.
+# As many benches at once as cores, each with one ngspice run at a time, so the runs at once stay at
+# the core count through the long single transients too (two ngspice a bench at half as many benches
+# left half the cores idle while the lock transients ran).
 CORES := $(shell nproc)
-BENCHES := $(shell echo $$(( $(CORES) / 2 > 1 ? $(CORES) / 2 : 1 )))
 signoff: $(PACKAGES)
-	MLC_WORKERS=2 signoff run -j $(BENCHES) signoff/mainlane_clock.toml
+	MLC_WORKERS=1 signoff run -j $(CORES) signoff/mainlane_clock.toml
 
 clean:
 	rm -rf build

@@ -206,12 +206,15 @@ fed by that run's block benches.
        The same code went red on another machine of this kind after 101 minutes, with the model and
        logic benches starved past their time-outs. Sign-off now runs the specification's two runs
        everywhere but m64 at typical (a settling run with behavioural oscillator and dividers, and 30
-       cycles on transistors started in lock), runs half as many benches as cores with two ngspice
-       runs in each and none at low priority, and the lock and model benches find their presets
-       from the loaded oscillator instead of whole-loop searches. ``make locks`` runs the
-       whole-transistor run at every mode and corner.
+       cycles on transistors started in lock), runs as many benches as cores with one ngspice run
+       in each and none at low priority, and the lock and model benches find their presets from
+       the loaded oscillator instead of whole-loop searches. The model bench is split into the
+       specification's rows and the project's timing rows, so that the planted pump fault reruns
+       only the first. ``make locks`` runs the whole-transistor run at every mode and corner. The
+       sign-off run of commit a08a694 took 270 processor minutes in its benches against the 200
+       aimed at.
      - CI stage times and core-minutes; ``doc/lock-runs.rst``; ``doc/notes/lock-run-time.md``;
-       ``doc/notes/settling-run.md``; open rows ``lock_run_time``, ``signoff_core_minutes`` and ``fault_circuit_model``.
+       ``doc/notes/settling-run.md``; open rows ``lock_run_time`` and ``signoff_core_minutes``.
    * - L3
      - At ss, 1.14 V, -40 C with wcs passives the whole loop had no operating point.
      - high

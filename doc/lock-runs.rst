@@ -231,7 +231,11 @@ run's first 20 cycles, and "corrected" the share of the 90 degree step removed a
      - 24.4
      - 26.4
 
-Misses are in bold. Every transistor run counted 32 tank cycles in every fdiv period. m64 at slow_hot
+Misses are in bold. The sign-off run of commit a08a694 (``.ci/run`` on a clean clone with an empty
+HOME, 8 cores, run folders under ``build/signoff/mainlane_clock/spec``), with the cheaper pump and
+final free run of ``doc/notes/lock-bench-time.md``, gave every figure above to the digits shown, but
+for the step model at m64 typical (6.3 %) and m50 fast_cold (1.9 %); its processor minutes were 37.7,
+22.6, 22.1, 25.3, 23.7 and 25.1 in the order of the columns. Every transistor run counted 32 tank cycles in every fdiv period. m64 at slow_hot
 misses lock and hold in the settling run as in the whole-transistor run. m50 at slow_hot misses lock in
 the settling run only (24 cycles on whole transistors), so the row lock50 stands in
 ``signoff/pending`` with both figures.
@@ -290,3 +294,73 @@ m50 was 13 % faster at typical but stopped at fast_cold, and the lane load with 
 12 of the 594 transistors out for about 5 %. The m64 typical run of the sign-off took 25.9 processor
 minutes for 440 ns, about 3.5 s per simulated ns with its settling run beside it, against 3.2 to 3.4
 s/ns in the run of c14ad85 with six transients side by side. The 2 s/ns aimed at is not reached.
+
+After the model bench's split
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted pump-code fault (``tests/faults/pump_bits_crossed.patch``, row bandwidth64) reruns the
+bench that prints bw64_mhz at all three corners, so that bench is paid twice. The model bench was
+therefore split: ``model`` (``benches/model_rows.py``) keeps the specification's rows (bandwidth,
+margin, cold start, jitter, supply jitter) with the pump's small-signal gain from two lags, and the
+new ``timing`` bench (``benches/timing_rows.py``) takes the project's own rows (pump offset and gain
+over nine lags, the arbiter under mismatch, the delay step and the timing budget), with presets of its
+own. The tank bench reads each frequency from a fresh run at one code and one vctrl, at the tuning
+ends and at the adjacent pairs that a small-signal ranking puts near the least overlap
+(``doc/notes/tank-bench-time.md``); ``make curves`` runs every code. The lock bench runs its pump at
+three lags in one deck and a shorter final free run (``doc/notes/lock-bench-time.md``).
+
+Processor minutes from the sign-off run of commit a08a694 (``.ci/run`` on a clean clone, empty HOME,
+8 cores, ``-j 4`` with two ngspice a bench), against that of commit 15b47ba:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - 15b47ba: typical, slow_hot, fast_cold
+     - a08a694: typical, slow_hot, fast_cold
+   * - loop64
+     - 39.8, 22.3, 23.2
+     - 37.7, 22.6, 22.1
+   * - loop50
+     - 25.5, 24.4, 26.4
+     - 25.3, 23.7, 25.1
+   * - model
+     - 30.6, 29.7, 26.8 (every model and project row)
+     - 12.6, 11.4, 12.5
+   * - timing
+     - (in the model bench)
+     - 19.1, 19.4, 18.6
+   * - tank
+     - 12.3, 11.6, 12.6
+     - 6.1, 6.6, 6.7
+   * - benches of the spec stage
+     - 285
+     - 270
+   * - planted pump-code fault (model bench at three corners)
+     - not in the configuration (it would have cost about 87)
+     - 43.6 (15.1, 14.5, 14.0): bandwidth64 1.66 to 1.95 MHz, caught at every corner
+
+Within the benches at typical: loop50 spent 4.6 on presets and free runs, 4.6 on block runs (arbiter
+0.2, delay line 0.9, pump 1.4, transfer 2.1), 2.7 on the settling run and 13.4 on the transistor run;
+model 4.8 on presets, 1.1 on the pump, 4.8 on transfers and 2.0 on noise; timing 5.2 on presets, 7.1 on
+the pump over nine lags, 5.7 on the arbiter's 20 samples and 1.1 on the delay line; tank 0.6 on the
+tuning ends, 2.3 on pairs, 2.2 on Kvco and 1.0 on the start-up and ranking runs.
+
+With the fault, the ngspice runs of the sign-off took about 314 processor minutes, against 372 for the
+benches of 15b47ba with the same fault (285 and about 87); the spec stage ran 3134 s and the faults
+863 s, 4012 s in all for ``.ci/run``, whose own processor-minute print read 0.0 in that run (its
+``times`` ran in a command substitution, a subshell; fixed since, and checked on a short stage).
+
+The aim of 200 processor minutes is missed. The lock benches take 157 of the 270, and their
+transistor runs alone 73 (10.5 to 13.4 a split run, 26 for the whole run). The runs in this sign-off
+were also slower than the same runs by hand: the m50 transistor run at typical took 13.4 minutes
+(3.8 s a simulated ns) against 11.9 in the run of 15b47ba, and the model bench 12.6 against 9.4 in
+its hand run (``doc/notes/model-bench-time.md``). What would reach 200 is in
+``doc/notes/lock-bench-time.md`` and ``doc/notes/lock-run-time.md``: the transfer runs (2 to 2.5 a
+mode in each lock and model bench, a pulse train that held at typical and failed at slow_hot), the
+presets' two whole-loop free runs, and the transient itself, where a 4 ps step in m50 holds only if
+every m50 deck moves to it together.
+
+In that run the load stayed at 4 to 5 on 8 cores while the lock transients ran, because each bench
+ran one transient with its second ngspice slot idle. ``make signoff`` now runs as many benches at once
+as cores, with one ngspice run in each.

@@ -22,7 +22,7 @@ keeps the free-running frequency on 32 fref, so the injection only has to correc
 No layout is drawn yet, so every circuit figure below comes from the schematic. The model rows
 (bandwidth, margin, cold start, jitter) are model figures fed by schematic block runs at each corner,
 and the logic row comes from the logic bench in Icarus. All come from the benches of
-`signoff run signoff/mainlane_clock.toml` in `.ci/run` on a clean clone of commit 15b47ba
+`signoff run signoff/mainlane_clock.toml` in `.ci/run` on a clean clone of commit a08a694
 (`doc/lock-runs.rst`). Lock and hold come from the whole-transistor run for m64 at typical and from
 the settling run (behavioural oscillator and dividers, every other block on transistors) elsewhere.
 The spur, power and step comparison come from transistor runs started in lock, or from the
@@ -31,9 +31,9 @@ whole-transistor run for m64 at typical. Rows that miss, and figures marked "not
 
 | row | limit | typical | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|
-| tuning below / above 6.4 GHz | at least 5 % | 9.9 / 8.8 % | 13.4 / 6.1 % | 6.6 / 11.1 % | tank |
+| tuning below / above 6.4 GHz | at least 5 % | 9.9 / 8.8 % | 13.4 / 6.1 % | 6.5 / 11.1 % | tank |
 | tuning below / above 5.0 GHz | at least 5 % | 9.3 / 8.5 % | 12.2 / 6.1 % | 6.5 / 10.7 % | tank |
-| overlap of adjacent codes, m64 / m50 | at least 30 % | 143 / 140 % | 112 / 118 % | 169 / 160 % | tank |
+| overlap of adjacent codes, m64 / m50 | at least 30 % | 137 / 139 % | 113 / 118 % | 159 / 160 % | tank |
 | start-up gain gm Rp, m64 | over 1 | 2.06 | 1.51 | 2.55 | tank |
 | lock from a 90 degree step, m64 | at most 40 cycles | 13 | 53 | 17 | loop64 |
 | cycles held after lock, m64 | at least 40 | 72 | 32 | 68 | loop64 |
@@ -46,13 +46,15 @@ whole-transistor run for m64 at typical. Rows that miss, and figures marked "not
 | phase margin, m64 / m50 | at least 55 degrees | 62.3 / 62.7 | 62.7 / 62.7 | 62.7 / 62.7 | model |
 | cold start, m64 / m50 | at most 200 us | 154 / 171 us | 154 / 171 us | 154 / 171 us | model |
 | jitter, m64 / m50, estimate | at most 1.5 ps | 0.10 / 0.11 ps | 0.15 / 0.13 ps | 0.10 / 0.10 ps | model |
-| supply jitter, 10 mV at 1 MHz, m64 / m50, estimate | at most 1 ps (stretch) | 5.8 / 5.3 ps | 6.0 / 5.4 ps | 6.7 / 6.1 ps | model |
-| pump offset at the trim, m64 / m50 | within 2 ps (own row) | -2.3 / -0.9 ps | -8.0 / +4.1 ps | +4.0 / +0.9 ps | timing |
-| timing budget, m64 / m50 | at most 6 ps (own row) | 8.3 / 6.8 ps | 16.0 / 12.1 ps | 8.2 / 5.1 ps | timing |
+| supply jitter, 10 mV at 1 MHz, m64 / m50, estimate | at most 1 ps (stretch) | 5.8 / 5.4 ps | 6.0 / 5.4 ps | 6.7 / 6.1 ps | model |
+| pump offset at the trim, m64 / m50 | within 2 ps (own row) | -2.2 / -0.9 ps | -8.2 / +4.0 ps | +4.1 / +1.0 ps | timing |
+| timing budget, m64 / m50 | at most 6 ps (own row) | 8.2 / 6.8 ps | 16.2 / 12.0 ps | 8.2 / 5.1 ps | timing |
 | logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 21, 0 | | | logic |
 | quadrature error, duty | 2 degrees, 50 +- 2 % | not built | | | qdiv |
 
-Bandwidth and margin are those of the tracking loop with injection off, from the measured Kvco at the
+The tank rows come from fresh runs at one bank code and one vctrl, at the tuning ends and at the
+adjacent pairs that a small-signal ranking puts near the least overlap; `make curves` runs every
+pair (`doc/notes/tank-bench-time.md`). Bandwidth and margin are those of the tracking loop with injection off, from the measured Kvco at the
 preset and the pump's measured gain at plus and minus 5 ps of lag. Cold start is counted through the
 logic's own windows, without a Kvco retry, which no corner needed. The jitter figures are estimates
 from simulated sensitivities and device noise (`doc/notes/noise-model.md`), and the pump's noise
@@ -135,7 +137,7 @@ on transistors started in lock for the spur, the power and the step comparison. 
 CORNER=slow_hot` runs the oscillator bench at a corner, `make model` the model rows, `make timing` the
 pump, arbiter and delay-step rows, `make curves` every bank code for the tuning plot, `make logic`
 the logic bench, `make crossings` the block benches, tank bench and a free run at the crossing corners
-(outside CI), and `make signoff` the whole sign-off run, with half as many benches at once as cores
-and two ngspice runs in each. CI (`.ci/run`) installs the packages, builds the sizing tables, runs the
+(outside CI), and `make signoff` the whole sign-off run, with as many benches at once as cores
+and one ngspice run in each. CI (`.ci/run`) installs the packages, builds the sizing tables, runs the
 tests and the whole sign-off run, prints the core count, the wall time and processor minutes of each
 stage, and prints `signoff/pending`.

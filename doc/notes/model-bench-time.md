@@ -297,3 +297,13 @@ its four cycles, and the memory that settles is the same one that spoiled the cy
 The arbiter could lose about a fifth more with a load deck that keeps only the input gates of the
 pulse generator, but that changes the mismatch draw of the lock detector and the arbiter, and was not
 run.
+
+## In sign-off (commit a08a694)
+
+In `.ci/run` of commit a08a694 on a clean clone, 8 cores with four benches of two ngspice each, the
+`model` bench took 12.6 / 11.4 / 12.5 processor minutes (typical / slow_hot / fast_cold) and `timing`
+19.1 / 19.4 / 18.6, against 9.4 and 16.3 in the hand runs on a quieter machine. The transfers took 2.3
+to 2.5 a mode there, as before, because the pulse-train transfer that the hand run of `model` saw was
+dropped (it failed at slow_hot, `doc/notes/lock-bench-time.md`). The planted pump fault reran `model`
+at the three corners for 15.1, 14.5 and 14.0 minutes and moved bandwidth64 to 1.66 to 1.95 MHz at every
+corner, so the fault check passed.
