@@ -212,7 +212,7 @@ fed by that run's block benches.
        specification's rows and the project's timing rows, so that the planted pump fault reruns
        only the first. ``make locks`` runs the whole-transistor run at every mode and corner. The
        sign-off run of commit a08a694 took 270 processor minutes in its benches against the 200
-       aimed at.
+       aimed at, and 310 in ``.ci/run`` of commit f7126f9 with eight benches of one ngspice at once.
      - CI stage times and core-minutes; ``doc/lock-runs.rst``; ``doc/notes/lock-run-time.md``;
        ``doc/notes/settling-run.md``; open rows ``lock_run_time`` and ``signoff_core_minutes``.
    * - L3

@@ -363,4 +363,31 @@ every m50 deck moves to it together.
 
 In that run the load stayed at 4 to 5 on 8 cores while the lock transients ran, because each bench
 ran one transient with its second ngspice slot idle. ``make signoff`` now runs as many benches at once
-as cores, with one ngspice run in each.
+as cores, with one ngspice run in each. ``.ci/run`` of commit f7126f9 on a clean clone (empty HOME, 8
+cores, ``-j 8`` with one ngspice a bench) kept the load at about 8, gave every figure of the run of
+a08a694 to the digits printed, and took 3767 s: 2820 s for the spec stage and 923 s for the faults,
+with the pump fault caught at every corner again (bandwidth64 1.66 to 1.95 MHz). Its own print gave
+362.2 core-minutes for the whole of ``.ci/run``. The benches' processor minutes rose with the load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - f7126f9: typical, slow_hot, fast_cold
+   * - loop64
+     - 44.5, 26.2, 26.7
+   * - loop50
+     - 29.6, 28.4, 30.0
+   * - timing
+     - 20.6, 20.0, 20.1
+   * - model
+     - 13.8, 12.7, 15.1
+   * - tank
+     - 6.9, 7.3, 7.7
+   * - planted pump-code fault (model at three corners)
+     - 15.3, 14.6, 15.0
+
+That is 310 for the spec-stage benches and 45 for the fault, 12 to 18 % more than the same runs at
+four benches of two ngspice, and the spec stage was only 5 minutes shorter, because the timing bench,
+listed after the others, ran last and alone. The configuration now lists the benches longest first
+(loop64, loop50, timing, model, tank, logic).
