@@ -142,8 +142,7 @@ def block_runs(mode, presets, where, early):
         charges = {**gain["charge_fc"], far: extra["charge_fc"][far]}
         lags = sorted(charges)
         offset, beyond = pump.zero_lag(lags, [charges[lag] for lag in lags])
-        ratios = dict(gain["gain_ratio"])
-        ratios[far] = (charges[far] - charges[0]) * 1e-15 / (far * 1e-12 * gain["icp_ua"] * 1e-6)
+        ratios = pump.gain_ratios(charges, gain["icp_ua"])
         gain = dict(gain, offset_ps=offset, offset_beyond_lags=beyond, charge_fc=charges, gain_ratio=ratios,
                     gain_ratio_min=min(ratios.values()), gain_ratio_max=max(ratios.values()))
     return {"sweep": {"pulse": pulse, "buffer": float(np.median(buffer))}, "transfer": transfer, "pump": gain,

@@ -133,6 +133,13 @@ def zero_lag(lags, charges):
     return float(lag_sorted[k] - charge_sorted[k] * step), beyond
 
 
+def gain_ratios(charges_fc, icp_ua):
+    """(Q(L) - Q(0)) / (L I) at every lag L but 0, from the net charges in fC by lag in ps."""
+    zero = charges_fc[0]
+    return {lag: (charge - zero) * 1e-15 / (lag * 1e-12 * icp_ua * 1e-6)
+            for lag, charge in charges_fc.items() if lag != 0}
+
+
 def measure(code, vctrl, folder, period=5e-9, lags_ps=LAGS_PS, decks=1, far_ps=None):
     """Offset, code current, gain against lag and mismatch of the PFD and pump at one code and vctrl.
 
@@ -186,14 +193,13 @@ def measure(code, vctrl, folder, period=5e-9, lags_ps=LAGS_PS, decks=1, far_ps=N
         offset, beyond = zero_lag(lags, charges)
     except ValueError as error:
         raise sim.SimError(f"{name}: {error}") from None
-    zero = charges[zero_index]
-    ratios = [(q - zero) / (lag * current) for q, lag in zip(charges, lags) if lag != 0]
+    charge_fc = dict(zip(lags_ps, charges * 1e15))
+    ratios = gain_ratios(charge_fc, current * 1e6)
     return {"offset_ps": offset * 1e12, "offset_beyond_lags": beyond, "icp_ua": current * 1e6,
-            "gain_ratio_min": min(ratios),
-            "gain_ratio_max": max(ratios), "mismatch_pct": 200 * abs(up - down) / (up + down),
+            "gain_ratio_min": min(ratios.values()),
+            "gain_ratio_max": max(ratios.values()), "mismatch_pct": 200 * abs(up - down) / (up + down),
             "settle_fc": float(np.max(np.abs(charges - before))) * 1e15,
-            "gain_ratio": {lag: ratio for lag, ratio in zip([lag for lag in lags_ps if lag != 0], ratios)},
-            "charge_fc": dict(zip(lags_ps, charges * 1e15))}
+            "gain_ratio": ratios, "charge_fc": charge_fc}
 
 
 def small_signal(code, vctrl, folder, period=5e-9, lag_ps=GAIN_LAG_PS, cycles=GAIN_CYCLES):
