@@ -243,7 +243,7 @@ reads about a point low. The secant Kvco over all codes is printed only with `--
 
 ### Fast_cold check of the m64 overlap
 
-The new bench read overlap64 158.9 % at fast_cold (pair 15 and 16), against 169.0 % in the last
+The new bench read overlap64 158.9 % at fast_cold (pair 15 and 16, schematic), against 169.0 % in the last
 sign-off run of the old bench. Fresh runs of 12 ns at one code and one vctrl, read at 11 ns (the same
 script as the settled table, folder /work/runs/h_tank/truth_fast_cold), give 160.8 % for codes 15 and
 16 and 166.2 % for codes 29 and 30. The new bench is therefore 1.9 points under the settled figure of
