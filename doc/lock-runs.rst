@@ -390,4 +390,5 @@ with the pump fault caught at every corner again (bandwidth64 1.66 to 1.95 MHz).
 That is 310 for the spec-stage benches and 45 for the fault, 12 to 18 % more than the same runs at
 four benches of two ngspice, and the spec stage was only 5 minutes shorter, because the timing bench,
 listed after the others, ran last and alone. The configuration now lists the benches longest first
-(loop64, loop50, timing, model, tank, logic).
+(loop64, loop50, timing, model, tank, logic), but in ``.ci/run`` of commit 16643b6 signoff still
+started the tank and model benches before timing, so the listing does not set the order.
