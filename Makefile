@@ -5,7 +5,7 @@ CORNER ?= typical
 MODE ?= m64
 PACKAGES := build/.packages
 
-.PHONY: all packages tables test lock locks tank curves model timing logic crossings behavioural plots signoff clean
+.PHONY: all packages tables test lock locks tank curves model logic crossings behavioural plots signoff clean
 
 all: tables
 
@@ -43,10 +43,6 @@ tank: $(PACKAGES)
 model: $(PACKAGES)
 	mkdir -p build
 	MLC_CORNER=$(CORNER) $(PYTHON) benches/model_rows.py | tee build/model_$(CORNER).txt
-
-timing: $(PACKAGES)
-	mkdir -p build
-	MLC_CORNER=$(CORNER) $(PYTHON) benches/timing_rows.py | tee build/timing_$(CORNER).txt
 
 logic: $(PACKAGES)
 	$(PYTHON) benches/logic.py

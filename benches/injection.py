@@ -20,6 +20,8 @@ HARMONICS = 5
 # 5 ns, beta64 came out 1 % low, because the oscillator had not settled.
 FIRE = 8e-9
 COMPARE = (12, 24)
+# The pulse runs resume from a snapshot of the free run taken LEAD before the earliest reference edge.
+LEAD = 0.1e-9
 CELLS = "mlc_vco mlc_refbuf mlc_pulsegen mlc_inj"
 # Reference period of the delay-line sweep. At 2 ns the line's reset did not finish at slow_hot and
 # the codes moved by up to 0.8 ps against 4 ns; at 3 ns by 0.006 ps.
@@ -125,7 +127,7 @@ def pulse_delay(code, folder):
     return values["delay"]
 
 
-def transfer_deck(mode, code, edge, stop, step):
+def transfer_deck(mode, code, edge, stop, step, control=""):
     """Free-running oscillator with the injection path on its tank; one reference edge at edge (none if None)."""
     ref = "0 0" if edge is None else f"0 0 {edge:.6e} 0 {edge + 50e-12:.6e} {{vdd}}"
     return f"""injection phase transfer
@@ -152,13 +154,37 @@ xpg ref_buf dly6 dly5 dly4 dly3 dly2 dly1 dly0 wsel en pulse_p pulse_n vdd 0 mlc
 iib vdd ib 20u
 xinj pulse_p pulse_n tank_p tank_n ib vdd 0 mlc_inj
 
+* handle for resumed(), on ground alone so it adds nothing to the matrix
+.model nudge r tnom=27
+rnudge 0 0 nudge 1
+
+* A snapshot taken under KLU crashes ngspice-45 on resume, so these runs keep Sparse.
+.option sparse
 .tran {step:.3e} {stop:.6e}
+{control}.end
+"""
+
+
+def resumed(mode, code, edge, stop, step, snapshot, folder):
+    """One run from the free run's snapshot, with the reference edge at edge (none if None)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    title, _, body = transfer_deck(mode, code, edge, stop, step).partition("\n")
+    (folder / "circuit.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}")
+    # snload refuses to load over a circuit unless the one loaded is named a script. It sets the device
+    # temperatures at 27 C whatever .temp says, and a model change in mid-run sets them again at the
+    # run's own temperature, so we re-set one model to its own value.
+    deck = f"""injection transfer script
+* cells: {CELLS}
 .control
-run
+snload circuit.sp {snapshot}
+altermod nudge tnom = 27
+resume
 wrdata wave.txt v(tank_p) v(tank_n) v(pulse_p)
+quit
 .endc
 .end
 """
+    sim.run(deck, folder, "resume")
 
 
 def zero_crossings(path):
@@ -185,23 +211,29 @@ def transfer(mode, code, centre_delay, folder, workers):
     and, from a fit of HARMONICS harmonics, at POINTS.
 
     The pulse fires FIRE into the run, after the start-up kick has died down, and the phase is compared
-    with the run without a pulse over the COMPARE cycles after it."""
+    with the run without a pulse over the COMPARE cycles after it. The run without a pulse is saved LEAD
+    before the earliest reference edge, and every pulse run resumes from there."""
     period = 1 / mode.f_osc
     step = period / 64
-    fire = FIRE
-    stop = fire + (COMPARE[1] + 2) * period + 0.2e-9
-    run = lambda name, edge: sim.run(transfer_deck(mode, code, edge, stop, step), folder / name, name)
+    stop = FIRE + (COMPARE[1] + 2) * period + 0.2e-9
+    branch = FIRE - centre_delay - LEAD
+    control = "\n".join([".control", f"stop when time = {branch:.6e}", "run", "snsave free.snap", "resume",
+                          "wrdata wave.txt v(tank_p) v(tank_n) v(pulse_p)", "quit", ".endc", ""])
 
-    run(f"{mode.name}_free", None)
-    time, _, free = zero_crossings(folder / f"{mode.name}_free" / "wave.txt")
-    local = np.flatnonzero((free > fire - 10 * period) & (free < fire))
+    start = folder / f"{mode.name}_free"
+    sim.run(transfer_deck(mode, code, None, stop, step, control), start, start.name)
+    _, _, free = zero_crossings(start / "wave.txt")
+    local = np.flatnonzero((free > FIRE - 10 * period) & (free < FIRE))
     f_free = (len(local) - 1) / (free[local[-1]] - free[local[0]])
-    anchor = free[np.searchsorted(free, fire)]
+    anchor = free[np.searchsorted(free, FIRE)]
 
+    # pulse runs from the snapshot
     targets = np.arange(ERRORS) / ERRORS
     edges = [anchor + share / f_free - centre_delay for share in targets]
+    snapshot = (start / "free.snap").resolve()
     with ThreadPoolExecutor(sim.workers(workers)) as pool:
-        list(pool.map(lambda k: run(f"{mode.name}_e{k:02d}", edges[k]), range(ERRORS)))
+        list(pool.map(lambda k: resumed(mode, code, edges[k], stop, step, snapshot, folder / f"{mode.name}_e{k:02d}"),
+                      range(ERRORS)))
 
     vdd = float(sim.corner()["vdd"])
     raw, change = [], []
@@ -214,11 +246,14 @@ def transfer(mode, code, centre_delay, folder, workers):
         centre = (on[0] + off[0]) / 2
         before = free[free <= centre][-1]
         raw.append(2 * np.pi * ((centre - before) * f_free % 1.0))
-        late = (free > centre + COMPARE[0] * period) & (free < centre + COMPARE[1] * period)
-        count = min(len(free), len(zeros))
-        shift = zeros[:count][late[:count]] - free[:count][late[:count]]
+
+        # a pulse run holds the crossings from the snapshot on, so they are matched by time
+        late = free[(free > centre + COMPARE[0] * period) & (free < centre + COMPARE[1] * period)]
+        shift = zeros[np.minimum(np.searchsorted(zeros, late - period / 2), len(zeros) - 1)] - late
         if len(shift) < 10:
             raise sim.SimError(f"{mode.name} point {k}: {len(shift)} crossings to compare")
+        if np.abs(shift).max() > period / 4:
+            raise sim.SimError(f"{mode.name} point {k}: a crossing moved by more than a quarter period")
         change.append(-360 * f_free * shift.mean())
     raw, change = np.array(raw), np.array(change)
 

@@ -39,12 +39,10 @@ FREE_SETTLED = 10e-9
 WORKERS = 4
 # simulated time between progress lines of the whole-loop run
 REPORT_EVERY = 40e-9
-# Lags of the pump run in the presets: the gain at +-5 ps, which the step model takes, and the zero
-# between them. A zero beyond them (-8.2 ps at m64 slow_hot) brings one more run at PUMP_FAR_PS on
-# its side.
-PUMP_LAGS_PS = (-5, 0, 5)
-PUMP_FAR_PS = 12
-PUMP_DECKS = 1
+# pump over every lag of the pump bench, in two decks
+PUMP_DECKS = 2
+# arbiter mismatch samples, for the timing budget
+ARBITER_SAMPLES = 20
 # inj_dly where the logic's alignment search starts
 ALIGN_START = 64
 # the one whole-transistor lock run that sign-off keeps; every other mode and corner runs split
@@ -120,9 +118,11 @@ def free_run(mode, presets, where, stop=FREE_STOP, probe=None):
 
 
 def early_runs(pool, where):
-    """Delay line codes and the arbiter without mismatch need no preset, so they run beside the search."""
+    """Delay line codes and the arbiter, nominal and under mismatch, need no preset, so they run beside
+    the search."""
     return {"delay": pool.submit(injection.delay_sweep, where / "delay"),
-            "arbiter": pool.submit(arbiter.nominal, where / "arbiter")}
+            "arbiter": pool.submit(arbiter.nominal, where / "arbiter"),
+            "mismatch": pool.submit(arbiter.measure, where / "arbiter_mismatch", ARBITER_SAMPLES, 1, 2)}
 
 
 def block_runs(mode, presets, where, early):
@@ -130,23 +130,12 @@ def block_runs(mode, presets, where, early):
     setup = injection.Mode(mode.name, mode.f_ref, mode.f_osc, mode.tap_on, mode.width_sel, presets.band, presets.vctrl)
     with ThreadPoolExecutor(1) as pool:
         pumped = pool.submit(pump.measure, presets.icp, presets.vctrl, where / "pump", 1 / mode.f_ref,
-                             PUMP_LAGS_PS, PUMP_DECKS)
+                             pump.LAGS_PS, PUMP_DECKS, pump.FAR_PS)
         pulse, buffer = early["delay"].result()
         transfer = injection.transfer(setup, 64, pulse[64], where / "transfer", WORKERS)
         gain = pumped.result()
-
-    # zero beyond the lags: the far lag on its side, beside lag 0 again as pump.measure needs
-    if gain["offset_beyond_lags"]:
-        far = PUMP_FAR_PS if gain["offset_ps"] > 0 else -PUMP_FAR_PS
-        extra = pump.measure(presets.icp, presets.vctrl, where / "pump_far", 1 / mode.f_ref, (far, 0), 1)
-        charges = {**gain["charge_fc"], far: extra["charge_fc"][far]}
-        lags = sorted(charges)
-        offset, beyond = pump.zero_lag(lags, [charges[lag] for lag in lags])
-        ratios = pump.gain_ratios(charges, gain["icp_ua"])
-        gain = dict(gain, offset_ps=offset, offset_beyond_lags=beyond, charge_fc=charges, gain_ratio=ratios,
-                    gain_ratio_min=min(ratios.values()), gain_ratio_max=max(ratios.values()))
     return {"sweep": {"pulse": pulse, "buffer": float(np.median(buffer))}, "transfer": transfer, "pump": gain,
-            "arbiter": early["arbiter"].result()}
+            "arbiter": early["arbiter"].result(), "mismatch": early["mismatch"].result()}
 
 
 def wrap(value, period):
@@ -214,8 +203,8 @@ def presets_at_corner(mode, cycles, where):
     against the pump's offset follow, and a last free run at exactly the lock presets checks them."""
     vdd = sim.corner()["vdd"]
     presets = loop.Presets(band=15, vctrl=0.5 * vdd, icp=32, inj_dly=64, cycles=cycles)
-    with ThreadPoolExecutor(3) as pool:
-        stage("delay line codes and arbiter, beside the presets")
+    with ThreadPoolExecutor(4) as pool:
+        stage(f"delay line codes and arbiter, nominal and {ARBITER_SAMPLES} mismatch samples, beside the presets")
         early = early_runs(pool, where / "blocks")
         stage("band search, pump trim and vctrl for 32 fref")
         found = search.find(mode, where / "presets", WORKERS)
@@ -226,7 +215,7 @@ def presets_at_corner(mode, cycles, where):
         blocks = block_runs(mode, presets, where / "blocks", early)
         free = whole.result()
     if blocks["pump"]["offset_beyond_lags"]:
-        raise sim.SimError(f"the pump's zero lies beyond {PUMP_FAR_PS} ps of lag either way "
+        raise sim.SimError(f"the pump's zero lies beyond {max(pump.LAGS_PS)} ps of lag either way "
                            f"(extrapolated {blocks['pump']['offset_ps']:.1f} ps)")
     # The delay-line sweep loads ref_buf and the pulse with less than the loop does (13 ps later in
     # the loop at m64 typical). Its code-to-code steps stand, and the loop's own delays at the preset
@@ -309,12 +298,21 @@ def say_blocks(mode, corner, tag):
     span = sweep["pulse"][-1] - sweep["pulse"][0]
     say("dly_span_ps", span * 1e12)
     say("dly_step_ps", span / 127 * 1e12)
-    say("dly_step_max_ps", float(np.max(np.diff(sweep["pulse"]))) * 1e12)
+    step = float(np.max(np.diff(sweep["pulse"]))) * 1e12
+    say("dly_step_max_ps", step)
     say("pump_offset_ps", gain["offset_ps"])
     say("pump_icp_ua", gain["icp_ua"])
     say("pump_gain_ratio_min", gain["gain_ratio_min"])
     say("pump_gain_ratio_max", gain["gain_ratio_max"])
+    say("pump_mismatch_pct", gain["mismatch_pct"])
     say("bbpd_offset_ps", corner["blocks"]["arbiter"]["offset_ps"])
+
+    # timing budget: the pump's zero at the trim, the arbiter at 3 sigma and one delay step
+    mismatch = corner["blocks"]["mismatch"]
+    say("bbpd_mean_ps", mismatch["offset_ps"])
+    say("bbpd_sigma_ps", mismatch["sigma_ps"])
+    say("bbpd_3sigma_ps", mismatch["three_sigma_ps"])
+    say("timing_budget_ps", abs(gain["offset_ps"]) + mismatch["three_sigma_ps"] + step)
     say("divider_delay_ps", corner["divider"] * 1e12)
     say("pulse_load_shift_ps", sweep["shift"] * 1e12)
     say("buffer_load_shift_ps", sweep["buffer_shift"] * 1e12)

@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,9 +20,14 @@ from model import calibration  # noqa: E402
 
 # bank codes that bracket 32 fref at 0.5 vdd over the corners, for the first interpolation
 FIRST_CODES = (8, 20)
-# The bias settles within about 10 ns of start-up, so a run's first level is read from there on.
+# The bias settles within about 10 ns of start-up, so a vctrl run is read from there on.
 START = 10e-9
 WINDOW = 3e-9
+# The two first codes only aim the search, so each is a short run of its own, read while the
+# oscillator starts up. They read 600 to 4900 ppm low (code 20 the most), which moved the guess by
+# 0.1 to 0.2 of a code at typical and slow_hot. A wrong guess costs one more code in the band run.
+QUICK_START = 1e-9
+QUICK_WINDOW = 2.2e-9
 # A later bank code ramps in RAMP and is read after SETTLE. The bank's switch nodes take about 5 ns
 # to settle, and at 4 ns the frequency is still about 50 ppm short of its final value, which is
 # plenty for choosing between codes about 5000 ppm apart.
@@ -35,40 +41,21 @@ NEAR = 0.03
 INJ_DLY = 64
 
 CELLS = "mlc_bias mlc_vco mlc_lpf mlc_pulsegen mlc_inj mlc_qdiv mlc_cml2cmos mlc_tspc16 mlc_driver"
+# line ngspice echoes back once a batch of piped commands is done
+DONE = "presets-done"
 
 
-def windows(count):
-    """Start, read-from and read-to times of each level of a stepped run."""
-    result = [(0.0, START, START + WINDOW)]
-    for index in range(1, count):
-        begin = START + WINDOW + (index - 1) * (SETTLE + BAND_WINDOW)
-        result.append((begin, begin + SETTLE, begin + SETTLE + BAND_WINDOW))
-    return result
-
-
-def stepped(values, spans, digits=6):
-    """PWL that holds each value over its span and ramps to the next in RAMP."""
-    points = [(0.0, values[0])]
-    for (begin, _, _), value, previous in zip(spans[1:], values[1:], values[:-1]):
-        if value != previous:
-            points += [(begin, previous), (begin + RAMP, value)]
-    return " ".join(f"{time:.6e} {value:.{digits}g}" for time, value in points)
-
-
-def deck(mode, bands, vctrl):
+def circuit(mode, band, vctrl):
     """mlc_vco on mlc_coil with mlc_bias, the loop filter, the idle injection pair, the dividers and the
-    four drivers on their lanes, as in the loop; the bank code steps through the bands in one run.
+    four drivers on their lanes, as in the loop, at one bank code.
 
     vctrl starts on the filter at its preset, as in the loop, because a step of vctrl takes as long to
     settle as a start-up (the varactor gates are AC-coupled). Without the pulse generator behind the
-    pair, the frequency came out 440 ppm low."""
+    pair, the frequency came out 440 ppm low. The bank bits are PWL sources so that a piped run can
+    step them."""
     vdd = sim.corner()["vdd"]
-    spans = windows(len(bands))
-    step = loop.STEPS[mode.name]
-    stop = spans[-1][2] + 0.05e-9
-    bank = "\n".join(f"vband{bit} band{bit} 0 pwl({stepped([vdd * ((band >> bit) & 1) for band in bands], spans)})"
-                     for bit in reversed(range(5)))
-    return f"""oscillator on its loop loads, bank code stepped
+    bank = "\n".join(f"vband{bit} band{bit} 0 pwl(0 {vdd * ((band >> bit) & 1):.6g})" for bit in reversed(range(5)))
+    return f"""oscillator on its loop loads
 * cells: {CELLS}
 vdd vdd 0 {{vdd}}
 vlanes vdd_lanes 0 {{vdd}}
@@ -103,13 +90,68 @@ xdiv16 ck_cmos fdiv vdd 0 mlc_tspc16
 {loop.DIVIDER_START}
 .option method=trap
 .save v(tank_p) v(tank_n)
-.tran {step} {stop:.4e} 0 {step}
+"""
+
+
+def deck(mode, band, vctrl, stop=START + WINDOW):
+    """The circuit run once from start-up to just past stop."""
+    step = loop.STEPS[mode.name]
+    return circuit(mode, band, vctrl) + f""".tran {step} {stop + 0.05e-9:.4e} 0 {step}
 .control
 run
 wrdata osc.txt v(tank_p)-v(tank_n)
 .endc
 .end
 """
+
+
+def ramp(old, new, at):
+    """PWL vector of a bank bit that holds old and ramps to new in RAMP from at."""
+    return f"[ 0 {old:.6g} {at:.6e} {old:.6g} {at + RAMP:.6e} {new:.6g} ]"
+
+
+def piped_deck(mode, band, vctrl):
+    """The circuit with a transient long enough for every bank code, which a piped run stops as it goes."""
+    step = loop.STEPS[mode.name]
+    stop = START + WINDOW + calibration.BAND_CODES * (SETTLE + BAND_WINDOW)
+    return circuit(mode, band, vctrl) + f".tran {step} {stop:.4e} 0 {step}\n.end\n"
+
+
+class BandRun(sim.Piped):
+    """The band deck in pipe mode, run a stop at a time, with the bank code altered between stops."""
+
+    def __init__(self, deck, folder, band, vdd):
+        super().__init__(deck, folder, "osc")
+        self.band = band
+        self.vdd = vdd
+        self.now = 0.0
+
+    def send(self, *commands):
+        """Commands, then an echo of DONE, whose line marks the end of their output."""
+        text = "".join(f"{command}\n" for command in commands) + f"echo {DONE}\n"
+        return super().send(text, re.compile(rf"^{DONE}$"))
+
+    def frequency(self, begin, end):
+        """Run on past end and read the frequency from begin to end."""
+        # A stop condition stays true once its time has passed, so each one is deleted before the next.
+        self.send("delete all", f"stop when time > {end:.6e}", "resume" if self.now else "run",
+                  "wrdata osc.txt v(tank_p)-v(tank_n)")
+        try:
+            time, values = measure.read_columns(self.folder / "osc.txt", ["tank"])
+            self.now = time[-1]
+            return frequency(measure.crossings(time, values["tank"]), begin, end)
+        except ValueError as error:
+            raise sim.SimError(f"{self.folder}: {error}") from None
+
+    def switch(self, band):
+        """Ramp the bank to band just after the last step run; the time the ramp starts."""
+        at = self.now + 10e-12
+        for bit in range(5):
+            old, new = (self.vdd * ((code >> bit) & 1) for code in (self.band, band))
+            if old != new:
+                self.send(f"alter @vband{bit}[pwl] = {ramp(old, new, at)}")
+        self.band = band
+        return at
 
 
 def frequency(zeros, begin, end):
@@ -120,22 +162,43 @@ def frequency(zeros, begin, end):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-def read_levels(path, bands, vctrl):
-    """Points of a finished run, one a bank code, from its differential tank wave."""
+def read_level(path, band, vctrl, begin=START, end=START + WINDOW):
+    """The point of a finished run, from its differential tank wave."""
     try:
         time, values = measure.read_columns(path, ["tank"])
-        zeros = measure.crossings(time, values["tank"])
-        found = [frequency(zeros, begin, end) for _, begin, end in windows(len(bands))]
+        found = frequency(measure.crossings(time, values["tank"]), begin, end)
     except ValueError as error:
         raise sim.SimError(f"{path}: {error}") from None
-    return [{"band": band, "vctrl": vctrl, "frequency": value} for band, value in zip(bands, found)]
+    return {"band": band, "vctrl": vctrl, "frequency": found}
 
 
-def sweep(mode, bands, vctrl, where):
-    """One run at vctrl through the bank codes; the frequency of each as a point dict."""
+def sweep(mode, band, vctrl, where, begin=START, end=START + WINDOW):
+    """One run at band and vctrl, read from begin to end, as a point dict."""
     where = Path(where)
-    sim.run(deck(mode, bands, vctrl), where, "osc")
-    return read_levels(where / "osc.txt", bands, vctrl)
+    sim.run(deck(mode, band, vctrl, end), where, "osc")
+    return read_level(where / "osc.txt", band, vctrl, begin, end)
+
+
+def band_search(mode, vctrl, where, workers=1):
+    """The code nearest 32 fref at vctrl, and the points read at it and its neighbours.
+
+    Short runs at the two FIRST_CODES give the guess. A piped run then starts at the guess, read like
+    a vctrl run, and steps to each neighbour on the target's side until the nearest code has both."""
+    where = Path(where)
+    target = mode.f_osc
+    with ThreadPoolExecutor(sim.workers(workers)) as pool:
+        first = list(pool.map(lambda code: sweep(mode, code, vctrl, where / f"quick{code:02d}", QUICK_START,
+                                                 QUICK_START + QUICK_WINDOW), FIRST_CODES))
+    code = guess_band(first, target)
+    with BandRun(piped_deck(mode, code, vctrl), where / "band", code, sim.corner()["vdd"]) as run:
+        points = [{"band": code, "vctrl": vctrl, "frequency": run.frequency(START, START + WINDOW)}]
+        for _ in range(calibration.BAND_CODES):
+            band, missing = nearest_band(points, target)
+            if not missing:
+                return band, points
+            begin = run.switch(missing[0]) + SETTLE
+            points.append({"band": missing[0], "vctrl": vctrl, "frequency": run.frequency(begin, begin + BAND_WINDOW)})
+    raise sim.SimError(f"{mode.name}: the band search did not settle")
 
 
 def nearest_band(points, target):
@@ -150,12 +213,13 @@ def nearest_band(points, target):
 
 
 def guess_band(points, target):
-    """Code nearest 32 fref on the line through the first two codes."""
+    """Code nearest 32 fref on the line through the first two codes in 1/f^2, which the bank's
+    capacitance makes nearly linear in the code."""
     (low, f_low), (high, f_high) = [(point["band"], point["frequency"]) for point in points[:2]]
-    slope = (f_high - f_low) / (high - low)
-    if not slope < 0:
+    if not f_high < f_low:
         raise sim.SimError(f"the frequency does not fall with the code: {f_low:.6e} Hz at {low}, {f_high:.6e} Hz at {high}")
-    return int(np.clip(round(low + (target - f_low) / slope), 1, calibration.BAND_CODES - 2))
+    share = (target ** -2 - f_low ** -2) / (f_high ** -2 - f_low ** -2)
+    return int(np.clip(round(low + share * (high - low)), 1, calibration.BAND_CODES - 2))
 
 
 def quadratic_root(points, target):
@@ -195,32 +259,21 @@ def counts(f_low, f_high, mode_name):
 def find(mode, where, workers=1):
     """Band, icp code, dN, tap counts, vctrl for 32 fref and kvco there, with the fit and every point run.
 
-    The band runs step the bank code at 0.5 vdd: the two FIRST_CODES, then the line's estimate and
-    both its neighbours. Each vctrl at the band is a run of its own: the two force taps, then two
-    points NEAR either side of the quadratic's root. workers runs each pair side by side. fit passes
-    through the five points at the band, over the force-tap window, and local is the quadratic that
-    vctrl and kvco come from."""
+    The band search runs at 0.5 vdd (band_search). Each vctrl at the band is a run of its own: the two
+    force taps, then two points NEAR either side of the quadratic's root. workers runs each pair side
+    by side. fit passes through the five points at the band, over the force-tap window, and local is
+    the quadratic that vctrl and kvco come from."""
     where = Path(where)
     vdd = sim.corner()["vdd"]
     middle = round(0.5 * vdd, 4)
     target = mode.f_osc
-    points = sweep(mode, list(FIRST_CODES), middle, where / "first")
-    guess = guess_band(points, target)
-    bands = [guess] + [code for code in (guess - 1, guess + 1) if code not in FIRST_CODES]
-    points += sweep(mode, bands, middle, where / f"band{guess:02d}")
-    for _ in range(calibration.BAND_CODES):
-        band, missing = nearest_band(points, target)
-        if not missing:
-            break
-        points += sweep(mode, missing, middle, where / f"band{missing[0]:02d}")
-    else:
-        raise sim.SimError(f"{mode.name}: the band search did not settle")
+    band, points = band_search(mode, middle, where, workers)
     if band in (0, calibration.BAND_CODES - 1):
         raise sim.SimError(f"{mode.name}: 32 fref lies at the end of the bank, code {band}")
 
     def runs(voltages):
         with ThreadPoolExecutor(sim.workers(workers)) as pool:
-            found = pool.map(lambda volts: sweep(mode, [band], volts, where / f"band{band:02d}_{volts:.4f}")[0], voltages)
+            found = pool.map(lambda volts: sweep(mode, band, volts, where / f"band{band:02d}_{volts:.4f}"), voltages)
             return list(found)
 
     low, high = round(0.25 * vdd, 4), round(0.75 * vdd, 4)
@@ -267,7 +320,7 @@ def main():
         import lock
         presets = loop.Presets(band=found["band"], vctrl=found["vctrl"], icp=found["icp"], inj_dly=INJ_DLY)
         try:
-            own = sweep(mode, [found["band"]], found["vctrl"], where / "preset")[0]["frequency"]
+            own = sweep(mode, found["band"], found["vctrl"], where / "preset")["frequency"]
             whole = lock.free_run(mode, presets, where / "whole")["frequency"]
         except (sim.SimError, ValueError) as error:
             sys.exit(f"presets: {error}")

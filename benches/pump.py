@@ -17,10 +17,20 @@ SOURCE_OHMS = 200
 # The fourth cycle's charge is within 0.006 fC of the fifth's (code 27, 0.453 V, typical); the third
 # is 0.02 fC off, which moves the offset by 0.25 ps.
 CYCLES = 4
-FIRST_EDGE = 3e-9
+# Every pump starts from its operating point with the detector held reset, so a long lead-in only
+# costs steps. With en at 0.1 ns and the first edge at 0.6 ns the last cycle's charges are those of a
+# 3 ns lead-in to the last printed digit, because the steps follow the source edges. The cycle before,
+# whose window starts on a source edge, moved by up to 1.7 aF (fast_cold).
+ENABLE = 0.1e-9
+FIRST_EDGE = 0.6e-9
 # The charge per cycle is read to 0.01 fC (0.1 ps of lag at 100 uA). Steps of at most 3 ps give the
-# charges of 1 ps steps within 0.002 fC in a third of the time; 10 ps steps are 0.09 fC off.
+# charges of 1 ps steps within 0.002 fC in a third of the time; 10 ps steps are 0.09 fC off. Larger
+# steps, fixed or set by truncation error, move the gain at 1 ps by 0.2 to 8 %
+# (doc/notes/pump-bench-time.md).
 STEP = "3p"
+# Plain Newton never finds the pumps' operating point and gives up after 100 iterations in every run,
+# so gmin stepping starts at once.
+OPERATING_POINT = "noopiter"
 # The settling error of a cycle is common to every lag, so it drops out of Q(+5 ps) - Q(-5 ps): the
 # third cycle gives it within 0.07 % of the fourth (code 27, 0.453 V, typical).
 GAIN_LAG_PS = 5
@@ -42,8 +52,8 @@ def deck(code, vctrl, period, lags, cycles=None):
     """One PFD and pump per lag, each with its own sources.
 
     Every pump pushes into its own source at vctrl. ref_buf and fdiv come from square waves through
-    200 ohm with 40 ps edges, and en rises half a period before the first reference edge. The charge
-    is read over the last of the cycles, and over the one before it for the settling."""
+    200 ohm with 40 ps edges, and en rises before the first reference edge. The charge is read over
+    the last of the cycles, and over the one before it for the settling."""
     cycles = cycles or CYCLES
     code_bits = " ".join(loop.level(bit) for bit in loop.bits(code, 6))
     window = (FIRST_EDGE + (cycles - 1.5) * period, FIRST_EDGE + (cycles - 0.5) * period)
@@ -67,11 +77,11 @@ def deck(code, vctrl, period, lags, cycles=None):
 vdd vdd 0 {{vdd}}
 vhi hi 0 {{vdd}}
 vlo lo 0 0
-ven en 0 pwl(0 0 {FIRST_EDGE - period / 2:.6e} 0 {FIRST_EDGE - period / 2 + EDGE:.6e} {{vdd}})
+ven en 0 pwl(0 0 {ENABLE:.6e} 0 {ENABLE + EDGE:.6e} {{vdd}})
 
 {chr(10).join(lines)}
 
-.option method=trap
+.option method=trap {OPERATING_POINT}
 .tran {STEP} {stop:.6e} 0 {STEP}
 .end
 """
@@ -91,6 +101,7 @@ vdd vdd 0 {{vdd}}
 vhi hi 0 {{vdd}}
 vlo lo 0 0
 {chr(10).join(lines)}
+.option {OPERATING_POINT}
 .control
 op
 let i_up = i(vhold_up)

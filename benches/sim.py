@@ -164,6 +164,65 @@ def run(deck, folder, name="run", cells=None, label=None, models=None):
     return figures(log), log
 
 
+class Piped:
+    """One ngspice process in pipe mode, for a bench whose next command follows from what the last one
+    gave. Its files, slot and processor time are kept as run keeps them, and its log is written at
+    the end."""
+
+    def __init__(self, deck, folder, name, models=None):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.path = self.folder / f"{name}.sp"
+        title, _, body = deck.partition("\n")
+        cells = re.search(r"(?im)^\*[ \t]*cells:[ \t]*(.*)$", deck)
+        (self.folder / "cells.spice").write_text(netlist(cells[1].split() if cells else None))
+        (self.folder / "header.spice").write_text(header() if models is None else models)
+        self.path.write_text(f"{title}\n.include header.spice\n.include cells.spice\n.option klu\n{body}")
+        self.lines = []
+
+    def __enter__(self):
+        environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(self.folder), OMP_NUM_THREADS="1")
+        slots().acquire()
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.folder, env=environment,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                            text=True, bufsize=1)
+        except OSError:
+            slots().release()
+            raise
+        return self
+
+    def __exit__(self, kind, *_):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        self.lines += self.process.stdout.readlines()
+        # reaped here rather than by Popen, for the run's own processor time
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        slots().release()
+        with LEDGER_LOCK:
+            LEDGER.append((self.folder.resolve(), usage.ru_utime + usage.ru_stime))
+        self.path.with_suffix(".log").write_text("".join(self.lines))
+        if kind is None and self.process.returncode:
+            raise SimError(f"{self.path}: ngspice exit {self.process.returncode}")
+        return False
+
+    def send(self, commands, marker):
+        """Write the commands and read ngspice's output up to the line that marker matches; the match."""
+        self.process.stdin.write(commands)
+        self.process.stdin.flush()
+        for line in self.process.stdout:
+            self.lines.append(line)
+            if ERROR.search(line) and not FAILED.match(line):
+                raise SimError(f"{self.path}: {line.strip()}")
+            if found := marker.match(line.strip()):
+                return found
+        raise SimError(f"{self.path}: ngspice ended before {marker.pattern}")
+
+
 def cpu_minutes():
     """Processor time of every finished ngspice run of this bench so far."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

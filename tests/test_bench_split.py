@@ -9,7 +9,6 @@ import injection  # noqa: E402
 import model_rows  # noqa: E402
 import noise  # noqa: E402
 import pump  # noqa: E402
-import timing_rows  # noqa: E402
 
 UP, DOWN = 90e-6, 88e-6
 
@@ -108,11 +107,10 @@ def test_line_deck_steps_the_sweep_codes_in_order():
 def test_folders_follow_dir_unless_signed_off(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_rows.folder(tmp_path) == tmp_path
-    assert timing_rows.folder(tmp_path) == tmp_path
-    assert timing_rows.folder().parts[-2] == "timing"
+    assert model_rows.folder().parts[-2] == "model"
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
     assert model_rows.folder(tmp_path) == tmp_path / "signoff"
-    assert timing_rows.folder() == tmp_path / "signoff"
+    assert model_rows.folder() == tmp_path / "signoff"
 
 
 def test_far_lags_take_the_settling_at_zero(monkeypatch, tmp_path):

@@ -21,18 +21,18 @@ def done(value):
 
 
 def linear_pump(offset_ps, current_ua=100.0, gain=1.05):
-    """pump.measure on a pump whose net charge is linear in the lag, and the lags it was asked for."""
+    """pump.measure on a pump whose net charge is linear in the lag, and what it was asked for."""
     asked = []
 
-    def measure(code, vctrl, folder, period, lags_ps, decks):
-        asked.append(tuple(lags_ps))
+    def measure(code, vctrl, folder, period, lags_ps, decks, far_ps=None):
+        asked.append((tuple(lags_ps), decks, far_ps))
         charges = {lag: gain * current_ua * 1e-6 * (lag - offset_ps) * 1e-12 * 1e15 for lag in lags_ps}
         offset, beyond = pump.zero_lag(list(lags_ps), [charges[lag] for lag in lags_ps])
         ratios = {lag: (charges[lag] - charges[0]) * 1e-15 / (lag * 1e-12 * current_ua * 1e-6)
                   for lag in lags_ps if lag}
         return {"offset_ps": offset, "offset_beyond_lags": beyond, "icp_ua": current_ua, "gain_ratio": ratios,
                 "gain_ratio_min": min(ratios.values()), "gain_ratio_max": max(ratios.values()),
-                "charge_fc": charges}
+                "charge_fc": charges, "mismatch_pct": 1.0}
 
     return measure, asked
 
@@ -42,35 +42,27 @@ def blocks(monkeypatch, tmp_path, offset_ps):
     monkeypatch.setattr(pump, "measure", measure)
     monkeypatch.setattr(injection, "transfer", lambda *args: {"beta": 0.2, "offset_deg": 217.0})
     early = {"delay": done((0.4e-9 + np.arange(128) * 2.3e-12, np.full(128, 87e-12))),
-             "arbiter": done({"offset_ps": -0.7})}
+             "arbiter": done({"offset_ps": -0.7}),
+             "mismatch": done({"offset_ps": -0.7, "sigma_ps": 0.8, "three_sigma_ps": 3.1})}
     presets = loop.Presets(band=13, vctrl=0.64, icp=36, inj_dly=64)
-    return lock.block_runs(loop.MODES["m50"], presets, tmp_path, early)["pump"], asked
+    return lock.block_runs(loop.MODES["m50"], presets, tmp_path, early), asked
 
 
-def test_pump_zero_inside_the_lags_takes_one_run(monkeypatch, tmp_path):
-    gain, asked = blocks(monkeypatch, tmp_path, -0.87)
-    assert asked == [lock.PUMP_LAGS_PS]
-    assert gain["offset_ps"] == pytest.approx(-0.87, rel=1e-9)
-    assert not gain["offset_beyond_lags"]
-    assert gain["gain_ratio"][-5] == pytest.approx(1.05) and gain["gain_ratio"][5] == pytest.approx(1.05)
-
-
-@pytest.mark.parametrize("offset_ps, far", [(-8.2, -12), (7.1, 12)])
-def test_pump_zero_beyond_the_lags_brings_the_far_lag(monkeypatch, tmp_path, offset_ps, far):
-    gain, asked = blocks(monkeypatch, tmp_path, offset_ps)
-    assert asked == [lock.PUMP_LAGS_PS, (far, 0)]
+@pytest.mark.parametrize("offset_ps", [-0.87, -8.2, 7.1])
+def test_pump_runs_every_lag_of_the_pump_bench_once(monkeypatch, tmp_path, offset_ps):
+    result, asked = blocks(monkeypatch, tmp_path, offset_ps)
+    gain = result["pump"]
+    assert asked == [(pump.LAGS_PS, lock.PUMP_DECKS, pump.FAR_PS)]
     assert gain["offset_ps"] == pytest.approx(offset_ps, rel=1e-9)
     assert not gain["offset_beyond_lags"]
-    assert sorted(gain["charge_fc"]) == sorted(lock.PUMP_LAGS_PS + (far,))
-    assert gain["gain_ratio"][far] == pytest.approx(1.05)
-    assert gain["gain_ratio_min"] == pytest.approx(1.05) and gain["gain_ratio_max"] == pytest.approx(1.05)
+    assert gain["gain_ratio"][-5] == pytest.approx(1.05) and gain["gain_ratio"][5] == pytest.approx(1.05)
+    assert result["mismatch"]["three_sigma_ps"] == 3.1
 
 
-def test_pump_zero_beyond_the_far_lag_stays_flagged(monkeypatch, tmp_path):
-    gain, asked = blocks(monkeypatch, tmp_path, 30.0)
-    assert asked == [lock.PUMP_LAGS_PS, (12, 0)]
-    assert gain["offset_beyond_lags"]
-    assert gain["offset_ps"] == pytest.approx(30.0, rel=1e-9)
+def test_pump_zero_beyond_the_lags_stays_flagged(monkeypatch, tmp_path):
+    result, _ = blocks(monkeypatch, tmp_path, 80.0)
+    assert result["pump"]["offset_beyond_lags"]
+    assert result["pump"]["offset_ps"] == pytest.approx(80.0, rel=1e-9)
 
 
 def pwl(deck, name):

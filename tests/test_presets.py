@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -6,22 +7,25 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import loop  # noqa: E402
 import presets  # noqa: E402
 import sim  # noqa: E402
 from model import calibration  # noqa: E402
 
 
-def test_windows_follow_the_start_and_each_level():
-    spans = presets.windows(3)
-    assert spans[0] == pytest.approx((0, 10e-9, 13e-9))
-    assert spans[1] == pytest.approx((13e-9, 17e-9, 19e-9))
-    assert spans[2] == pytest.approx((19e-9, 23e-9, 25e-9))
+def test_deck_holds_the_code_and_runs_past_its_window():
+    text = presets.deck(loop.MODES["m64"], 13, 0.6)
+    vdd = sim.corner()["vdd"]
+    for bit, level in zip(range(5), (1, 0, 1, 1, 0)):
+        assert f"vband{bit} band{bit} 0 pwl(0 {vdd * level:.6g})" in text
+    assert ".ic v(vctrl)=0.6 " in text
+    assert f" {presets.START + presets.WINDOW + 0.05e-9:.4e} 0 " in text
+    assert f" {3.3e-9:.4e} 0 " in presets.deck(loop.MODES["m50"], 13, 0.6, 3.25e-9)
 
 
-def test_stepped_holds_then_ramps():
-    text = presets.stepped([8, 8, 20], presets.windows(3))
-    values = [float(item) for item in text.split()]
-    assert values == pytest.approx([0, 8, 19e-9, 8, 19.05e-9, 20])
+def test_ramp_holds_then_steps():
+    values = [float(item) for item in presets.ramp(1.2, 0, 19e-9).strip("[] ").split()]
+    assert values == pytest.approx([0, 1.2, 19e-9, 1.2, 19.05e-9, 0])
 
 
 def test_frequency_of_known_crossings():
@@ -35,44 +39,45 @@ def test_frequency_needs_enough_crossings():
         presets.frequency(np.arange(5) / 6.4e9, 0, 1e-9)
 
 
-def written(path, bands, frequencies, step=3.125e-12):
-    """A differential tank wave holding each level's frequency over its span."""
-    spans = presets.windows(len(bands))
-    time = np.arange(0, spans[-1][2] + 0.05e-9, step)
-    index = np.searchsorted([span[0] for span in spans], time, side="right") - 1
-    rate = np.array(frequencies)[index]
-    phase = 2 * np.pi * np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
-    np.savetxt(path, np.column_stack([time, np.sin(phase)]))
+def written(path, frequency, stop, step=3.125e-12):
+    time = np.arange(0, stop, step)
+    np.savetxt(path, np.column_stack([time, np.sin(2 * np.pi * frequency * time)]))
 
 
-def test_levels_read_back_from_a_wave(tmp_path):
-    frequencies = [7.0e9, 5.8e9, 6.3e9]
-    written(tmp_path / "osc.txt", [8, 20, 12], frequencies)
-    points = presets.read_levels(tmp_path / "osc.txt", [8, 20, 12], 0.6)
-    assert [point["band"] for point in points] == [8, 20, 12]
-    assert [point["vctrl"] for point in points] == [0.6] * 3
-    assert [point["frequency"] for point in points] == pytest.approx(frequencies, rel=2e-6)
+def test_level_read_back_from_a_wave(tmp_path):
+    written(tmp_path / "osc.txt", 6.3e9, 13.1e-9)
+    point = presets.read_level(tmp_path / "osc.txt", 12, 0.6)
+    assert (point["band"], point["vctrl"]) == (12, 0.6)
+    assert point["frequency"] == pytest.approx(6.3e9, rel=2e-6)
+    early = presets.read_level(tmp_path / "osc.txt", 8, 0.6, presets.QUICK_START, presets.QUICK_START + presets.QUICK_WINDOW)
+    assert early["frequency"] == pytest.approx(6.3e9, rel=1e-5)
 
 
 def test_garbled_wave_fails(tmp_path):
     (tmp_path / "osc.txt").write_text("0 0.1\n1e-12 nonsense\n")
     with pytest.raises(sim.SimError):
-        presets.read_levels(tmp_path / "osc.txt", [8], 0.6)
+        presets.read_level(tmp_path / "osc.txt", 8, 0.6)
     (tmp_path / "osc.txt").write_text("0 0.1 2\n1e-12 0.2 3\n")
     with pytest.raises(sim.SimError, match="columns"):
-        presets.read_levels(tmp_path / "osc.txt", [8], 0.6)
+        presets.read_level(tmp_path / "osc.txt", 8, 0.6)
 
 
-def test_wave_too_short_for_its_levels_fails(tmp_path):
-    written(tmp_path / "osc.txt", [8, 20], [7.0e9, 5.8e9])
+def test_wave_too_short_for_its_window_fails(tmp_path):
+    written(tmp_path / "osc.txt", 6.3e9, 11e-9)
     with pytest.raises(sim.SimError, match="rising crossings"):
-        presets.read_levels(tmp_path / "osc.txt", [8, 20, 12], 0.6)
+        presets.read_level(tmp_path / "osc.txt", 8, 0.6)
 
 
-def test_guess_on_the_line_through_two_codes():
+def test_guess_on_the_line_through_two_codes_in_inverse_square():
     points = [{"band": 8, "frequency": 7.0e9}, {"band": 20, "frequency": 5.8e9}]
-    assert presets.guess_band(points, 6.4e9) == 14
-    assert presets.guess_band(points, 6.33e9) == 15
+    assert presets.guess_band(points, 6.4e9) == 13
+    assert presets.guess_band(points, 6.33e9) == 14
+    # a bank of equal units on a fixed capacitance: 1/f^2 is exactly linear in the code
+    bank = {code: (1 + 0.02 * code) ** -0.5 * 7.5e9 for code in range(32)}
+    points = [{"band": code, "frequency": bank[code]} for code in (8, 20)]
+    for code in (3, 12, 13, 27):
+        assert presets.guess_band(points, bank[code] * 1.001) == code
+    assert presets.guess_band(points, 9e9) == 1
     with pytest.raises(sim.SimError, match="does not fall"):
         presets.guess_band([{"band": 8, "frequency": 5.8e9}, {"band": 20, "frequency": 7.0e9}], 6.4e9)
 
@@ -121,3 +126,49 @@ def test_counts_and_code_as_the_logic_takes_them():
     assert presets.counts(high, low, "m64")[1] == dn
     _, doubled, _ = presets.counts(6.34e9, 6.46e9, "m64")
     assert doubled == pytest.approx(2 * dn, abs=1)
+
+
+# A behavioural oscillator whose frequency follows the bank code: 1 GHz and 0.1 GHz a code, as a phase
+# integrated on 1 F.
+PIPED_DECK = """piped bank steps
+* cells:
+{bank}
+bfreq 0 phase i = 1e9 * (1 + 0.1 * (v(band0) + 2 * v(band1) + 4 * v(band2) + 8 * v(band3) + 16 * v(band4)) / 1.2)
+cphase phase 0 1
+.ic v(phase)=0
+btank tank_p 0 v = 0.5 * sin(6.283185307 * v(phase))
+rtank tank_p 0 1k
+vtank tank_n 0 0
+{extra}
+.tran 10p 100n 0 10p
+.end
+"""
+
+
+def piped(tmp_path, monkeypatch, band, extra=""):
+    monkeypatch.setattr(sim, "netlist", lambda cells=None: "")
+    monkeypatch.setattr(sim, "header", lambda: "")
+    monkeypatch.setattr(sim, "spiceinit", lambda folder: str(folder))
+    bank = "\n".join(f"vband{bit} band{bit} 0 pwl(0 {1.2 * ((band >> bit) & 1)})" for bit in range(5))
+    return presets.BandRun(PIPED_DECK.format(bank=bank, extra=extra), tmp_path / "band", band, 1.2)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_piped_run_steps_the_bank_between_stops(tmp_path, monkeypatch):
+    before = len(sim.LEDGER)
+    with piped(tmp_path, monkeypatch, 3) as run:
+        assert run.frequency(2e-9, 10e-9) == pytest.approx(1.3e9, rel=1e-5)
+        at = run.switch(20)
+        assert at == pytest.approx(10e-9, abs=20e-12)
+        assert run.frequency(at + 1e-9, at + 9e-9) == pytest.approx(3.0e9, rel=1e-5)
+        at = run.switch(7)
+        assert run.frequency(at + 1e-9, at + 9e-9) == pytest.approx(1.7e9, rel=1e-5)
+    assert sim.LEDGER[before:][0][0] == (tmp_path / "band").resolve()
+    assert "alter @vband4[pwl]" in (tmp_path / "band" / "osc.log").read_text()
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_piped_run_fails_on_a_broken_deck(tmp_path, monkeypatch):
+    with pytest.raises(sim.SimError):
+        with piped(tmp_path, monkeypatch, 3, "xbroken tank_p 0 nothere") as run:
+            run.frequency(2e-9, 10e-9)

@@ -45,3 +45,28 @@ def test_falling_or_garbled_charge_fails():
     wavy[4] = -1e-17
     with pytest.raises(ValueError, match="crosses zero"):
         pump.zero_lag(LAGS, wavy)
+
+
+def enable_times(text):
+    """Times of the en source's PWL points, its last level ({vdd}) left out."""
+    line = next(line for line in text.splitlines() if line.startswith("ven"))
+    return [float(value) for value in line.split("(", 1)[1].split()[:-1]][0::2]
+
+
+@pytest.mark.parametrize("period", [5e-9, 6.4e-9])
+def test_detector_is_released_before_the_first_edge(period):
+    text = pump.deck(27, 0.45, period, [-5e-12, 0.0, 5e-12])
+    times = enable_times(text)
+    assert times == sorted(times) and times[0] == 0
+    assert times[-1] < pump.FIRST_EDGE - 5e-12
+
+
+def test_windows_lie_inside_the_run():
+    text = pump.deck(27, 0.45, 5e-9, [0.0], cycles=4)
+    stop = float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[2])
+    charge = next(line for line in text.splitlines() if line.startswith(".meas tran charge0"))
+    before = next(line for line in text.splitlines() if line.startswith(".meas tran before0"))
+    start, end = (float(part.split("=")[1]) for part in charge.split()[-2:])
+    assert end - start == pytest.approx(5e-9)
+    assert float(before.split()[-1].split("=")[1]) == pytest.approx(start)
+    assert start > pump.FIRST_EDGE + 2 * 5e-9 and end < stop

@@ -47,8 +47,8 @@ whole-transistor run for m64 at typical. Rows that miss, and figures marked "not
 | cold start, m64 / m50 | at most 200 us | 154 / 171 us | 154 / 171 us | 154 / 171 us | model |
 | jitter, m64 / m50, estimate | at most 1.5 ps | 0.10 / 0.11 ps | 0.15 / 0.13 ps | 0.10 / 0.10 ps | model |
 | supply jitter, 10 mV at 1 MHz, m64 / m50, estimate | at most 1 ps (stretch) | 5.8 / 5.4 ps | 6.0 / 5.4 ps | 6.7 / 6.1 ps | model |
-| pump offset at the trim, m64 / m50 | within 2 ps (own row) | -2.2 / -0.9 ps | -8.2 / +4.0 ps | +4.1 / +1.0 ps | timing |
-| timing budget, m64 / m50 | at most 6 ps (own row) | 8.2 / 6.8 ps | 16.2 / 12.0 ps | 8.2 / 5.1 ps | timing |
+| pump offset at the trim, m64 / m50 | within 2 ps (own row) | -2.2 / -0.9 ps | -8.2 / +4.0 ps | +4.1 / +1.0 ps | timing (a08a694) |
+| timing budget, m64 / m50 | at most 6 ps (own row) | 8.2 / 6.8 ps | 16.2 / 12.0 ps | 8.2 / 5.1 ps | timing (a08a694) |
 | logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 21, 0 | | | logic |
 | quadrature error, duty | 2 degrees, 50 +- 2 % | not built | | | qdiv |
 
@@ -133,9 +133,10 @@ corners at once (`doc/lock-runs.rst`).
 
 Sign-off keeps the whole-transistor run for m64 at typical. Everywhere else it uses the
 specification's two runs: the settling run from the 90 degree step for lock and hold, then 30 cycles
-on transistors started in lock for the spur, the power and the step comparison. `make tank
-CORNER=slow_hot` runs the oscillator bench at a corner, `make model` the model rows, `make timing` the
-pump, arbiter and delay-step rows, `make curves` every bank code for the tuning plot, `make logic`
+on transistors started in lock for the spur, the power and the step comparison. Each lock bench also
+gives its mode's timing rows: the pump's zero and gain over nine lags at the trim, the arbiter under
+mismatch (20 samples) and the largest delay step. `make tank CORNER=slow_hot` runs the oscillator
+bench at a corner, `make model` the model rows, `make curves` every bank code for the tuning plot, `make logic`
 the logic bench, `make crossings` the block benches, tank bench and a free run at the crossing corners
 (outside CI), and `make signoff` the whole sign-off run, with as many benches at once as cores
 and one ngspice run in each. CI (`.ci/run`) installs the packages, builds the sizing tables, runs the

@@ -155,3 +155,131 @@ Runs, all under `build/runs/bbpd3/` (netlists `cells_old.sp` with the committed 
 | nominal, mlc_tspc16 stage and widened stage | `nomtspc_<netlist>/typical`, `nomtspcwide_<netlist>/typical` |
 | mismatch confined | `quiet`, `arbonly`, `arbquiet`, `refonly`, each `/typical` |
 | edges and delay | `loads_<old or new>_<inv8 or tspc>/<corner>`, `loads_w11_inv8/<corner>`, `loads_cells_tspc_wide/<corner>`, `loads_cells_w11_tspc_wide/<corner>` |
+
+## Run time of the mismatch bench
+
+`arbiter.measure` runs one ngspice deck per mismatch sample, and each sample used to take ten
+transients of 2.9 ns: one at zero source lag for the pins' skew, six halvings on the first side and
+three on the second. That was about 0.27 processor minutes a sample at typical and slow_hot, and the
+20 samples may soon run twice per corner. The bench now takes 41 to 44 % less time per sample and gives
+the same offsets, except three samples at slow_hot that moved by 0.007 ps at most. All figures below come from the schematic, with the cells and model lines of the
+sign-off run of a08a694 frozen in `/work/runs/s20/arbiter/frozen/<corner>`.
+
+### Where a sample's time goes
+
+We timed the runs of sample 1 at typical with ngspice's own counters (`/work/runs/s20/arbiter/explore/s1`).
+
+| part of a sample | processor time |
+|---|---|
+| loading the deck (kit models, cells, mismatch draws), once a sample | 0.82 s |
+| operating point, every run | 211 iterations, about 0.16 s |
+| transient to 1.4 ns (idle and the cycle that sets the held state) | 0.44 s |
+| 1.4 to 2.13 ns (second edge, skew) | 0.24 s |
+| 2.13 to 2.9 ns (decision and judge) | 0.22 s |
+
+More than half of every run comes before the second edge and is the same in every run of one side,
+and only a fifth comes after the decision. A shorter run therefore saves little, and fewer runs is what
+pays. The operating point is also far dearer in some samples. With both inputs high at time zero, the
+SR latch and the hold latch sit at their metastable points (both arbiter nodes at 0.61 V in sample 1),
+and in samples 8 and 11 at typical and 16 and 20 at slow_hot every operating point fails gmin stepping
+and ends in source stepping. Those samples cost two to three times as much as the others, before and after.
+
+### The search on race reads
+
+The difference of the two arbiter nodes, V(div_first_bar) - V(ref_first_bar), which we call the race,
+is read every 10 ps from 0.10 to 0.60 ns after the second source edge in every run. It is negative when
+fdiv wins. Before the latch regenerates it is close to linear in the lag, so two runs give a secant step
+to the flip. Early reads reach several ps but cross zero up to 0.1 ps away from the flip (sample 1 at
+typical: 8.07 ps at 0.17 ns, 7.99 ps at 0.20 ns, 7.96 ps from 0.30 ns on, against decisions that flip
+between 7.95 and 7.97 ps). The search takes the latest read at which two runs are still inside 0.3 V.
+
+The answer is still the grid cell that halving ends in, and every run that places it is a full run
+judged on early as before. On the first side a cell is final when its odd boundary has been run and its
+other boundary is either run or further from the race's zero than its uncertainty. The odd boundary is
+the one halving runs last, so its skew is the one that went into the offset before, and it is always
+run. On the second side both boundaries are always run, for the reason in the next section, and the
+reads only choose them. A side that needs more than six runs falls back to halving. The zero-lag run
+stops 0.3 ns after the edge, because only its skew is needed, except when zero lag lies inside the
+first side's window (|skew| below 8 ps, samples 2, 8, 10, 11 and 17 at typical). Halving kept that run's
+decision as one end of the window, and the bench takes it from the race at 0.29 ns, or from a full run
+when the race is still below half the supply there.
+
+ngspice cannot branch a transient, so the bench drives one ngspice process a sample in pipe mode
+(`ngspice -p`) and sends each run's commands from Python. Files, slots and the ledger of processor time
+are kept as `sim.run` keeps them, and the log of every sample holds the whole session.
+
+The samples now take 5.5 to 5.6 runs on average, the zero-lag run included: 2.5 to 2.6 on the first side
+and 2.0 on the second.
+
+### Results
+
+Side-by-side runs, each with one ngspice process for the present bench and one for the old one, seeds
+1 to 20 (`/work/runs/s20/arbiter/pair_v7/<base or new>_<corner>`). The old bench reproduced the
+sign-off figures exactly.
+
+| figure | typical before | typical after | slow_hot before | slow_hot after |
+|---|---|---|---|---|
+| bbpd_mean_ps | -0.6634 | -0.6634 | -1.0787 | -1.0789 |
+| bbpd_sigma_ps | 0.8156 | 0.8156 | 1.0942 | 1.0936 |
+| bbpd_3sigma_ps | 3.1102 | 3.1102 | 4.3614 | 4.3599 |
+| worst sample | 1.8700 | 1.8700 | 3.1020 | 3.1020 |
+| largest hysteresis | 0.2780 | 0.2780 | 0.2560 | 0.2700 |
+| processor minutes, 20 samples | 5.34 | 3.14 | 5.59 | 3.14 |
+| runs a sample | 10 | 5.6 | 10 | 5.5 |
+
+At typical every sample is the same to the printed digits. At slow_hot 17 samples are the same, and
+samples 3, 4 and 20 moved by +0.007, -0.006 and -0.006 ps. Those three come from the history of the
+ngspice session, as the section after next explains. `arbiter.nominal` gave the same offset and
+hysteresis as before at typical (-0.7835 and 0.171 ps), slow_hot (-1.050 and -0.062 ps) and fast_cold
+(-0.428 and -0.112 ps), in 0.08 to 0.12 processor minutes against 0.16 to 0.19
+(`/work/runs/s20/arbiter/nominal/<corner>`).
+
+We ran fast_cold once, the same way (`/work/runs/s20/arbiter/pair_v7/<base or new>_fast_cold`). Every
+sample is the same as before (bbpd_mean_ps -0.3826, bbpd_sigma_ps 0.5448, bbpd_3sigma_ps 2.0171), and
+the 20 samples took 2.11 processor minutes against 3.47, 39 % less. The runs are cheaper at that
+corner, so loading the deck weighs more.
+
+### Tries
+
+| try | processor time | what moved |
+|---|---|---|
+| zero-lag run stopped 0.15 or 0.3 ns after the edge | about 0.15 s a sample | nothing, the run follows the full run up to its end (skew -8.513 ps either way in sample 1) |
+| race-guided search, cells taken from the reads on both sides | 45 % less at typical, 47 % at slow_hot (not side by side) | nothing at typical, 15 of 20 samples by up to 0.22 ps at slow_hot, dropped |
+| race-guided search, reads trusted on the first side only (kept) | 41 % less at typical, 44 % at slow_hot | samples 3, 4 and 20 at slow_hot, by 0.007 ps at most |
+| state-setting cycle of 0.6 ns instead of 1.2 ns, samples 1 to 6 at typical | 6 % less, within the machine's spread | flips by up to 0.004 ps, offsets by up to 0.0015 ps, dropped |
+| pulse generator replaced by 6 fF on ref_buf, nominal at typical | none | first-side flip at the pins by -0.031 ps, second by -0.039 ps, offset by +0.020 ps, dropped |
+| lock detector replaced by 4 fF on each input, nominal at typical | 42 % less | flips at the pins by +0.011 and +0.007 ps, offset by +0.093 ps (one cell on one side), dropped |
+
+The runs of the dropped tries are in `/work/runs/s20/arbiter/v5_<corner>` and
+`/work/runs/s20/arbiter/variant`. The flips there are the race's zero on each side, and the loads were
+tried without mismatch only. Any change to the deck moves every flip a little, and a flip that crosses
+a grid boundary moves that sample's offset by half a cell (0.125 ps), which is what the lock detector
+try shows. A move of 0.004 ps crosses a boundary on about one side in 30. The mismatch draws also
+follow the instance order, so taking devices out of the pulse generator or the lock detector, which
+come before mlc_bbpd in the deck, gives every later device a new draw and every sample a new offset.
+The lock detector is the one load worth a closer look, because it took about 40 % of the deck's time
+in that run. A copy that keeps its input gates and drops the capture path would have to be shown equivalent
+at every corner, and its samples would no longer match the sign-off draws.
+
+### Held-low early is late at slow_hot
+
+On the second side early is held low and has to rise when fdiv wins. At slow_hot it starts to rise
+about 0.25 ns after the race has settled, and near the flip the race settles late, so at the judge
+(0.8 ns after the edge) early is still low or on its way for lags just before the race's zero. In
+sample 7 the race crosses zero between 11.236 and 11.286 ps of source lag. At 10.936 ps it has settled
+0.5 ns after the edge, and early reads -0.02 V at 0.7 ns and 0.63 V at the judge. At 11.036 and
+11.136 ps early reads 0.41 and 0.12 V at the judge, so the judged flip lies 0.2 to 0.35 ps before the
+race's zero (`/work/runs/s20/arbiter/probe7`). On the first side early has to fall, and there the race
+and the judged decision flip between the same two lags (11.061 and 11.086 ps). The second side's flip
+at slow_hot, and with it the hysteresis (-0.062 ps at nominal), is therefore partly the judge rather
+than the arbiter, and the offset carries half of that shift. The bench keeps the judge as it was, so
+that its figures stay comparable. A longer judge or a decision read from the race would move the
+slow_hot figures.
+
+### Runs depend on the runs before them
+
+A run's result depends slightly on the runs before it in the same ngspice session, most likely because
+the metastable operating point at time zero is solved from where the previous run left off. In sample 3 at slow_hot the second side's run at 7.615 ps gave a skew of -9.843 ps after a run
+at 7.865 ps and -9.829 ps after one at 7.365 ps. The old halving and the present search run different
+lags before the same run, which is what moved samples 3, 4 and 20 at slow_hot. A decision near a grid
+boundary could move the same way, by a whole cell, but none did in the 120 sides we ran.

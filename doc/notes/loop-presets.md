@@ -101,3 +101,72 @@ after one, so fdiv's lag is pulse + divider - lock_phase T, wrapped to one oscil
 form found the code where fdiv leads by the arbiter's offset instead of lagging by it, which moves
 the choice by about one code (twice the arbiter's 0.7 ps) and gave the wrong sign to the timing
 residual that sets the balance point. The lock bench now uses the lag as derived here.
+
+## Processor time of the search
+
+The search in `benches/presets.py` runs in the lock, model and timing benches for each mode at every
+corner, at 2.4 to 3.7 processor minutes a call in sign-off. It used to spend about half of that on two
+stepped band runs (codes 8 and 20, then the guess and both its neighbours, 44 ns in all) and half on
+the four vctrl runs at the band (13 ns each, read from 10 to 13 ns).
+
+The band search now works as follows:
+
+1. Two short runs at codes 8 and 20, read from 1 to 3.2 ns, give the guess. They read 600 to 4900 ppm
+   low because the oscillator is still starting up, which moves the guess by 0.1 to 0.2 of a code.
+2. The guess is taken on a line in 1/f^2 rather than in f, because the bank adds capacitance in
+   proportion to the code. From the settled readings at m64 typical the line in f gave 12.72 (code 13)
+   and the line in 1/f^2 gave 12.43 (code 12, the band).
+3. One band run starts at the guess and is read like a vctrl run, so the point at the band is read the
+   same way as the four vctrl points. ngspice runs it in pipe mode: the bench stops the run, reads the
+   wave so far, alters the bank's PWL sources and resumes. Each neighbour on the target's side is read
+   4 ns after its step until the nearest code has both sides.
+
+The vctrl runs are unchanged. A call now simulates 77.7 ns instead of 96.3 ns when the guess is right.
+
+The table compares the old and the new search run side by side, one ngspice each, at each corner and
+mode (schematic, run folders /work/runs/s20/presets/cmp/base and /work/runs/s20/presets/cmp/new).
+
+| Corner | Mode | Band | icp | dN | Counts | vctrl (V), old / new | kvco (MHz/V), old / new | Processor min, old / new |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| typical | m64 | 12 | 27 | 68 | 6128, 6196 | 0.453999 / 0.453827 | 100.53 / 100.28 | 2.66 / 2.39 |
+| typical | m50 | 13 | 36 | 49 | 4580, 4629 | 0.640871 / 0.640871 | 95.25 / 95.25 | 2.86 / 2.33 |
+| slow_hot | m64 | 7 | 27 | 68 | 6116, 6184 | 0.526219 / 0.526219 | 127.36 / 127.36 | 2.97 / 2.77 |
+| slow_hot | m50 | 8 | 38 | 46 | 4585, 4631 | 0.554790 / 0.554790 | 93.17 / 93.17 | 3.12 / 2.31 |
+| fast_cold | m64 | 18 | 27 | 67 | 6113, 6180 | 0.633302 / 0.633302 | 116.56 / 116.56 | 3.11 / 2.50 |
+| fast_cold | m50 | 18 | 36 | 49 | 4584, 4633 | 0.639197 / 0.639197 | 90.48 / 90.48 | 3.00 / 2.85 |
+
+Band, icp, dN and the counts are the same everywhere. Where the old search also read the band's
+point as the first code of a run, vctrl and kvco are identical to the last digit. At m64 typical the
+old search guessed code 13 and read code 12 after a step of the bank, 19 ppm above the reading from
+start-up, which moves vctrl by -0.17 mV and kvco by -0.25 %. The band runs took 33 % less processor
+time over the six calls and the whole call 15 % less (17.7 to 15.1 minutes), against 19 % less
+simulated time. The machine was loaded by other runs, and the same deck took from 0.33 to 0.63
+processor minutes, so the per-call figures scatter by about that much. A second pair at typical
+(/work/runs/s20/presets/cmp2) gave 2.69 / 2.22 minutes at m64 and 3.19 / 2.22 at m50, with the same
+presets.
+
+### What was tried
+
+| Try | Gain | What it moved | Kept |
+| --- | --- | --- | --- |
+| Short runs for codes 8 and 20, guess in 1/f^2, one piped band run starting at the guess | band runs 33 % less, the call 15 % (19 % of simulated time) | m64 typical: vctrl -0.17 mV, kvco -0.25 % | yes |
+| Codes 8 and 20 read inside the piped run, code 20 2 ns after its step | one band run of 19 to 25 ns | code 20 read 1.2 % high, guess one code off; the band's point 27 to 45 ppm low; m50 typical: vctrl -1.5 mV, kvco +2.6 % | no |
+| Two vctrl points in one deck, two copies of the circuit | none: 17 % more than two runs | one point 3.4 ppm | no |
+| Windows of 2 ns centred on the old ones (10.5 to 12.5 ns) | 4 % of each vctrl run | +0.6 to +4.7 ppm at the four points | no |
+| Bias, bank and tail nodes as .ic from a run at 0.4824 V, start-up 5 ns | vctrl runs 8 ns instead of 13 ns, about 40 % of the call's simulated time with the new band search | +18 to +34 ppm at the four points (m64 typical), which through the quadratic gives vctrl -1.6 mV and kvco -1.1 % | no |
+
+Codes 8 and 20 read inside one run failed because a bit switched off settles slowly. Its switch nodes
+return to vdd through the 20 kOhm bias resistors, and 2 ns after the step the frequency is still 1.2 %
+high. The band's point, read 4 ns after a step, came out 27 ppm (m64) and 45 ppm (m50) below the
+reading from start-up. At m50 typical the near points lie only 17 mV from that point, so the
+quadratic weights it by about 0.66, which moved vctrl by 1.5 mV. The band's point is therefore always
+the first code of the band run.
+
+The .ic start-up was dropped because the reading from 10 to 13 ns has not settled. At 0.4824 V (m64,
+band 12, typical) the frequency from 14 to 28 ns stays 18 +- 3 ppm above it, which is 1.1 mV of
+vctrl, and a start from the slow nodes' values lands near that settled frequency. Any start-up short
+enough to matter therefore moves vctrl by more than 0.5 mV. Taking it would cut the call by about
+40 % of its simulated time, and it needs a decision that the presets follow the settled frequency
+rather than the reading at 10 to 13 ns. The warm start also rings by up to 1000 ppm for the first
+2 ns, so it cannot be read before about 4 ns. Note that with KLU an .ic on a node that joins only
+rppd resistors (xvco.vb_hi, xvco.vb_lo) stops the run ("KLU mode cannot create a new element").
