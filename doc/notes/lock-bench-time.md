@@ -111,7 +111,8 @@ divider's delay is steady to 0.2 ps from 8 ns on, but the whole loop's frequency
 whole-loop run keeps its 10 to 15 ns window and its probe edge at 15 ns. ngspice-45 saves a
 transient's state with `snsave`, which would let the 16 transfer runs share one start-up. In a batch
 deck `snload` stopped with "there is already a circuit loaded", and in pipe mode the resumed run
-wrote no data, so it was not pursued.
+wrote no data, so it was not pursued here. It was made to work later, with a deck whose title names
+a script and with the device temperatures set again after the load (`transfer-time.md`).
 
 ## Figures
 
@@ -164,3 +165,37 @@ sweep at 3 ns moved the load shifts by 0.04 ps, the alignment error by 0.001 ps 
 reads its frequency from 10 to 14.8 ns instead of 10 to 17 ns, while the whole loop's frequency still
 drifts by about 4 ppm a nanosecond there. The final run's vctrl and edges, which the lock run takes,
 are those of the same circuit, and vctrl at the first reference edge matched to 0.01 mV.
+
+## Timing rows in the lock bench
+
+The timing bench found the presets of both modes again at every corner (5 to 6.5 processor minutes)
+only to run the pump over nine lags at the trim. The lock bench finds the same presets for its mode,
+so it now runs the pump over the nine lags of `pump.LAGS_PS` in two decks in place of its three lags,
+the arbiter's 20 mismatch samples beside the search, and takes the largest delay step from the sweep
+it already runs. It prints its mode's pump offset, gain, timing budget and the arbiter's mean, sigma
+and mean plus 3 sigma, and the timing bench is gone. The arbiter's samples run in both lock benches,
+because both timing budgets need them and benches share no results.
+
+The far-lag run for a zero beyond +-5 ps goes too, since the nine lags reach 50 ps either way. The zero
+is now interpolated between the two nearest of nine lags, so it moved by up to 0.001 ps (m50 typical
+-0.8708 to -0.8704 ps) and the gains now span every lag from 1 to 50 ps, as the project's rows ask.
+
+Hand runs with the timing rows in the bench (`/work/runs/s20/me`, two ngspice at once on a machine
+shared with four other workers' runs):
+
+| figure | m50 typical | m64 slow_hot |
+| --- | --- | --- |
+| run | `m50_typical.out`, old transfer, search, pump and arbiter | `m64_slow_hot.out`, new transfer and search, old pump and arbiter |
+| lock / held cycles | 11 / 74 (sign-off of f7126f9: 11 / 74) | 53 / 32 (53 / 32) |
+| spur (dBc) | -37.36 (-37.4) | -42.89 (-42.9) |
+| step error (%) | 2.08 (2.1) | 9.69 (9.7) |
+| pump offset (ps) | -0.8704 (timing bench: -0.8704) | |
+| pump gain min / max | 1.0300 / 1.0583 (timing bench: 1.0300 / 1.0583) | |
+| arbiter mean plus 3 sigma (ps) | 3.110 (timing bench: 3.110) | |
+| timing budget (ps) | 6.83 (timing bench: 6.8) | |
+| pump, nine lags (processor minutes) | 3.99 | 2.89 |
+| arbiter, 20 samples (processor minutes) | 5.51 | 4.53 |
+| bench_cpu_min | 38.1 | 25.4 |
+
+Both runs predate the cheaper arbiter search (`bbpd.md`, about 40 % less) and pump decks
+(`pump-bench-time.md`, about 10 % fewer iterations), which were checked on their own benches.
