@@ -185,8 +185,9 @@ fed by that run's block benches.
        -0.9 / +4.1 / +0.9 ps in m50. The arbiter is now three nand2_2 a side, with mean plus 3 sigma
        of 3.1 / 4.3 / 2.1 ps under mismatch, so the timing budget is 8.3 / 16.0 / 8.2 ps in m64 and
        6.8 / 12.1 / 5.1 ps in m50.
-     - The model bench's pump runs at the trim's code and vctrl in each mode (project rows
-       pump_offset, pump_gain and timing_budget, open). Lock rows of loop64 and loop50.
+     - Each lock bench runs the pump at its mode's trim code and vctrl (project rows
+       pump_offset, pump_gain and timing_budget of loop64 and loop50, open). Lock rows of loop64
+       and loop50.
    * - L2
      - The lock run took 4.6 to 5.1 s per simulated ns with three side by side, and CI took 55 to
        96 minutes for one mode.
@@ -213,6 +214,10 @@ fed by that run's block benches.
        only the first. ``make locks`` runs the whole-transistor run at every mode and corner. The
        sign-off run of commit a08a694 took 270 processor minutes in its benches against the 200
        aimed at, and 310 in ``.ci/run`` of commit f7126f9 with eight benches of one ngspice at once.
+       The timing bench is gone: each lock bench runs the pump over nine lags and the arbiter's 20
+       mismatch samples at its own presets, and the transfer, band search, arbiter and pump runs
+       are cheaper. ``.ci/run`` of commit bc39b98 took 290 core-minutes in all (benches 255, the
+       pump fault 27) and 3524 s, still against the 200 aimed at.
      - CI stage times and core-minutes; ``doc/lock-runs.rst``; ``doc/notes/lock-run-time.md``;
        ``doc/notes/settling-run.md``; open rows ``lock_run_time`` and ``signoff_core_minutes``.
    * - L3
@@ -304,7 +309,7 @@ Review of the next step
      - The 6 ps budget was to be judged at code 32, while the trim picks codes near 20 to 48.
      - high
      - The budget is judged in each mode at the code and vctrl the trim picks at that corner.
-     - model bench rows timing_budget64 and timing_budget50 (open).
+     - loop64 and loop50 rows timing_budget64 and timing_budget50 (open).
    * - N4
      - The speed aim was set on frozen free runs, not on the lock run.
      - high

@@ -392,3 +392,106 @@ four benches of two ngspice, and the spec stage was only 5 minutes shorter, beca
 listed after the others, ran last and alone. The configuration now lists the benches longest first
 (loop64, loop50, timing, model, tank, logic), but in ``.ci/run`` of commit 16643b6 signoff still
 started the tank and model benches before timing, so the listing does not set the order.
+
+Timing rows in the lock benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The timing bench found both modes' presets again at every corner only to run the pump at the trim.
+Each lock bench now runs the pump over the nine lags and the arbiter's 20 mismatch samples itself,
+and gives its mode's timing rows; the timing bench is gone (``doc/notes/lock-bench-time.md``). The
+pulse runs of the injection transfer resume from a snapshot of the free run
+(``doc/notes/transfer-time.md``), the band search reads the band's point in one piped run
+(``doc/notes/loop-presets.md``), the arbiter's search runs in one piped session a sample
+(``doc/notes/bbpd.md``) and the pump decks start sooner (``doc/notes/pump-bench-time.md``).
+
+``.ci/run`` of commit bc39b98 on a clean clone (empty HOME, 8 cores, ``-j 8`` with one ngspice a
+bench) was green in 3524 s: 2919 s for the spec stage and 562 s for the faults, with the pump fault
+caught at every corner (bandwidth64 1.65 to 1.95 MHz). Every figure of the results table in the
+README, compared row by row with the benches' prints, came out as printed there from the run of
+a08a694, except bandwidth64 at fast_cold, 0.944 MHz against 0.95. The
+timing rows match the timing bench of a08a694 to the digits it printed: pump offset -2.24 / -8.17 /
++4.09 ps (m64) and -0.87 / +4.00 / +0.96 ps (m50), arbiter mean plus 3 sigma 3.11 / 4.36 /
+2.02 ps, timing budget 8.2 / 16.2 / 8.2 ps and 6.8 / 12.0 / 5.1 ps (typical / slow_hot / fast_cold).
+Its own print gave 289.8 core-minutes for the whole of ``.ci/run``, against 362.2 for f7126f9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - f7126f9: typical, slow_hot, fast_cold
+     - bc39b98: typical, slow_hot, fast_cold
+     - bc39b98: wall time (minutes), against half the time-out
+   * - loop64
+     - 44.5, 26.2, 26.7
+     - 48.6, 28.7, 28.2
+     - 48, 28, 28, against 55
+   * - loop50
+     - 29.6, 28.4, 30.0
+     - 33.3, 30.5, 33.0
+     - 33, 30, 33, against 55
+   * - timing
+     - 20.6, 20.0, 20.1
+     - (in the lock benches)
+     -
+   * - model
+     - 13.8, 12.7, 15.1
+     - 10.7, 9.8, 10.8
+     - 10, 9, 10, against 45
+   * - tank
+     - 6.9, 7.3, 7.7
+     - 6.9, 7.6, 7.4
+     - 6, 7, 7, against 30
+   * - logic (Icarus, no ngspice)
+     -
+     -
+     - 3, against 10
+   * - benches of the spec stage (sum of bench_cpu_min)
+     - 310
+     - 255
+     -
+   * - planted pump-code fault (model at three corners)
+     - 15.3, 14.6, 15.0
+     - 9.3, 8.8, 9.2
+     -
+
+Within the lock benches (processor minutes, m64 typical / slow_hot / fast_cold, then m50):
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - loop64
+     - loop50
+   * - presets and the two whole-loop free runs
+     - 4.6, 4.6, 4.8
+     - 4.7, 4.3, 5.1
+   * - pump over nine lags
+     - 3.1, 3.3, 2.8
+     - 3.8, 3.8, 3.5
+   * - arbiter, 20 mismatch samples
+     - 3.1, 3.2, 2.8
+     - 2.8, 2.7, 2.4
+   * - delay line, transfer
+     - 1.2 and 1.4, 1.3 and 1.4, 1.3 and 1.3
+     - 1.2 and 1.2, 1.5 and 1.2, 0.9 and 1.2
+   * - settling run
+     - 2.5, 3.0, 2.8
+     - 3.5, 3.1, 3.4
+   * - transistor run
+     - 32.4 (440 ns, whole), 11.9, 12.2
+     - 16.1, 13.7, 16.3
+
+The model bench spent 4.4 to 4.8 on the presets of both modes, 2.3 to 2.5 on the transfers, 1.8 to
+2.1 on noise and 1.3 to 1.4 on the pump; the tank bench 1.2 to 1.5 on start-up and ranking, 0.6 to
+0.7 on the tuning ends, 2.3 to 3.3 on pairs and 2.6 to 2.7 on Kvco.
+
+The lock transients ran at 4.0 to 4.6 s a simulated ns with the start-up included (m64 whole run
+4.4, split runs 4.3 to 4.4; m50 4.0 to 4.6), against 3.5 to 3.8 in the run of f7126f9 and 3.2 to
+3.4 with six lock benches of c14ad85. The whole-transistor run for m64 at typical took 32.4 processor
+minutes and as many on the clock, against the 30 aimed at and 30.8 in f7126f9. With one ngspice a
+bench, that bench's settling run waits for the transistor run and ends 2.5 minutes after it.
+
+The aim of 200 core-minutes is still missed by about 90. The lock benches take 202 of the 255, their
+transistor runs alone 103 and their timing rows (pump and arbiter) 37. Every run that both lock benches
+need runs twice a corner, because benches share no results: the arbiter's samples (2.4 to 3.2 in
+each) and the delay-line sweep.

@@ -22,7 +22,7 @@ keeps the free-running frequency on 32 fref, so the injection only has to correc
 No layout is drawn yet, so every circuit figure below comes from the schematic. The model rows
 (bandwidth, margin, cold start, jitter) are model figures fed by schematic block runs at each corner,
 and the logic row comes from the logic bench in Icarus. All come from the benches of
-`signoff run signoff/mainlane_clock.toml` in `.ci/run` on a clean clone of commit a08a694
+`signoff run signoff/mainlane_clock.toml` in `.ci/run` on a clean clone of commit bc39b98
 (`doc/lock-runs.rst`). Lock and hold come from the whole-transistor run for m64 at typical and from
 the settling run (behavioural oscillator and dividers, every other block on transistors) elsewhere.
 The spur, power and step comparison come from transistor runs started in lock, or from the
@@ -42,13 +42,13 @@ whole-transistor run for m64 at typical. Rows that miss, and figures marked "not
 | reference spur at the tank, m50 | at most -40 dBc | -37.4 dBc | -38.4 dBc | -36.0 dBc | loop50 |
 | step model against transistors, m64 / m50 | at most 20 % | 6.4 / 2.1 % | 9.7 / 11.6 % | 3.0 / 1.7 % | loop64, loop50 |
 | power, m64, loop with four loaded drivers | at most 30 mW (typical) | 21.1 mW | 17.3 mW | 26.7 mW | loop64 |
-| tracking-loop bandwidth, m64 / m50 | 0.75 to 1.25 MHz | 0.85 / 1.07 MHz | 1.10 / 1.11 MHz | 0.95 / 0.99 MHz | model |
+| tracking-loop bandwidth, m64 / m50 | 0.75 to 1.25 MHz | 0.85 / 1.07 MHz | 1.10 / 1.11 MHz | 0.94 / 0.99 MHz | model |
 | phase margin, m64 / m50 | at least 55 degrees | 62.3 / 62.7 | 62.7 / 62.7 | 62.7 / 62.7 | model |
 | cold start, m64 / m50 | at most 200 us | 154 / 171 us | 154 / 171 us | 154 / 171 us | model |
 | jitter, m64 / m50, estimate | at most 1.5 ps | 0.10 / 0.11 ps | 0.15 / 0.13 ps | 0.10 / 0.10 ps | model |
 | supply jitter, 10 mV at 1 MHz, m64 / m50, estimate | at most 1 ps (stretch) | 5.8 / 5.4 ps | 6.0 / 5.4 ps | 6.7 / 6.1 ps | model |
-| pump offset at the trim, m64 / m50 | within 2 ps (own row) | -2.2 / -0.9 ps | -8.2 / +4.0 ps | +4.1 / +1.0 ps | timing (a08a694) |
-| timing budget, m64 / m50 | at most 6 ps (own row) | 8.2 / 6.8 ps | 16.2 / 12.0 ps | 8.2 / 5.1 ps | timing (a08a694) |
+| pump offset at the trim, m64 / m50 | within 2 ps (own row) | -2.2 / -0.9 ps | -8.2 / +4.0 ps | +4.1 / +1.0 ps | loop64, loop50 |
+| timing budget, m64 / m50 | at most 6 ps (own row) | 8.2 / 6.8 ps | 16.2 / 12.0 ps | 8.2 / 5.1 ps | loop64, loop50 |
 | logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 21, 0 | | | logic |
 | quadrature error, duty | 2 degrees, 50 +- 2 % | not built | | | qdiv |
 
