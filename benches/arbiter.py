@@ -164,17 +164,25 @@ class Session(sim.Piped):
         return Run(float(lag), early_end > 0.5 * vdd if judged else None, skew, races)
 
 
+def linear(runs, read):
+    """(lag, race) of the runs whose race at this read is still within LINEAR_V, nearest zero first."""
+    return [(lag, race) for _, lag, race in sorted((abs(run.races[read]), run.lag, run.races[read]) for run in runs
+                                                   if read < len(run.races) and abs(run.races[read]) < LINEAR_V)]
+
+
+def secant(points):
+    """Race voltage per ps of lag through the two points nearest zero, or None where they give none."""
+    if len(points) < 2 or points[0][0] == points[1][0]:
+        return None
+    (lag_a, race_a), (lag_b, race_b) = points[:2]
+    slope = (race_b - race_a) / (lag_b - lag_a)
+    return slope if slope > 0 else None
+
+
 def slopes(runs):
     """Race voltage per ps of lag at each read, from the two runs nearest the flip."""
-    found = {}
-    for read in range(len(READS)):
-        points = sorted((abs(run.races[read]), run.lag, run.races[read]) for run in runs
-                        if read < len(run.races) and abs(run.races[read]) < LINEAR_V)
-        if len(points) >= 2 and points[0][1] != points[1][1]:
-            slope = (points[1][2] - points[0][2]) / (points[1][1] - points[0][1])
-            if slope > 0:
-                found[read] = slope
-    return found
+    found = {read: secant(linear(runs, read)) for read in range(len(READS))}
+    return {read: slope for read, slope in found.items() if slope}
 
 
 def estimate(runs, known=None):
@@ -183,17 +191,16 @@ def estimate(runs, known=None):
     A single run in the linear range is stepped with the slope its read had on the other side."""
     found = []
     for read in reversed(range(len(READS))):
-        points = sorted((abs(run.races[read]), run.lag, run.races[read]) for run in runs
-                        if read < len(run.races) and abs(run.races[read]) < LINEAR_V)
-        if len(points) >= 2 and points[0][1] != points[1][1]:
-            (_, lag_a, race_a), (_, lag_b, race_b) = points[:2]
-            slope = (race_b - race_a) / (lag_b - lag_a)
-            if slope <= 0:
+        points = linear(runs, read)
+        if len(points) >= 2 and points[0][0] != points[1][0]:
+            slope = secant(points)
+            if slope is None:
                 continue
+            (lag_a, race_a), (lag_b, _) = points[:2]
             zero = lag_a - race_a / slope
             reach = (abs(zero - lag_a) + abs(zero - lag_b)) / 2
         elif points and known and known.get(read, 0) > 0:
-            _, lag_a, race_a = points[0]
+            lag_a, race_a = points[0]
             zero = lag_a - race_a / known[read]
             reach = 2 * abs(zero - lag_a)
         else:

@@ -124,12 +124,12 @@ def spiceinit(folder):
     return str(folder)
 
 
-def run(deck, folder, name="run", cells=None, label=None, models=None):
-    """Run one deck (title line first) with models and cells prepended; return its figures and log.
+def prepare(deck, folder, name, cells=None, models=None):
+    """Write the deck (title line first) into folder with the corner's models and the cells it needs;
+    the deck's path and the environment ngspice runs in.
 
-    A hand-run deck may name the cells it needs in a comment line '* cells: mlc_a mlc_b'. With a label,
-    the deck's progress lines are passed on to our output as they come. models replaces the corner's
-    model lines (the mismatch sections, for one)."""
+    A hand-run deck may name the cells it needs in a comment line '* cells: mlc_a mlc_b'. models
+    replaces the corner's model lines (the mismatch sections, for one)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     title, _, body = deck.partition("\n")
@@ -140,24 +140,35 @@ def run(deck, folder, name="run", cells=None, label=None, models=None):
     # KLU took 14 % less time than Sparse on the whole loop with the same crossings to 0.2 fs. This
     # ngspice has no noise analysis with KLU, so noise decks keep Sparse.
     solver = "" if re.search(r"(?im)^\s*\.?noise\s", body) else ".option klu\n"
-    text = f"{title}\n.include header.spice\n.include cells.spice\n{solver}{body}"
     path = folder / f"{name}.sp"
-    path.write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
+    path.write_text(f"{title}\n.include header.spice\n.include cells.spice\n{solver}{body}")
+    return path, dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
+
+
+def reap(process, folder):
+    """Wait for an ngspice process and book its processor time to folder; its exit code."""
+    # reaped here rather than by Popen, for the run's own processor time
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with LEDGER_LOCK:
+        LEDGER.append((Path(folder).resolve(), usage.ru_utime + usage.ru_stime))
+    return process.returncode
+
+
+def run(deck, folder, name="run", cells=None, label=None, models=None):
+    """Run one deck (title line first) with models and cells prepended (prepare); return its figures and
+    log. With a label, the deck's progress lines are passed on to our output as they come."""
+    path, environment = prepare(deck, folder, name, cells, models)
     lines = []
-    with slots(), subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True) as process:
+    with slots(), subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as process:
         for line in process.stdout:
             lines.append(line)
             if label and line.startswith("progress "):
                 print(f"{label}: {line.strip()}", flush=True)
-        # reaped here rather than by Popen, for the run's own processor time
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        with LEDGER_LOCK:
-            LEDGER.append((folder.resolve(), usage.ru_utime + usage.ru_stime))
+        reap(process, path.parent)
     log = "".join(lines)
-    (folder / f"{name}.log").write_text(log)
+    path.with_suffix(".log").write_text(log)
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line) and not FAILED.match(line)]
     if process.returncode or errors:
         raise SimError(f"{path}: {errors[0] if errors else 'ngspice exit ' + str(process.returncode)}")
@@ -170,21 +181,14 @@ class Piped:
     the end."""
 
     def __init__(self, deck, folder, name, models=None):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.path = self.folder / f"{name}.sp"
-        title, _, body = deck.partition("\n")
-        cells = re.search(r"(?im)^\*[ \t]*cells:[ \t]*(.*)$", deck)
-        (self.folder / "cells.spice").write_text(netlist(cells[1].split() if cells else None))
-        (self.folder / "header.spice").write_text(header() if models is None else models)
-        self.path.write_text(f"{title}\n.include header.spice\n.include cells.spice\n.option klu\n{body}")
+        self.path, self.environment = prepare(deck, folder, name, models=models)
+        self.folder = self.path.parent
         self.lines = []
 
     def __enter__(self):
-        environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(self.folder), OMP_NUM_THREADS="1")
         slots().acquire()
         try:
-            self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.folder, env=environment,
+            self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.folder, env=self.environment,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                             text=True, bufsize=1)
         except OSError:
@@ -199,12 +203,8 @@ class Piped:
         except OSError:
             pass
         self.lines += self.process.stdout.readlines()
-        # reaped here rather than by Popen, for the run's own processor time
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
+        reap(self.process, self.folder)
         slots().release()
-        with LEDGER_LOCK:
-            LEDGER.append((self.folder.resolve(), usage.ru_utime + usage.ru_stime))
         self.path.with_suffix(".log").write_text("".join(self.lines))
         if kind is None and self.process.returncode:
             raise SimError(f"{self.path}: ngspice exit {self.process.returncode}")
