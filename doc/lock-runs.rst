@@ -409,7 +409,7 @@ bench) was green in 3524 s: 2919 s for the spec stage and 562 s for the faults, 
 caught at every corner (bandwidth64 1.65 to 1.95 MHz). Every figure of the results table in the
 README, compared row by row with the benches' prints, came out as printed there from the run of
 a08a694, except bandwidth64 at fast_cold, 0.944 MHz against 0.95. The
-timing rows match the timing bench of a08a694 to the digits it printed: pump offset -2.24 / -8.17 /
+timing rows, from the schematic, match the timing bench of a08a694 to the digits it printed: pump offset -2.24 / -8.17 /
 +4.09 ps (m64) and -0.87 / +4.00 / +0.96 ps (m50), arbiter mean plus 3 sigma 3.11 / 4.36 /
 2.02 ps, timing budget 8.2 / 16.2 / 8.2 ps and 6.8 / 12.0 / 5.1 ps (typical / slow_hot / fast_cold).
 Its own print gave 289.8 core-minutes for the whole of ``.ci/run``, against 362.2 for f7126f9.

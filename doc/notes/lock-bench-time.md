@@ -202,6 +202,6 @@ Both runs predate the cheaper arbiter search (`bbpd.md`, about 40 % less) and pu
 
 In `.ci/run` of commit bc39b98 (clean clone, 8 cores, eight benches of one ngspice) the pump over nine
 lags took 2.8 to 3.8 processor minutes a lock bench and the arbiter's 20 samples 2.4 to 3.2, and every
-timing row matched the timing bench of a08a694 to the digits it printed. The lock benches took 28 to
+timing row (schematic) matched the timing bench of a08a694 to the digits it printed. The lock benches took 28 to
 33 minutes a split run and 48.6 for the whole run at m64 typical, 202 of the run's 290
 (`doc/lock-runs.rst`).
