@@ -413,6 +413,11 @@ timing rows, from the schematic, match the timing bench of a08a694 to the digits
 +4.09 ps (m64) and -0.87 / +4.00 / +0.96 ps (m50), arbiter mean plus 3 sigma 3.11 / 4.36 /
 2.02 ps, timing budget 8.2 / 16.2 / 8.2 ps and 6.8 / 12.0 / 5.1 ps (typical / slow_hot / fast_cold).
 Its own print gave 289.8 core-minutes for the whole of ``.ci/run``, against 362.2 for f7126f9.
+A second clean-clone ``.ci/run``, of commit b1b68b0 (the ngspice runner's deck writing shared between
+batch and piped runs, no circuit or bench change), gave every value of values.csv again in 3503 s and
+293.5 core-minutes: spec stage 2863 s, faults 619 s, benches within the same minutes as below to
+about 1 (loop64 47.6 / 28.9 / 29.2, loop50 33.3 / 31.2 / 32.5, model 11.0 / 10.4 / 11.7, tank 6.3 /
+6.7 / 7.1, the pump fault 10.3 / 9.9 / 10.3).
 
 .. list-table::
    :header-rows: 1
