@@ -5,7 +5,7 @@ CORNER ?= typical
 MODE ?= m64
 PACKAGES := build/.packages
 
-.PHONY: all packages tables test lock locks tank curves model logic crossings behavioural plots signoff clean
+.PHONY: all packages tables test lock locks rest rests tank curves model logic crossings behavioural plots signoff clean
 
 all: tables
 
@@ -35,6 +35,19 @@ locks: $(LOCK_RUNS)
 
 lock-%: $(PACKAGES)
 	$(MAKE) --no-print-directory lock MODE=$(word 1,$(subst -, ,$*)) CORNER=$(word 2,$(subst -, ,$*)) MLC_WORKERS=1
+
+# rest run on transistors from the lock presets, no step, outside CI: make rest MODE=m50 CORNER=slow_hot
+rest: $(PACKAGES)
+	mkdir -p build
+	$(if $(MLC_WORKERS),MLC_WORKERS=$(MLC_WORKERS)) MLC_CORNER=$(CORNER) $(PYTHON) benches/lock.py --mode $(MODE) --run rest \
+		| tee build/rest_$(MODE)_$(CORNER).txt
+
+# every mode and corner: make -j 6 rests
+REST_RUNS := $(foreach mode,m64 m50,$(foreach corner,typical slow_hot fast_cold,rest-$(mode)-$(corner)))
+rests: $(REST_RUNS)
+
+rest-%: $(PACKAGES)
+	$(MAKE) --no-print-directory rest MODE=$(word 1,$(subst -, ,$*)) CORNER=$(word 2,$(subst -, ,$*)) MLC_WORKERS=1
 
 tank: $(PACKAGES)
 	mkdir -p build

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import pickle
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -28,13 +29,10 @@ CYCLES = {"m64": 85, "m50": 85}
 # reference edge of the whole-loop run at the preset, for the loop's own pulse delay
 PROBE_EDGE = 15e-9
 PROBE_AFTER = 1e-9
-FREE_STOP = 16e-9
 # The free run at the lock presets ends FINAL_AFTER past its first settled fdiv edge. An edge of the run
 # at the preset within FINAL_MARGIN of the settling time may fall on either side of it in that run.
 FINAL_AFTER = 2e-9
 FINAL_MARGIN = 50e-12
-# the oscillator's bias settles within about 10 ns of start-up, so the frequency is read after it
-FREE_SETTLED = 10e-9
 # threads of the pools; sim.run holds the ngspice runs at once to sim.workers
 WORKERS = 4
 # simulated time between progress lines of the whole-loop run
@@ -50,6 +48,12 @@ WHOLE_IN_SIGNOFF = ("m64", "typical")
 # split run on transistors: cycles in lock, for the spur, then cycles after a 90 degree step
 IN_LOCK = 20
 AFTER_STEP = 10
+# The charge a step or an enable edge leaves on C2 relaxes into C1 with R C1 C2 / (C1 + C2), 37.6 ns,
+# so windows read from cycle 40, over four of those times after the step in either mode.
+SETTLED_FROM = 40
+# rest run on transistors from the presets, no step, and its table of 10-cycle blocks
+REST_CYCLES = 120
+REST_BLOCK = 10
 
 
 def folder(mode):
@@ -69,52 +73,6 @@ def stage(text):
 def parallel(job, items):
     with ThreadPoolExecutor(WORKERS) as pool:
         return list(pool.map(job, items))
-
-
-def free_run(mode, presets, where, stop=FREE_STOP, probe=None):
-    """The whole loop with the reference held low, the PFD held reset and the pump parked.
-
-    Gives the free-running frequency, the tank's rising crossings and the fdiv edges. Up to the first
-    reference edge the lock run is this same circuit, so these times hold there too.
-
-    With probe, one reference edge comes at that time, and the run also gives the delays from the
-    reference's mid-swing crossing to ref_buf and to the injection pulse's centre with the loop's own
-    loads. Everything else is read before the edge."""
-    vdd = sim.corner()["vdd"]
-    if probe is None:
-        text = loop.deck(mode, presets, stop, 0, data="free.txt", title="free-running loop, pump parked",
-                         pump_enabled=False)
-    else:
-        text = loop.deck(mode, replace(presets, ref_start=probe), stop, 1, data="free.txt",
-                         title="free-running loop, pump parked, one reference edge", pump_enabled=False,
-                         probes=("ref_in", "pulse_p"))
-    sim.run(text, where, "free")
-    time, values = measure.read_columns(where / "free.txt", loop.COLUMNS)
-    end = time[-1] if probe is None else probe
-    zeros = measure.crossings(time, values["tank"])
-    zeros = zeros[zeros < end]
-    settled = zeros[zeros > FREE_SETTLED]
-    if len(settled) < 10:
-        raise sim.SimError(f"{where}: the oscillator did not start")
-    frequency = (len(settled) - 1) / (settled[-1] - settled[0])
-    fdiv = measure.crossings(time, values["fdiv"], vdd / 2)
-    fdiv = fdiv[fdiv < end]
-    if len(fdiv) < (2 if probe is None else 1):
-        raise sim.SimError(f"{where}: fdiv does not toggle")
-    result = {"frequency": frequency, "zeros": zeros, "fdiv": fdiv, "vctrl": presets.vctrl, "band": presets.band,
-              "time": time, "vctrl_trace": values["vctrl"]}
-    if probe is not None:
-        _, probed = measure.read_columns(where / "probes.txt", ["ref_in", "pulse_p"])
-        edge = measure.crossings(time, probed["ref_in"], vdd / 2)
-        buffered = measure.crossings(time, values["ref_buf"], vdd / 2)
-        rises = measure.crossings(time, probed["pulse_p"], vdd / 2)
-        falls = measure.crossings(time, probed["pulse_p"], vdd / 2, rising=False)
-        if len(edge) != 1 or len(buffered) != 1 or len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
-            raise sim.SimError(f"{where}: {len(edge)} reference edges, {len(buffered)} buffered and {len(rises)} "
-                               "pulses after the probe edge, expected one each")
-        result["buffer"] = float(buffered[0] - edge[0])
-        result["pulse"] = float((rises[0] + falls[0]) / 2 - edge[0])
-    return result
 
 
 def early_runs(pool, where):
@@ -153,6 +111,9 @@ def align(mode, free, blocks):
     sweep, lock_phase = blocks["sweep"], blocks["transfer"]["offset_deg"] / 360
     zeros, fdiv = free["zeros"], free["fdiv"]
     divider = (fdiv[-1] - zeros[zeros < fdiv[-1]][-1]) % period
+    # q4 leads fdiv by the output buffer's delay, which may be more than an oscillator period
+    buffer = fdiv[-1] - free["q4"][free["q4"] < fdiv[-1]][-1]
+    stage_input = {"delay": float(divider - buffer), "rise": free["q4_rise"]}
     pulse = sweep["pulse"] - sweep["buffer"]
     arbiter_zero = blocks["arbiter"]["offset_ps"] * 1e-12
     pump_zero = blocks["pump"]["offset_ps"] * 1e-12
@@ -169,7 +130,7 @@ def align(mode, free, blocks):
     if not candidates:
         raise sim.SimError("the arbiter's zero lies outside the delay line's span")
     code = min(candidates, key=lambda k: abs(k - ALIGN_START))
-    return code, errors[code], wrap(lags[code] - pump_zero, period), divider
+    return code, errors[code], wrap(lags[code] - pump_zero, period), divider, stage_input
 
 
 def reference_start(mode, final, blocks, code, error_deg=90.0):
@@ -181,7 +142,7 @@ def reference_start(mode, final, blocks, code, error_deg=90.0):
     period = 1 / mode.f_osc
     sweep, lock_phase = blocks["sweep"], blocks["transfer"]["offset_deg"] / 360
     zeros, fdiv = final["zeros"], final["fdiv"]
-    settled = fdiv[fdiv > FREE_SETTLED]
+    settled = fdiv[fdiv > loop.FREE_SETTLED]
     if len(settled) == 0:
         raise sim.SimError("no fdiv edge after the oscillator has settled")
     pump_zero = blocks["pump"]["offset_ps"] * 1e-12
@@ -210,9 +171,11 @@ def presets_at_corner(mode, cycles, where):
         found = search.find(mode, where / "presets", WORKERS)
         presets = replace(presets, band=found["band"], vctrl=found["vctrl"], icp=found["icp"])
         stage("block runs: injection transfer and pump, and the whole loop at the preset")
-        whole = pool.submit(free_run, mode, presets, where / "presets" / "whole", PROBE_EDGE + PROBE_AFTER,
+        whole = pool.submit(loop.free_run, mode, presets, where / "presets" / "whole", PROBE_EDGE + PROBE_AFTER,
                             probe=PROBE_EDGE)
+        loads = pool.submit(loop.filter_loads, mode, presets, where / "blocks" / "loads")
         blocks = block_runs(mode, presets, where / "blocks", early)
+        blocks["loads"] = loads.result()
         free = whole.result()
     if blocks["pump"]["offset_beyond_lags"]:
         raise sim.SimError(f"the pump's zero lies beyond {max(pump.LAGS_PS)} ps of lag either way "
@@ -230,7 +193,7 @@ def presets_at_corner(mode, cycles, where):
     fit = np.array(found["fit"], dtype=float)
     fit[-1] += offset
     vctrl = presets.vctrl - (free["frequency"] - mode.f_osc) / kvco
-    code, error, residual, divider = align(mode, free, blocks)
+    code, error, residual, divider, stage_input = align(mode, free, blocks)
     # Park vctrl where the pump's net charge is zero with injection on: the free-running offset that
     # moves the injection's static phase by the residual timing error.
     beta = blocks["transfer"]["beta"]
@@ -242,20 +205,23 @@ def presets_at_corner(mode, cycles, where):
     # then FINAL_AFTER for the first pulse.
     edges = free["fdiv"][-1] + np.arange(3) * 32 / free["frequency"]
     edges = np.concatenate([free["fdiv"], edges[1:]])
-    first = edges[edges > FREE_SETTLED + FINAL_MARGIN][0]
-    stop = min(first, FREE_SETTLED + 1 / mode.f_ref) + FINAL_AFTER
-    final = free_run(mode, presets, where / "presets" / "final", stop)
+    first = edges[edges > loop.FREE_SETTLED + FINAL_MARGIN][0]
+    stop = min(first, loop.FREE_SETTLED + 1 / mode.f_ref) + FINAL_AFTER
+    final = loop.free_run(mode, presets, where / "presets" / "final", stop)
     return {"presets": presets, "found": found, "blocks": blocks, "kvco": kvco, "fit": fit, "code": code,
-            "error": error, "residual": residual, "divider": divider, "balance": balance, "final": final,
+            "error": error, "residual": residual, "divider": divider, "stage_input": stage_input, "balance": balance, "final": final,
             "whole_offset_ppm": 1e6 * offset / mode.f_osc,
             "preset_offset_ppm": 1e6 * (final["frequency"] - mode.f_osc - balance) / mode.f_osc}
 
 
+def pump_current(gain):
+    """The pump's small-signal current: the code current times its gain at plus and minus 5 ps."""
+    return gain["icp_ua"] * 1e-6 * float(np.mean([gain["gain_ratio"][lag] for lag in (-5, 5)]))
+
+
 def step_setup(mode, kvco, blocks, residual, balance):
-    gain = blocks["pump"]
     return step_model.StepLoop(
-        f_ref=mode.f_ref, f_osc=mode.f_osc, kvco=kvco,
-        current=gain["icp_ua"] * 1e-6 * float(np.mean([gain["gain_ratio"][lag] for lag in (-5, 5)])),
+        f_ref=mode.f_ref, f_osc=mode.f_osc, kvco=kvco, current=pump_current(blocks["pump"]),
         transfer=tuple(blocks["transfer"]["curve"]), x_pump=-360 * mode.f_osc * residual, df_free=balance)
 
 
@@ -285,7 +251,28 @@ def settling_run(mode, corner, cycles, where):
     blocks = corner["blocks"]
     lock_lag = blocks["pump"]["offset_ps"] * 1e-12 + corner["residual"]
     presets = replace(corner["presets"], cycles=cycles)
-    return settling.run(mode, presets, corner["fit"], blocks, corner["code"], corner["divider"], lock_lag, where)
+    return settling.run(mode, presets, corner["fit"], blocks, corner["code"], corner["divider"], corner["stage_input"],
+                        lock_lag, where)
+
+
+def window(result, corner, mode, first, last):
+    """Net pump current from the filter's charge over reference cycles first to last, the lag offset
+    it implies at the pump's small-signal gain, and the mean fdiv lag over the same cycles."""
+    loads = corner["blocks"]["loads"]
+    current = measure.net_current(result["time"], result["vctrl_trace"], result["zero_trace"], result["samples"],
+                                  loads["c1"], loads["cv"], first, last)
+    _, lag = result["lag"]
+    if len(lag) < last:
+        raise ValueError(f"{len(lag)} ref_buf edges, fewer than the window's {last} cycles")
+    return {"inet_na": 1e9 * current, "offset_ps": 1e12 * current / (pump_current(corner["blocks"]["pump"]) * mode.f_ref),
+            "lag_ps": 1e12 * float(np.mean(lag[first:last]))}
+
+
+def say_window(name, figures, note=""):
+    print(f"# {name}: net pump current and the lag offset it implies{note}", flush=True)
+    say(f"{name}_inet_na", figures["inet_na"])
+    say(f"{name}_inet_offset_ps", figures["offset_ps"])
+    say(f"{name}_lag_ps", figures["lag_ps"])
 
 
 def say_blocks(mode, corner, tag):
@@ -314,6 +301,8 @@ def say_blocks(mode, corner, tag):
     say("bbpd_3sigma_ps", mismatch["three_sigma_ps"])
     say("timing_budget_ps", abs(gain["offset_ps"]) + mismatch["three_sigma_ps"] + step)
     say("divider_delay_ps", corner["divider"] * 1e12)
+    say("divider_stage_input_ps", corner["stage_input"]["delay"] * 1e12)
+    say("divider_stage_input_rise_ps", corner["stage_input"]["rise"] * 1e12)
     say("pulse_load_shift_ps", sweep["shift"] * 1e12)
     say("buffer_load_shift_ps", sweep["buffer_shift"] * 1e12)
 
@@ -330,6 +319,8 @@ def say_blocks(mode, corner, tag):
     say("align_error_ps", corner["error"] * 1e12)
     say("timing_residual_ps", corner["residual"] * 1e12)
     say("balance_offset_ppm", 1e6 * corner["balance"] / mode.f_osc)
+    say("filter_c1_pf", 1e12 * corner["blocks"]["loads"]["c1"])
+    say("filter_cv_pf", 1e12 * corner["blocks"]["loads"]["cv"])
 
 
 def say_transistors(result, prefix=""):
@@ -345,6 +336,50 @@ def say_transistors(result, prefix=""):
     say(f"{prefix}fdiv_periods", result["fdiv_periods"])
 
 
+def rest(mode, corner, result, cycles):
+    """Table of a rest run by 10-cycle blocks, and the pump's zero in the loop from cycle SETTLED_FROM on.
+
+    The loop at rest holds fdiv at the pump's own zero, so P_loop = mean lag - I_net / (g Icp fref).
+    Its time constant, from the filter, beta, Kvco and the pump's gain, is hundreds of cycles, so the
+    lag and vctrl hardly move over the run and only the net pump current shows how far from rest it is."""
+    loads, gain = corner["blocks"]["loads"], pump_current(corner["blocks"]["pump"])
+    tau = (loads["c1"] + loads["cv"]) * corner["blocks"]["transfer"]["beta"] * mode.f_osc / (corner["kvco"] * gain)
+    print("# rest run by 10-cycle blocks: net pump current (nA), lag offset it implies (ps), mean fdiv lag (ps), "
+          "vctrl at the block's end (V)", flush=True)
+    blocks = []
+    for first in range(0, cycles - REST_BLOCK + 1, REST_BLOCK):
+        figures = window(result, corner, mode, first, first + REST_BLOCK)
+        vctrl = float(np.interp(result["samples"][first + REST_BLOCK], result["time"], result["vctrl_trace"]))
+        blocks.append((first, figures))
+        print(f"rest cycles {first:3d} to {first + REST_BLOCK:3d}: {figures['inet_na']:8.2f} nA "
+              f"{figures['offset_ps']:7.3f} ps  lag {figures['lag_ps']:7.3f} ps  vctrl {vctrl:.5f} V", flush=True)
+    settled = window(result, corner, mode, SETTLED_FROM, cycles)
+    late = np.array([figures["inet_na"] for first, figures in blocks if first >= SETTLED_FROM])
+    scatter = float(np.std(late, ddof=1)) if len(late) > 1 else math.nan
+    # what the first settled block's current would decay to over the run, at the model's time constant
+    span = (blocks[-1][0] - SETTLED_FROM) / mode.f_ref
+    expected = late[0] * math.exp(-span / tau)
+    say("rest_tau_cycles", tau * mode.f_ref)
+    say("rest_inet_na", settled["inet_na"])
+    say("rest_inet_offset_ps", settled["offset_ps"])
+    say("rest_lag_ps", settled["lag_ps"])
+    say("rest_p_loop_ps", settled["lag_ps"] - settled["offset_ps"])
+    say("rest_pump_bench_zero_ps", corner["blocks"]["pump"]["offset_ps"])
+    say("rest_inet_block_scatter_na", scatter)
+    say("rest_inet_first_block_na", late[0])
+    say("rest_inet_last_block_na", late[-1])
+    say("rest_inet_last_block_model_na", expected)
+    resolution = 2 * scatter
+    if abs(settled["inet_na"]) <= resolution / math.sqrt(len(late)):
+        verdict = "zero within its resolution"
+    elif abs(late[-1] - expected) <= resolution:
+        verdict = f"decaying with the model's time constant of {tau * mode.f_ref:.0f} cycles"
+    else:
+        verdict = "neither zero nor decaying with the model's time constant"
+    print(f"# net pump current from cycle {SETTLED_FROM}: {verdict}", flush=True)
+    return settled
+
+
 def check_transistors(result, tag):
     """The transistor run must start where the presets put it and count 32 tank cycles an fdiv period."""
     if abs(result["vctrl_first_edge"] - result["vctrl_first_edge_free"]) > 1e-3:
@@ -358,28 +393,40 @@ def check_transistors(result, tag):
 def main():
     parser = argparse.ArgumentParser(description="lock runs of the whole loop at this corner")
     parser.add_argument("--mode", choices=sorted(loop.MODES), required=True)
-    parser.add_argument("--run", choices=("auto", "whole", "split"), default="auto",
+    parser.add_argument("--run", choices=("auto", "whole", "split", "rest"), default="auto",
                         help="whole: every block on transistors from the 90 degree step; split: the settling run "
-                             "and cycles on transistors started in lock; auto: whole for m64 at typical only")
+                             "and cycles on transistors started in lock; auto: whole for m64 at typical only; "
+                             "rest: every block on transistors from the presets with no step")
     parser.add_argument("--cycles", type=int, default=None)
     parser.add_argument("--plot", default=None, help="write the lock transient as a PNG here")
     args = parser.parse_args()
     mode = loop.MODES[args.mode]
-    cycles = args.cycles or CYCLES[mode.name]
+    kind = args.run
+    cycles = args.cycles or (REST_CYCLES if kind == "rest" else CYCLES[mode.name])
     tag = mode.name[1:]
     corner_name = sim.corner()["name"]
-    kind = args.run
     if kind == "auto":
         kind = "whole" if (mode.name, corner_name) == WHOLE_IN_SIGNOFF else "split"
-    where = folder(mode)
+    where = folder(mode) if kind != "rest" else folder(mode).with_name(folder(mode).name + "_rest")
     where.mkdir(parents=True, exist_ok=True)
     print(f"loop{tag}: corner {corner_name}, {kind} run", flush=True)
 
     try:
         corner = presets_at_corner(mode, cycles, where)
+        if not os.environ.get("SIGNOFF_DIR"):
+            # for hand runs of the settling deck against this corner's transistor runs
+            with open(where / "corner.pkl", "wb") as file:
+                pickle.dump(corner, file)
         say_blocks(mode, corner, tag)
         setup = step_setup(mode, corner["kvco"], corner["blocks"], corner["residual"], corner["balance"])
         settled = step_model.settled(setup)
+        if kind == "rest":
+            result = transistor_run(mode, corner, cycles, 0.0, where / "rest", tag)
+            say_transistors(result)
+            rest(mode, corner, result, cycles)
+            sim.print_cpu(where, depth=2)
+            check_transistors(result, tag)
+            return
         if kind == "whole":
             with ThreadPoolExecutor(2) as pool:
                 behavioural = pool.submit(settling_run, mode, corner, cycles, where / "settling")
@@ -401,7 +448,11 @@ def main():
     say("settling_held_cycles", behavioural["held_cycles"])
     say("settling_step_error_pct", step_model.error_pct(modelled, phase_b))
     say("settling_fdiv_lag_ps", behavioural["fdiv_lag_ps"])
+    say("settling_divider_shift_ps", behavioural["divider_shift_ps"])
+    say("settling_divider_error_ps", behavioural["divider_error_ps"])
     say("settling_vctrl_drift_khz", abs(behavioural["vctrl_drift_mv"]) * 1e-3 * corner["kvco"] / 1e3)
+    say_window(f"settling_c{SETTLED_FROM}_{cycles}", window(behavioural, corner, mode, SETTLED_FROM, cycles))
+    say_window("settling_tail", window(behavioural, corner, mode, cycles - 20, cycles))
     say_transistors(result)
 
     if kind == "whole":
@@ -414,6 +465,8 @@ def main():
         say("step_error_pct", step_model.error_pct(modelled, phase))
         say("settling_gap_deg", float(np.max(np.abs(phase_b - phase))))
         say("vctrl_drift_khz", abs(result["vctrl_drift_mv"]) * 1e-3 * corner["kvco"] / 1e3)
+        say_window(f"whole_c{SETTLED_FROM}_{cycles}", window(result, corner, mode, SETTLED_FROM, cycles))
+        say_window("spur_window", window(result, corner, mode, cycles - 20, cycles))
     else:
         # in lock before the step, the reference for both runs' step responses
         phase = result["phase"] - float(np.mean(result["phase"][:IN_LOCK]))
@@ -430,6 +483,10 @@ def main():
         say("step_corrected_pct", 100 * (1 - abs(after[-1]) / abs(after[0])))
         say("step_error_pct", step_model.error_pct(modelled, after, least=AFTER_STEP))
         say("vctrl_drift_khz", abs(result["vctrl_drift_mv"]) * 1e-3 * corner["kvco"] / 1e3)
+        say_window("spur_window", window(result, corner, mode, 0, IN_LOCK),
+                   ", from the pump's enable edge on (the transistor run starts there)")
+        say_window("after_step", window(result, corner, mode, IN_LOCK, IN_LOCK + AFTER_STEP),
+                   ", from the reference step on")
     for k in range(0, len(phase), 10):
         say(f"phase_cycle{k:03d}", phase[k])
     sim.print_cpu(where, depth=2)

@@ -1,7 +1,7 @@
 """The whole clock multiplier on transistors, as one deck, and the figures of its lock run."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -10,7 +10,7 @@ import sim
 
 # supplies of the clock multiplier, one source each so that power can be split by block; the lanes' own is apart
 SUPPLIES = ("vdd_vco", "vdd_ref", "vdd_div", "vdd_pump", "vdd_drv", "vdd_bias")
-COLUMNS = ["tank", "vctrl", "fdiv", "ref_buf"] + [f"i_{name}" for name in SUPPLIES]
+COLUMNS = ["tank", "vctrl", "zero", "fdiv", "ref_buf"] + [f"i_{name}" for name in SUPPLIES]
 
 
 @dataclass
@@ -28,6 +28,10 @@ class Mode:
 RISE = 50e-12
 LOOP_EN = 1e-9
 MODES = {"m64": Mode("m64", 200e6, 1, 1), "m50": Mode("m50", 156.25e6, 0, 0)}
+# free runs end here by default; the oscillator's bias settles within about 10 ns of start-up, so
+# the frequency is read after it
+FREE_STOP = 16e-9
+FREE_SETTLED = 10e-9
 # time step of every whole-loop deck in each mode; presets must be found at the lock run's own step
 # 50 steps of the 6.4 GHz cycle; the trapezoidal rule at 4 ps stopped the deck at the bias supply
 STEPS = {"m64": "3.125p", "m50": "3.125p"}
@@ -76,16 +80,19 @@ def reference(start, period, cycles, rise=RISE, high="{vdd}", step_at=None, step
     return " ".join(points)
 
 
-def enables(presets, ref_cycles, pump_enabled):
+def enables(presets, period, ref_cycles, pump_enabled):
     """PWL of loop_en and cp_en as the logic hands the loop over.
 
     loop_en releases the PFD's reset early in every run, so a free run is the lock run itself up to
-    the first reference edge. cp_en starts the pump on that edge, so whatever the PFD holds from the
-    divider's edges before it never reaches vctrl."""
+    the first reference edge. The divider's edges before that edge leave dn set, and the edge's own
+    reset clears it about 0.6 ns later. cp_en rises half a reference period after the edge, where
+    the logic's falling fdiv edge lies in lock, so the pump starts with up and dn both low and the
+    first pulse it passes is a whole one."""
     loop_en = f"0 0 {LOOP_EN:.6e} 0 {LOOP_EN + RISE:.6e} {{vdd}}"
     if not (ref_cycles and pump_enabled):
         return loop_en, "0 0"
-    return loop_en, f"0 0 {presets.ref_start:.6e} 0 {presets.ref_start + RISE:.6e} {{vdd}}"
+    start = presets.ref_start + period / 2
+    return loop_en, f"0 0 {start:.6e} 0 {start + RISE:.6e} {{vdd}}"
 
 
 def detectors(code):
@@ -126,7 +133,7 @@ def deck(mode, presets, stop, ref_cycles, data="loop.txt", title="whole clock mu
     ref = reference(presets.ref_start, period, ref_cycles, step_at=presets.step_at,
                     step_shift=presets.step_shift) if ref_cycles else "0 0"
     supplies = "\n".join(f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES)
-    loop_en, cp_en = enables(presets, ref_cycles, pump_enabled)
+    loop_en, cp_en = enables(presets, period, ref_cycles, pump_enabled)
     control = progress(stop, report_every) if report_every else "run"
     # more nodes, written to probes.txt
     saved = " ".join(f"v({node})" for node in probes)
@@ -183,14 +190,115 @@ xlanes3 out3_p out3_n vdd_lanes 0 mlc_lanes
 .ic v(vctrl)={presets.vctrl} v(tank_p)={{vdd+0.05}} v(tank_n)={{vdd-0.05}}
 {DIVIDER_START}
 .option method=trap
-.save v(tank_p) v(tank_n) v(vctrl) v(fdiv) v(ref_buf) {' '.join(f'i(v{name})' for name in SUPPLIES)} {saved}
+.save v(tank_p) v(tank_n) v(vctrl) v(xlpf.zero) v(fdiv) v(ref_buf) {' '.join(f'i(v{name})' for name in SUPPLIES)} {saved}
 .tran {step} {stop:.4e} 0 {step}
 .control
 {control}
-wrdata {data} v(tank_p)-v(tank_n) v(vctrl) v(fdiv) v(ref_buf) {' '.join(f'i(v{name})' for name in SUPPLIES)}
+wrdata {data} v(tank_p)-v(tank_n) v(vctrl) v(xlpf.zero) v(fdiv) v(ref_buf) {' '.join(f'i(v{name})' for name in SUPPLIES)}
 .endc
 .end
 """
+
+
+# nodes a free run with a reference edge saves besides the columns
+PROBES = ("ref_in", "pulse_p", "xdiv16.q4")
+
+
+def free_run(mode, presets, where, stop=FREE_STOP, probe=None):
+    """The whole loop with the reference held low, the PFD held reset and the pump parked.
+
+    Gives the free-running frequency, the tank's rising crossings and the fdiv edges. Up to the first
+    reference edge the lock run is this same circuit, so these times hold there too.
+
+    With probe, one reference edge comes at that time, and the run also gives the delays from the
+    reference's mid-swing crossing to ref_buf and to the injection pulse's centre with the loop's own
+    loads. Everything else is read before the edge."""
+    vdd = sim.corner()["vdd"]
+    if probe is None:
+        text = deck(mode, presets, stop, 0, data="free.txt", title="free-running loop, pump parked",
+                    pump_enabled=False)
+    else:
+        text = deck(mode, replace(presets, ref_start=probe), stop, 1, data="free.txt",
+                    title="free-running loop, pump parked, one reference edge", pump_enabled=False,
+                    probes=PROBES)
+    sim.run(text, where, "free")
+    time, values = measure.read_columns(where / "free.txt", COLUMNS)
+    end = time[-1] if probe is None else probe
+    zeros = measure.crossings(time, values["tank"])
+    zeros = zeros[zeros < end]
+    settled = zeros[zeros > FREE_SETTLED]
+    if len(settled) < 10:
+        raise sim.SimError(f"{where}: the oscillator did not start")
+    frequency = (len(settled) - 1) / (settled[-1] - settled[0])
+    fdiv = measure.crossings(time, values["fdiv"], vdd / 2)
+    fdiv = fdiv[fdiv < end]
+    if len(fdiv) < (2 if probe is None else 1):
+        raise sim.SimError(f"{where}: fdiv does not toggle")
+    result = {"frequency": frequency, "zeros": zeros, "fdiv": fdiv, "vctrl": presets.vctrl, "band": presets.band,
+              "time": time, "vctrl_trace": values["vctrl"]}
+    if probe is not None:
+        _, probed = measure.read_columns(where / "probes.txt", list(PROBES))
+        edge = measure.crossings(time, probed["ref_in"], vdd / 2)
+        buffered = measure.crossings(time, values["ref_buf"], vdd / 2)
+        rises = measure.crossings(time, probed["pulse_p"], vdd / 2)
+        falls = measure.crossings(time, probed["pulse_p"], vdd / 2, rising=False)
+        if len(edge) != 1 or len(buffered) != 1 or len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+            raise sim.SimError(f"{where}: {len(edge)} reference edges, {len(buffered)} buffered and {len(rises)} "
+                               "pulses after the probe edge, expected one each")
+        result["buffer"] = float(buffered[0] - edge[0])
+        result["pulse"] = float((rises[0] + falls[0]) / 2 - edge[0])
+        # the divider's last stage, ahead of its output buffer, for the settling run's fdiv
+        stage = probed["xdiv16.q4"]
+        result["q4"] = measure.crossings(time, stage, vdd / 2)
+        result["q4"] = result["q4"][result["q4"] < end]
+        low = measure.crossings(time, stage, 0.1 * vdd)
+        high = measure.crossings(time, stage, 0.9 * vdd)
+        if len(result["q4"]) == 0:
+            raise sim.SimError(f"{where}: the divider's last stage does not rise")
+        last = result["q4"][-1]
+        result["q4_rise"] = float(high[high > last][0] - low[low < last][-1])
+    return result
+
+
+def filter_loads(mode, presets, where):
+    """The filter's integrating capacitance C1 and everything else on vctrl (C2, varactors, pump,
+    wire), from the small-signal admittance of vctrl at the preset.
+
+    At 1 kHz the zero resistor shorts C1 to vctrl, at 100 MHz it isolates it. The tank is at rest
+    here, so the varactors count with their capacitance at the operating point rather than averaged
+    over the swing. They are a few percent of C1 and C2 together."""
+    band = " ".join(level(b) for b in bits(presets.band, 5))
+    icp = " ".join(level(b) for b in bits(presets.icp, 6))
+    text = f"""filter capacitance and the loads of vctrl at the preset
+* cells: mlc_bias mlc_vco mlc_cp mlc_lpf
+vvdd vdd 0 {{vdd}}
+vhi hi 0 {{vdd}}
+vlo lo 0 0
+vset vctrl 0 dc {presets.vctrl:.6f} ac 1
+xbias hi ib_vco ib_inj ib_qdiv ib_cp ib_drv0 ib_drv1 ib_drv2 ib_drv3 vdd 0 mlc_bias
+xcoil tank_p tank_n tap_p tap_n vdd 0 mlc_coil
+xvco tank_p tank_n tap_p tap_n vctrl {band} {level(mode.tap_on)} ib_vco vdd 0 mlc_vco
+xcp lo lo {icp} hi lo lo vctrl ib_cp vdd 0 mlc_cp
+xlpf vctrl vdd 0 mlc_lpf
+.control
+ac lin 1 1e3 1e3
+let c_total = abs(imag(i(vset))) / (2 * pi * 1e3)
+print c_total
+ac lin 1 1e8 1e8
+let c_vctrl = abs(imag(i(vset))) / (2 * pi * 1e8)
+print c_vctrl
+.endc
+.end
+"""
+    found, _ = sim.run(text, where, "loads")
+    if not {"c_total", "c_vctrl"} <= found.keys() or not 0 < found["c_vctrl"] < found["c_total"]:
+        raise sim.SimError(f"{where}: no filter capacitance in the log")
+    return {"c1": found["c_total"] - found["c_vctrl"], "cv": found["c_vctrl"]}
+
+
+def samples(edges, period):
+    """Points a quarter period before each reference edge and after the last, where the PFD is idle."""
+    return np.append(edges, edges[-1] + period) - period / 4
 
 
 def figures(folder, mode, presets, vdd, data="loop.txt", first=None):
@@ -222,7 +330,10 @@ def figures(folder, mode, presets, vdd, data="loop.txt", first=None):
     zeros = measure.crossings(time, values["tank"])
     running = fdiv_edges[(fdiv_edges > edges[0] - period) & (fdiv_edges < edges[-1])]
     counts = np.diff(np.searchsorted(zeros, running))
+    points = samples(edges, period)
     return {"phase": phase, "lock_cycles": cycles, "held_cycles": held, "final_phase_deg": final,
+            "time": time, "vctrl_trace": values["vctrl"], "zero_trace": values["zero"], "samples": points,
+            "lag": measure.lags(time, values["fdiv"], values["ref_buf"], vdd / 2),
             "spur_dbc": spur, "power": power, "power_mw": 1e3 * sum(power.values()), "vctrl": vctrl,
             "pfd_offset_ps": 1e12 * float(np.mean(offsets)) if offsets else math.nan,
             "vctrl_drift_mv": 1e3 * (vctrl[first + 19] - vctrl[first]),

@@ -73,3 +73,32 @@ def spur(time, tank, start, stop, f_ref, f_osc):
     carrier = round(f_osc / f_ref) * cycles
     sidebands = spectrum[[carrier - cycles, carrier + cycles]]
     return 20 * np.log10(max(sidebands.max(), 1e-30) / spectrum[carrier])
+
+
+def charge(time, vctrl, zero, at, c1, cv):
+    """Charge the pump has put on the filter at the given times, from C1 on the inner node and C2 with
+    the loads of vctrl. Both capacitors return to vdd, which a supply source holds, so the charge
+    moves with the node voltages alone."""
+    return c1 * np.interp(at, time, zero) + cv * np.interp(at, time, vctrl)
+
+
+def net_current(time, vctrl, zero, samples, c1, cv, first, last):
+    """Net pump current between two samples, which lie at the same point of whole reference cycles."""
+    if not 0 <= first < last < len(samples):
+        raise ValueError(f"no window from sample {first} to {last} of {len(samples)}")
+    if samples[last] > time[-1] or samples[first] < time[0]:
+        raise ValueError("the window lies outside the run")
+    q = charge(time, vctrl, zero, samples[[first, last]], c1, cv)
+    return float((q[1] - q[0]) / (samples[last] - samples[first]))
+
+
+def lags(time, fdiv, ref_buf, level):
+    """fdiv's lag behind each rising ref_buf crossing, taken from the nearest rising fdiv crossing."""
+    fdiv_edges = crossings(time, fdiv, level)
+    ref_edges = crossings(time, ref_buf, level)
+    if len(fdiv_edges) < 2 or len(ref_edges) == 0:
+        raise ValueError("fdiv or ref_buf does not rise")
+    nearest = np.clip(np.searchsorted(fdiv_edges, ref_edges), 1, len(fdiv_edges) - 1)
+    before, after = fdiv_edges[nearest - 1], fdiv_edges[nearest]
+    pick = np.where(np.abs(before - ref_edges) <= np.abs(after - ref_edges), before, after)
+    return ref_edges, pick - ref_edges

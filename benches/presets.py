@@ -317,11 +317,10 @@ def main():
     print(f"counts{tag}_high = {found['counts'][1]}")
     if args.whole:
         # the loaded oscillator against the whole loop, detectors on, at the same band and vctrl
-        import lock
         presets = loop.Presets(band=found["band"], vctrl=found["vctrl"], icp=found["icp"], inj_dly=INJ_DLY)
         try:
             own = sweep(mode, found["band"], found["vctrl"], where / "preset")["frequency"]
-            whole = lock.free_run(mode, presets, where / "whole")["frequency"]
+            whole = loop.free_run(mode, presets, where / "whole")["frequency"]
         except (sim.SimError, ValueError) as error:
             sys.exit(f"presets: {error}")
         print(f"preset{tag}_ghz = {own / 1e9:.7f}")

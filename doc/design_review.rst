@@ -108,8 +108,8 @@ last column.
      - high
      - The logic realigns while locked: it freezes the pump for a few 1/beta cycles, reads
        ``mlc_bbpd`` and moves inj_dly by one code, wrapping by the stored period at either end.
-     - Not built yet. The rule is part of the logic's description in ``doc/logic.rst``; a logic
-       bench case with the delay ramped over temperature will cover it.
+     - logic bench case delay_slow_10pct: the delay line slows by 10 % after lock, and the locked
+       loop realigns without dropping lock.
    * - S2
      - The first alignment step can move the pulse by more than half an oscillator period (code 64
        to 32 at 2.8 ps a step is 89.6 ps), so the oscillator slips to the next equilibrium and no
@@ -117,7 +117,8 @@ last column.
      - high
      - The search moves to each new code in sub-steps of at most 8 codes, letting injection settle
        after each, and the cold-start budget counts that time.
-     - Not built yet, as S1. A logic bench case at 2.8 ps a step with fdiv 50 ps late will cover it.
+     - logic bench case delay_step_2p8: 2.8 ps a step with fdiv 50 ps late, where the search moves
+       at most 8 codes a sub-step.
    * - S3
      - A frequency count within +-1 reports lock while the oscillator slips cycles: with beta 0.1 in
        m50 and the free-running frequency 4 MHz off, it slips at 3.1 MHz, which is 0.6 of a count in
@@ -125,7 +126,8 @@ last column.
      - high
      - A phase-window detector on ref_buf and fdiv: lock needs fdiv within half an oscillator period
        of every reference edge, and loss of lock is reported when it stays outside.
-     - Not built yet, as S1. A logic bench case with a slipping oscillator will cover it.
+     - logic bench case slip_3mhz_m50: beta 0.1 and a 3 MHz slip in m50, which the count alone
+       passes and the phase window reports as loss of lock.
    * - S4
      - The spur is read from the last 20 of 100 cycles, long before the pump has built the frequency
        offset that balances a timing residual (time constant 2 to 7 us). With 10 ps of residual the
@@ -267,8 +269,8 @@ fed by that run's block benches.
      - The operating point could leave the PFD's dn set, so the pump ran before the first reference
        edge and vctrl started 151 mV from its preset.
      - high
-     - The PFD's en holds it reset at the operating point, and the pump's cp_en rises on the first
-       reference edge. The lock bench prints vctrl at the first edge beside the same instant of a
+     - The PFD's en holds it reset at the operating point, and the pump's cp_en rises after the
+       first reference edge's PFD reset (Q3). The lock bench prints vctrl at the first edge beside the same instant of a
        free run at the same presets, and fails the run when the two differ by more than 1 mV. The
        oscillator's start-up moves vctrl by about 1.5 mV through the varactor in both runs.
      - every lock run (vctrl_first_edge).
@@ -321,3 +323,87 @@ Review of the next step
      - The kvco state checks by counts that the target lies between the two tap counts, dN/8 in
        from either end, and retries the neighbouring code or ends in cal_fail.
      - logic bench cases kvco_retry, kvco_no_reach, step_0p9 and beyond_reach.
+
+Review of the loop at rest
+--------------------------
+
+The fourth review read a green sign-off run and then ran its settling decks on for 6 us and its
+transistor decks on without a step, with the filter's inner node saved. The net pump current is read
+from the filter's charge. Where a case was worked here, the runs are in ``doc/lock-runs.rst``
+("Where the loop rests") and ``doc/notes/settling-run.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The settling run's pump did not rest where the transistor loop's does: -218 nA over cycles 40
+       to 85 at m64 typical against -25 nA in the whole-transistor run from the same presets and step
+       (pump zero about +11 ps against +0.6 ps), and run on for 6 us it drifted at every corner.
+     - high
+     - The deck's fdiv comes from mlc_tspc16's own output buffer, driven by q4 with the loop's rise
+       time and a delay calibrated on the deck's first cycles, and the pulse generator drives mlc_inj.
+       The gap came to 50 nA at m64 typical and 59 nA at slow_hot, against the 20 nA aimed at: about
+       1.6 ps of pump zero at typical, half of it the deck's step, and at slow_hot the injection's hold
+       (lag 3 ps apart, pump zeros within 0.2 ps). It stands in ``signoff/pending``.
+     - every lock bench prints settling_c40_85 and, in the whole run, whole_c40_85; trials in
+       ``doc/notes/settling-run.md``.
+   * - Q2
+     - Nothing showed where the transistor loop rests, and the pump bench's zero is not the loop's.
+     - high
+     - Rest runs on transistors from the lock presets, no step, 120 cycles (``make rest``, ``make -j 6
+       rests``), with P_loop from cycles 40 to 120. P_loop lies -0.65 to +9.4 ps from the bench's
+       zero. Presets, spur bounds and the offset rows on P_loop follow in the next step.
+     - the rest table in ``doc/lock-runs.rst``.
+   * - Q3
+     - cp_en rose on the first reference edge while dn was still set from the divider's earlier
+       edges, so about 16 fC reached vctrl in the first cycle.
+     - medium
+     - The logic retimes cp_en on falling fdiv edges, half a reference period from the PFD's edges in
+       lock, and every deck raises it half a period after the first reference edge. Net pump current
+       comes from charge. With the clean start the whole-transistor run at m64 slow_hot locks in 21
+       cycles instead of 52.
+     - logic bench (all cases as before); ``doc/notes/pump-start.md``; every lock bench's windows.
+   * - Q4
+     - CI took 282 core-minutes, and more benches are to come.
+     - medium
+     - The mended deck adds about 0.5 processor minutes a settling run and its calibration 0.2; the
+       filter's small-signal run 0.05. No other bench grew.
+     - .ci/run's printed core-minutes.
+   * - Q5
+     - benches/presets.py and benches/lock.py imported each other; S1 to S3 still said "Not built yet".
+     - low
+     - free_run now lives in benches/loop.py, which both use. S1 to S3 name their logic bench cases.
+     - reading.
+   * - Q6
+     - The deck's 25 ps step was the first suspect for Q1.
+     - high
+     - With fdiv from an ideal source the step did not matter (-213 nA at 3.125 ps). With the buffer on
+       transistors a 3.125 ps step moves the deck's pump zero by 0.8 ps, at 4.4 times the cost, which
+       sign-off can't carry.
+     - trial 4 in ``doc/notes/settling-run.md``.
+   * - Q7
+     - A rest run covers only a fraction of the loop's time constant, so only the net pump current
+       shows rest.
+     - high
+     - P_loop = mean lag - I_net / (g Icp fref) from cycle 40 on, and each rest run prints whether its
+       current decays with the model's time constant or is zero within the spread between blocks.
+       Five of six decay with it, and m64 slow_hot rings by about 20 nA.
+     - the rest table.
+   * - Q8
+     - The spur window's bound had no source.
+     - medium
+     - Every window prints its net pump current and the lag offset it implies. The bound itself comes
+       with the presets at P_loop.
+     - open row settled_spur.
+   * - Q9
+     - The work did not fit one session or CI's budget as one piece.
+     - medium
+     - The deck and the rest runs first, presets and figures from rest after.
+     - the order of the work in the plan.
+

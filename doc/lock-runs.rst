@@ -155,6 +155,135 @@ The runs of commit fe63551, with the sweep's delays and the old sign of fdiv's l
 gave lock / held / spur of 14 / 71 / -39.8, 54 / 31 / -41.5 and 13 / 72 / -36.6 in m64 and 10 / 75 /
 -38.4, 26 / 59 / -41.5 and 10 / 75 / -37.3 in m50 (typical / slow_hot / fast_cold).
 
+Where the loop rests
+--------------------
+
+The locked loop's time constant, C beta f_osc / (Kvco g Icp) with the filter's whole capacitance C
+and the pump's small-signal gain g Icp, is 400 to 900 reference cycles, so the lag and vctrl of an
+85-cycle run hardly move whether the loop rests or not. The net pump current shows it at once. Every
+lock bench reads it from the filter's charge, C1 dv(zero) + (C2 + loads) dv(vctrl), between points a
+quarter reference period before two reference edges, where the PFD is idle. C1 and the load on vctrl
+(C2, the varactors at rest, the pump and the wires) come from a small-signal run of the filter with
+its loads at the preset and the corner: 32.07 and 2.38 pF at typical, 35.26 and 2.59 pF at slow_hot,
+28.87 and 2.17 pF at fast_cold. Each window that gives a figure prints its current, the lag offset
+it implies, I_net / (g Icp fref), and its mean fdiv lag.
+
+The rest runs (``make rest MODE=m50 CORNER=slow_hot``, or ``make -j 6 rests``, outside CI) run the
+whole loop on transistors from the lock bench's presets, with no step and the clean pump start of
+``doc/notes/pump-start.md``, for 120 reference cycles. They print the net pump current, the mean fdiv
+lag and vctrl every 10 cycles, and the loop's own pump zero P_loop = mean lag - I_net / (g Icp fref)
+over cycles 40 to 120. The figures below come from ``make -j 6 rests`` on the working tree of this
+change (logs ``build/rest_MODE_CORNER.txt``, run folders ``build/runs/loop64/CORNER_rest`` and
+``loop50``), on the schematic, 50 to 62 processor minutes a run with eight to ten ngspice runs on 8
+cores. "Review" is the fourth review's reading of the old split run's transistor deck run on without a
+step (200 cycles in m64, 150 in m50) or of the whole-transistor run at m64 typical, with the old pump
+start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode, corner
+     - lag (ps)
+     - I_net (nA)
+     - P_loop (ps)
+     - pump bench zero (ps)
+     - P_loop less the bench's (ps)
+     - time constant (cycles)
+     - I_net from cycle 40
+     - review: lag, I_net, P_loop
+   * - m64 typical
+     - -0.95
+     - -26.8
+     - +0.55
+     - -2.24
+     - +2.79
+     - 900
+     - decays with the time constant
+     - -0.6, about -12, about +0.1
+   * - m64 slow_hot
+     - -2.52
+     - -69.5
+     - +1.21
+     - -8.17
+     - +9.38
+     - 476
+     - rings, 12 nA between blocks
+     - -2.1, -62, +1.3
+   * - m64 fast_cold
+     - +5.51
+     - +35.5
+     - +3.44
+     - +4.09
+     - -0.65
+     - 796
+     - decays with the time constant
+     - +5.5, +39, +3.2
+   * - m50 typical
+     - +0.95
+     - -12.1
+     - +1.59
+     - -0.87
+     - +2.46
+     - 540
+     - decays with the time constant
+     - not read
+   * - m50 slow_hot
+     - +9.12
+     - -8.7
+     - +9.56
+     - +4.00
+     - +5.56
+     - 394
+     - decays with the time constant
+     - +9.4, -6, +9.7
+   * - m50 fast_cold
+     - -0.84
+     - -66.5
+     - +2.80
+     - +0.96
+     - +1.84
+     - 518
+     - decays with the time constant
+     - not read
+
+"Decays with the time constant" means that the last 10-cycle block lies within twice the spread
+between blocks of what the first block after cycle 40 would have decayed to at the model's time
+constant. None of the six is zero within that spread. At m64 slow_hot the current swings between
+-45 and -85 nA after cycle 40, so its P_loop holds only to about 1 ps. The loop sits 0.4 to
+3.7 ps from its own rest (the lag offsets above), and its pump zero lies -0.65 to +9.4 ps from the pump
+bench's. The rest runs agree with the review's figures within 0.5 ps of P_loop, although the review's
+runs had the old pump start. The first 10 cycles carry 3 to 7 fC more than their lag explains
+(``doc/notes/pump-start.md``), so windows that give a figure start at cycle 40 where the run allows.
+
+The settling deck now carries the loop's own divider output buffer and the injection pair as the
+pulse generator's load (``doc/notes/settling-run.md``). Over cycles 40 to 85 after the 90 degree
+step, from the presets and step of the whole-transistor runs of ``make lock`` (folders
+``build/runs/loop64/typical`` and ``slow_hot``, clean pump start):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - m64 typical
+     - m64 slow_hot
+   * - whole-transistor run: I_net (nA), lag (ps), P (ps)
+     - -25.1, -0.78, +0.64
+     - -76.4, -2.51, +1.60
+   * - settling run with fdiv from an ideal source
+     - -217.7, -0.80, +11.4
+     - -351.1, +0.54, +19.4
+   * - settling run now
+     - -74.6, -1.97, +2.22
+     - -135.2, -5.50, +1.76
+   * - lock / held, whole-transistor run
+     - 15 / 70
+     - 21 / 64
+   * - lock / held, settling run now
+     - 15 / 70
+     - 18 / 67
+
+The gap that is left is the subject of ``doc/notes/settling-run.md``. REST6US
+
 Sign-off runs
 -------------
 

@@ -48,9 +48,14 @@ T, and the code is icp_for(1 MHz, Kvco) / I_unit with I_unit = 3.37 uA. Because 
 silicon vdd cancels, because both the unit current and the tap voltages scale with it. K is 1821
 in m64 and 1748 in m50.
 
-loop_en rises on entry to the pll state and cp_en follows on the next falling edge of clk_logic,
-which is the next reference edge. Note that this is one reference period after loop_en, not half
-a period, because clk_logic edges fall only on reference edges.
+loop_en rises on entry to the pll state and releases the PFD's reset. cp_en follows cp_req through
+two flops clocked on falling fdiv edges. In lock fdiv falls half a reference period away from the
+PFD's edges, so cp_en rises after the first reference edge's PFD reset has ended, with up and dn
+both low, and the first pulse the pump passes is a whole one. A cp_en that rose on a reference
+edge passed the tail of the dn pulse that the divider's edges set before it, about 16 fC. The freeze
+for the alignment and its end are retimed the same way. Before lock fdiv's falling edge can fall
+inside a PFD pulse, which only matters in the first cycle of the pll state, where the loop is far
+from lock anyway.
 
 Alignment
 ---------

@@ -1,7 +1,8 @@
 // Calibration and lock logic of the clock multiplier, clocked by clk_logic (fref / 2).
 // It holds the register block, the sequencer, the fdiv counter and the synchronisers for the
-// asynchronous arbiter and lock-window inputs. cp_en is retimed on the falling clock edge, so
-// it rises on the reference edge after loop_en.
+// asynchronous arbiter and lock-window inputs. cp_en is retimed on falling fdiv edges, which in
+// lock lie half a reference period from the PFD's edges, so the pump starts and stops between
+// two PFD pulses.
 module mlc_logic (
   input  logic       clk_logic,
   input  logic       rst_n,
@@ -42,6 +43,7 @@ module mlc_logic (
   logic [7:0]  dn_sat;
   logic [6:0]  period;
   logic        cp_req;
+  logic        fdiv_n;
   logic        loss_of_lock_set;
   logic [1:0]  fail_reason;
 
@@ -82,13 +84,14 @@ module mlc_logic (
     .fail_reason(fail_reason), .last_count(last_count), .dn_sat(dn_sat), .period(period)
   );
 
-  // pump enable on the reference edge after loop_en
-  always_ff @(negedge clk_logic or negedge rst_n) begin
-    if (!rst_n)
-      cp_en <= 1'b0;
-    else
-      cp_en <= cp_req;
-  end
+  // pump enable between PFD pulses
+  // fdiv and clk_logic are unrelated before lock, so cp_req crosses through two flops. cp_en then
+  // rises after the reset of the first reference edge that loop_en lets through, with up and dn low.
+  assign fdiv_n = ~fdiv;
+
+  mlc_sync cp_en_synchroniser (
+    .clk(fdiv_n), .rst_n(rst_n), .d(cp_req), .q(cp_en)
+  );
 
   // overrides
   assign band    = band_ovr  ? band_value  : seq_band;

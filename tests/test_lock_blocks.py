@@ -81,3 +81,17 @@ def test_sweep_codes_change_while_the_reference_is_low():
         assert np.all(np.interp(changes, ref_time, ref_level) == 0)
     assert len(edges) == 129
 
+
+
+def test_pump_starts_between_pulses():
+    import loop
+
+    mode = loop.MODES["m64"]
+    presets = loop.Presets(band=15, vctrl=0.5, icp=27, inj_dly=64, ref_start=15e-9, cycles=85)
+    loop_en, cp_en = loop.enables(presets, 1 / mode.f_ref, 85, True)
+    rise = [float(value) for value in cp_en.split()[2::2]]
+    # after the first reference edge's PFD reset, before the next divider edge
+    assert rise[0] == pytest.approx(presets.ref_start + 2.5e-9)
+    assert loop.enables(presets, 1 / mode.f_ref, 85, False)[1] == "0 0"
+    points = loop.samples(presets.edges(1 / mode.f_ref), 1 / mode.f_ref)
+    assert len(points) == 86 and points[0] == pytest.approx(presets.ref_start + loop.RISE / 2 - 1.25e-9)

@@ -104,3 +104,39 @@ def test_columns_of_a_good_file():
 def test_columns_of_garbled_files(name, message):
     with pytest.raises(ValueError, match=message):
         measure.read_columns(CASES / name, ["tank", "vctrl"])
+
+
+def test_net_current_from_charge_through_the_filter():
+    # a constant 40 nA into C1 and C2 through R, with C2 kicked at the start and relaxing into C1
+    c1, cv, r = 32e-12, 2.4e-12, 20e3
+    time = np.linspace(0, 200e-9, 200001)
+    current = 40e-9
+    tau = r * c1 * cv / (c1 + cv)
+    kick = 16e-15
+    mean = (kick + current * time) / (c1 + cv)
+    vctrl = mean + kick / cv * np.exp(-time / tau) - kick / (c1 + cv) * np.exp(-time / tau)
+    zero = mean - kick / (c1 + cv) * np.exp(-time / tau)
+    samples = np.arange(5, 40) * 5e-9
+    assert measure.net_current(time, vctrl, zero, samples, c1, cv, 0, 10) == pytest.approx(current, rel=1e-3)
+    # the voltage across R alone reads the relaxation as pump current
+    across = (vctrl[np.searchsorted(time, samples[0])] - zero[np.searchsorted(time, samples[0])]) / r
+    assert abs(across - current) > 5e-9
+
+
+def test_net_current_window_must_lie_in_the_run():
+    time = np.linspace(0, 10e-9, 101)
+    flat = np.zeros_like(time)
+    with pytest.raises(ValueError, match="window"):
+        measure.net_current(time, flat, flat, np.array([1e-9, 20e-9]), 1e-12, 1e-12, 0, 1)
+    with pytest.raises(ValueError, match="no window"):
+        measure.net_current(time, flat, flat, np.array([1e-9, 2e-9]), 1e-12, 1e-12, 1, 1)
+
+
+def test_lags_pick_the_nearest_fdiv_edge():
+    time = np.linspace(0, 50e-9, 500001)
+    period = 5e-9
+    ref = np.where((time % period) < period / 2, 1.0, 0.0)
+    fdiv = np.where(((time - 3e-12) % period) < period / 2, 1.0, 0.0)
+    edges, lag = measure.lags(time, fdiv, ref, 0.5)
+    assert len(edges) == 9
+    assert lag == pytest.approx(np.full(9, 3e-12), abs=2e-13)

@@ -121,6 +121,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 
 ```
 make lock      # whole-transistor lock run from a 90 degree step: make lock MODE=m50 CORNER=slow_hot
+make rest      # whole-transistor run from the presets with no step, and the loop's own pump zero
 make test      # the unit tests (pytest)
 ```
 
@@ -128,8 +129,13 @@ A lock run first finds the presets that the logic would leave at its corner, fro
 its loop loads, block runs and two free runs of the whole loop. It then simulates the whole loop,
 about 600 kit transistors, for 85 reference cycles at 3.125 ps a step, and beside it the settling run
 with a behavioural oscillator and dividers. It prints each stage as it starts and the simulated time
-every 40 ns. One run takes 46 to 55 processor minutes, and `make -j 6 locks` runs all six modes and
-corners at once (`doc/lock-runs.rst`).
+every 40 ns. One run takes 43 to 55 processor minutes, and `make -j 6 locks` runs all six modes and
+corners at once (`doc/lock-runs.rst`). The pump starts half a reference period after the first
+reference edge, as the logic starts it, and every window that gives a figure prints the net pump
+current from the filter's charge and the lag offset it implies. A rest run (`make rest`, `make -j 6
+rests`, 50 to 62 processor minutes) runs the whole loop for 120 cycles from the presets with no step,
+prints the net pump current, fdiv lag and vctrl every 10 cycles, and gives the pump's zero as the loop
+has it ("Where the loop rests" in `doc/lock-runs.rst`).
 
 Sign-off keeps the whole-transistor run for m64 at typical. Everywhere else it uses the
 specification's two runs: the settling run from the 90 degree step for lock and hold, then 30 cycles

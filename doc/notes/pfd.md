@@ -8,7 +8,7 @@ The detector is two dynamic flip-flops with one reset. In each half a node (r_x,
 | en | 0 holds both halves reset (up = dn = 0) |
 | up, dn | outputs to mlc_cp, active high |
 
-en also sets the state at the operating point, so a run that starts with en low starts with both outputs low. If fdiv is high when en rises, the divider half precharges only after fdiv falls, so no partial pulse is produced. The lock bench raises en 1 ns into the run, so that its free runs are the lock run itself up to the first reference edge, and holds the pump parked (cp_en low) until that edge. The dn state set by the divider's edges before then reaches vctrl only through the first reference cycle.
+en also sets the state at the operating point, so a run that starts with en low starts with both outputs low. If fdiv is high when en rises, the divider half precharges only after fdiv falls, so no partial pulse is produced. The lock bench raises en 1 ns into the run, so that its free runs are the lock run itself up to the first reference edge, and holds the pump parked (cp_en low) until half a reference period after that edge. The divider's edges before it leave dn set, and the edge's own reset clears it, so the pump starts with up and dn both low (`pump-start.md`).
 
 The dynamic nodes hold for at most half a reference period (3.2 ns in m50).
 
