@@ -30,7 +30,9 @@ whole-transistor run at any mode and corner, and ``make -j 6 locks`` runs all si
 Whole-transistor runs
 ---------------------
 
-Every figure below comes from ``make -j 6 locks`` on commit f468476 (logs
+These runs had the old pump start, which put about 16 fC on vctrl in the first cycle; the m64 runs
+at typical and slow_hot with the clean start are in "Where the loop rests" below and in
+``doc/notes/pump-start.md``. Every figure below comes from ``make -j 6 locks`` on commit f468476 (logs
 ``build/lock_MODE_CORNER.txt``, run folders ``build/runs/loop64`` and ``loop50``), on the schematic
 with kit junction areas and estimated wire loads, one ngspice run a bench and six benches at once
 beside other work. The settling run ran in the same bench from the same presets and the same step, so
@@ -282,16 +284,27 @@ step, from the presets and step of the whole-transistor runs of ``make lock`` (f
      - 15 / 70
      - 18 / 67
 
-The gap that is left is the subject of ``doc/notes/settling-run.md``. REST6US
+The gap that is left is the subject of ``doc/notes/settling-run.md``.
+
+Run on for 6 us (1200 cycles, m64 typical, same presets and step, 38 processor minutes; hand run in
+/work/runs/trials), the mended deck comes to rest where its own pump zero lies. Its net pump current
+falls from -64 nA over cycles 100 to 200 to -15 nA over cycles 1100 to 1200, about as fast as a time
+constant of 680 cycles (900 in the model), and its lag rises from -1.6 to +0.7 ps toward its pump zero
+of +1.5 ps. vctrl moves 4.6 mV from cycle 85 to the end, 72 ppm of held offset. The old deck, with
+fdiv from an ideal source, moved fdiv from -0.2 to +10.5 ps and the held offset from -43 to -411 ppm
+over the same time. The whole loop's own zero at this corner is +0.55 ps (rest run above).
 
 Sign-off runs
 -------------
 
-From the sign-off stage of ``.ci/run`` on a clean clone of commit 15b47ba with an empty HOME (run
-folders ``build/signoff/mainlane_clock/spec/loop64`` and ``loop50``). m64 at typical is the
-whole-transistor run, every other column the split run. "Start" is the phase where the settling run
-ended and the transistor run began, "band" the largest distance from the mean over the transistor
-run's first 20 cycles, and "corrected" the share of the 90 degree step removed after 10 cycles.
+From the sign-off stage of ``.ci/run`` on a clean clone of commit 5e97b6b with an empty HOME, 8 cores
+(run folders ``build/signoff/mainlane_clock/spec/loop64`` and ``loop50``), with the clean pump start
+and the mended settling deck. m64 at typical is the whole-transistor run, every other column the
+split run. "Start" is the phase where the settling run ended and the transistor run began, "band"
+the largest distance from the mean over the transistor run's first 20 cycles, and "corrected" the
+share of the 90 degree step removed after 10 cycles. Net pump currents are over cycles 40 to 85 of the
+settling run and over the spur's window (the transistor run's first 20 cycles in a split run, which
+start at the pump's enable edge; the last 20 of the whole run), each with the window's mean lag.
 
 .. list-table::
    :header-rows: 1
@@ -304,47 +317,40 @@ run's first 20 cycles, and "corrected" the share of the 90 degree step removed a
      - m50 slow_hot
      - m50 fast_cold
    * - lock / held (cycles)
-     - 13 / 72
-     - **53 / 32**
-     - 17 / 68
+     - 15 / 70
+     - 18 / 67
+     - 15 / 70
      - 11 / 74
-     - **42** / 43
+     - 14 / 71
      - 10 / 75
-   * - settling run lock (cycles)
-     - 15
-     - 53
-     - 17
-     - 11
-     - 42
-     - 10
    * - start, band (degrees)
      - whole run
-     - -3.1, 1.9
-     - -18.9, 1.9
-     - -6.4, 2.3
-     - -22.9, 2.8
-     - -5.8, 2.4
+     - +8.3, 1.5
+     - -12.8, 3.7
+     - -0.8, 2.1
+     - -12.0, 3.0
+     - -2.5, 1.5
    * - spur (dBc)
-     - -40.3
-     - -42.9
-     - **-35.9**
-     - **-37.4**
+     - -40.2
+     - -40.0
+     - **-36.4**
      - **-38.4**
-     - **-36.0**
+     - **-39.8**
+     - **-36.7**
    * - step, corrected after 10 cycles
      - whole run
-     - -92.3, 52 %
-     - -92.0, 82 %
-     - -92.3, 90 %
-     - -93.3, 74 %
-     - -92.1, 94 %
+     - -88.1, 58 %
+     - -88.8, 86 %
+     - -88.6, 94 %
+     - -87.4, 85 %
+     - -89.8, 96 %
    * - step model (%)
-     - 6.4
-     - 9.7
-     - 3.0
-     - 2.1
-     - 11.6
      - 1.7
+     - 5.1
+     - 5.2
+     - 2.3
+     - 3.8
+     - 3.2
    * - power (mW)
      - 21.1
      - 17.3
@@ -352,22 +358,34 @@ run's first 20 cycles, and "corrected" the share of the 90 degree step removed a
      - 19.8
      - 16.0
      - 25.2
+   * - settling run: I_net (nA), lag (ps)
+     - -74.6, -1.97
+     - -135.2, -5.50
+     - +32.5, +4.88
+     - -42.9, +0.01
+     - -99.8, +5.53
+     - -1.7, +1.06
+   * - spur window: I_net (nA), lag (ps)
+     - -22.5, -0.75
+     - -113.3, -4.13
+     - -37.0, +5.12
+     - -89.9, +0.19
+     - +25.9, +7.47
+     - -152.0, -1.23
    * - processor minutes
-     - 39.8
-     - 22.3
-     - 23.2
+     - 41.8
      - 25.5
-     - 24.4
-     - 26.4
+     - 25.1
+     - 29.4
+     - 27.7
+     - 28.7
 
-Misses are in bold. The sign-off run of commit a08a694 (``.ci/run`` on a clean clone with an empty
-HOME, 8 cores, run folders under ``build/signoff/mainlane_clock/spec``), with the cheaper pump and
-final free run of ``doc/notes/lock-bench-time.md``, gave every figure above to the digits shown, but
-for the step model at m64 typical (6.3 %) and m50 fast_cold (1.9 %); its processor minutes were 37.7,
-22.6, 22.1, 25.3, 23.7 and 25.1 in the order of the columns. Every transistor run counted 32 tank cycles in every fdiv period. m64 at slow_hot
-misses lock and hold in the settling run as in the whole-transistor run. m50 at slow_hot misses lock in
-the settling run only (24 cycles on whole transistors), so the row lock50 stands in
-``signoff/pending`` with both figures.
+Misses are in bold. Every transistor run counted 32 tank cycles in every fdiv period. Against the
+sign-off run of commit 15b47ba, m64 at slow_hot now locks in 18 cycles (53) and m50 at slow_hot in 14
+(42): both misses came from the pump's start kick and the settling deck's pump, not from the loop
+(``doc/notes/pump-start.md``, ``doc/notes/settling-run.md``). The spur windows of the split runs still
+carry the first cycles after the pump's enable edge, up to 152 nA (8 ps of lag offset) at m50
+fast_cold, so their spurs are not yet figures of a loop at rest.
 
 Processor time
 --------------
@@ -629,3 +647,11 @@ The aim of 200 core-minutes is still missed by about 90. The lock benches take 2
 transistor runs alone 103 and their timing rows (pump and arbiter) 37. Every run that both lock benches
 need runs twice a corner, because benches share no results: the arbiter's samples (2.4 to 3.2 in
 each) and the delay-line sweep.
+
+In ``.ci/run`` of commit 5e97b6b (clean clone, empty HOME, 8 cores) the whole run took 266
+core-minutes and 3366 s: the spec stage 2692 s and the two faults 654 s. The lock benches took 178
+(41.8 whole, 25.1 to 29.4 a split run), the model bench 9.7 to 10.4 a corner and the tank bench 6.0 to
+6.8. The transistor runs took 26.8 (whole) and 10.4 to 13.3 (split), the settling runs 2.7 to 3.3 with
+0.2 to 0.3 for their calibration cycles, and the filter's small-signal run 0.03. The mended deck costs
+about 0.7 more a settling run than the old one, and the lower total comes from a quieter machine (the
+transistor runs took 32.4 and 11.9 to 16.3 in the run of bc39b98), not from the change.

@@ -22,9 +22,10 @@ keeps the free-running frequency on 32 fref, so the injection only has to correc
 No layout is drawn yet, so every circuit figure below comes from the schematic. The model rows
 (bandwidth, margin, cold start, jitter) are model figures fed by schematic block runs at each corner,
 and the logic row comes from the logic bench in Icarus. All come from the benches of
-`signoff run signoff/mainlane_clock.toml` in `.ci/run` on a clean clone of commit bc39b98
+`signoff run signoff/mainlane_clock.toml` in `.ci/run` on a clean clone of commit 5e97b6b
 (`doc/lock-runs.rst`). Lock and hold come from the whole-transistor run for m64 at typical and from
-the settling run (behavioural oscillator and dividers, every other block on transistors) elsewhere.
+the settling run (behavioural oscillator and dividers, the dividers' output buffer and every other
+block on transistors) elsewhere.
 The spur, power and step comparison come from transistor runs started in lock, or from the
 whole-transistor run for m64 at typical. Rows that miss, and figures marked "not built", stand in
 `signoff/pending` with their reasons.
@@ -35,12 +36,12 @@ whole-transistor run for m64 at typical. Rows that miss, and figures marked "not
 | tuning below / above 5.0 GHz | at least 5 % | 9.3 / 8.5 % | 12.2 / 6.1 % | 6.5 / 10.7 % | tank |
 | overlap of adjacent codes, m64 / m50 | at least 30 % | 137 / 139 % | 113 / 118 % | 159 / 160 % | tank |
 | start-up gain gm Rp, m64 | over 1 | 2.06 | 1.51 | 2.55 | tank |
-| lock from a 90 degree step, m64 | at most 40 cycles | 13 | 53 | 17 | loop64 |
-| cycles held after lock, m64 | at least 40 | 72 | 32 | 68 | loop64 |
-| reference spur at the tank, m64 | at most -40 dBc | -40.3 dBc | -42.9 dBc | -35.9 dBc | loop64 |
-| lock / held, m50 | at most 40 / at least 40 | 11 / 74 | 42 / 43 | 10 / 75 | loop50 |
-| reference spur at the tank, m50 | at most -40 dBc | -37.4 dBc | -38.4 dBc | -36.0 dBc | loop50 |
-| step model against transistors, m64 / m50 | at most 20 % | 6.4 / 2.1 % | 9.7 / 11.6 % | 3.0 / 1.7 % | loop64, loop50 |
+| lock from a 90 degree step, m64 | at most 40 cycles | 15 | 18 | 15 | loop64 |
+| cycles held after lock, m64 | at least 40 | 70 | 67 | 70 | loop64 |
+| reference spur at the tank, m64 | at most -40 dBc | -40.2 dBc | -40.0 dBc | -36.4 dBc | loop64 |
+| lock / held, m50 | at most 40 / at least 40 | 11 / 74 | 14 / 71 | 10 / 75 | loop50 |
+| reference spur at the tank, m50 | at most -40 dBc | -38.4 dBc | -39.8 dBc | -36.7 dBc | loop50 |
+| step model against transistors, m64 / m50 | at most 20 % | 1.7 / 2.3 % | 5.1 / 3.8 % | 5.2 / 3.2 % | loop64, loop50 |
 | power, m64, loop with four loaded drivers | at most 30 mW (typical) | 21.1 mW | 17.3 mW | 26.7 mW | loop64 |
 | tracking-loop bandwidth, m64 / m50 | 0.75 to 1.25 MHz | 0.85 / 1.07 MHz | 1.10 / 1.11 MHz | 0.94 / 0.99 MHz | model |
 | phase margin, m64 / m50 | at least 55 degrees | 62.3 / 62.7 | 62.7 / 62.7 | 62.7 / 62.7 | model |
@@ -60,9 +61,10 @@ logic's own windows, without a Kvco retry, which no corner needed. The jitter fi
 from simulated sensitivities and device noise (`doc/notes/noise-model.md`), and the pump's noise
 sets most of them. At typical in m64 the power splits into about 4.8 mW for the oscillator, 4.1 mW for
 the divider and converter, 11.3 mW for the four drivers and the rest for the reference path, pump,
-detectors and bias. The m64 lock at slow_hot settles late (53 cycles in the settling run, 52 in the
-whole-transistor run of `make locks`), and the spur follows the pump's static offset, which the
-injection must hold (`doc/lock-runs.rst`).
+detectors and bias. The m64 lock at slow_hot used to settle late (52 cycles on whole transistors),
+because the pump started with a kick. With the pump started between two PFD pulses it locks in 21
+cycles on whole transistors and 18 in the settling run (`doc/notes/pump-start.md`). The spur follows
+the pump's static offset, which the injection must hold (`doc/lock-runs.rst`).
 
 ![lock transient at typical](doc/plots/lock64_typical.png)
 

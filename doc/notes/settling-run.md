@@ -89,5 +89,14 @@ slow_hot (about 0.10 against 0.116).
 
 So the deck carries the loop's net pump current within 50 nA at m64 typical and 59 nA at slow_hot,
 against the 20 nA aimed at. What is left at typical is about 1.6 ps of pump zero, of which the step
-takes half, and about 1.2 ps of lag, of which the calibration leaves 0.8 ps in fdiv's delay. At slow_hot it is the injection's hold. The row stands in
+takes half, and about 1.2 ps of lag, of which the calibration leaves 0.8 ps in
+fdiv's delay. At slow_hot it is the injection's hold. Run on for 6 us at m64 typical the deck comes to
+rest near its own pump zero, +1.5 ps, a ps from the loop's (`doc/lock-runs.rst`). The row stands in
 `signoff/pending` (settling_pump_current).
+
+At m50 slow_hot, in the split run of the lock bench (hand run, `build/runs/loop50/slow_hot`), the
+mended deck carries -99.8 nA at a lag of +5.53 ps over cycles 40 to 85, a pump zero of +10.5 ps against
+the rest run's +9.6 ps, and locks in 14 cycles, where the old deck took 42 and the whole-transistor run
+of commit f468476 took 24.
+At m64 fast_cold (split run, `build/runs/loop64/fast_cold`) it carries +38.9 nA at +5.35 ps, a pump
+zero of +3.1 ps against the rest run's +3.4 ps.
