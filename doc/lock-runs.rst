@@ -174,8 +174,8 @@ The rest runs (``make rest MODE=m50 CORNER=slow_hot``, or ``make -j 6 rests``, o
 whole loop on transistors from the lock bench's presets, with no step and the clean pump start of
 ``doc/notes/pump-start.md``, for 120 reference cycles. They print the net pump current, the mean fdiv
 lag and vctrl every 10 cycles, and the loop's own pump zero P_loop = mean lag - I_net / (g Icp fref)
-over cycles 40 to 120. The figures below come from ``make -j 6 rests`` on the working tree of this
-change (logs ``build/rest_MODE_CORNER.txt``, run folders ``build/runs/loop64/CORNER_rest`` and
+over cycles 40 to 120. The figures below come from ``make -j 6 rests`` on commit 5e97b6b's code
+before its settling deck was mended, which the rest runs do not use (logs ``build/rest_MODE_CORNER.txt``, run folders ``build/runs/loop64/CORNER_rest`` and
 ``loop50``), on the schematic, 50 to 62 processor minutes a run with eight to ten ngspice runs on 8
 cores. "Review" is the fourth review's reading of the old split run's transistor deck run on without a
 step (200 cycles in m64, 150 in m50) or of the whole-transistor run at m64 typical, with the old pump
