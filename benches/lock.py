@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import pickle
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -413,10 +412,6 @@ def main():
 
     try:
         corner = presets_at_corner(mode, cycles, where)
-        if not os.environ.get("SIGNOFF_DIR"):
-            # for hand runs of the settling deck against this corner's transistor runs
-            with open(where / "corner.pkl", "wb") as file:
-                pickle.dump(corner, file)
         say_blocks(mode, corner, tag)
         setup = step_setup(mode, corner["kvco"], corner["blocks"], corner["residual"], corner["balance"])
         settled = step_model.settled(setup)

@@ -324,17 +324,16 @@ def figures(folder, mode, presets, vdd, data="loop.txt", first=None):
              for name in SUPPLIES}
     vctrl = np.interp(edges, time, values["vctrl"])
     fdiv_edges = measure.crossings(time, values["fdiv"], vdd / 2)
-    ref_edges = measure.crossings(time, values["ref_buf"], vdd / 2)
-    tail_refs = ref_edges[(ref_edges >= tail_start) & (ref_edges < tail_stop)]
-    offsets = [fdiv_edges[np.argmin(np.abs(fdiv_edges - t))] - t for t in tail_refs]
+    ref_edges, lag = measure.lags(time, values["fdiv"], values["ref_buf"], vdd / 2)
+    offsets = lag[(ref_edges >= tail_start) & (ref_edges < tail_stop)]
     zeros = measure.crossings(time, values["tank"])
     running = fdiv_edges[(fdiv_edges > edges[0] - period) & (fdiv_edges < edges[-1])]
     counts = np.diff(np.searchsorted(zeros, running))
     points = samples(edges, period)
     return {"phase": phase, "lock_cycles": cycles, "held_cycles": held, "final_phase_deg": final,
             "time": time, "vctrl_trace": values["vctrl"], "zero_trace": values["zero"], "samples": points,
-            "lag": measure.lags(time, values["fdiv"], values["ref_buf"], vdd / 2),
+            "lag": (ref_edges, lag),
             "spur_dbc": spur, "power": power, "power_mw": 1e3 * sum(power.values()), "vctrl": vctrl,
-            "pfd_offset_ps": 1e12 * float(np.mean(offsets)) if offsets else math.nan,
+            "pfd_offset_ps": 1e12 * float(np.mean(offsets)) if len(offsets) else math.nan,
             "vctrl_drift_mv": 1e3 * (vctrl[first + 19] - vctrl[first]),
             "count_errors": int(np.count_nonzero(counts != 32)), "fdiv_periods": len(counts)}

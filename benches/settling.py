@@ -242,10 +242,8 @@ def run(mode, presets, fit, blocks, code, divider, stage_input, lock_lag, where,
     phase = phases(time, values["theta"], edges, mode.f_osc)
     cycles, held, final = measure.lock(phase)
     vdd = sim.corner()["vdd"]
-    fdiv_edges = measure.crossings(time, values["fdiv"], vdd / 2)
-    ref_edges = measure.crossings(time, values["ref_buf"], vdd / 2)
-    tail = ref_edges[ref_edges >= edges[-20]]
-    offsets = [fdiv_edges[np.argmin(np.abs(fdiv_edges - t))] - t for t in tail]
+    ref_edges, lag = measure.lags(time, values["fdiv"], values["ref_buf"], vdd / 2)
+    offsets = lag[ref_edges >= edges[-20]]
     vctrl = np.interp(edges, time, values["vctrl"])
     # The pulse centre follows the edge by centre_delay, so the lag x of the first rising crossing
     # puts the pulse 360 f_osc centre_delay - x degrees after the crossing before it.
@@ -257,4 +255,4 @@ def run(mode, presets, fit, blocks, code, divider, stage_input, lock_lag, where,
             "fdiv_lag_ps": 1e12 * float(np.mean(offsets)), "vctrl": vctrl,
             "vctrl_drift_mv": 1e3 * (vctrl[-1] - vctrl[-20]),
             "time": time, "vctrl_trace": values["vctrl"], "zero_trace": values["zero"],
-            "samples": loop.samples(edges, period), "lag": measure.lags(time, values["fdiv"], values["ref_buf"], vdd / 2)}
+            "samples": loop.samples(edges, period), "lag": (ref_edges, lag)}

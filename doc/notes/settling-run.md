@@ -15,7 +15,7 @@ fitted behaviour:
   unit-area triangle half an oscillator period wide.
 - The divider's last stage (q4) is a tanh edge with the rise time the whole-loop free run gives it
   (112 ps, 10 to 90 %, at m64 typical), a fixed delay after every 32nd rising crossing, and the
-  divider's own output buffer, read from mlc_tspc16, drives fdiv from it. Two cycles of the same deck
+  divider's own output buffer, read from mlc_tspc16, drives fdiv from it. Four cycles of the same deck
   first give the buffer's delay on that edge, and q4's delay is set so that fdiv follows the crossing
   by the whole loop's divider delay. theta's start picks the one of the 32 crossings that puts fdiv
   where it sits in lock less the step.
@@ -61,7 +61,8 @@ The pump's zero as each run has it is P = mean lag - I_net / (g Icp fref). Each 
 typical deck over cycles 40 to 85, started from the presets of the whole-transistor run of
 `make lock` (folder `build/runs/loop64/typical`, clean pump start) and set beside it. That run gives
 -25.1 nA at a lag of -0.78 ps, so P = +0.64 ps. Processor minutes are those of the settling deck alone.
-Hand runs in /work/runs/trials.
+Hand runs in /work/runs/trials; they read each corner's presets and block figures from a pickle that
+`benches/lock.py` then wrote beside its run, which no committed code read and which has since gone.
 
 | trial | I_net (nA) | lag (ps) | P (ps) | minutes |
 |---|---|---|---|---|
