@@ -205,3 +205,11 @@ lags took 2.8 to 3.8 processor minutes a lock bench and the arbiter's 20 samples
 timing row (schematic) matched the timing bench of a08a694 to the digits it printed. The lock benches took 28 to
 33 minutes a split run and 48.6 for the whole run at m64 typical, 202 of the run's 290
 (`doc/lock-runs.rst`).
+
+With the clean pump start, the filter-load run and the settling deck's calibration run and divider
+buffer, `.ci/run` of commit 5e97b6b took 266.0 core-minutes (lock benches 178) and of commit 3e6d2d3,
+the same bench code, 284.3 (lock benches 192.9: 45.3 for the whole run, 27.3 to 31.5 a split run),
+both on clean clones with 8 cores. Between the two commits only docs and signoff/pending changed, so
+the 18 core-minutes between them come from the machine (eight ngspice runs sharing it), not from the
+decks; what on the machine differed was not traced. Both stay inside the 290
+bound and over the 200 aimed at (signoff/pending, signoff_core_minutes).
