@@ -37,10 +37,11 @@ lock-%: $(PACKAGES)
 	$(MAKE) --no-print-directory lock MODE=$(word 1,$(subst -, ,$*)) CORNER=$(word 2,$(subst -, ,$*)) MLC_WORKERS=1
 
 # rest run on transistors from the lock presets, no step, outside CI: make rest MODE=m50 CORNER=slow_hot
+# VCTRL=0.9 moves the reference so that the loop rests at that vctrl, at one end of the force-tap window
 rest: $(PACKAGES)
 	mkdir -p build
 	$(if $(MLC_WORKERS),MLC_WORKERS=$(MLC_WORKERS)) MLC_CORNER=$(CORNER) $(PYTHON) benches/lock.py --mode $(MODE) --run rest \
-		| tee build/rest_$(MODE)_$(CORNER).txt
+		$(if $(VCTRL),--vctrl $(VCTRL)) | tee build/rest_$(MODE)_$(CORNER)$(if $(VCTRL),_v$(VCTRL)).txt
 
 # every mode and corner: make -j 6 rests
 REST_RUNS := $(foreach mode,m64 m50,$(foreach corner,typical slow_hot fast_cold,rest-$(mode)-$(corner)))

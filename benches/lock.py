@@ -50,6 +50,10 @@ AFTER_STEP = 10
 # The charge a step or an enable edge leaves on C2 relaxes into C1 with R C1 C2 / (C1 + C2), 37.6 ns,
 # so windows read from cycle 40, over four of those times after the step in either mode.
 SETTLED_FROM = 40
+# A lag offset dt from rest adds a reference sideband of beta f_osc dt at the tank (the plan's
+# sideband law). Added in phase to a window's own spur S it moves S by less than SPUR_MOVE_DB while
+# beta f_osc dt < (10^(SPUR_MOVE_DB / 20) - 1) 10^(S / 20), which bounds the window's dt.
+SPUR_MOVE_DB = 1.0
 # rest run on transistors from the presets, no step, and its table of 10-cycle blocks
 REST_CYCLES = 120
 REST_BLOCK = 10
@@ -95,6 +99,13 @@ def block_runs(mode, presets, where, early):
             "arbiter": early["arbiter"].result(), "mismatch": early["mismatch"].result()}
 
 
+def divider_buffer(free):
+    """Delay of mlc_tspc16's output buffer from q4 to fdiv in a free run, which may be more than an
+    oscillator period."""
+    fdiv = free["fdiv"]
+    return float(fdiv[-1] - free["q4"][free["q4"] < fdiv[-1]][-1])
+
+
 def wrap(value, period):
     return (value + period / 2) % period - period / 2
 
@@ -110,9 +121,7 @@ def align(mode, free, blocks):
     sweep, lock_phase = blocks["sweep"], blocks["transfer"]["offset_deg"] / 360
     zeros, fdiv = free["zeros"], free["fdiv"]
     divider = (fdiv[-1] - zeros[zeros < fdiv[-1]][-1]) % period
-    # q4 leads fdiv by the output buffer's delay, which may be more than an oscillator period
-    buffer = fdiv[-1] - free["q4"][free["q4"] < fdiv[-1]][-1]
-    stage_input = {"delay": float(divider - buffer), "rise": free["q4_rise"]}
+    stage_input = {"delay": float(divider - divider_buffer(free)), "rise": free["q4_rise"]}
     pulse = sweep["pulse"] - sweep["buffer"]
     arbiter_zero = blocks["arbiter"]["offset_ps"] * 1e-12
     pump_zero = blocks["pump"]["offset_ps"] * 1e-12
@@ -155,12 +164,23 @@ def reference_start(mode, final, blocks, code, error_deg=90.0):
     return start + shift - loop.RISE / 2
 
 
-def presets_at_corner(mode, cycles, where):
+def at_vctrl(mode, found, vctrl):
+    """The mode with its reference moved so that the search's band gives 32 fref at vctrl, and the
+    search's figures there; for a rest run at one end of the force-tap window. The pump keeps the
+    code that the trim picked at the mode's own reference."""
+    fit = np.array(found["fit"], dtype=float)
+    moved = replace(mode, f_ref=float(np.polyval(fit, vctrl)) / 32)
+    return moved, dict(found, vctrl=vctrl, kvco=float(np.polyval(np.polyder(fit), vctrl)))
+
+
+def presets_at_corner(mode, cycles, where, rest_vctrl=None):
     """The logic's presets, the block runs, and the whole loop's free runs at them.
 
     The search gives the band, pump code and vctrl. A whole-loop free run at that vctrl gives the
     divider's delay and the frequency, from which vctrl is corrected; the alignment and the balance
-    against the pump's offset follow, and a last free run at exactly the lock presets checks them."""
+    against the pump's offset follow, and a last free run at exactly the lock presets checks them.
+    With rest_vctrl the reference moves so that the loop rests there (at_vctrl); the mode it runs at
+    is returned with the presets."""
     vdd = sim.corner()["vdd"]
     presets = loop.Presets(band=15, vctrl=0.5 * vdd, icp=32, inj_dly=64, cycles=cycles)
     with ThreadPoolExecutor(4) as pool:
@@ -168,6 +188,9 @@ def presets_at_corner(mode, cycles, where):
         early = early_runs(pool, where / "blocks")
         stage("band search, pump trim and vctrl for 32 fref")
         found = search.find(mode, where / "presets", WORKERS)
+        if rest_vctrl is not None:
+            mode, found = at_vctrl(mode, found, rest_vctrl)
+            stage(f"reference moved to {mode.f_ref / 1e6:.4f} MHz, for 32 fref at vctrl {rest_vctrl:.3f} V")
         presets = replace(presets, band=found["band"], vctrl=found["vctrl"], icp=found["icp"])
         stage("block runs: injection transfer and pump, and the whole loop at the preset")
         whole = pool.submit(loop.free_run, mode, presets, where / "presets" / "whole", PROBE_EDGE + PROBE_AFTER,
@@ -179,6 +202,15 @@ def presets_at_corner(mode, cycles, where):
     if blocks["pump"]["offset_beyond_lags"]:
         raise sim.SimError(f"the pump's zero lies beyond {max(pump.LAGS_PS)} ps of lag either way "
                            f"(extrapolated {blocks['pump']['offset_ps']:.1f} ps)")
+    stage("pump on the loop's bias and edges, for the pump's zero as the loop has it")
+    edges = {"buffer": free["buffer"], "q4_fdiv": divider_buffer(free), "q4_rise": free["q4_rise"]}
+    bench = blocks["pump"]
+    aim = (bench["offset_ps"] + pump.LOOP_GUESS_PS) * 1e-12
+    in_loop = pump.loop_zero(presets.icp, presets.vctrl, 1 / mode.f_ref, aim,
+                             presets.inj_dly, mode.width_sel, edges, pump.small_signal_current(bench),
+                             where / "blocks" / "pump_loop")
+    blocks["pump"] = dict(bench, offset_ps=in_loop["offset_ps"], bench_offset_ps=bench["offset_ps"],
+                          loop=in_loop)
     # The delay-line sweep loads ref_buf and the pulse with less than the loop does (13 ps later in
     # the loop at m64 typical). Its code-to-code steps stand, and the loop's own delays at the preset
     # code replace its offsets.
@@ -207,20 +239,16 @@ def presets_at_corner(mode, cycles, where):
     first = edges[edges > loop.FREE_SETTLED + FINAL_MARGIN][0]
     stop = min(first, loop.FREE_SETTLED + 1 / mode.f_ref) + FINAL_AFTER
     final = loop.free_run(mode, presets, where / "presets" / "final", stop)
-    return {"presets": presets, "found": found, "blocks": blocks, "kvco": kvco, "fit": fit, "code": code,
-            "error": error, "residual": residual, "divider": divider, "stage_input": stage_input, "balance": balance, "final": final,
+    return {"mode": mode, "presets": presets, "found": found, "blocks": blocks, "kvco": kvco, "fit": fit,
+            "code": code, "error": error, "residual": residual, "divider": divider, "stage_input": stage_input,
+            "balance": balance, "final": final,
             "whole_offset_ppm": 1e6 * offset / mode.f_osc,
             "preset_offset_ppm": 1e6 * (final["frequency"] - mode.f_osc - balance) / mode.f_osc}
 
 
-def pump_current(gain):
-    """The pump's small-signal current: the code current times its gain at plus and minus 5 ps."""
-    return gain["icp_ua"] * 1e-6 * float(np.mean([gain["gain_ratio"][lag] for lag in (-5, 5)]))
-
-
 def step_setup(mode, kvco, blocks, residual, balance):
     return step_model.StepLoop(
-        f_ref=mode.f_ref, f_osc=mode.f_osc, kvco=kvco, current=pump_current(blocks["pump"]),
+        f_ref=mode.f_ref, f_osc=mode.f_osc, kvco=kvco, current=pump.small_signal_current(blocks["pump"]),
         transfer=tuple(blocks["transfer"]["curve"]), x_pump=-360 * mode.f_osc * residual, df_free=balance)
 
 
@@ -263,8 +291,31 @@ def window(result, corner, mode, first, last):
     _, lag = result["lag"]
     if len(lag) < last:
         raise ValueError(f"{len(lag)} ref_buf edges, fewer than the window's {last} cycles")
-    return {"inet_na": 1e9 * current, "offset_ps": 1e12 * current / (pump_current(corner["blocks"]["pump"]) * mode.f_ref),
+    gain = pump.small_signal_current(corner["blocks"]["pump"])
+    return {"inet_na": 1e9 * current, "offset_ps": 1e12 * current / (gain * mode.f_ref),
             "lag_ps": 1e12 * float(np.mean(lag[first:last]))}
+
+
+def spur_bound_ps(spur_dbc, beta, f_osc):
+    """Largest lag offset from rest (ps) that moves a spur of spur_dbc by less than SPUR_MOVE_DB."""
+    return 1e12 * (10 ** (SPUR_MOVE_DB / 20) - 1) * 10 ** (spur_dbc / 20) / (beta * f_osc)
+
+
+def spur_rest(name, figures, spur_dbc, beta, f_osc, residue_ps=None):
+    """Print a spur window's bound, its margin and whether the window lies within it, and the step's
+    residue in it where there is one."""
+    bound = spur_bound_ps(spur_dbc, beta, f_osc)
+    say(f"{name}_bound_ps", bound)
+    say(f"{name}_rest_margin_ps", bound - abs(figures["offset_ps"]))
+    if residue_ps is not None:
+        # the share of the window's lag offset that the 90 degree step left on C1, from the step model
+        say(f"{name}_step_residue_ps", residue_ps)
+    if abs(figures["offset_ps"]) <= bound:
+        print(f"# {name}: at rest within its bound", flush=True)
+    else:
+        print(f"# {name}: the loop is {figures['offset_ps']:.2f} ps from rest ({figures['inet_na']:.1f} nA), beyond "
+              f"the {bound:.2f} ps under which the {spur_dbc:.1f} dBc spur moves by less than {SPUR_MOVE_DB:g} dB",
+              flush=True)
 
 
 def say_window(name, figures, note=""):
@@ -286,7 +337,12 @@ def say_blocks(mode, corner, tag):
     say("dly_step_ps", span / 127 * 1e12)
     step = float(np.max(np.diff(sweep["pulse"]))) * 1e12
     say("dly_step_max_ps", step)
+    # the pump's zero as the loop has it, which the offset rows, the budget and the presets take
     say("pump_offset_ps", gain["offset_ps"])
+    say("pump_bench_offset_ps", gain["bench_offset_ps"])
+    say("pump_loop_lag_ps", gain["loop"]["lag_ps"])
+    say("pump_loop_charge_fc", gain["loop"]["charge_fc"])
+    say("pump_loop_settle_tail_ps", gain["loop"]["tail_ps"])
     say("pump_icp_ua", gain["icp_ua"])
     say("pump_gain_ratio_min", gain["gain_ratio_min"])
     say("pump_gain_ratio_max", gain["gain_ratio_max"])
@@ -341,7 +397,7 @@ def rest(mode, corner, result, cycles):
     The loop at rest holds fdiv at the pump's own zero, so P_loop = mean lag - I_net / (g Icp fref).
     Its time constant, from the filter, beta, Kvco and the pump's gain, is hundreds of cycles, so the
     lag and vctrl hardly move over the run and only the net pump current shows how far from rest it is."""
-    loads, gain = corner["blocks"]["loads"], pump_current(corner["blocks"]["pump"])
+    loads, gain = corner["blocks"]["loads"], pump.small_signal_current(corner["blocks"]["pump"])
     tau = (loads["c1"] + loads["cv"]) * corner["blocks"]["transfer"]["beta"] * mode.f_osc / (corner["kvco"] * gain)
     print("# rest run by 10-cycle blocks: net pump current (nA), lag offset it implies (ps), mean fdiv lag (ps), "
           "vctrl at the block's end (V)", flush=True)
@@ -363,7 +419,8 @@ def rest(mode, corner, result, cycles):
     say("rest_inet_offset_ps", settled["offset_ps"])
     say("rest_lag_ps", settled["lag_ps"])
     say("rest_p_loop_ps", settled["lag_ps"] - settled["offset_ps"])
-    say("rest_pump_bench_zero_ps", corner["blocks"]["pump"]["offset_ps"])
+    say("rest_pump_zero_ps", corner["blocks"]["pump"]["offset_ps"])
+    say("rest_pump_bench_zero_ps", corner["blocks"]["pump"]["bench_offset_ps"])
     say("rest_inet_block_scatter_na", scatter)
     say("rest_inet_first_block_na", late[0])
     say("rest_inet_last_block_na", late[-1])
@@ -397,21 +454,28 @@ def main():
                              "and cycles on transistors started in lock; auto: whole for m64 at typical only; "
                              "rest: every block on transistors from the presets with no step")
     parser.add_argument("--cycles", type=int, default=None)
+    parser.add_argument("--vctrl", type=float, default=None,
+                        help="rest run only: move the reference so that the loop rests at this vctrl")
     parser.add_argument("--plot", default=None, help="write the lock transient as a PNG here")
     args = parser.parse_args()
     mode = loop.MODES[args.mode]
     kind = args.run
+    if args.vctrl is not None and kind != "rest":
+        parser.error("--vctrl moves the reference, which only a rest run may do")
     cycles = args.cycles or (REST_CYCLES if kind == "rest" else CYCLES[mode.name])
     tag = mode.name[1:]
     corner_name = sim.corner()["name"]
     if kind == "auto":
         kind = "whole" if (mode.name, corner_name) == WHOLE_IN_SIGNOFF else "split"
-    where = folder(mode) if kind != "rest" else folder(mode).with_name(folder(mode).name + "_rest")
+    where = folder(mode)
+    if kind == "rest":
+        where = where.with_name(where.name + "_rest" + (f"_v{args.vctrl:.2f}" if args.vctrl is not None else ""))
     where.mkdir(parents=True, exist_ok=True)
     print(f"loop{tag}: corner {corner_name}, {kind} run", flush=True)
 
     try:
-        corner = presets_at_corner(mode, cycles, where)
+        corner = presets_at_corner(mode, cycles, where, args.vctrl if kind == "rest" else None)
+        mode = corner["mode"]
         say_blocks(mode, corner, tag)
         setup = step_setup(mode, corner["kvco"], corner["blocks"], corner["residual"], corner["balance"])
         settled = step_model.settled(setup)
@@ -428,7 +492,9 @@ def main():
                 result = transistor_run(mode, corner, cycles, 90.0, where / "lock", tag)
                 behavioural = behavioural.result()
         else:
-            # in lock at the phase where the settling run ends, then a 90 degree step
+            # In lock at the phase where the settling run ends, then a 90 degree step. Started at the
+            # presets' own lock point instead, the transistor run at m64 slow_hot moved by 9 degrees
+            # over its first 20 cycles, against 3.5 from the settling run's phase.
             behavioural = settling_run(mode, corner, cycles, where / "settling")
             result = transistor_run(mode, corner, IN_LOCK + AFTER_STEP, behavioural["final_error_deg"],
                                     where / "lock", tag, step_at=IN_LOCK)
@@ -450,9 +516,11 @@ def main():
     say_window("settling_tail", window(behavioural, corner, mode, cycles - 20, cycles))
     say_transistors(result)
 
+    beta = corner["blocks"]["transfer"]["beta"]
     if kind == "whole":
         phase = result["phase"] - result["final_phase_deg"]
         modelled = step_model.run(setup, settled + phase[0], len(phase))
+        residue = 1e12 * (float(np.mean(modelled[cycles - 20:cycles])) - settled) / (360 * mode.f_osc)
         modelled -= modelled[-20:].mean()
         print("# lock_cycles, held_cycles, spur, power and step error: whole loop on transistors", flush=True)
         say("lock_cycles", result["lock_cycles"])
@@ -461,7 +529,9 @@ def main():
         say("settling_gap_deg", float(np.max(np.abs(phase_b - phase))))
         say("vctrl_drift_khz", abs(result["vctrl_drift_mv"]) * 1e-3 * corner["kvco"] / 1e3)
         say_window(f"whole_c{SETTLED_FROM}_{cycles}", window(result, corner, mode, SETTLED_FROM, cycles))
-        say_window("spur_window", window(result, corner, mode, cycles - 20, cycles))
+        spur_window = window(result, corner, mode, cycles - 20, cycles)
+        say_window("spur_window", spur_window)
+        spur_rest("spur_window", spur_window, result["spur_dbc"], beta, mode.f_osc, residue)
     else:
         # in lock before the step, the reference for both runs' step responses
         phase = result["phase"] - float(np.mean(result["phase"][:IN_LOCK]))
@@ -478,8 +548,9 @@ def main():
         say("step_corrected_pct", 100 * (1 - abs(after[-1]) / abs(after[0])))
         say("step_error_pct", step_model.error_pct(modelled, after, least=AFTER_STEP))
         say("vctrl_drift_khz", abs(result["vctrl_drift_mv"]) * 1e-3 * corner["kvco"] / 1e3)
-        say_window("spur_window", window(result, corner, mode, 0, IN_LOCK),
-                   ", from the pump's enable edge on (the transistor run starts there)")
+        spur_window = window(result, corner, mode, 0, IN_LOCK)
+        say_window("spur_window", spur_window, ", from the pump's enable edge on (the transistor run starts there)")
+        spur_rest("spur_window", spur_window, result["spur_dbc"], beta, mode.f_osc)
         say_window("after_step", window(result, corner, mode, IN_LOCK, IN_LOCK + AFTER_STEP),
                    ", from the reference step on")
     for k in range(0, len(phase), 10):

@@ -357,9 +357,12 @@ from the filter's charge. Where a case was worked here, the runs are in ``doc/lo
      - Nothing showed where the transistor loop rests, and the pump bench's zero is not the loop's.
      - high
      - Rest runs on transistors from the lock presets, no step, 120 cycles (``make rest``, ``make -j 6
-       rests``), with P_loop from cycles 40 to 120. P_loop lies -0.65 to +9.4 ps from the bench's
-       zero. Presets, spur bounds and the offset rows on P_loop follow in the next step.
-     - the rest table in ``doc/lock-runs.rst``.
+       rests``), with P_loop from cycles 40 to 120. The pump's zero now comes from one PFD and pump on
+       mlc_bias with the loop's edges and loads (``pump.loop_zero``), and lies +0.16 to +0.78 ps from
+       P_loop against the 0.3 ps aimed at (three attempts, pending row pump_loop_zero). The presets,
+       the pump offset rows and the timing budget read it, and the injection bench runs on mlc_bias.
+     - the rest table and "Presets at the loop's own pump zero" in ``doc/lock-runs.rst``;
+       ``doc/notes/pump-loop-zero.md``.
    * - Q3
      - cp_en rose on the first reference edge while dn was still set from the divider's earlier
        edges, so about 16 fC reached vctrl in the first cycle.
@@ -398,9 +401,11 @@ from the filter's charge. Where a case was worked here, the runs are in ``doc/lo
    * - Q8
      - The spur window's bound had no source.
      - medium
-     - Every window prints its net pump current and the lag offset it implies. The bound itself comes
-       with the presets at P_loop.
-     - open row settled_spur.
+     - Every window prints its net pump current, the lag offset it implies, its bound
+       0.122 10^(S/20) / (beta f_osc) and the margin, and the step's residue after a step. The law
+       held as a bound against two pairs of transistor windows. The split runs' windows still lie
+       beyond their bounds after three attempts, so the bench does not fail on the bound yet.
+     - open row settled_spur; ``doc/notes/spur-window-rest.md``.
    * - Q9
      - The work did not fit one session or CI's budget as one piece.
      - medium

@@ -6,8 +6,9 @@ The band, the pump code and vctrl come from the oscillator on the loads it has i
 (``benches/presets.py``). One whole-loop free run at that vctrl then corrects vctrl to 32 fref, gives
 the divider's delay and, from one reference edge at its end, the delays of ref_buf and of the
 injection pulse with the loop's own loads. inj_dly is the code where the logic's search on the
-arbiter ends, and vctrl is parked where the injection balances the pump's offset. A last free run at
-exactly those presets gives the start of the reference. Lock is the first cycle after which the phase
+arbiter ends, and vctrl is parked where the injection balances the pump's zero as the loop has it,
+from one PFD and pump on mlc_bias with the loop's own edges and loads (``pump.loop_zero``,
+``doc/notes/pump-loop-zero.md``). A last free run at exactly those presets gives the start of the reference. Lock is the first cycle after which the phase
 stays within 5 degrees of its mean over the last 20 cycles.
 
 Two kinds of run follow.
@@ -29,6 +30,110 @@ whole-transistor run at any mode and corner, and ``make -j 6 locks`` runs all si
 
 Whole-transistor runs
 ---------------------
+
+From ``make -j 6 locks`` on this code (logs ``build/lock_MODE_CORNER.txt``, schematic, six benches
+and a rest run at once on 8 cores), with the presets at the pump's zero as the loop has it and beta
+from the injection bench on mlc_bias. Every run counted 32 tank cycles in every fdiv period. "Lag
+less the pump's zero" is the spur window's mean lag against the zero the presets aim at, and the
+window's offset from rest dt comes from its net pump current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - m64 typical
+     - m64 slow_hot
+     - m64 fast_cold
+     - m50 typical
+     - m50 slow_hot
+     - m50 fast_cold
+   * - band, pump code, inj_dly
+     - 12, 27, 69
+     - 7, 27, 64
+     - 18, 27, 29
+     - 13, 36, 20
+     - 8, 38, 52
+     - 18, 36, 30
+   * - beta
+     - 0.183
+     - 0.100
+     - 0.220
+     - 0.229
+     - 0.136
+     - 0.249
+   * - lock / held (cycles), settling run
+     - 14 / 71, 14 / 71
+     - 19 / 66, 18 / 67
+     - 14 / 71, 14 / 71
+     - 11 / 74, 10 / 75
+     - 15 / 70, 15 / 70
+     - 10 / 75, 9 / 76
+   * - spur (dBc)
+     - **-39.7**
+     - -45.1
+     - **-35.9**
+     - **-36.6**
+     - **-38.3**
+     - **-35.4**
+   * - step model (%), settling gap (degrees)
+     - 1.9, 3.6
+     - 3.8, 7.2
+     - 2.6, 6.6
+     - 3.5, 5.0
+     - 4.0, 4.8
+     - 5.9, 4.3
+   * - power (mW)
+     - 21.1
+     - 17.3
+     - 26.7
+     - 19.8
+     - 16.0
+     - 25.2
+   * - pump's zero (ps)
+     - +0.76
+     - +2.72
+     - +4.16
+     - +1.97
+     - +10.25
+     - +2.23
+   * - spur window: lag less the pump's zero (ps)
+     - +1.08
+     - +3.01
+     - +2.55
+     - +1.37
+     - +3.15
+     - -1.58
+   * - spur window: I_net (nA), dt (ps)
+     - +25.8, +1.41
+     - +58.7, +3.77
+     - +62.1, +2.88
+     - +34.6, +1.79
+     - +86.0, +5.14
+     - -33.2, -1.45
+   * - bound (ps), step's residue (ps)
+     - 1.08, 0.32
+     - 1.06, 0.28
+     - 1.39, 1.25
+     - 1.57, 0.37
+     - 2.19, 1.39
+     - 1.66, 0.05
+   * - processor minutes
+     - 46.6
+     - 46.9
+     - 46.8
+     - 56.9
+     - 52.9
+     - 55.5
+
+Misses are in bold. Only m50 fast_cold's window lies within its bound. The others sit 1.1 to 3.2 ps
+after the zero the presets aim at, 65 cycles after the step, of which the step's residue on C1
+explains 0.3 to 1.4 ps. The rest is the presets' own lock point: started there, the split run at
+m64 slow_hot moved by 9 degrees (3.9 ps) over its first 20 cycles (``doc/notes/spur-window-rest.md``).
+Against the whole-transistor runs of commit f468476 below (-40.3 / -41.7 / -36.4 dBc in m64 and
+-37.9 / -39.4 / -36.1 dBc in m50), the spur improved by 3.4 dB at m64 slow_hot and fell by 0.4 to
+1.3 dB elsewhere, so that m64 at typical now misses its limit by 0.3 dB.
+
+The runs below are older.
 
 These runs had the old pump start, which put about 16 fC on vctrl in the first cycle; the m64 runs
 at typical and slow_hot with the clean start are in "Where the loop rests" below and in
@@ -256,6 +361,159 @@ constant. None of the six is zero within that spread. At m64 slow_hot the curren
 bench's. The rest runs agree with the review's figures within 0.5 ps of P_loop, although the review's
 runs had the old pump start. The first 10 cycles carry 3 to 7 fC more than their lag explains
 (``doc/notes/pump-start.md``), so windows that give a figure start at cycle 40 where the run allows.
+
+The table's P_loop turned net pump current into lag with the old pump bench's small-signal current,
+from an ideal 20 uA bias. The loop's pump takes ib_cp from mlc_bias, which gives 16.7 uA at slow_hot
+and 24.6 uA at fast_cold (``doc/notes/pump-loop-zero.md``). With the pump bench on mlc_bias the same
+lags and currents give P_loop = +0.52 / +1.94 / +3.87 ps in m64 and +1.58 / +9.64 / +2.07 ps in m50
+(typical / slow_hot / fast_cold), and these are the figures the rest of this page uses.
+
+Presets at the loop's own pump zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lock bench now takes the pump's zero from one PFD and pump run as the loop runs them
+(``pump.loop_zero``): ib_cp from mlc_bias, ref_buf from mlc_refbuf on the pulse generator, mlc_tspc2,
+the arbiter, the lock detector and the PFD, fdiv from mlc_tspc16's own output buffer on its three
+detectors, and 14 cycles read in pairs with the settling carried to its limit. The presets, the
+pump offset rows and the timing budget read this zero, and the old bench, now on mlc_bias for every
+pump, gives the gain, the code current and the mismatch. The injection bench runs its oscillator
+and its tail on mlc_bias too, which took beta at m64 slow_hot from 0.116 to 0.100. From the block
+runs of ``make -j 6 locks`` on this code (ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode, corner
+     - old bench
+     - ``pump.loop_zero``
+     - P_loop
+     - deck less P_loop
+   * - m64 typical
+     - -2.24
+     - +0.76
+     - +0.52
+     - +0.24
+   * - m64 slow_hot
+     - -8.17
+     - +2.72
+     - +1.94
+     - **+0.78**
+   * - m64 fast_cold
+     - +4.09
+     - +4.16
+     - +3.87
+     - +0.29
+   * - m50 typical
+     - -0.87
+     - +1.97
+     - +1.58
+     - **+0.39**
+   * - m50 slow_hot
+     - +4.00
+     - +10.25
+     - +9.64
+     - **+0.61**
+   * - m50 fast_cold
+     - +0.96
+     - +2.23
+     - +2.07
+     - +0.16
+
+The deck meets the 0.3 ps aimed at in three of the six and misses it by up to 0.48 ps in the
+others, always late. Three attempts and their causes are in ``doc/notes/pump-loop-zero.md``, and the
+gap is in signoff/pending (pump_loop_zero). The deck costs about 2.8 processor minutes a corner.
+
+Spur windows at rest
+~~~~~~~~~~~~~~~~~~~~
+
+Every window that gives a spur prints its net pump current, the lag offset dt it implies, the bound
+under which that offset moves the window's own spur by less than 1 dB,
+0.122 10^(S/20) / (beta f_osc), and the margin between the two. After the 90 degree step of a
+whole-transistor run it also prints the share of dt that the step's charge on C1 still holds by the
+step model. The law was checked against two pairs of transistor windows with different offsets, and
+held as a bound in both (``doc/notes/spur-window-rest.md``). The split runs' windows, which begin at
+the pump's enable edge, still lie beyond their bounds after three attempts recorded in that note, so
+the bench prints the bound but does not fail on it yet, and settled_spur stays in signoff/pending.
+
+The pump's zero over the force-tap window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The timing null trims the pump's zero P onto the arbiter's zero A with pfd_trim, about 1.5 ps a
+step over +-24 ps. Below are P_loop - A at each preset, and at both ends of the force-tap window,
+0.3 and 0.9 V, where P comes from ``pump.loop_zero`` at the trim's code (hand runs of this deck
+before its aim run was added, with the deck's lag within 2.3 ps of each zero) shifted by the gap
+between the deck and P_loop at the preset. A is the arbiter's nominal zero (-0.78 / -1.05 / -0.43 ps
+at typical / slow_hot / fast_cold), and the last columns add its mean plus 3 sigma under mismatch
+(3.11 / 4.36 / 2.02 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode, corner
+     - P_loop - A at the preset (ps)
+     - P - A at 0.3 V (ps)
+     - P - A at 0.9 V (ps)
+     - with the arbiter's 3 sigma, 0.3 / 0.9 V (ps)
+   * - m64 typical
+     - +1.30
+     - -9.41
+     - +17.27
+     - 12.5 / 20.4
+   * - m64 slow_hot
+     - +2.99
+     - +0.85
+     - +5.01
+     - 5.2 / 9.4
+   * - m64 fast_cold
+     - +4.30
+     - -14.30
+     - +12.70
+     - 16.3 / 14.7
+   * - m50 typical
+     - +2.36
+     - -6.68
+     - +14.72
+     - 9.8 / 17.8
+   * - m50 slow_hot
+     - +10.69
+     - +0.89
+     - **+42.30**
+     - 5.2 / **46.7**
+   * - m50 fast_cold
+     - +2.50
+     - -9.73
+     - +8.92
+     - 11.8 / 10.9
+
+At m50 slow_hot the pump's up side runs out of headroom near 0.9 V (0.24 V below the 1.14 V supply
+at code 38), and that end lies about 23 ps beyond the trim's range. Every other end lies within it,
+the nearest at m64 typical and 0.9 V (20.4 of 24 ps).
+
+The timing budget can't be met without pfd_trim at any mode and corner. Even at the presets the
+arbiter's mean plus 3 sigma and the largest delay step take 4.1 to 8.0 ps of the 6 ps, and with
+|P_loop - A| added the budget comes to 7.3 / 11.0 / 8.4 ps in m64 and 8.3 / 18.7 / 6.6 ps in m50.
+Over the force-tap window P moves by 5 to 42 ps, so pfd_trim stays, and its range must grow at m50
+slow_hot or the pump must keep its headroom to 0.9 V there.
+
+The end nearest the trim's range, m50 slow_hot at 0.9 V, was run as a whole-transistor rest run
+(``make rest MODE=m50 CORNER=slow_hot VCTRL=0.9``, which moves the reference to 157.15 MHz so that
+the search's band gives 32 fref there). The pump's zero lay 41.8 ps from the injection's, so the
+presets parked vctrl 79 mV lower, at 0.822 V, for a free-running offset of -1040 ppm that the
+injection would have to hold. That is beyond its lock range of about 790 ppm (beta 0.159), and the
+loop did not come to rest: over 120 cycles fdiv
+slipped by an oscillator period, the net pump current stayed at 2.3 to 3.1 uA and vctrl climbed
+from 0.822 to 0.908 V (log ``build/rest_m50_slow_hot_v0.9.txt``, 60 processor minutes). So at that
+end the loop holds injection lock only with the pump's zero trimmed, which the trim's range does
+not reach.
+
+The end nearest the trim's range inside it, m64 typical at 0.9 V, did not rest either
+(``make rest MODE=m64 CORNER=typical VCTRL=0.9``, reference at 201.71 MHz, 54 processor minutes). The
+pump's zero there is +16.7 ps (+14.0 on the old bench), and the presets parked vctrl at 0.818 V for
+-650 ppm, 71 % of the injection's lock range at beta 0.184. The lag left the injection's hold within
+20 cycles, fdiv slipped by an oscillator period, and from cycle 40 the net pump current stayed near
+2.6 uA with vctrl climbing to 0.901 V. The injection can't hold a pump zero 17 ps from its own at
+either end, so the loop needs pfd_trim to rest there, and the in-loop gap at the ends could not be
+read from a rest run. The ends in the table above carry the gap measured at the presets.
 
 The settling deck now carries the loop's own divider output buffer and the injection pair as the
 pulse generator's load (``doc/notes/settling-run.md``). Over cycles 40 to 85 after the 90 degree

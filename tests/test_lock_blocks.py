@@ -95,3 +95,33 @@ def test_pump_starts_between_pulses():
     assert loop.enables(presets, 1 / mode.f_ref, 85, False)[1] == "0 0"
     points = loop.samples(presets.edges(1 / mode.f_ref), 1 / mode.f_ref)
     assert len(points) == 86 and points[0] == pytest.approx(presets.ref_start + loop.RISE / 2 - 1.25e-9)
+
+
+def test_spur_bound_moves_the_spur_by_one_db():
+    spur, beta, f_osc = -40.2, 0.182, 6.4e9
+    bound = lock.spur_bound_ps(spur, beta, f_osc)
+    assert bound == pytest.approx(1.02, abs=0.01)
+    sideband = beta * f_osc * bound * 1e-12
+    assert 20 * np.log10(10 ** (spur / 20) + sideband) - spur == pytest.approx(lock.SPUR_MOVE_DB)
+
+
+def test_spur_window_says_whether_it_lies_within_its_bound(capsys):
+    window = {"offset_ps": 1.2, "inet_na": 21.0, "lag_ps": 0.3}
+    lock.spur_rest("spur_window", window, -40.2, 0.182, 6.4e9, residue_ps=0.3)
+    beyond = capsys.readouterr().out
+    assert "beyond the 1.02 ps" in beyond and "spur_window_step_residue_ps = 0.3" in beyond
+    assert re.search(r"spur_window_rest_margin_ps = -0\.1", beyond)
+    lock.spur_rest("spur_window", dict(window, offset_ps=-0.9), -40.2, 0.182, 6.4e9)
+    within = capsys.readouterr().out
+    assert "at rest within its bound" in within and "step_residue" not in within
+
+
+def test_rest_at_a_force_tap_moves_the_reference_only():
+    mode = loop.MODES["m64"]
+    fit = np.polyfit([0.3, 0.45, 0.6, 0.9], [6.33e9, 6.4e9, 6.46e9, 6.55e9], 3)
+    found = {"band": 12, "icp": 27, "vctrl": 0.45, "kvco": 4.5e8, "fit": fit}
+    moved, there = lock.at_vctrl(mode, found, 0.9)
+    assert moved.f_osc == pytest.approx(np.polyval(fit, 0.9))
+    assert (moved.name, moved.tap_on, moved.width_sel) == (mode.name, mode.tap_on, mode.width_sel)
+    assert there["vctrl"] == 0.9 and there["icp"] == 27 and there["band"] == 12
+    assert there["kvco"] == pytest.approx(np.polyval(np.polyder(fit), 0.9))

@@ -70,3 +70,48 @@ def test_windows_lie_inside_the_run():
     assert end - start == pytest.approx(5e-9)
     assert float(before.split()[-1].split("=")[1]) == pytest.approx(start)
     assert start > pump.FIRST_EDGE + 2 * 5e-9 and end < stop
+
+
+def test_settled_charge_takes_a_geometric_tail_to_its_limit():
+    limit, ratio = -0.2e-15, 0.5
+    pairs = [limit + 0.4e-15 * ratio ** k for k in range(7)]
+    charge, tail = pump.settled_charge(pairs)
+    assert charge == pytest.approx(limit, rel=1e-9)
+    assert tail == pytest.approx(limit - pairs[-1], rel=1e-9)
+
+
+def test_settled_charge_keeps_a_last_pair_that_does_not_shrink():
+    assert pump.settled_charge([1e-15, 2e-15, 3e-15]) == (3e-15, 0.0)
+    assert pump.settled_charge([1e-15, 2e-15, 1.5e-15]) == (1.5e-15, 0.0)
+
+
+def loop_values(zero, current, lag, cycles=pump.LOOP_CYCLES, offset=-7e-12):
+    """Figures of a loop deck whose own delays put fdiv offset from the aim, and whose pump is settled."""
+    values = {f"lag{edge}": lag + offset for edge in range(1, cycles + 1)}
+    values.update({f"charge{pair}": pump.PAIR * current * (lag + offset - zero) for pair in range(cycles // pump.PAIR)})
+    return values
+
+
+def test_loop_zero_aims_again_and_reads_the_settled_pair(monkeypatch, tmp_path):
+    asked = []
+
+    def run(code, vctrl, period, lag, inj_dly, width_sel, edges, cycles, where, name):
+        asked.append((name, lag, cycles))
+        return loop_values(2.6e-12, 78e-6, lag, cycles)
+
+    monkeypatch.setattr(pump, "loop_run", run)
+    found = pump.loop_zero(27, 0.53, 5e-9, 1.4e-12, 64, 1, {}, 78e-6, tmp_path)
+    assert [name for name, _, _ in asked] == ["aim", "loop"]
+    assert asked[0][2] == pump.PAIR and asked[1][2] == pump.LOOP_CYCLES
+    assert asked[1][1] == pytest.approx(1.4e-12 + 7e-12)
+    assert found["lag_ps"] == pytest.approx(1.4)
+    assert found["offset_ps"] == pytest.approx(2.6)
+
+
+def test_loop_deck_drives_the_pump_as_the_loop_does():
+    text = pump.loop_deck(27, 0.53, 5e-9, 1e-12, 64, 1, {"buffer": 90e-12, "q4_fdiv": 40e-12, "q4_rise": 150e-12})
+    for line in ("xrefbuf ref_in ref_buf", "xpulse ref_buf", "xdiv2 ref_buf", "xbbpd ref_buf fdiv",
+                 "xlockdet ref_buf fdiv", "xpfd ref_buf fdiv", "vhold vctrl 0 0.530000"):
+        assert line in text
+    assert "ib_cp vdd 0 mlc_cp" in text and "mlc_bias" in text
+    assert text.count(".meas tran charge") == pump.LOOP_CYCLES // pump.PAIR

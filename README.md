@@ -21,14 +21,14 @@ keeps the free-running frequency on 32 fref, so the injection only has to correc
 
 No layout is drawn yet, so every circuit figure below comes from the schematic. The model rows
 (bandwidth, margin, cold start, jitter) are model figures fed by schematic block runs at each corner,
-and the logic row comes from the logic bench in Icarus. All come from the benches of
-`signoff run signoff/mainlane_clock.toml` in `.ci/run` on a clean clone of commit 5e97b6b
-(`doc/lock-runs.rst`). Lock and hold come from the whole-transistor run for m64 at typical and from
-the settling run (behavioural oscillator and dividers, the dividers' output buffer and every other
-block on transistors) elsewhere.
-The spur, power and step comparison come from transistor runs started in lock, or from the
-whole-transistor run for m64 at typical. Rows that miss, and figures marked "not built", stand in
-`signoff/pending` with their reasons.
+and the logic row comes from the logic bench in Icarus. The lock, spur, power, step, pump offset and
+timing rows come from the whole-transistor runs of `make -j 6 locks` on this code, from the 90 degree
+step at every mode and corner, with the presets at the pump's zero as the loop has it
+(`doc/lock-runs.rst`). The other rows come from the benches of `signoff run signoff/mainlane_clock.toml`
+in `.ci/run` on a clean clone of commit 5e97b6b, before the pump and injection runs moved onto
+mlc_bias. In sign-off, lock and hold come from the whole-transistor run for m64 at typical and from
+the settling run elsewhere, and the spur, power and step comparison from transistor runs started in
+lock. Rows that miss, and figures marked "not built", stand in `signoff/pending` with their reasons.
 
 | row | limit | typical | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|
@@ -36,20 +36,20 @@ whole-transistor run for m64 at typical. Rows that miss, and figures marked "not
 | tuning below / above 5.0 GHz | at least 5 % | 9.3 / 8.5 % | 12.2 / 6.1 % | 6.5 / 10.7 % | tank |
 | overlap of adjacent codes, m64 / m50 | at least 30 % | 137 / 139 % | 113 / 118 % | 159 / 160 % | tank |
 | start-up gain gm Rp, m64 | over 1 | 2.06 | 1.51 | 2.55 | tank |
-| lock from a 90 degree step, m64 | at most 40 cycles | 15 | 18 | 15 | loop64 |
-| cycles held after lock, m64 | at least 40 | 70 | 67 | 70 | loop64 |
-| reference spur at the tank, m64 | at most -40 dBc | -40.2 dBc | -40.0 dBc | -36.4 dBc | loop64 |
-| lock / held, m50 | at most 40 / at least 40 | 11 / 74 | 14 / 71 | 10 / 75 | loop50 |
-| reference spur at the tank, m50 | at most -40 dBc | -38.4 dBc | -39.8 dBc | -36.7 dBc | loop50 |
-| step model against transistors, m64 / m50 | at most 20 % | 1.7 / 2.3 % | 5.1 / 3.8 % | 5.2 / 3.2 % | loop64, loop50 |
+| lock from a 90 degree step, m64 | at most 40 cycles | 14 | 19 | 14 | loop64 |
+| cycles held after lock, m64 | at least 40 | 71 | 66 | 71 | loop64 |
+| reference spur at the tank, m64 | at most -40 dBc | -39.7 dBc | -45.1 dBc | -35.9 dBc | loop64 |
+| lock / held, m50 | at most 40 / at least 40 | 11 / 74 | 15 / 70 | 10 / 75 | loop50 |
+| reference spur at the tank, m50 | at most -40 dBc | -36.6 dBc | -38.3 dBc | -35.4 dBc | loop50 |
+| step model against transistors, m64 / m50 | at most 20 % | 1.9 / 3.5 % | 3.8 / 4.0 % | 2.6 / 5.9 % | loop64, loop50 |
 | power, m64, loop with four loaded drivers | at most 30 mW (typical) | 21.1 mW | 17.3 mW | 26.7 mW | loop64 |
 | tracking-loop bandwidth, m64 / m50 | 0.75 to 1.25 MHz | 0.85 / 1.07 MHz | 1.10 / 1.11 MHz | 0.94 / 0.99 MHz | model |
 | phase margin, m64 / m50 | at least 55 degrees | 62.3 / 62.7 | 62.7 / 62.7 | 62.7 / 62.7 | model |
 | cold start, m64 / m50 | at most 200 us | 154 / 171 us | 154 / 171 us | 154 / 171 us | model |
 | jitter, m64 / m50, estimate | at most 1.5 ps | 0.10 / 0.11 ps | 0.15 / 0.13 ps | 0.10 / 0.10 ps | model |
 | supply jitter, 10 mV at 1 MHz, m64 / m50, estimate | at most 1 ps (stretch) | 5.8 / 5.4 ps | 6.0 / 5.4 ps | 6.7 / 6.1 ps | model |
-| pump offset at the trim, m64 / m50 | within 2 ps (own row) | -2.2 / -0.9 ps | -8.2 / +4.0 ps | +4.1 / +1.0 ps | loop64, loop50 |
-| timing budget, m64 / m50 | at most 6 ps (own row) | 8.2 / 6.8 ps | 16.2 / 12.0 ps | 8.2 / 5.1 ps | loop64, loop50 |
+| pump offset at the trim, m64 / m50 | within 2 ps (own row) | +0.8 / +2.0 ps | +2.7 / +10.3 ps | +4.2 / +2.2 ps | loop64, loop50 |
+| timing budget, m64 / m50 | at most 6 ps (own row) | 6.7 / 7.9 ps | 10.7 / 18.3 ps | 8.3 / 6.3 ps | loop64, loop50 |
 | logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 21, 0 | | | logic |
 | quadrature error, duty | 2 degrees, 50 +- 2 % | not built | | | qdiv |
 
@@ -64,7 +64,12 @@ the divider and converter, 11.3 mW for the four drivers and the rest for the ref
 detectors and bias. The m64 lock at slow_hot used to settle late (52 cycles on whole transistors),
 because the pump started with a kick. With the pump started between two PFD pulses it locks in 21
 cycles on whole transistors and 18 in the settling run (`doc/notes/pump-start.md`). The spur follows
-the pump's static offset, which the injection must hold (`doc/lock-runs.rst`).
+the pump's static offset, which the injection must hold (`doc/lock-runs.rst`). The pump's offset is
+now its zero as the loop has it, from one PFD and pump on mlc_bias with the loop's own edges and loads,
+within 0.16 to 0.78 ps of the loop's own rest (`doc/notes/pump-loop-zero.md`). mlc_bias gives the pump
+and the injection tail 16.7 uA at slow_hot and 24.6 uA at fast_cold rather than 20 uA, so beta and the
+pump's gain moved. At fast_cold the model bench on mlc_bias gives bandwidths of 1.16 / 1.22 MHz (m64 /
+m50, hand run).
 
 ![lock transient at typical](doc/plots/lock64_typical.png)
 

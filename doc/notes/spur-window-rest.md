@@ -1,0 +1,62 @@
+# Spur windows at rest
+
+A lag offset dt between the loop's lag and its own pump zero adds a reference sideband of about
+beta f_osc dt at the tank (the plan's sideband law). Added in phase to a window's own spur S, it
+moves S by less than 1 dB while dt < (10^(1/20) - 1) 10^(S/20) / (beta f_osc), about 1.0 ps at m64
+typical and 0.9 to 1.6 ps elsewhere. Every lock bench window that gives a spur now prints dt from its
+net pump current, dt = I_net / (g Icp fref), the bound from its own spur and beta
+(`spur_window_bound_ps`), the margin between them (`spur_window_rest_margin_ps`) and, after the
+90 degree step of a whole-transistor run, the share of dt that the step's charge on C1 still holds
+by the step model (`spur_window_step_residue_ps`). The bench does not fail on the bound yet, because
+the split runs' windows do not meet it (below), and the item stays in signoff/pending
+(settled_spur).
+
+## Check of the law
+
+Two split runs at m64 slow_hot from the same presets (beta 0.116) differ only in where the
+transistor run starts, and their spur windows carry different lag offsets: +3.00 ps with a spur of
+-45.35 dBc, and +1.61 ps with -44.56 dBc (hand runs of `benches/lock.py` while this work was in
+progress, schematic, with the injection bench still on ideal sources). The law puts the sideband of the 1.39 ps between them at 1.03e-3 of the carrier, which
+may move a spur of 5.4e-3 by -1.8 to +1.5 dB. The two spurs lie 0.79 dB apart, inside that range,
+and the spur rose as the offset fell, so the sideband does not add in phase here. The sign-off run
+of commit 5e97b6b at the same corner (-6.08 ps, -40.04 dBc, presets at the old pump bench's zero)
+and the third run below (+1.40 ps, -44.44 dBc) lie 3.9e-3 apart in amplitude, against 5.6e-3 that
+the law allows for 7.5 ps. The law holds as a bound in both pairs.
+
+## Attempts at the split runs' windows
+
+The split run's spur window is the transistor run's first 20 cycles, which start at the pump's enable
+edge and at the phase where the settling run ended. All three runs below are m64 slow_hot, code 27,
+with the presets at the pump's zero from `pump.loop_zero` (+2.82 ps in the first, from a run without
+the aim, and +2.72 ps in the others, against the loop's own +1.94 ps).
+
+| attempt | start | beta | lag (ps) | I_net (nA) | dt (ps) | bound (ps) | spur (dBc) | phase band (degrees) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | settling run's phase | 0.116 | +4.51 | +46.7 | +3.00 | 0.88 | -45.35 | 3.5 |
+| 2 | presets' lock point | 0.116 | +3.16 | +25.1 | +1.61 | 0.97 | -44.56 | 9.0 |
+| 3 | presets' lock point | 0.100 | +2.99 | +21.8 | +1.40 | 1.14 | -44.44 | 9.2 |
+
+1. Presets at the loop's pump zero. The window's lag sat 1.7 ps after the pump's zero, so the start
+   itself was off rest.
+2. The transistor run started at the presets' own lock point. The lag fell to 0.44 ps from the pump's
+   zero, but the phase moved by 9 degrees over the window, beyond the 5 degrees the split run allows,
+   so the presets' lock point lies about 9 degrees from where the transistor loop holds. The split
+   run starts at the settling run's phase again.
+3. The injection bench on mlc_bias, as the loop has it (`doc/notes/pump-loop-zero.md`). beta fell
+   from 0.116 to 0.100, the balance moved by 4 ppm and the lag came within 0.27 ps of the pump's zero.
+   dt is still 1.40 ps against a bound of 1.14 ps.
+
+What is left is the gap between the pump deck's zero and the loop's own (+0.78 ps here), the pump's
+start (about -1 fC in its first pulse against a settled one, from the first pair of `pump.loop_zero`'s
+deck) and the phase that the window starts from. Starting the spur window 20 cycles later would take
+the last two away at about 36 core-minutes more in sign-off, beyond its 290.
+
+## The whole-transistor runs
+
+The whole-transistor runs of `make -j 6 locks` read their windows 65 cycles after the step, and still
+only m50 fast_cold lies within its bound. The others sit 1.1 to 3.2 ps after the zero that the
+presets aim at, and the step model puts 0.3 to 1.4 ps of that down to the step's charge on C1
+(table in `doc/lock-runs.rst`). The rest matches the presets' lock point found in attempt 2, about
+9 degrees (3.9 ps at m64) from where the transistor loop holds. The lock point comes from the
+injection bench's transfer curve and the loop's delays, and that is where the next attempt should
+look. A gate on the bound would fail five of the six runs today, so it waits for that repair.
