@@ -360,7 +360,8 @@ from the filter's charge. Where a case was worked here, the runs are in ``doc/lo
        rests``), with P_loop from cycles 40 to 120. The pump's zero now comes from one PFD and pump on
        mlc_bias with the loop's edges and loads (``pump.loop_zero``), and lies +0.16 to +0.78 ps from
        P_loop against the 0.3 ps aimed at (three attempts, pending row pump_loop_zero). The presets,
-       the pump offset rows and the timing budget read it, and the injection bench runs on mlc_bias.
+       the pump offset rows and the timing budget read it. The injection bench on mlc_bias was tried
+       and taken back (m64 fast_cold's split run started 5.2 degrees out of lock).
      - the rest table and "Presets at the loop's own pump zero" in ``doc/lock-runs.rst``;
        ``doc/notes/pump-loop-zero.md``.
    * - Q3

@@ -31,9 +31,12 @@ whole-transistor run at any mode and corner, and ``make -j 6 locks`` runs all si
 Whole-transistor runs
 ---------------------
 
-From ``make -j 6 locks`` on this code (logs ``build/lock_MODE_CORNER.txt``, schematic, six benches
-and a rest run at once on 8 cores), with the presets at the pump's zero as the loop has it and beta
-from the injection bench on mlc_bias. Every run counted 32 tank cycles in every fdiv period. "Lag
+From ``make -j 6 locks`` on commit 55be7f3 (logs ``build/lock_MODE_CORNER.txt``, schematic, six
+benches and a rest run at once on 8 cores), with the presets at the pump's zero as the loop has it and
+beta from the injection bench on mlc_bias. The injection bench went back to ideal 20 uA sources after
+that commit, because its sign-off run stopped at m64 fast_cold, where the split run started 5.2
+degrees out of lock (``doc/notes/spur-window-rest.md``), so these figures are not yet those of this
+code. Every run counted 32 tank cycles in every fdiv period. "Lag
 less the pump's zero" is the spur window's mean lag against the zero the presets aim at, and the
 window's offset from rest dt comes from its net pump current.
 
@@ -376,9 +379,8 @@ The lock bench now takes the pump's zero from one PFD and pump run as the loop r
 the arbiter, the lock detector and the PFD, fdiv from mlc_tspc16's own output buffer on its three
 detectors, and 14 cycles read in pairs with the settling carried to its limit. The presets, the
 pump offset rows and the timing budget read this zero, and the old bench, now on mlc_bias for every
-pump, gives the gain, the code current and the mismatch. The injection bench runs its oscillator
-and its tail on mlc_bias too, which took beta at m64 slow_hot from 0.116 to 0.100. From the block
-runs of ``make -j 6 locks`` on this code (ps):
+pump, gives the gain, the code current and the mismatch. From the block runs of ``make -j 6 locks``
+on commit 55be7f3 (ps):
 
 .. list-table::
    :header-rows: 1

@@ -22,9 +22,9 @@ keeps the free-running frequency on 32 fref, so the injection only has to correc
 No layout is drawn yet, so every circuit figure below comes from the schematic. The model rows
 (bandwidth, margin, cold start, jitter) are model figures fed by schematic block runs at each corner,
 and the logic row comes from the logic bench in Icarus. The lock, spur, power, step, pump offset and
-timing rows come from the whole-transistor runs of `make -j 6 locks` on this code, from the 90 degree
-step at every mode and corner, with the presets at the pump's zero as the loop has it
-(`doc/lock-runs.rst`). The other rows come from the benches of `signoff run signoff/mainlane_clock.toml`
+timing rows come from the whole-transistor runs of `make -j 6 locks` on commit 55be7f3, from the 90
+degree step at every mode and corner, with the presets at the pump's zero as the loop has it and the
+injection bench on mlc_bias, which this code no longer has (`doc/lock-runs.rst`). The other rows come from the benches of `signoff run signoff/mainlane_clock.toml`
 in `.ci/run` on a clean clone of commit 5e97b6b, before the pump and injection runs moved onto
 mlc_bias. In sign-off, lock and hold come from the whole-transistor run for m64 at typical and from
 the settling run elsewhere, and the spur, power and step comparison from transistor runs started in
@@ -67,8 +67,9 @@ cycles on whole transistors and 18 in the settling run (`doc/notes/pump-start.md
 the pump's static offset, which the injection must hold (`doc/lock-runs.rst`). The pump's offset is
 now its zero as the loop has it, from one PFD and pump on mlc_bias with the loop's own edges and loads,
 within 0.16 to 0.78 ps of the loop's own rest (`doc/notes/pump-loop-zero.md`). mlc_bias gives the pump
-and the injection tail 16.7 uA at slow_hot and 24.6 uA at fast_cold rather than 20 uA, so beta and the
-pump's gain moved. At fast_cold the model bench on mlc_bias gives bandwidths of 1.16 / 1.22 MHz (m64 /
+16.7 uA at slow_hot and 24.6 uA at fast_cold rather than 20 uA, so the pump's gain moved. The injection
+bench still runs on ideal 20 uA sources, because on mlc_bias the split run at m64 fast_cold started
+5.2 degrees out of lock (`doc/notes/spur-window-rest.md`). At fast_cold the model bench on mlc_bias gives bandwidths of 1.16 / 1.22 MHz (m64 /
 m50, hand run).
 
 ![lock transient at typical](doc/plots/lock64_typical.png)

@@ -69,14 +69,17 @@ logs `build/lock_MODE_CORNER.txt`). The gap fell from -0.65 to +9.4 ps to +0.16 
 meets the 0.3 ps aimed at in m64 at typical and fast_cold and in m50 at fast_cold, and misses it at
 the other three, always in the same direction.
 
-## The injection's share
+## The injection's share (tried and taken back)
 
 The presets also need the injection strength beta, which sets the free-running offset that holds the
 injection's zero against the pump's. The injection bench ran the oscillator core and the injection
 tail from ideal 20 uA sources, and the tail gets 16.7 uA from mlc_bias at slow_hot. On mlc_bias,
 beta at m64 slow_hot fell from 0.116 to 0.100, and the split run's lag came from 0.44 to 0.27 ps of
 the pump's zero (`doc/notes/spur-window-rest.md`). The oscillator settles later on mlc_bias, so the
-pulse now fires 14 ns into the run, where beta is 0.6 % above its value at 8 ns.
+pulse fired 14 ns into the run, where beta is 0.6 % above its value at 8 ns. The sign-off run of
+commit 55be7f3 then stopped at m64 fast_cold, where the split run started 5.2 degrees out of lock
+against the 5 allowed, so the injection bench is back on ideal sources until the presets' lock point
+is mended (`doc/notes/spur-window-rest.md`).
 
 ## Attempts at the last half picosecond
 

@@ -60,3 +60,13 @@ presets aim at, and the step model puts 0.3 to 1.4 ps of that down to the step's
 9 degrees (3.9 ps at m64) from where the transistor loop holds. The lock point comes from the
 injection bench's transfer curve and the loop's delays, and that is where the next attempt should
 look. A gate on the bound would fail five of the six runs today, so it waits for that repair.
+
+## Sign-off run of commit 55be7f3
+
+With the injection bench on mlc_bias, the sign-off run's split run at m64 fast_cold started from the
+settling run's phase (-14.6 degrees) and moved by 5.19 degrees over its first 20 cycles, against the 5
+the split run allows, so that bench stopped. Its spur window was within its bound (dt -0.68 ps against
+1.40 ps). The other split runs started within 0.7 to 3.1 degrees. The injection bench went back to
+ideal 20 uA sources, as in the sign-off run of commit 5e97b6b, where the same corner started within
+3.7 degrees.
+
