@@ -70,3 +70,9 @@ the split run allows, so that bench stopped. Its spur window was within its boun
 ideal 20 uA sources, as in the sign-off run of commit 5e97b6b, where the same corner started within
 3.7 degrees.
 
+The sign-off run of commit 6d4a656, with the injection bench back on ideal sources, stopped at m50
+slow_hot instead, where the split run started 5.04 degrees out of lock. m64 fast_cold then started
+within 3.66 degrees and m64 slow_hot within 3.45. The split run's start, at the settling run's final
+phase, lies too close to the 5 degree band at one corner or another either way, so the presets' lock
+point and the settling run's end phase must be mended before this work can go into sign-off.
+
