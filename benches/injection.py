@@ -16,13 +16,14 @@ import sim
 POINTS = 24
 ERRORS = 16
 HARMONICS = 5
-# The pulse fires FIRE into the run and the phase is compared over cycles COMPARE after it. Fired at
-# 5 ns, beta64 came out 1 % low, because the oscillator had not settled.
-FIRE = 8e-9
+# The pulse fires FIRE into the run and the phase is compared over cycles COMPARE after it. On
+# mlc_bias the oscillator settles later than on ideal sources, and fired at 8 ns beta64 came out
+# 0.6 % below the run fired at 14 ns (slow_hot, free-running frequency 196 ppm apart).
+FIRE = 14e-9
 COMPARE = (12, 24)
 # The pulse runs resume from a snapshot of the free run taken LEAD before the earliest reference edge.
 LEAD = 0.1e-9
-CELLS = "mlc_vco mlc_refbuf mlc_pulsegen mlc_inj"
+CELLS = "mlc_bias mlc_vco mlc_refbuf mlc_pulsegen mlc_inj"
 # Reference period of the delay-line sweep. At 2 ns the line's reset did not finish at slow_hot and
 # the codes moved by up to 0.8 ps against 4 ns; at 3 ns by 0.006 ps.
 SWEEP_PERIOD = 3e-9
@@ -136,7 +137,9 @@ vdd vdd 0 {{vdd}}
 vvco vdd_vco 0 {{vdd}}
 xcoil tank_p tank_n tap_p tap_n vdd_vco 0 mlc_coil
 xvco tank_p tank_n tap_p tap_n vctrl band4 band3 band2 band1 band0 tap_on ib_vco vdd_vco 0 mlc_vco
-iib_vco vdd_vco ib_vco 20u
+* The oscillator core and the injection tail take their currents from mlc_bias as in the loop. With
+* ideal 20 uA sources beta came out 0.116 at m64 slow_hot, where the loop's tail gets 16.7 uA.
+xbias vdd ib_vco ib_inj ib_qdiv ib_cp ib_drv0 ib_drv1 ib_drv2 ib_drv3 vdd_vco 0 mlc_bias
 vvctrl vctrl 0 {mode.vctrl}
 {chr(10).join(f"vb{k} band{k} 0 {level((mode.band >> k) & 1)}" for k in reversed(range(5)))}
 vtap tap_on 0 {level(mode.tap_on)}
@@ -151,8 +154,7 @@ cload ref_buf 0 20f
 vws wsel 0 {level(mode.width_sel)}
 ven en 0 {{vdd}}
 xpg ref_buf dly6 dly5 dly4 dly3 dly2 dly1 dly0 wsel en pulse_p pulse_n vdd 0 mlc_pulsegen
-iib vdd ib 20u
-xinj pulse_p pulse_n tank_p tank_n ib vdd 0 mlc_inj
+xinj pulse_p pulse_n tank_p tank_n ib_inj vdd 0 mlc_inj
 
 * handle for resumed(), on ground alone so it adds nothing to the matrix
 .model nudge r tnom=27
@@ -236,7 +238,7 @@ def transfer(mode, code, centre_delay, folder, workers):
                       range(ERRORS)))
 
     vdd = float(sim.corner()["vdd"])
-    raw, change = [], []
+    raw, change, centres = [], [], []
     for k in range(ERRORS):
         time, wave, zeros = zero_crossings(folder / f"{mode.name}_e{k:02d}" / "wave.txt")
         on = measure.crossings(time, wave["pulse_p"], vdd / 2)
@@ -246,6 +248,10 @@ def transfer(mode, code, centre_delay, folder, workers):
         centre = (on[0] + off[0]) / 2
         before = free[free <= centre][-1]
         raw.append(2 * np.pi * ((centre - before) * f_free % 1.0))
+        # The tank reaches the pulse generator's output through the pair's gates, so the pulse centre
+        # moves with the tank's phase (by up to 3 ps either way at m64 slow_hot). Its delay after the
+        # reference's mid-swing crossing is kept for each phase.
+        centres.append(centre - (edges[k] + 25e-12))
 
         # a pulse run holds the crossings from the snapshot on, so they are matched by time
         late = free[(free > centre + COMPARE[0] * period) & (free < centre + COMPARE[1] * period)]
@@ -274,7 +280,22 @@ def transfer(mode, code, centre_delay, folder, workers):
         "fit_rms_deg": float(np.sqrt(np.mean((fitted - change) ** 2))),
         "f_free": f_free,
         "points": list(zip(np.degrees(raw), change)),
+        "coefficients": [float(value) for value in coefficients],
+        "centres": sorted(zip(np.degrees(raw).tolist(), centres)),
     }
+
+
+def change_at(result, phase_deg):
+    """Phase change (degrees) of one pulse whose centre lands phase_deg after a rising tank crossing,
+    from the transfer's fit."""
+    return float(evaluate(np.radians(np.atleast_1d(phase_deg) % 360), np.array(result["coefficients"]))[0])
+
+
+def centre_at(result, phase_deg):
+    """Pulse centre's delay after the reference's mid-swing crossing (s) for a pulse that lands
+    phase_deg after a rising tank crossing, by periodic interpolation between the transfer's runs."""
+    phases, delays = np.array(result["centres"]).T
+    return float(np.interp(phase_deg % 360, phases, delays, period=360))
 
 
 def main():

@@ -122,7 +122,7 @@ def align(mode, free, blocks):
     zeros, fdiv = free["zeros"], free["fdiv"]
     divider = (fdiv[-1] - zeros[zeros < fdiv[-1]][-1]) % period
     stage_input = {"delay": float(divider - divider_buffer(free)), "rise": free["q4_rise"]}
-    pulse = sweep["pulse"] - sweep["buffer"]
+    pulse = sweep["pulse"] - sweep["buffer"] + pulse_shift(blocks, 360 * lock_phase)
     arbiter_zero = blocks["arbiter"]["offset_ps"] * 1e-12
     pump_zero = blocks["pump"]["offset_ps"] * 1e-12
 
@@ -139,6 +139,36 @@ def align(mode, free, blocks):
         raise sim.SimError("the arbiter's zero lies outside the delay line's span")
     code = min(candidates, key=lambda k: abs(k - ALIGN_START))
     return code, errors[code], wrap(lags[code] - pump_zero, period), divider, stage_input
+
+
+def pulse_shift(blocks, phase_deg):
+    """How much later the pulse centre lies when it lands phase_deg after a rising tank crossing than
+    at the phase where the whole loop's probe edge put it, by the injection bench's runs."""
+    transfer = blocks["transfer"]
+    return injection.centre_at(transfer, phase_deg) - injection.centre_at(transfer, blocks["sweep"]["probe_phase_deg"])
+
+
+def hold_point(mode, blocks, code, divider):
+    """Phase (degrees after a rising tank crossing) where the pulse must land for fdiv to lag ref_buf by
+    the pump's zero, with the pulse centre moved by the tank at that phase.
+
+    fdiv follows the crossing before the pulse by the divider's delay, so its lag is the pulse's delay
+    after ref_buf less the phase, plus the divider's delay. The lag falls by an oscillator period a
+    turn, and the centre moves by a few ps, so there is one such phase within half a turn of the lock
+    point."""
+    period = 1 / mode.f_osc
+    sweep, transfer = blocks["sweep"], blocks["transfer"]
+    pump_zero = blocks["pump"]["offset_ps"] * 1e-12
+    lock = transfer["offset_deg"]
+    phases = lock + np.linspace(-180, 180, 7201)
+    pulse = float(sweep["pulse"][code] - sweep["buffer"])
+    gap = np.array([wrap(pulse + pulse_shift(blocks, phase) + divider - phase / 360 * period - pump_zero, period)
+                    for phase in phases])
+    turns = np.flatnonzero((gap[:-1] >= 0) & (gap[1:] < 0) & (np.abs(np.diff(gap)) < period / 2))
+    if len(turns) == 0:
+        raise sim.SimError("no phase puts fdiv at the pump's zero")
+    k = turns[np.argmin(np.abs(phases[turns] - lock))]
+    return float(phases[k] + (phases[k + 1] - phases[k]) * gap[k] / (gap[k] - gap[k + 1]))
 
 
 def reference_start(mode, final, blocks, code, error_deg=90.0):
@@ -217,7 +247,7 @@ def presets_at_corner(mode, cycles, where, rest_vctrl=None):
     sweep = blocks["sweep"]
     shift = free["pulse"] - float(sweep["pulse"][presets.inj_dly])
     blocks["sweep"] = {"pulse": sweep["pulse"] + shift, "buffer": free["buffer"], "shift": shift,
-                       "buffer_shift": free["buffer"] - sweep["buffer"]}
+                       "buffer_shift": free["buffer"] - sweep["buffer"], "probe_phase_deg": free["pulse_phase_deg"]}
     kvco = found["kvco"]
     # the whole loop against the search's own deck at the same band and vctrl
     offset = free["frequency"] - float(np.polyval(found["fit"], presets.vctrl))
@@ -225,10 +255,12 @@ def presets_at_corner(mode, cycles, where, rest_vctrl=None):
     fit[-1] += offset
     vctrl = presets.vctrl - (free["frequency"] - mode.f_osc) / kvco
     code, error, residual, divider, stage_input = align(mode, free, blocks)
-    # Park vctrl where the pump's net charge is zero with injection on: the free-running offset that
-    # moves the injection's static phase by the residual timing error.
-    beta = blocks["transfer"]["beta"]
-    balance = beta * mode.f_ref * mode.f_osc * residual
+    # Park vctrl where the pump's net charge is zero with injection on: the free-running offset whose
+    # drift over a reference cycle the pulse takes back where it lands at the hold point. The pulse
+    # centre moves with the tank's phase, and the curve is read at the hold point itself rather than
+    # from its slope (beta f_ref f_osc times the residual).
+    hold = hold_point(mode, blocks, code, divider)
+    balance = -injection.change_at(blocks["transfer"], hold) * mode.f_ref / 360
     presets = replace(presets, inj_dly=code, vctrl=vctrl + balance / kvco)
     stage("free run at the lock presets")
     # Up to the first reference edge this run follows the one at the preset within a few ps, so that
@@ -241,15 +273,27 @@ def presets_at_corner(mode, cycles, where, rest_vctrl=None):
     final = loop.free_run(mode, presets, where / "presets" / "final", stop)
     return {"mode": mode, "presets": presets, "found": found, "blocks": blocks, "kvco": kvco, "fit": fit,
             "code": code, "error": error, "residual": residual, "divider": divider, "stage_input": stage_input,
-            "balance": balance, "final": final,
+            "balance": balance, "final": final, "hold_deg": hold,
+            "balance_linear": blocks["transfer"]["beta"] * mode.f_ref * mode.f_osc * residual,
             "whole_offset_ppm": 1e6 * offset / mode.f_osc,
             "preset_offset_ppm": 1e6 * (final["frequency"] - mode.f_osc - balance) / mode.f_osc}
 
 
-def step_setup(mode, kvco, blocks, residual, balance):
+def step_setup(mode, corner):
+    """The step model at the presets: the pump's zero lies where the injection holds the tank, the
+    hold point's distance from the lock point."""
+    blocks = corner["blocks"]
     return step_model.StepLoop(
-        f_ref=mode.f_ref, f_osc=mode.f_osc, kvco=kvco, current=pump.small_signal_current(blocks["pump"]),
-        transfer=tuple(blocks["transfer"]["curve"]), x_pump=-360 * mode.f_osc * residual, df_free=balance)
+        f_ref=mode.f_ref, f_osc=mode.f_osc, kvco=corner["kvco"], current=pump.small_signal_current(blocks["pump"]),
+        transfer=tuple(blocks["transfer"]["curve"]), x_pump=blocks["transfer"]["offset_deg"] - corner["hold_deg"],
+        df_free=corner["balance"])
+
+
+def hold_start(mode, corner):
+    """reference_start's error for a first pulse whose centre lands at the hold point. reference_start
+    places the centre at the probe's delay, and at the hold point the tank moves it by pulse_shift."""
+    shift = pulse_shift(corner["blocks"], corner["hold_deg"])
+    return corner["hold_deg"] - corner["blocks"]["transfer"]["offset_deg"] - 360 * mode.f_osc * shift
 
 
 def transistor_run(mode, corner, cycles, error_deg, where, tag, step_at=None):
@@ -278,15 +322,22 @@ def settling_run(mode, corner, cycles, where):
     blocks = corner["blocks"]
     lock_lag = blocks["pump"]["offset_ps"] * 1e-12 + corner["residual"]
     presets = replace(corner["presets"], cycles=cycles)
-    return settling.run(mode, presets, corner["fit"], blocks, corner["code"], corner["divider"], corner["stage_input"],
-                        lock_lag, where)
+    # The deck's pulse generator sees no tank, so its kicks land at the centre the tank gives the pulse
+    # at the hold point.
+    sweep = dict(blocks["sweep"], pulse=blocks["sweep"]["pulse"] + pulse_shift(blocks, corner["hold_deg"]))
+    return settling.run(mode, presets, corner["fit"], dict(blocks, sweep=sweep), corner["code"], corner["divider"],
+                        corner["stage_input"], lock_lag, where)
 
 
-def window(result, corner, mode, first, last):
+def window(result, corner, mode, first, last, samples="samples"):
     """Net pump current from the filter's charge over reference cycles first to last, the lag offset
-    it implies at the pump's small-signal gain, and the mean fdiv lag over the same cycles."""
+    it implies at the pump's small-signal gain, and the mean fdiv lag over the same cycles.
+
+    samples names the run's points where the charge is read. A window in lock before a reference step
+    takes "samples_before_step": vctrl carries about 3.5 mV of the tank's ripple, and a point moved
+    by the step lands on another phase of it, which put up to 70 nA into a split run's window."""
     loads = corner["blocks"]["loads"]
-    current = measure.net_current(result["time"], result["vctrl_trace"], result["zero_trace"], result["samples"],
+    current = measure.net_current(result["time"], result["vctrl_trace"], result["zero_trace"], result[samples],
                                   loads["c1"], loads["cv"], first, last)
     _, lag = result["lag"]
     if len(lag) < last:
@@ -303,7 +354,7 @@ def spur_bound_ps(spur_dbc, beta, f_osc):
 
 def spur_rest(name, figures, spur_dbc, beta, f_osc, residue_ps=None):
     """Print a spur window's bound, its margin and whether the window lies within it, and the step's
-    residue in it where there is one."""
+    residue in it where there is one; the bound, or None where the window lies within it."""
     bound = spur_bound_ps(spur_dbc, beta, f_osc)
     say(f"{name}_bound_ps", bound)
     say(f"{name}_rest_margin_ps", bound - abs(figures["offset_ps"]))
@@ -312,10 +363,12 @@ def spur_rest(name, figures, spur_dbc, beta, f_osc, residue_ps=None):
         say(f"{name}_step_residue_ps", residue_ps)
     if abs(figures["offset_ps"]) <= bound:
         print(f"# {name}: at rest within its bound", flush=True)
+        return None
     else:
         print(f"# {name}: the loop is {figures['offset_ps']:.2f} ps from rest ({figures['inet_na']:.1f} nA), beyond "
               f"the {bound:.2f} ps under which the {spur_dbc:.1f} dBc spur moves by less than {SPUR_MOVE_DB:g} dB",
               flush=True)
+        return bound
 
 
 def say_window(name, figures, note=""):
@@ -374,6 +427,10 @@ def say_blocks(mode, corner, tag):
     say("align_error_ps", corner["error"] * 1e12)
     say("timing_residual_ps", corner["residual"] * 1e12)
     say("balance_offset_ppm", 1e6 * corner["balance"] / mode.f_osc)
+    say("balance_linear_ppm", 1e6 * corner["balance_linear"] / mode.f_osc)
+    say("hold_offset_deg", corner["hold_deg"] - corner["blocks"]["transfer"]["offset_deg"])
+    say("pulse_probe_phase_deg", sweep["probe_phase_deg"])
+    say("pulse_hold_shift_ps", 1e12 * pulse_shift(corner["blocks"], corner["hold_deg"]))
     say("filter_c1_pf", 1e12 * corner["blocks"]["loads"]["c1"])
     say("filter_cv_pf", 1e12 * corner["blocks"]["loads"]["cv"])
 
@@ -477,10 +534,10 @@ def main():
         corner = presets_at_corner(mode, cycles, where, args.vctrl if kind == "rest" else None)
         mode = corner["mode"]
         say_blocks(mode, corner, tag)
-        setup = step_setup(mode, corner["kvco"], corner["blocks"], corner["residual"], corner["balance"])
+        setup = step_setup(mode, corner)
         settled = step_model.settled(setup)
         if kind == "rest":
-            result = transistor_run(mode, corner, cycles, 0.0, where / "rest", tag)
+            result = transistor_run(mode, corner, cycles, hold_start(mode, corner), where / "rest", tag)
             say_transistors(result)
             rest(mode, corner, result, cycles)
             sim.print_cpu(where, depth=2)
@@ -492,12 +549,15 @@ def main():
                 result = transistor_run(mode, corner, cycles, 90.0, where / "lock", tag)
                 behavioural = behavioural.result()
         else:
-            # In lock at the phase where the settling run ends, then a 90 degree step. Started at the
-            # presets' own lock point instead, the transistor run at m64 slow_hot moved by 9 degrees
-            # over its first 20 cycles, against 3.5 from the settling run's phase.
-            behavioural = settling_run(mode, corner, cycles, where / "settling")
-            result = transistor_run(mode, corner, IN_LOCK + AFTER_STEP, behavioural["final_error_deg"],
-                                    where / "lock", tag, step_at=IN_LOCK)
+            # In lock at the presets' hold point, then a 90 degree step. From the phase where the
+            # settling run ends, which drifts with the deck's own pump current, one split run in each
+            # of two sign-off runs moved by more than the 5 degrees a run in lock may.
+            start = hold_start(mode, corner)
+            with ThreadPoolExecutor(2) as pool:
+                behavioural = pool.submit(settling_run, mode, corner, cycles, where / "settling")
+                result = transistor_run(mode, corner, IN_LOCK + AFTER_STEP, start, where / "lock", tag,
+                                        step_at=IN_LOCK)
+                behavioural = behavioural.result()
     except (sim.SimError, ValueError, KeyError) as failure:
         sys.exit(f"loop{tag}: {failure}")
 
@@ -531,7 +591,7 @@ def main():
         say_window(f"whole_c{SETTLED_FROM}_{cycles}", window(result, corner, mode, SETTLED_FROM, cycles))
         spur_window = window(result, corner, mode, cycles - 20, cycles)
         say_window("spur_window", spur_window)
-        spur_rest("spur_window", spur_window, result["spur_dbc"], beta, mode.f_osc, residue)
+        beyond = spur_rest("spur_window", spur_window, result["spur_dbc"], beta, mode.f_osc, residue)
     else:
         # in lock before the step, the reference for both runs' step responses
         phase = result["phase"] - float(np.mean(result["phase"][:IN_LOCK]))
@@ -542,15 +602,16 @@ def main():
               flush=True)
         say("lock_cycles", behavioural["lock_cycles"])
         say("held_cycles", behavioural["held_cycles"])
-        say("in_lock_start_deg", behavioural["final_error_deg"])
+        say("in_lock_start_deg", start)
+        say("settling_final_error_deg", behavioural["final_error_deg"])
         say("in_lock_band_deg", band)
         say("step_deg", after[0])
         say("step_corrected_pct", 100 * (1 - abs(after[-1]) / abs(after[0])))
         say("step_error_pct", step_model.error_pct(modelled, after, least=AFTER_STEP))
         say("vctrl_drift_khz", abs(result["vctrl_drift_mv"]) * 1e-3 * corner["kvco"] / 1e3)
-        spur_window = window(result, corner, mode, 0, IN_LOCK)
+        spur_window = window(result, corner, mode, 0, IN_LOCK, samples="samples_before_step")
         say_window("spur_window", spur_window, ", from the pump's enable edge on (the transistor run starts there)")
-        spur_rest("spur_window", spur_window, result["spur_dbc"], beta, mode.f_osc)
+        beyond = spur_rest("spur_window", spur_window, result["spur_dbc"], beta, mode.f_osc)
         say_window("after_step", window(result, corner, mode, IN_LOCK, IN_LOCK + AFTER_STEP),
                    ", from the reference step on")
     for k in range(0, len(phase), 10):
@@ -573,6 +634,10 @@ def main():
                         "--out", args.plot,
                         "--title", f"m{tag} lock from a 90 degree step, {corner_name}, schematic (loop{tag})"],
                        check=True)
+    # The spur is that of a loop at rest only where the window's lag offset lies within its bound.
+    if beyond is not None:
+        sys.exit(f"loop{tag}: the spur window lies {spur_window['offset_ps']:.2f} ps from rest, beyond the "
+                 f"{beyond:.2f} ps under which its spur moves by less than {SPUR_MOVE_DB:g} dB")
 
 
 if __name__ == "__main__":

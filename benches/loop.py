@@ -247,6 +247,8 @@ def free_run(mode, presets, where, stop=FREE_STOP, probe=None):
                                "pulses after the probe edge, expected one each")
         result["buffer"] = float(buffered[0] - edge[0])
         result["pulse"] = float((rises[0] + falls[0]) / 2 - edge[0])
+        # where the probe's pulse lands on the tank, which moves its centre (injection.centre_at)
+        result["pulse_phase_deg"] = float(360 * (((rises[0] + falls[0]) / 2 - zeros[-1]) * frequency % 1.0))
         # the divider's last stage, ahead of its output buffer, for the settling run's fdiv
         stage = probed["xdiv16.q4"]
         result["q4"] = measure.crossings(time, stage, vdd / 2)
@@ -330,8 +332,12 @@ def figures(folder, mode, presets, vdd, data="loop.txt", first=None):
     running = fdiv_edges[(fdiv_edges > edges[0] - period) & (fdiv_edges < edges[-1])]
     counts = np.diff(np.searchsorted(zeros, running))
     points = samples(edges, period)
+    # vctrl carries the tank's ripple, so charge is read where the tank stands at the same phase; a
+    # run in lock before a reference step reads it on the edges the step has not moved
+    steady = samples(replace(presets, step_at=None).edges(period), period)
     return {"phase": phase, "lock_cycles": cycles, "held_cycles": held, "final_phase_deg": final,
             "time": time, "vctrl_trace": values["vctrl"], "zero_trace": values["zero"], "samples": points,
+            "samples_before_step": steady,
             "lag": (ref_edges, lag),
             "spur_dbc": spur, "power": power, "power_mw": 1e3 * sum(power.values()), "vctrl": vctrl,
             "pfd_offset_ps": 1e12 * float(np.mean(offsets)) if len(offsets) else math.nan,

@@ -107,11 +107,11 @@ def test_spur_bound_moves_the_spur_by_one_db():
 
 def test_spur_window_says_whether_it_lies_within_its_bound(capsys):
     window = {"offset_ps": 1.2, "inet_na": 21.0, "lag_ps": 0.3}
-    lock.spur_rest("spur_window", window, -40.2, 0.182, 6.4e9, residue_ps=0.3)
+    assert lock.spur_rest("spur_window", window, -40.2, 0.182, 6.4e9, residue_ps=0.3) == pytest.approx(1.02, abs=0.01)
     beyond = capsys.readouterr().out
     assert "beyond the 1.02 ps" in beyond and "spur_window_step_residue_ps = 0.3" in beyond
     assert re.search(r"spur_window_rest_margin_ps = -0\.1", beyond)
-    lock.spur_rest("spur_window", dict(window, offset_ps=-0.9), -40.2, 0.182, 6.4e9)
+    assert lock.spur_rest("spur_window", dict(window, offset_ps=-0.9), -40.2, 0.182, 6.4e9) is None
     within = capsys.readouterr().out
     assert "at rest within its bound" in within and "step_residue" not in within
 
@@ -125,3 +125,56 @@ def test_rest_at_a_force_tap_moves_the_reference_only():
     assert (moved.name, moved.tap_on, moved.width_sel) == (mode.name, mode.tap_on, mode.width_sel)
     assert there["vctrl"] == 0.9 and there["icp"] == 27 and there["band"] == 12
     assert there["kvco"] == pytest.approx(np.polyval(np.polyder(fit), 0.9))
+
+
+def sine_transfer(lock_deg, amplitude_deg, centres):
+    """A transfer whose fit is one falling sine through zero at lock_deg, with these pulse centres."""
+    phase = np.radians(lock_deg)
+    coefficients = [0.0, -amplitude_deg * np.cos(phase), amplitude_deg * np.sin(phase)] + [0.0] * 8
+    return {"offset_deg": lock_deg, "beta": np.radians(amplitude_deg), "coefficients": coefficients,
+            "centres": centres}
+
+
+def test_transfer_fit_and_pulse_centres_read_at_any_phase():
+    transfer = sine_transfer(210.0, 12.0, [(10.0, 500e-12), (100.0, 502e-12), (190.0, 504e-12), (280.0, 502e-12)])
+    assert injection.change_at(transfer, 210.0) == pytest.approx(0.0, abs=1e-12)
+    assert injection.change_at(transfer, 200.0) > 0 > injection.change_at(transfer, 220.0)
+    assert injection.centre_at(transfer, 145.0) == pytest.approx(503e-12)
+    # between the last run and the first, across a whole turn
+    assert injection.centre_at(transfer, 325.0) == pytest.approx(501e-12)
+    assert injection.centre_at(transfer, -35.0) == pytest.approx(501e-12)
+
+
+def hold_blocks(centres, probe_deg, pump_ps, pulse_s=600e-12):
+    transfer = sine_transfer(210.0, 12.0, centres)
+    sweep = {"pulse": np.full(128, pulse_s), "buffer": 90e-12, "probe_phase_deg": probe_deg}
+    return {"transfer": transfer, "sweep": sweep, "pump": {"offset_ps": pump_ps}}
+
+
+def test_hold_point_puts_fdiv_at_the_pump_zero():
+    mode = loop.MODES["m64"]
+    period = 1 / mode.f_osc
+    flat = [(0.0, 500e-12), (180.0, 500e-12)]
+    # the lag at the lock point, and a pump zero 2 ps before it: the pulse must land 2 ps later
+    divider = 100e-12
+    lag_at_lock = lock.wrap(600e-12 - 90e-12 + divider - 210.0 / 360 * period, period)
+    blocks = hold_blocks(flat, 0.0, 1e12 * lag_at_lock - 2.0)
+    hold = lock.hold_point(mode, blocks, 64, divider)
+    assert hold - 210.0 == pytest.approx(360 * mode.f_osc * 2e-12, abs=1e-3)
+    # the balance on the curve matches the slope's for so small a residual
+    balance = -injection.change_at(blocks["transfer"], hold) * mode.f_ref / 360
+    linear = blocks["transfer"]["beta"] * mode.f_ref * mode.f_osc * 2e-12
+    assert balance == pytest.approx(linear, rel=2e-3)
+    # a pulse centre that moves later with the tank's phase moves the hold point on with it
+    rising = [(0.0, 500e-12), (180.0, 503e-12)]
+    moved = lock.hold_point(mode, hold_blocks(rising, 90.0, 1e12 * lag_at_lock - 2.0), 64, divider)
+    shift = lock.pulse_shift(hold_blocks(rising, 90.0, 0.0), moved)
+    assert shift > 0 and moved - hold == pytest.approx(360 * mode.f_osc * shift, abs=1e-3)
+
+
+def test_a_split_run_starts_where_the_pulse_centre_lands_at_the_hold_point():
+    mode = loop.MODES["m64"]
+    rising = [(0.0, 500e-12), (180.0, 503e-12)]
+    corner = {"blocks": hold_blocks(rising, 90.0, 0.0), "hold_deg": 214.0}
+    shift = lock.pulse_shift(corner["blocks"], 214.0)
+    assert lock.hold_start(mode, corner) == pytest.approx(4.0 - 360 * mode.f_osc * shift)
