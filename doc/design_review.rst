@@ -137,8 +137,10 @@ last column.
      - loop64 presets vctrl where the net pump charge per cycle is zero with injection on: the
        alignment residual left by the delay step, times beta fref f_osc, is added to the free-running
        preset (balance_offset_ppm). It prints the drift of vctrl over the last 20 cycles.
-     - loop64 prints vctrl_drift_khz. A bound on it is not a gate yet, and the row
-       ``settled_spur`` in ``signoff/pending`` keeps the case open.
+     - loop64 prints vctrl_drift_khz. The balance now comes from the transfer curve at the hold
+       point, with the pulse centre moved by the tank (``doc/notes/lock-point.md``), and every spur
+       window's lag offset from its net pump current is gated by the bound under which it moves the
+       spur by less than 1 dB (Q8).
    * - S5
      - The timing budget of 3.5 ps (2 ps pump offset, 1.5 ps arbiter offset) leaves out the delay
        step: a sign-only search ends up to one step from the crossing, and a step can be 3.7 ps at
@@ -360,8 +362,9 @@ from the filter's charge. Where a case was worked here, the runs are in ``doc/lo
        rests``), with P_loop from cycles 40 to 120. The pump's zero now comes from one PFD and pump on
        mlc_bias with the loop's edges and loads (``pump.loop_zero``), and lies +0.16 to +0.78 ps from
        P_loop against the 0.3 ps aimed at (three attempts, pending row pump_loop_zero). The presets,
-       the pump offset rows and the timing budget read it. The injection bench on mlc_bias was tried
-       and taken back (m64 fast_cold's split run started 5.2 degrees out of lock).
+       the pump offset rows and the timing budget read it. The injection bench runs on mlc_bias, as
+       the loop has it, since the split runs start at the presets' hold point
+       (``doc/notes/lock-point.md``).
      - the rest table and "Presets at the loop's own pump zero" in ``doc/lock-runs.rst``;
        ``doc/notes/pump-loop-zero.md``.
    * - Q3
@@ -404,9 +407,11 @@ from the filter's charge. Where a case was worked here, the runs are in ``doc/lo
      - medium
      - Every window prints its net pump current, the lag offset it implies, its bound
        0.122 10^(S/20) / (beta f_osc) and the margin, and the step's residue after a step. The law
-       held as a bound against two pairs of transistor windows. The split runs' windows still lie
-       beyond their bounds after three attempts, so the bench does not fail on the bound yet.
-     - open row settled_spur; ``doc/notes/spur-window-rest.md``.
+       held as a bound against two pairs of transistor windows. The bench fails where a window's
+       lag offset lies beyond its bound. The split runs' windows came within their bounds in the
+       fourth attempt: the transistor loop starts at the presets' hold point, and the charge in lock
+       is read on points the reference step has not moved, since vctrl carries the tank's ripple.
+     - every lock bench's spur_window_rest_margin_ps; ``doc/notes/spur-window-rest.md``.
    * - Q9
      - The work did not fit one session or CI's budget as one piece.
      - medium

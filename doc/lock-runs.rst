@@ -8,8 +8,11 @@ the divider's delay and, from one reference edge at its end, the delays of ref_b
 injection pulse with the loop's own loads. inj_dly is the code where the logic's search on the
 arbiter ends, and vctrl is parked where the injection balances the pump's zero as the loop has it,
 from one PFD and pump on mlc_bias with the loop's own edges and loads (``pump.loop_zero``,
-``doc/notes/pump-loop-zero.md``). A last free run at exactly those presets gives the start of the reference. Lock is the first cycle after which the phase
-stays within 5 degrees of its mean over the last 20 cycles.
+``doc/notes/pump-loop-zero.md``). The hold point, where the pulse must land for that, moves the
+probe's pulse delay by what the tank's phase does to the pulse centre there, and the free-running
+offset is the one the transfer curve takes back at that point (``doc/notes/lock-point.md``). A last
+free run at exactly those presets gives the start of the reference. Lock is the first cycle after
+which the phase stays within 5 degrees of its mean over the last 20 cycles.
 
 Two kinds of run follow.
 
@@ -18,8 +21,8 @@ Two kinds of run follow.
 * The split run, which the specification allows where a whole-transistor run takes over 30 minutes a
   corner. The settling run has a behavioural oscillator and dividers fitted to the corner's block runs
   (``benches/settling.py``) and every other block on transistors. It runs 85 cycles from the same
-  90 degree step and gives lock and hold. The transistor run then starts the whole loop in lock, at
-  the phase where the settling run ended. Its first 20 cycles give the spur and the power, and must
+  90 degree step and gives lock and hold. The transistor run, beside it, starts the whole loop in
+  lock at the presets' hold point. Its first 20 cycles give the spur and the power, and must
   stay within 5 degrees of their mean. A 90 degree reference step follows, and the next 10 cycles
   must count 32 tank cycles in every fdiv period and correct the step. The step model is compared
   with these 10 cycles.
@@ -30,6 +33,125 @@ whole-transistor run at any mode and corner, and ``make -j 6 locks`` runs all si
 
 Whole-transistor runs
 ---------------------
+
+From ``make -j 6 locks`` on commit b0339fe (logs ``build/lock_MODE_CORNER.txt``, schematic, six
+benches at once on 8 cores), with the presets at the hold point, where the pulse lands with its centre
+moved by the tank (``doc/notes/lock-point.md``), and the injection bench on mlc_bias. Every run counted
+32 tank cycles in every fdiv period. "Lag less the pump's zero" is the spur window's mean lag against
+the zero the presets aim at, and dt comes from the window's net pump current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - m64 typical
+     - m64 slow_hot
+     - m64 fast_cold
+     - m50 typical
+     - m50 slow_hot
+     - m50 fast_cold
+   * - band, pump code, inj_dly
+     - 12, 27, 69
+     - 7, 27, 63
+     - 18, 27, 29
+     - 13, 36, 108
+     - 8, 38, 50
+     - 18, 36, 31
+   * - beta
+     - 0.183
+     - 0.100
+     - 0.220
+     - 0.229
+     - 0.136
+     - 0.249
+   * - hold point after the lock point (degrees), pulse centre moved there (ps)
+     - -1.77, +0.38
+     - -6.94, +3.38
+     - -10.72, +0.72
+     - -5.95, +1.91
+     - -22.99, +2.95
+     - -4.19, -1.42
+   * - free-running offset from the curve at the hold point, from its slope (ppm)
+     - -25.9, -26.2
+     - -71.1, -60.0
+     - -164.4, -191.7
+     - -117.6, -110.4
+     - -250.4, -261.1
+     - -101.6, -86.0
+   * - lock / held (cycles), settling run
+     - 14 / 71, 14 / 71
+     - 19 / 66, 18 / 67
+     - 14 / 71, 14 / 71
+     - 11 / 74, 10 / 75
+     - 15 / 70, 15 / 70
+     - 10 / 75, 9 / 76
+   * - spur (dBc)
+     - -40.0
+     - -43.9
+     - **-36.7**
+     - **-35.7**
+     - **-37.4**
+     - **-35.8**
+   * - step model (%), settling gap (degrees)
+     - 1.8, 3.9
+     - 3.8, 9.2
+     - 0.7, 7.7
+     - 3.2, 4.3
+     - 3.8, 6.5
+     - 5.5, 3.5
+   * - power (mW)
+     - 21.1
+     - 17.3
+     - 26.7
+     - 19.9
+     - 16.0
+     - 25.2
+   * - pump's zero (ps)
+     - +0.76
+     - +2.72
+     - +4.16
+     - +1.97
+     - +10.25
+     - +2.23
+   * - spur window: lag less the pump's zero (ps)
+     - +0.73
+     - +1.01
+     - +1.11
+     - -0.95
+     - +1.00
+     - -0.33
+   * - spur window: I_net (nA), dt (ps)
+     - +19.0, +1.04
+     - +24.1, **+1.55**
+     - +30.1, **+1.39**
+     - -9.0, -0.47
+     - +52.8, **+3.16**
+     - -3.4, -0.15
+   * - bound (ps), step's residue (ps)
+     - 1.04, 0.25
+     - 1.22, 0.65
+     - 1.27, 0.27
+     - 1.75, 0.36
+     - 2.42, 1.17
+     - 1.60, 0.27
+   * - processor minutes
+     - 34.3
+     - 34.8
+     - 34.6
+     - 42.2
+     - 39.1
+     - 41.2
+
+Misses are in bold. The windows of m64 typical, m50 typical and m50 fast_cold lie within their
+bounds (m64 typical by 0.002 ps), and the bench fails on the other three. Those sit 1.0 to 1.1 ps
+after the zero the presets aim at, against 1.1 to 3.2 ps in the runs of commit 55be7f3 below, and
+dt fell from +3.77 / +2.88 / +5.14 ps to +1.55 / +1.39 / +3.16 ps. The step's residue on C1 explains
+0.3 to 1.2 ps of dt, and at m64 slow_hot and m50 slow_hot the lag still rings 65 cycles after the
+step. The spur at m64 typical now meets its limit, by 0.03 dB. The balance read on the curve at the
+hold point differs from the slope's by -14 % to +19 %.
+
+The runs of commit 55be7f3, with the presets at the pump's zero as the loop has it but the pulse
+centre at the probe's delay and the balance from the curve's slope:
 
 From ``make -j 6 locks`` on commit 55be7f3 (logs ``build/lock_MODE_CORNER.txt``, schematic, six
 benches and a rest run at once on 8 cores), with the presets at the pump's zero as the loop has it and
@@ -433,9 +555,12 @@ under which that offset moves the window's own spur by less than 1 dB,
 0.122 10^(S/20) / (beta f_osc), and the margin between the two. After the 90 degree step of a
 whole-transistor run it also prints the share of dt that the step's charge on C1 still holds by the
 step model. The law was checked against two pairs of transistor windows with different offsets, and
-held as a bound in both (``doc/notes/spur-window-rest.md``). The split runs' windows, which begin at
-the pump's enable edge, still lie beyond their bounds after three attempts recorded in that note, so
-the bench prints the bound but does not fail on it yet, and settled_spur stays in signoff/pending.
+held as a bound in both (``doc/notes/spur-window-rest.md``). The bench fails where a window lies
+beyond its bound. The split runs' windows, which begin at the pump's enable edge, came within their
+bounds at the fourth attempt recorded in that note: the transistor loop starts at the presets' hold
+point, and the window in lock reads its charge on points that the reference step has not moved,
+because vctrl carries about 3.5 mV of the tank's ripple and a moved point had put up to 67 nA into
+the window.
 
 The pump's zero over the force-tap window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

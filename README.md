@@ -22,9 +22,9 @@ keeps the free-running frequency on 32 fref, so the injection only has to correc
 No layout is drawn yet, so every circuit figure below comes from the schematic. The model rows
 (bandwidth, margin, cold start, jitter) are model figures fed by schematic block runs at each corner,
 and the logic row comes from the logic bench in Icarus. The lock, spur, power, step, pump offset and
-timing rows come from the whole-transistor runs of `make -j 6 locks` on commit 55be7f3, from the 90
-degree step at every mode and corner, with the presets at the pump's zero as the loop has it and the
-injection bench on mlc_bias, which this code no longer has (`doc/lock-runs.rst`). The other rows come from the benches of `signoff run signoff/mainlane_clock.toml`
+timing rows come from the whole-transistor runs of `make -j 6 locks` on commit b0339fe, from the 90
+degree step at every mode and corner, with the presets at the hold point where the injection puts
+fdiv at the pump's zero as the loop has it (`doc/lock-runs.rst`, `doc/notes/lock-point.md`). The other rows come from the benches of `signoff run signoff/mainlane_clock.toml`
 in `.ci/run` on a clean clone of commit 5e97b6b, before the pump and injection runs moved onto
 mlc_bias. In sign-off, lock and hold come from the whole-transistor run for m64 at typical and from
 the settling run elsewhere, and the spur, power and step comparison from transistor runs started in
@@ -38,10 +38,10 @@ lock. Rows that miss, and figures marked "not built", stand in `signoff/pending`
 | start-up gain gm Rp, m64 | over 1 | 2.06 | 1.51 | 2.55 | tank |
 | lock from a 90 degree step, m64 | at most 40 cycles | 14 | 19 | 14 | loop64 |
 | cycles held after lock, m64 | at least 40 | 71 | 66 | 71 | loop64 |
-| reference spur at the tank, m64 | at most -40 dBc | -39.7 dBc | -45.1 dBc | -35.9 dBc | loop64 |
+| reference spur at the tank, m64 | at most -40 dBc | -40.0 dBc | -43.9 dBc | -36.7 dBc | loop64 |
 | lock / held, m50 | at most 40 / at least 40 | 11 / 74 | 15 / 70 | 10 / 75 | loop50 |
-| reference spur at the tank, m50 | at most -40 dBc | -36.6 dBc | -38.3 dBc | -35.4 dBc | loop50 |
-| step model against transistors, m64 / m50 | at most 20 % | 1.9 / 3.5 % | 3.8 / 4.0 % | 2.6 / 5.9 % | loop64, loop50 |
+| reference spur at the tank, m50 | at most -40 dBc | -35.7 dBc | -37.4 dBc | -35.8 dBc | loop50 |
+| step model against transistors, m64 / m50 | at most 20 % | 1.8 / 3.2 % | 3.8 / 3.8 % | 0.7 / 5.5 % | loop64, loop50 |
 | power, m64, loop with four loaded drivers | at most 30 mW (typical) | 21.1 mW | 17.3 mW | 26.7 mW | loop64 |
 | tracking-loop bandwidth, m64 / m50 | 0.75 to 1.25 MHz | 0.85 / 1.07 MHz | 1.10 / 1.11 MHz | 0.94 / 0.99 MHz | model |
 | phase margin, m64 / m50 | at least 55 degrees | 62.3 / 62.7 | 62.7 / 62.7 | 62.7 / 62.7 | model |
@@ -67,9 +67,11 @@ cycles on whole transistors and 18 in the settling run (`doc/notes/pump-start.md
 the pump's static offset, which the injection must hold (`doc/lock-runs.rst`). The pump's offset is
 now its zero as the loop has it, from one PFD and pump on mlc_bias with the loop's own edges and loads,
 within 0.16 to 0.78 ps of the loop's own rest (`doc/notes/pump-loop-zero.md`). mlc_bias gives the pump
-16.7 uA at slow_hot and 24.6 uA at fast_cold rather than 20 uA, so the pump's gain moved. The injection
-bench still runs on ideal 20 uA sources, because on mlc_bias the split run at m64 fast_cold started
-5.2 degrees out of lock (`doc/notes/spur-window-rest.md`). At fast_cold the model bench on mlc_bias gives bandwidths of 1.16 / 1.22 MHz (m64 /
+16.7 uA at slow_hot and 24.6 uA at fast_cold rather than 20 uA, so the pump's gain moved, and the
+injection bench runs on mlc_bias too. The pulse centre moves with the tank's phase by up to 3 ps
+either way, so the presets move it to the hold point, and every spur window's lag offset from rest
+must lie within the bound under which it moves the spur by less than 1 dB; the whole-transistor
+runs at m64 slow_hot and fast_cold and m50 slow_hot miss that bound (`doc/notes/spur-window-rest.md`). At fast_cold the model bench on mlc_bias gives bandwidths of 1.16 / 1.22 MHz (m64 /
 m50, hand run).
 
 ![lock transient at typical](doc/plots/lock64_typical.png)
@@ -147,7 +149,8 @@ has it ("Where the loop rests" in `doc/lock-runs.rst`).
 
 Sign-off keeps the whole-transistor run for m64 at typical. Everywhere else it uses the
 specification's two runs: the settling run from the 90 degree step for lock and hold, then 30 cycles
-on transistors started in lock for the spur, the power and the step comparison. Each lock bench also
+on transistors started in lock, at the presets' hold point, for the spur, the power and the step
+comparison. Each lock bench also
 gives its mode's timing rows: the pump's zero and gain over nine lags at the trim, the arbiter under
 mismatch (20 samples) and the largest delay step. `make tank CORNER=slow_hot` runs the oscillator
 bench at a corner, `make model` the model rows, `make curves` every bank code for the tuning plot, `make logic`

@@ -63,3 +63,10 @@ fast_cold and m50 slow_hot, the phase band in lock came to 0.87, 3.95 and 0.92 d
 5.2 and 2.7 (sign-off run of commit 55be7f3) and 3.4, 3.7 and 5.0 (commit 6d4a656). At m64
 fast_cold the phase still rose by 5.4 degrees over the window with the injection's time constant,
 so the hold point there is that far from the transistor loop's (2.3 ps).
+
+In the whole-transistor runs of `make -j 6 locks` on commit b0339fe, 65 cycles after the step, the
+spur windows sat +0.73 / +1.01 / +1.11 ps (m64) and -0.95 / +1.00 / -0.33 ps (m50) from the zero
+the presets aim at (typical / slow_hot / fast_cold), against +1.08 / +3.01 / +2.55 and
++1.37 / +3.15 / -1.58 ps with the presets of commit 55be7f3, and 0.25 to 1.17 ps of that is the
+step's residue on C1 by the step model (`doc/lock-runs.rst`). About 1 ps is left, of the size that
+the in-lock frequency shift of item 3 would give.

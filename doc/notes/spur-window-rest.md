@@ -3,13 +3,12 @@
 A lag offset dt between the loop's lag and its own pump zero adds a reference sideband of about
 beta f_osc dt at the tank (the plan's sideband law). Added in phase to a window's own spur S, it
 moves S by less than 1 dB while dt < (10^(1/20) - 1) 10^(S/20) / (beta f_osc), about 1.0 ps at m64
-typical and 0.9 to 1.6 ps elsewhere. Every lock bench window that gives a spur now prints dt from its
-net pump current, dt = I_net / (g Icp fref), the bound from its own spur and beta
+typical and 0.9 to 1.6 ps elsewhere. Every lock bench window that gives a spur now prints
+dt from its net pump current, dt = I_net / (g Icp fref), the bound from its own spur and beta
 (`spur_window_bound_ps`), the margin between them (`spur_window_rest_margin_ps`) and, after the
 90 degree step of a whole-transistor run, the share of dt that the step's charge on C1 still holds
-by the step model (`spur_window_step_residue_ps`). The bench does not fail on the bound yet, because
-the split runs' windows do not meet it (below), and the item stays in signoff/pending
-(settled_spur).
+by the step model (`spur_window_step_residue_ps`). The bench fails when dt lies beyond the bound.
+That gate came with attempt 4 below, the first with which every window in sign-off lay within it.
 
 ## Check of the law
 
@@ -76,3 +75,39 @@ within 3.66 degrees and m64 slow_hot within 3.45. The split run's start, at the 
 phase, lies too close to the 5 degree band at one corner or another either way, so the presets' lock
 point and the settling run's end phase must be mended before this work can go into sign-off.
 
+
+## Attempt 4: the hold point, and charge read where the tank stands alike
+
+Two faults lay under the split runs' windows.
+
+1. **The start.** The presets' hold point missed the transistor loop's by up to 4 ps, mostly because
+   the pulse centre moves with the tank's phase by up to 3 ps either way (`doc/notes/lock-point.md`),
+   and the settling run's end phase, where the split runs started, drifts with the deck's own pump
+   current. The lock bench now finds the hold point with the pulse centre moved and the transfer
+   curve read there, and the split run starts the transistor loop at it.
+2. **The window's last point.** The window's net pump current is read from vctrl and the filter's
+   inner node a quarter reference period before cycles 0 and 20. The split run's 90 degree step moves
+   every edge from cycle 20 on, and the point before cycle 20 moved with it, by a quarter of an
+   oscillator period, while the tank had not yet moved. vctrl carries about 3.5 mV of the tank's
+   ripple through the varactors, so the two points stood on different phases of it, and
+   (C2 + loads) times that difference put up to 67 nA into a 20-cycle window (m50 slow_hot, 4.0 of the
+   4.18 ps printed). The window in lock now reads its charge on the unstepped points
+   (`samples_before_step` in `benches/loop.py`). The sign-off runs of commits 55be7f3 and 6d4a656 were
+   not read again that way.
+
+Hand split runs of `benches/lock.py` on this code (schematic, two ngspice runs a bench):
+
+| mode, corner | start after the lock point (degrees) | phase band (degrees) | lag less the pump's zero (ps) | dt (ps) | bound (ps) |
+|---|---|---|---|---|---|
+| m64 slow_hot | -14.71 | 0.87 | -0.30 | -0.11 | 1.09 |
+| m64 fast_cold | -12.37 | 3.95 | +0.33 | -0.49 | 1.27 |
+| m50 typical | -9.39 | 0.65 | -1.62 | -1.18 | 1.68 |
+| m50 slow_hot | -28.31 | 0.92 | -0.70 | +0.19 | 2.40 |
+| m50 fast_cold | -1.64 | 1.24 | -0.87 | -1.21 | 1.56 |
+
+The m64 slow_hot, m64 fast_cold and m50 slow_hot runs were made before the window's points were
+mended, and their dt is read again from their run folders with the new points (their printed dt was
++0.12, -2.51 and +4.18 ps). Every window lies within its bound, m50 typical and fast_cold with 0.35
+to 0.5 ps to spare. At m64 fast_cold the phase still rose by 5.4 degrees over the window with the
+injection's time constant, so the hold point there lies that far (2.3 ps) from the transistor
+loop's, and the window's mean hides it: the first five cycles carry -3.4 ps and the last ten +1.2.
