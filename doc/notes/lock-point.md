@@ -68,5 +68,7 @@ In the whole-transistor runs of `make -j 6 locks` on commit b0339fe, 65 cycles a
 spur windows sat +0.73 / +1.01 / +1.11 ps (m64) and -0.95 / +1.00 / -0.33 ps (m50) from the zero
 the presets aim at (typical / slow_hot / fast_cold), against +1.08 / +3.01 / +2.55 and
 +1.37 / +3.15 / -1.58 ps with the presets of commit 55be7f3, and 0.25 to 1.17 ps of that is the
-step's residue on C1 by the step model (`doc/lock-runs.rst`). About 1 ps is left, of the size that
-the in-lock frequency shift of item 3 would give.
+step's residue on C1 by the step model (`doc/lock-runs.rst`). About 1 ps is left. The in-lock frequency shift of item 3
+would move the hold point by +0.07 / +2.2 / -0.23 ps in m64 at the same corners (its shift over beta),
+which matches neither the size nor the sign of what is left at typical and fast_cold, so the rest
+is not traced yet.
