@@ -1,0 +1,45 @@
+# CI past its landing limit on a slower machine
+
+## What happened
+
+`.ci/run` of commit 477ef4a ran on a clean clone with an empty HOME. The machine had 8 cores:
+AMD EPYC, family 23 model 1, 2.0 GHz, under KVM, with about 3 % steal. Its benches took 2.2 to 2.6
+times the processor minutes of the same benches in the earlier CI runs:
+
+| bench | this machine | `.ci/run` of 3e6d2d3 |
+|---|---|---|
+| tank | 14.2 to 15.7 | 6.3 to 7.3 |
+| model | 25.9 to 27.1 | 10.1 to 10.7 |
+| split lock runs | 64.7 to 74.9 | 27.3 to 31.5 |
+
+The whole-transistor run for m64 at typical took the longest:
+- Its presets and settling run took 36.7 minutes, from 09:40:34 to 10:17:14.
+- Its 440 ns transient then ran at about 80 ns per 12.5 minutes.
+- That would end the bench about 108 minutes after it started, against its 110-minute time-out.
+
+The faults stage comes only after the spec stage. Its planted pump fault reruns the model bench at three corners, about 20 minutes here. That chain alone would end CI at about 130 minutes, past the 120 within which a run must land.
+
+The run was stopped once every split lock bench, the model, tank and logic benches had passed
+(`SIGNOFF_DIR` folders of that run, not kept).
+
+## Cause
+
+The whole-transistor run cannot be split over cores, and it needs its presets before it starts. On
+this machine it is over 70 minutes of one ngspice run, so it sets the slowest chain by itself,
+whatever the other benches do. The specification allows its two runs, the settling run and cycles on
+transistors started in lock, wherever a whole-transistor run takes over 30 minutes a corner. The
+whole run at m64 typical took 32.4 processor minutes on the faster machine, and over 70 here.
+
+## Fix
+
+Sign-off now runs the split run at every mode and corner, m64 typical too (`benches/lock.py`, whose
+default is `--run split`). The whole-transistor runs stay the make target `make -j 6 locks`, whose
+figures doc/lock-runs.rst and the README record (commit b0339fe). The longest bench in sign-off is
+now a split lock bench: about 65 to 75 minutes on this machine, and 26 to 30 processor minutes on the faster one.
+
+## Check
+
+The first `.ci/run` with this change, on a clean clone, gives the row `signoff_core_minutes` in
+`signoff/pending` its figures: the stage times, the processor minutes of every bench and the
+machine they ran on.
+
