@@ -42,6 +42,10 @@ PUMP_DECKS = 2
 ARBITER_SAMPLES = 20
 # inj_dly where the logic's alignment search starts
 ALIGN_START = 64
+# the one whole-transistor lock run that sign-off keeps; every other mode and corner runs split.
+# Split at m64 typical, the transistor run leaves the presets' hold point and its spur window lies
+# beyond its bound (doc/notes/spur-window-rest.md); the whole run reads it 65 cycles after the step.
+WHOLE_IN_SIGNOFF = ("m64", "typical")
 # split run on transistors: cycles in lock, for the spur, then cycles after a 90 degree step
 IN_LOCK = 20
 AFTER_STEP = 10
@@ -504,11 +508,9 @@ def check_transistors(result, tag):
 def main():
     parser = argparse.ArgumentParser(description="lock runs of the whole loop at this corner")
     parser.add_argument("--mode", choices=sorted(loop.MODES), required=True)
-    # Sign-off runs split at every mode and corner: a whole-transistor run takes over 30 minutes a
-    # corner, and at m64 typical it alone set CI's slowest chain (doc/notes/ci-landing-time.md).
-    parser.add_argument("--run", choices=("whole", "split", "rest"), default="split",
-                        help="split (sign-off): the settling run and cycles on transistors started in lock; "
-                             "whole: every block on transistors from the 90 degree step; "
+    parser.add_argument("--run", choices=("auto", "whole", "split", "rest"), default="auto",
+                        help="whole: every block on transistors from the 90 degree step; split: the settling run "
+                             "and cycles on transistors started in lock; auto: whole for m64 at typical only; "
                              "rest: every block on transistors from the presets with no step")
     parser.add_argument("--cycles", type=int, default=None)
     parser.add_argument("--vctrl", type=float, default=None,
@@ -522,6 +524,8 @@ def main():
     cycles = args.cycles or (REST_CYCLES if kind == "rest" else CYCLES[mode.name])
     tag = mode.name[1:]
     corner_name = sim.corner()["name"]
+    if kind == "auto":
+        kind = "whole" if (mode.name, corner_name) == WHOLE_IN_SIGNOFF else "split"
     where = folder(mode)
     if kind == "rest":
         where = where.with_name(where.name + "_rest" + (f"_v{args.vctrl:.2f}" if args.vctrl is not None else ""))

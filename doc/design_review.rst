@@ -210,9 +210,7 @@ fed by that run's block benches.
        lowest priority, and ``.ci/run`` of commit c14ad85 took 61 minutes (``doc/lock-runs.rst``).
        The same code went red on another machine of this kind after 101 minutes, with the model and
        logic benches starved past their time-outs. Sign-off now runs the specification's two runs
-       (at first everywhere but m64 at typical, and at every mode and corner since that one
-       whole run set CI past its 120 minutes on a slower machine, ``doc/notes/ci-landing-time.md``:
-       a settling run with behavioural oscillator and dividers, and 30
+       everywhere but m64 at typical (a settling run with behavioural oscillator and dividers, and 30
        cycles on transistors started in lock), runs as many benches as cores with one ngspice run
        in each and none at low priority, and the lock and model benches find their presets from
        the loaded oscillator instead of whole-loop searches. The model bench is split into the

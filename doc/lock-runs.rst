@@ -27,13 +27,12 @@ Two kinds of run follow.
   must count 32 tank cycles in every fdiv period and correct the step. The step model is compared
   with these 10 cycles.
 
-Sign-off runs the split run at every mode and corner, as the specification allows where a
-whole-transistor run takes over 30 minutes a corner. Until commit 477ef4a it kept the
-whole-transistor run for m64 at typical (rows lock_typical and hold_typical), which on a slower
-machine of this kind set a chain of runs past CI's 120 minutes by itself
-(``doc/notes/ci-landing-time.md``). ``make lock MODE=m50 CORNER=slow_hot`` runs the
-whole-transistor run at any mode and corner, and ``make -j 6 locks`` runs all six; their figures are
-the whole-transistor figures below.
+Sign-off runs the whole-transistor run for m64 at typical (rows lock_typical and hold_typical) and
+the split run for every other mode and corner. Commit 2c64f60 ran m64 typical split as well, to
+shorten CI on a slower machine, and its split run's spur window lay 2.64 ps from rest against its
+1.06 ps bound, so that bench failed (``doc/notes/spur-window-rest.md``,
+``doc/notes/ci-landing-time.md``). ``make lock MODE=m50 CORNER=slow_hot`` runs the
+whole-transistor run at any mode and corner, and ``make -j 6 locks`` runs all six.
 
 Whole-transistor runs
 ---------------------

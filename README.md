@@ -26,7 +26,8 @@ timing rows come from the whole-transistor runs of `make -j 6 locks` on commit b
 degree step at every mode and corner, with the presets at the hold point where the injection puts
 fdiv at the pump's zero as the loop has it (`doc/lock-runs.rst`, `doc/notes/lock-point.md`). The other rows come from the benches of `signoff run signoff/mainlane_clock.toml`
 in `.ci/run` on a clean clone of commit 5e97b6b, before the pump and injection runs moved onto
-mlc_bias. In sign-off, lock and hold come from the settling run at every mode and corner, and the spur, power and step comparison from transistor runs started in
+mlc_bias. In sign-off, lock and hold come from the whole-transistor run for m64 at typical and from
+the settling run elsewhere, and the spur, power and step comparison from transistor runs started in
 lock. Rows that miss, and figures marked "not built", stand in `signoff/pending` with their reasons.
 
 | row | limit | typical | slow_hot | fast_cold | bench |
@@ -146,9 +147,8 @@ rests`, 50 to 62 processor minutes) runs the whole loop for 120 cycles from the 
 prints the net pump current, fdiv lag and vctrl every 10 cycles, and gives the pump's zero as the loop
 has it ("Where the loop rests" in `doc/lock-runs.rst`).
 
-Sign-off uses the specification's two runs at every mode and corner, since a whole-transistor run
-takes over 30 minutes a corner and at m64 typical set CI's slowest chain past its 120 minutes on a
-slower machine (`doc/notes/ci-landing-time.md`): the settling run from the 90 degree step for lock and hold, then 30 cycles
+Sign-off keeps the whole-transistor run for m64 at typical. Everywhere else it uses the
+specification's two runs: the settling run from the 90 degree step for lock and hold, then 30 cycles
 on transistors started in lock, at the presets' hold point, for the spur, the power and the step
 comparison. Each lock bench also
 gives its mode's timing rows: the pump's zero and gain over nine lags at the trim, the arbiter under

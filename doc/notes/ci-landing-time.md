@@ -30,16 +30,26 @@ whatever the other benches do. The specification allows its two runs, the settli
 transistors started in lock, wherever a whole-transistor run takes over 30 minutes a corner. The
 whole run at m64 typical took 32.4 processor minutes on the faster machine, and over 70 here.
 
-## Fix
+## Fix tried: the split run at m64 typical too
 
-Sign-off now runs the split run at every mode and corner, m64 typical too (`benches/lock.py`, whose
-default is `--run split`). The whole-transistor runs stay the make target `make -j 6 locks`, whose
-figures doc/lock-runs.rst and the README record (commit b0339fe). The longest bench in sign-off is
-now a split lock bench: about 65 to 75 minutes on this machine, and 26 to 30 processor minutes on the faster one.
+Commit 2c64f60 made sign-off run the split run at every mode and corner, m64 typical too. The
+whole-transistor runs stayed in `make -j 6 locks`.
 
-## Check
+Its `.ci/run` went red. The run was on a clean clone with an empty HOME, on another machine of this
+kind: 8 cores, AMD EPYC family 26 model 2, under KVM.
 
-The first `.ci/run` with this change, on a clean clone, gives the row `signoff_core_minutes` in
-`signoff/pending` its figures: the stage times, the processor minutes of every bench and the
-machine they ran on.
+- The spec stage took 1612 s, the faults stage 466 s, and the whole run 2101 s and 192.2 core-minutes.
+- Processor minutes a bench: split lock runs 20.3 to 23.2, model 7.2 to 7.6, tank 4.5 to 5.0.
+- At m64 typical the split run's spur window lay 2.64 ps from rest, against its 1.06 ps bound. The
+  lock bench failed there, and lock_typical, hold_typical, power64, spur64 and every other row that
+  reads that bench gave no value (`doc/notes/spur-window-rest.md`).
 
+The split run is not at rest at m64 typical. The whole run, whose window lay within its bound in
+make locks on b0339fe, is the right run there, so sign-off runs the whole run at m64 typical again.
+
+## What stays open
+
+On the slower machine, the whole run at m64 typical alone sets a chain of about 130 minutes, with
+the faults after it. The row `signoff_core_minutes` in `signoff/pending` records that, with the
+figures of the last clean-clone run. m64 typical can go split once the presets put the transistor
+loop at its own hold point (row `settled_spur`). That waits for the timing null.

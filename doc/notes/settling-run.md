@@ -1,8 +1,7 @@
 # Settling run with a behavioural oscillator and dividers
 
 A whole-transistor lock run with its presets takes 45 to 55 processor minutes a corner, so sign-off
-uses the specification's two runs: at first everywhere but m64 at typical, and at every mode and
-corner since that whole run set CI past its landing limit (`doc/notes/ci-landing-time.md`). The settling run
+uses the specification's two runs everywhere but m64 at typical. The settling run
 (`benches/settling.py`) keeps the reference buffer, pulse generator, logic divider, PFD, arbiter, lock
 detector, pump, filter and bias on transistors, and replaces the oscillator and the dividers by their
 fitted behaviour:

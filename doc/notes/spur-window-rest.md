@@ -111,3 +111,26 @@ mended, and their dt is read again from their run folders with the new points (t
 to 0.5 ps to spare. At m64 fast_cold the phase still rose by 5.4 degrees over the window with the
 injection's time constant, so the hold point there lies that far (2.3 ps) from the transistor
 loop's, and the window's mean hides it: the first five cycles carry -3.4 ps and the last ten +1.2.
+
+## Sign-off run of commit 2c64f60: the split run at m64 typical
+
+Commit 2c64f60 put m64 typical onto the split run in sign-off as well, to shorten CI
+(`doc/notes/ci-landing-time.md`). Its `.ci/run` on a clean clone stopped that bench at the gate. The
+transistor run started 2.64 degrees from the lock point, and its phase band was 3.28 degrees. The
+spur window gave -48.2 nA, a dt of -2.64 ps against a bound of 1.06 ps, with a spur of -39.90 dBc.
+The other five split runs gave the same figures as the hand runs above, within their bounds.
+
+Net charge per reference cycle, read from the run's `loop.txt` after the run by a short NumPy
+reading that is not kept. Each point is averaged over one tank period to remove the ripple:
+
+- Cycle 0, at the pump's enable edge, carries -1108 nA. That is -5.5 fC, about one 55 ps pump pulse.
+- Cycles 1 to 8 carry -65 to -2 nA while the injection pulls the phase from -3.3 to +0.5 degrees.
+- Cycles 9 to 18 carry +22 to +56 nA.
+
+Without cycle 0, the window would lie within its bound (+8 nA, 0.4 ps). From cycle 5 or later it
+would lie beyond it the other way, at +24 to +43 nA (1.3 to 2.4 ps). The transistor loop leaves the presets'
+hold point here as it does at m64 fast_cold. A later or shorter window does not bring it to rest.
+
+The whole-transistor run at m64 typical reads its window 65 cycles after the step, and there it lay
+within its bound by 0.002 ps (make locks on b0339fe). So sign-off runs the whole run at m64 typical
+again. The row `settled_spur` carries the split run's figures.
