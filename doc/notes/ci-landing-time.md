@@ -53,3 +53,10 @@ On the slower machine, the whole run at m64 typical alone sets a chain of about 
 the faults after it. The row `signoff_core_minutes` in `signoff/pending` records that, with the
 figures of the last clean-clone run. m64 typical can go split once the presets put the transistor
 loop at its own hold point (row `settled_spur`). That waits for the timing null.
+
+## Check
+
+`.ci/run` of commit 47a77e2, on a clean clone with an empty HOME on the family 26 machine above,
+passed in 2539 s and 204.2 core-minutes. The spec stage took 2023 s and the faults stage 502 s. The
+whole run at m64 typical took 33.6 processor minutes, and its spur window lay within its bound by
+0.002 ps, as in make locks on b0339fe. The split runs took 19.9 to 23.2 processor minutes.
