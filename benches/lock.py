@@ -49,6 +49,9 @@ WHOLE_IN_SIGNOFF = ("m64", "typical")
 # split run on transistors: cycles in lock, for the spur, then cycles after a 90 degree step
 IN_LOCK = 20
 AFTER_STEP = 10
+# the split run's spur window in parts, to show where its net pump current comes from: the pump's
+# first pulses, the injection's pull-in, then the drift from the presets' hold point
+SPUR_WINDOW_PARTS = (0, 1, 5, 10, IN_LOCK)
 # The charge a step or an enable edge leaves on C2 relaxes into C1 with R C1 C2 / (C1 + C2), 37.6 ns,
 # so windows read from cycle 40, over four of those times after the step in either mode.
 SETTLED_FROM = 40
@@ -614,6 +617,10 @@ def main():
         spur_window = window(result, corner, mode, 0, IN_LOCK, samples="samples_before_step")
         say_window("spur_window", spur_window, ", from the pump's enable edge on (the transistor run starts there)")
         beyond = spur_rest("spur_window", spur_window, result["spur_dbc"], beta, mode.f_osc)
+        for first, last in zip(SPUR_WINDOW_PARTS[:-1], SPUR_WINDOW_PARTS[1:]):
+            part = window(result, corner, mode, first, last, samples="samples_before_step")
+            say(f"spur_window_c{first:02d}_{last:02d}_inet_na", part["inet_na"])
+            say(f"spur_window_c{first:02d}_{last:02d}_inet_offset_ps", part["offset_ps"])
         say_window("after_step", window(result, corner, mode, IN_LOCK, IN_LOCK + AFTER_STEP),
                    ", from the reference step on")
     for k in range(0, len(phase), 10):

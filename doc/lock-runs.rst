@@ -30,7 +30,7 @@ Two kinds of run follow.
 Sign-off runs the whole-transistor run for m64 at typical (rows lock_typical and hold_typical) and
 the split run for every other mode and corner. Commit 2c64f60 ran m64 typical split as well, to
 shorten CI on a slower machine, and its split run's spur window lay 2.64 ps from rest against its
-1.06 ps bound, so that bench failed (``doc/notes/spur-window-rest.md``,
+1.06 ps bound (schematic, ``.ci/run`` of that commit), so that bench failed (``doc/notes/spur-window-rest.md``,
 ``doc/notes/ci-landing-time.md``). ``make lock MODE=m50 CORNER=slow_hot`` runs the
 whole-transistor run at any mode and corner, and ``make -j 6 locks`` runs all six.
 

@@ -120,16 +120,24 @@ transistor run started 2.64 degrees from the lock point, and its phase band was 
 spur window gave -48.2 nA, a dt of -2.64 ps against a bound of 1.06 ps, with a spur of -39.90 dBc.
 The other five split runs gave the same figures as the hand runs above, within their bounds.
 
-Net charge per reference cycle, read from the run's `loop.txt` after the run by a short NumPy
-reading that is not kept. Each point is averaged over one tank period to remove the ripple:
+The lock bench now prints the split run's window in parts (`spur_window_cFIRST_LAST_inet_na`, with
+the same charge points as the window). A hand split run of `benches/lock.py --mode m64 --run split`
+at typical, on the schematic, gave the same window as the sign-off run (-48.2 nA, -2.64 ps) and
+these parts:
 
-- Cycle 0, at the pump's enable edge, carries -1108 nA. That is -5.5 fC, about one 55 ps pump pulse.
-- Cycles 1 to 8 carry -65 to -2 nA while the injection pulls the phase from -3.3 to +0.5 degrees.
-- Cycles 9 to 18 carry +22 to +56 nA.
+| cycles | I_net (nA) | dt (ps) |
+|---|---|---|
+| 0 to 1 | +1.3 | +0.07 |
+| 1 to 5 | -311.1 | -17.03 |
+| 5 to 10 | -27.0 | -1.48 |
+| 10 to 20 | +41.4 | +2.27 |
 
-Without cycle 0, the window would lie within its bound (+8 nA, 0.4 ps). From cycle 5 or later it
-would lie beyond it the other way, at +24 to +43 nA (1.3 to 2.4 ps). The transistor loop leaves the presets'
-hold point here as it does at m64 fast_cold. A later or shorter window does not bring it to rest.
+Cycles 1 to 5 carry -6.2 fC. Most of that is the pump's first pulse after its start, about 5.5 fC in
+one cycle by a NumPy reading of the run's `loop.txt` (not kept), or some 60 ps of the pump's 91 uA
+small-signal current. After that the injection pulls the phase from -3.3 to +0.5 degrees. From
+cycle 10 on, the loop drifts the other way, at 2.27 ps from rest, which is beyond the bound. The
+transistor loop leaves the presets' hold point here, as it does at m64 fast_cold, and a later or
+shorter window would not bring it to rest.
 
 The whole-transistor run at m64 typical reads its window 65 cycles after the step, and there it lay
 within its bound by 0.002 ps (make locks on b0339fe). So sign-off runs the whole run at m64 typical
