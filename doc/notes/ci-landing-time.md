@@ -60,3 +60,8 @@ loop at its own hold point (row `settled_spur`). That waits for the timing null.
 passed in 2539 s and 204.2 core-minutes. The spec stage took 2023 s and the faults stage 502 s. The
 whole run at m64 typical took 33.6 processor minutes, and its spur window lay within its bound by
 0.002 ps, as in make locks on b0339fe. The split runs took 19.9 to 23.2 processor minutes.
+
+`.ci/run` of commit 45b4f8c, which prints the split windows in parts, passed the same way: 2452 s and
+204.6 core-minutes, the spec stage 1971 s and the faults stage 466 s. The whole run at m64 typical
+took 1971 s of wall time against its bench's 110 minutes. The split runs took 1228 to 1432 s, the
+model 429 to 452 s against 90 minutes, and the tank 252 to 286 s against 60 minutes.

@@ -142,3 +142,18 @@ shorter window would not bring it to rest.
 The whole-transistor run at m64 typical reads its window 65 cycles after the step, and there it lay
 within its bound by 0.002 ps (make locks on b0339fe). So sign-off runs the whole run at m64 typical
 again. The row `settled_spur` carries the split run's figures.
+
+The other split runs print the same parts in `.ci/run` of commit 45b4f8c (schematic). Their last
+ten cycles alone give:
+
+| mode, corner | cycles 10 to 20 (nA) | dt (ps) | bound of the 20-cycle window (ps) |
+|---|---|---|---|
+| m64 slow_hot | -15.8 | -1.01 | 1.09 |
+| m64 fast_cold | +25.6 | +1.18 | 1.27 |
+| m50 typical | -48.1 | -2.50 | 1.68 |
+| m50 slow_hot | -21.0 | -1.25 | 2.40 |
+| m50 fast_cold | -9.8 | -0.43 | 1.56 |
+
+At m50 typical the last ten cycles lie beyond the bound, and cycles 1 to 5 (+67.9 nA)
+cancel them in the 20-cycle window. So the split windows that pass do not show a loop at rest at
+every corner either, and the row `settled_spur` says so.
