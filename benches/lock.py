@@ -223,6 +223,8 @@ def presets_at_corner(mode, cycles, where, rest_vctrl=None):
         early = early_runs(pool, where / "blocks")
         stage("band search, pump trim and vctrl for 32 fref")
         found = search.find(mode, where / "presets", WORKERS)
+        stage("the band held at the other ends of the temperature range, beside the block runs")
+        held = pool.submit(search.held, mode, found["band"], where / "hold", WORKERS)
         if rest_vctrl is not None:
             mode, found = at_vctrl(mode, found, rest_vctrl)
             stage(f"reference moved to {mode.f_ref / 1e6:.4f} MHz, for 32 fref at vctrl {rest_vctrl:.3f} V")
@@ -234,6 +236,7 @@ def presets_at_corner(mode, cycles, where, rest_vctrl=None):
         blocks = block_runs(mode, presets, where / "blocks", early)
         blocks["loads"] = loads.result()
         free = whole.result()
+        held = held.result()
     if blocks["pump"]["offset_beyond_lags"]:
         raise sim.SimError(f"the pump's zero lies beyond {max(pump.LAGS_PS)} ps of lag either way "
                            f"(extrapolated {blocks['pump']['offset_ps']:.1f} ps)")
@@ -277,7 +280,7 @@ def presets_at_corner(mode, cycles, where, rest_vctrl=None):
     stop = min(first, loop.FREE_SETTLED + 1 / mode.f_ref) + FINAL_AFTER
     final = loop.free_run(mode, presets, where / "presets" / "final", stop)
     return {"mode": mode, "presets": presets, "found": found, "blocks": blocks, "kvco": kvco, "fit": fit,
-            "code": code, "error": error, "residual": residual, "divider": divider, "stage_input": stage_input,
+            "held": held, "code": code, "error": error, "residual": residual, "divider": divider, "stage_input": stage_input,
             "balance": balance, "final": final, "hold_deg": hold,
             "balance_linear": blocks["transfer"]["beta"] * mode.f_ref * mode.f_osc * residual,
             "whole_offset_ppm": 1e6 * offset / mode.f_osc,
@@ -438,6 +441,11 @@ def say_blocks(mode, corner, tag):
     say("pulse_hold_shift_ps", 1e12 * pulse_shift(corner["blocks"], corner["hold_deg"]))
     say("filter_c1_pf", 1e12 * corner["blocks"]["loads"]["c1"])
     say("filter_cv_pf", 1e12 * corner["blocks"]["loads"]["cv"])
+
+    # the band of this corner's search, held while the temperature moves to either end of the range
+    for temp, reach in corner["held"].items():
+        search.say_held(tag, temp, reach)
+    say("hold_margin_pct", min(reach["margin_pct"] for reach in corner["held"].values()))
 
 
 def say_transistors(result, prefix=""):

@@ -41,13 +41,18 @@ NEAR = 0.03
 INJ_DLY = 64
 
 CELLS = "mlc_bias mlc_vco mlc_lpf mlc_pulsegen mlc_inj mlc_qdiv mlc_cml2cmos mlc_tspc16 mlc_driver"
+# the specification's temperature range (C) and the pump's working range of vctrl (V), for the
+# band held while the temperature moves
+TEMPERATURES = (-40, 125)
+PUMP_RANGE = (0.2, 1.0)
+
 # line ngspice echoes back once a batch of piped commands is done
 DONE = "presets-done"
 
 
-def circuit(mode, band, vctrl):
+def circuit(mode, band, vctrl, temp=None):
     """mlc_vco on mlc_coil with mlc_bias, the loop filter, the idle injection pair, the dividers and the
-    four drivers on their lanes, as in the loop, at one bank code.
+    four drivers on their lanes, as in the loop, at one bank code, at the corner's temperature or temp.
 
     vctrl starts on the filter at its preset, as in the loop, because a step of vctrl takes as long to
     settle as a start-up (the varactor gates are AC-coupled). Without the pulse generator behind the
@@ -90,13 +95,14 @@ xdiv16 ck_cmos fdiv vdd 0 mlc_tspc16
 {loop.DIVIDER_START}
 .option method=trap
 .save v(tank_p) v(tank_n)
+{'' if temp is None else f'.temp {temp:g}'}
 """
 
 
-def deck(mode, band, vctrl, stop=START + WINDOW):
+def deck(mode, band, vctrl, stop=START + WINDOW, temp=None):
     """The circuit run once from start-up to just past stop."""
     step = loop.STEPS[mode.name]
-    return circuit(mode, band, vctrl) + f""".tran {step} {stop + 0.05e-9:.4e} 0 {step}
+    return circuit(mode, band, vctrl, temp) + f""".tran {step} {stop + 0.05e-9:.4e} 0 {step}
 .control
 run
 wrdata osc.txt v(tank_p)-v(tank_n)
@@ -110,11 +116,11 @@ def ramp(old, new, at):
     return f"[ 0 {old:.6g} {at:.6e} {old:.6g} {at + RAMP:.6e} {new:.6g} ]"
 
 
-def piped_deck(mode, band, vctrl):
+def piped_deck(mode, band, vctrl, temp=None):
     """The circuit with a transient long enough for every bank code, which a piped run stops as it goes."""
     step = loop.STEPS[mode.name]
     stop = START + WINDOW + calibration.BAND_CODES * (SETTLE + BAND_WINDOW)
-    return circuit(mode, band, vctrl) + f".tran {step} {stop:.4e} 0 {step}\n.end\n"
+    return circuit(mode, band, vctrl, temp) + f".tran {step} {stop:.4e} 0 {step}\n.end\n"
 
 
 class BandRun(sim.Piped):
@@ -172,14 +178,14 @@ def read_level(path, band, vctrl, begin=START, end=START + WINDOW):
     return {"band": band, "vctrl": vctrl, "frequency": found}
 
 
-def sweep(mode, band, vctrl, where, begin=START, end=START + WINDOW):
+def sweep(mode, band, vctrl, where, begin=START, end=START + WINDOW, temp=None):
     """One run at band and vctrl, read from begin to end, as a point dict."""
     where = Path(where)
-    sim.run(deck(mode, band, vctrl, end), where, "osc")
+    sim.run(deck(mode, band, vctrl, end, temp), where, "osc")
     return read_level(where / "osc.txt", band, vctrl, begin, end)
 
 
-def band_search(mode, vctrl, where, workers=1):
+def band_search(mode, vctrl, where, workers=1, temp=None):
     """The code nearest 32 fref at vctrl, and the points read at it and its neighbours.
 
     Short runs at the two FIRST_CODES give the guess. A piped run then starts at the guess, read like
@@ -188,9 +194,9 @@ def band_search(mode, vctrl, where, workers=1):
     target = mode.f_osc
     with ThreadPoolExecutor(sim.workers(workers)) as pool:
         first = list(pool.map(lambda code: sweep(mode, code, vctrl, where / f"quick{code:02d}", QUICK_START,
-                                                 QUICK_START + QUICK_WINDOW), FIRST_CODES))
+                                                 QUICK_START + QUICK_WINDOW, temp), FIRST_CODES))
     code = guess_band(first, target)
-    with BandRun(piped_deck(mode, code, vctrl), where / "band", code, sim.corner()["vdd"]) as run:
+    with BandRun(piped_deck(mode, code, vctrl, temp), where / "band", code, sim.corner()["vdd"]) as run:
         points = [{"band": code, "vctrl": vctrl, "frequency": run.frequency(START, START + WINDOW)}]
         for _ in range(calibration.BAND_CODES):
             band, missing = nearest_band(points, target)
@@ -256,24 +262,25 @@ def counts(f_low, f_high, mode_name):
     return taps, dn, calibration.trim_code(dn, mode_name)
 
 
-def find(mode, where, workers=1):
+def find(mode, where, workers=1, temp=None):
     """Band, icp code, dN, tap counts, vctrl for 32 fref and kvco there, with the fit and every point run.
 
-    The band search runs at 0.5 vdd (band_search). Each vctrl at the band is a run of its own: the two
-    force taps, then two points NEAR either side of the quadratic's root. workers runs each pair side
-    by side. fit passes through the five points at the band, over the force-tap window, and local is
-    the quadratic that vctrl and kvco come from."""
+    The band search runs at 0.5 vdd (band_search), and every run at the corner's temperature or temp.
+    Each vctrl at the band is a run of its own: the two force taps, then two points NEAR either side of
+    the quadratic's root. workers runs each pair side by side. fit passes through the five points at
+    the band, over the force-tap window, and local is the quadratic that vctrl and kvco come from."""
     where = Path(where)
     vdd = sim.corner()["vdd"]
     middle = round(0.5 * vdd, 4)
     target = mode.f_osc
-    band, points = band_search(mode, middle, where, workers)
+    band, points = band_search(mode, middle, where, workers, temp)
     if band in (0, calibration.BAND_CODES - 1):
         raise sim.SimError(f"{mode.name}: 32 fref lies at the end of the bank, code {band}")
 
     def runs(voltages):
         with ThreadPoolExecutor(sim.workers(workers)) as pool:
-            found = pool.map(lambda volts: sweep(mode, band, volts, where / f"band{band:02d}_{volts:.4f}"), voltages)
+            found = pool.map(lambda volts: sweep(mode, band, volts, where / f"band{band:02d}_{volts:.4f}", temp=temp),
+                             voltages)
             return list(found)
 
     low, high = round(0.25 * vdd, 4), round(0.75 * vdd, 4)
@@ -294,17 +301,49 @@ def find(mode, where, workers=1):
             "points": [(point["band"], point["vctrl"], point["frequency"]) for point in points]}
 
 
+def held(mode, band, where, workers=1, own=None):
+    """The band chosen at the corner's temperature (or own), held at each end of the temperature range
+    that it was not chosen at: the frequency at the pump's limits there, and the margin of 32 fref
+    inside that reach as a share of it (negative where the rate lies beyond the reach)."""
+    where = Path(where)
+    own = sim.corner()["temp"] if own is None else own
+    moves = [temp for temp in TEMPERATURES if temp != own]
+    jobs = [(temp, volts) for temp in moves for volts in PUMP_RANGE]
+    with ThreadPoolExecutor(sim.workers(workers)) as pool:
+        found = pool.map(lambda job: sweep(mode, band, job[1], where / f"t{job[0]:+04d}_{job[1]:.2f}",
+                                           temp=job[0])["frequency"], jobs)
+        reach = dict(zip(jobs, found))
+    target = mode.f_osc
+    result = {}
+    for temp in moves:
+        low, high = reach[temp, PUMP_RANGE[0]], reach[temp, PUMP_RANGE[1]]
+        result[temp] = {"low": low, "high": high, "margin_pct": 100 * min(high - target, target - low) / target}
+    return result
+
+
+def say_held(tag, temp, reach):
+    """The held band's reach at temp and the rate's margin inside it."""
+    name = f"hold{tag}_{'cold' if temp < 0 else 'hot'}"
+    print(f"{name}_low_ghz = {reach['low'] / 1e9:.7f}")
+    print(f"{name}_high_ghz = {reach['high'] / 1e9:.7f}")
+    print(f"{name}_margin_pct = {reach['margin_pct']:.4f}", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description="the logic's presets from the oscillator on its loop loads")
     parser.add_argument("--mode", choices=sorted(loop.MODES), required=True)
     parser.add_argument("--whole", action="store_true", help="also run the whole loop free at the preset")
+    parser.add_argument("--hold", action="store_true",
+                        help="also hold the band at the other ends of the temperature range")
+    parser.add_argument("--search-temp", type=float, default=None,
+                        help="run the search at this temperature (C) rather than the corner's")
     parser.add_argument("--dir", default=None)
     args = parser.parse_args()
     mode = loop.MODES[args.mode]
     where = Path(args.dir or os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build/runs/presets" / sim.corner()["name"])
     where = where / mode.name
     try:
-        found = find(mode, where, sim.workers(1))
+        found = find(mode, where, sim.workers(1), args.search_temp)
     except (sim.SimError, ValueError) as error:
         sys.exit(f"presets: {error}")
     tag = mode.name[1:]
@@ -315,6 +354,13 @@ def main():
     print(f"kvco{tag}_mhz_per_v = {found['kvco'] / 1e6:.6g}")
     print(f"counts{tag}_low = {found['counts'][0]}")
     print(f"counts{tag}_high = {found['counts'][1]}")
+    if args.hold:
+        try:
+            moved = held(mode, found["band"], where / "hold", sim.workers(1), args.search_temp)
+        except (sim.SimError, ValueError) as error:
+            sys.exit(f"presets: {error}")
+        for temp, reach in moved.items():
+            say_held(tag, temp, reach)
     if args.whole:
         # the loaded oscillator against the whole loop, detectors on, at the same band and vctrl
         presets = loop.Presets(band=found["band"], vctrl=found["vctrl"], icp=found["icp"], inj_dly=INJ_DLY)
