@@ -1,4 +1,4 @@
-* mlc_bias: constant-gm bias for the oscillator core and a vdd/R reference for the other blocks
+* mlc_bias: beta-multiplier bias for the oscillator core and a vdd/R reference for the other blocks
 
 .subckt mlc_bias en ib_vco ib_inj ib_qdiv ib_cp ib_drv0 ib_drv1 ib_drv2 ib_drv3 vdd vss
 
@@ -8,9 +8,13 @@ xen_n en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * beta multiplier, 10 uA a branch, K = 4
 * mn1 at 5 uA/um and mn2 at 1.25 uA/um (nmos table, L 1u) leave about 0.1 V across rs
+* rs is silicided poly, whose +3100 ppm/K offsets the fall of mobility, so the oscillator's tail holds
+* within 5 % from -40 to 125 C (15.5 to 27.8 uA at typical with rppd). The tank runs about 1.2 % (m64)
+* and 0.9 % (m50) lower for each doubling of its tail, and with rppd that drift took a held bank code
+* beyond the varactor's reach.
 xmn1 ng ng vss vss sg13_lv_nmos w=2u l=1u
 xmn2 pg ng src vss sg13_lv_nmos w=2u l=1u m=4
-xrs src vss vss rppd w=1u l=38u
+xrs src vss vss rsil w=0.5u l=733u                           $ 9.9 kOhm, 19.7 uA at typical as with rppd
 xmp1 ng pg vdd vdd sg13_lv_pmos w=2u l=1u m=2
 xmp2 pg pg vdd vdd sg13_lv_pmos w=2u l=1u m=2
 xcpg pg vdd cap_cmim w=18u l=18u

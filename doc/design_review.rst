@@ -417,4 +417,9 @@ from the filter's charge. Where a case was worked here, the runs are in ``doc/lo
      - medium
      - The deck and the rest runs first, presets and figures from rest after.
      - the order of the work in the plan.
-
+   * - T1
+     - A band chosen at one end of -40 to 125 C lay beyond the varactor's reach at the other
+       (-0.92 %, m64 fast_cold).
+     - high
+     - The beta multiplier's resistor is rsil, so the tail holds over temperature.
+     - band_held64 and band_held50 rows; ``doc/notes/band-held-temperature.md``.
