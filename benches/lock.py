@@ -208,23 +208,31 @@ def at_vctrl(mode, found, vctrl):
     return moved, dict(found, vctrl=vctrl, kvco=float(np.polyval(np.polyder(fit), vctrl)))
 
 
-def presets_at_corner(mode, cycles, where, rest_vctrl=None):
+def presets_at_corner(mode, cycles, where, rest_vctrl=None, search_temp=None):
     """The logic's presets, the block runs, and the whole loop's free runs at them.
 
     The search gives the band, pump code and vctrl. A whole-loop free run at that vctrl gives the
     divider's delay and the frequency, from which vctrl is corrected; the alignment and the balance
     against the pump's offset follow, and a last free run at exactly the lock presets checks them.
     With rest_vctrl the reference moves so that the loop rests there (at_vctrl); the mode it runs at
-    is returned with the presets."""
+    is returned with the presets. With search_temp the band search and the pump trim run there, as a
+    cold start at that temperature leaves them, and vctrl is found at the corner's own with both held."""
     vdd = sim.corner()["vdd"]
     presets = loop.Presets(band=15, vctrl=0.5 * vdd, icp=32, inj_dly=64, cycles=cycles)
     with ThreadPoolExecutor(4) as pool:
         stage(f"delay line codes and arbiter, nominal and {ARBITER_SAMPLES} mismatch samples, beside the presets")
         early = early_runs(pool, where / "blocks")
         stage("band search, pump trim and vctrl for 32 fref")
-        found = search.find(mode, where / "presets", WORKERS)
+        if search_temp is None:
+            found = search.find(mode, where / "presets", WORKERS)
+        else:
+            cold = search.find(mode, where / "cold_start", WORKERS, temp=search_temp)
+            stage(f"cold start at {search_temp:g} C gave band {cold['band']} and pump code {cold['icp']}; "
+                  f"vctrl at the corner's temperature with both held")
+            found = dict(search.find(mode, where / "presets", WORKERS, band=cold["band"]),
+                         **{key: cold[key] for key in ("icp", "dn", "counts")})
         stage("the band held at the other ends of the temperature range, beside the block runs")
-        held = pool.submit(search.held, mode, found["band"], where / "hold", WORKERS)
+        held = pool.submit(search.held, mode, found["band"], where / "hold", WORKERS, search_temp)
         if rest_vctrl is not None:
             mode, found = at_vctrl(mode, found, rest_vctrl)
             stage(f"reference moved to {mode.f_ref / 1e6:.4f} MHz, for 32 fref at vctrl {rest_vctrl:.3f} V")
@@ -526,12 +534,17 @@ def main():
     parser.add_argument("--cycles", type=int, default=None)
     parser.add_argument("--vctrl", type=float, default=None,
                         help="rest run only: move the reference so that the loop rests at this vctrl")
+    parser.add_argument("--search-temp", type=float, default=None,
+                        help="whole or rest run only: the band search and pump trim at this temperature (C), "
+                             "the loop at the corner's")
     parser.add_argument("--plot", default=None, help="write the lock transient as a PNG here")
     args = parser.parse_args()
     mode = loop.MODES[args.mode]
     kind = args.run
     if args.vctrl is not None and kind != "rest":
         parser.error("--vctrl moves the reference, which only a rest run may do")
+    if args.search_temp is not None and kind not in ("whole", "rest"):
+        parser.error("--search-temp is for a whole or rest run")
     cycles = args.cycles or (REST_CYCLES if kind == "rest" else CYCLES[mode.name])
     tag = mode.name[1:]
     corner_name = sim.corner()["name"]
@@ -540,11 +553,13 @@ def main():
     where = folder(mode)
     if kind == "rest":
         where = where.with_name(where.name + "_rest" + (f"_v{args.vctrl:.2f}" if args.vctrl is not None else ""))
+    if args.search_temp is not None:
+        where = where.with_name(where.name + f"_search{args.search_temp:+.0f}")
     where.mkdir(parents=True, exist_ok=True)
     print(f"loop{tag}: corner {corner_name}, {kind} run", flush=True)
 
     try:
-        corner = presets_at_corner(mode, cycles, where, args.vctrl if kind == "rest" else None)
+        corner = presets_at_corner(mode, cycles, where, args.vctrl if kind == "rest" else None, args.search_temp)
         mode = corner["mode"]
         say_blocks(mode, corner, tag)
         setup = step_setup(mode, corner)

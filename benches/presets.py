@@ -262,10 +262,11 @@ def counts(f_low, f_high, mode_name):
     return taps, dn, calibration.trim_code(dn, mode_name)
 
 
-def find(mode, where, workers=1, temp=None):
+def find(mode, where, workers=1, temp=None, band=None):
     """Band, icp code, dN, tap counts, vctrl for 32 fref and kvco there, with the fit and every point run.
 
-    The band search runs at 0.5 vdd (band_search), and every run at the corner's temperature or temp.
+    The band search runs at 0.5 vdd (band_search), unless band is given, and every run at the corner's
+    temperature or temp.
     Each vctrl at the band is a run of its own: the two force taps, then two points NEAR either side of
     the quadratic's root. workers runs each pair side by side. fit passes through the five points at
     the band, over the force-tap window, and local is the quadratic that vctrl and kvco come from."""
@@ -273,9 +274,12 @@ def find(mode, where, workers=1, temp=None):
     vdd = sim.corner()["vdd"]
     middle = round(0.5 * vdd, 4)
     target = mode.f_osc
-    band, points = band_search(mode, middle, where, workers, temp)
-    if band in (0, calibration.BAND_CODES - 1):
-        raise sim.SimError(f"{mode.name}: 32 fref lies at the end of the bank, code {band}")
+    if band is None:
+        band, points = band_search(mode, middle, where, workers, temp)
+        if band in (0, calibration.BAND_CODES - 1):
+            raise sim.SimError(f"{mode.name}: 32 fref lies at the end of the bank, code {band}")
+    else:
+        points = [sweep(mode, band, middle, where / f"band{band:02d}_{middle:.4f}", temp=temp)]
 
     def runs(voltages):
         with ThreadPoolExecutor(sim.workers(workers)) as pool:

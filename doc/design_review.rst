@@ -421,5 +421,5 @@ from the filter's charge. Where a case was worked here, the runs are in ``doc/lo
      - A band chosen at one end of -40 to 125 C lay beyond the varactor's reach at the other
        (-0.92 %, m64 fast_cold).
      - high
-     - The beta multiplier's resistor is rsil, so the tail holds over temperature.
+     - Three quarters of the beta multiplier's resistor are rsil, so the tail rises 12 %, not 80 %.
      - band_held64 and band_held50 rows; ``doc/notes/band-held-temperature.md``.

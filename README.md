@@ -74,6 +74,14 @@ must lie within the bound under which it moves the spur by less than 1 dB; the w
 runs at m64 slow_hot and fast_cold and m50 slow_hot miss that bound (`doc/notes/spur-window-rest.md`). At fast_cold the model bench on mlc_bias gives bandwidths of 1.16 / 1.22 MHz (m64 /
 m50, hand run).
 
+A cold start leaves the bank code in place for as long as the part runs. Each lock bench therefore
+holds the code of its own search at the ends of -40 to 125 C that its corner is not at, on the
+oscillator with its loop loads, and reads the margin of the rate inside the code's reach over vctrl
+0.2 to 1.0 V (rows band_held64 and band_held50). The oscillator's tail comes from a beta multiplier
+whose resistor is three quarters rsil, so the tail rises only about 12 % over the range. With rppd
+alone it rose 1.8 times, and the held code fell out of reach by up to 0.92 %
+(`doc/notes/band-held-temperature.md`).
+
 ![lock transient at typical](doc/plots/lock64_typical.png)
 
 ![lock transient at slow_hot](doc/plots/lock64_slow_hot.png)
