@@ -288,7 +288,8 @@ def presets_at_corner(mode, cycles, where, rest_vctrl=None, search_temp=None):
     stop = min(first, loop.FREE_SETTLED + 1 / mode.f_ref) + FINAL_AFTER
     final = loop.free_run(mode, presets, where / "presets" / "final", stop)
     return {"mode": mode, "presets": presets, "found": found, "blocks": blocks, "kvco": kvco, "fit": fit,
-            "held": held, "code": code, "error": error, "residual": residual, "divider": divider, "stage_input": stage_input,
+            "held": held, "code": code, "error": error, "residual": residual, "divider": divider,
+            "stage_input": stage_input,
             "balance": balance, "final": final, "hold_deg": hold,
             "balance_linear": blocks["transfer"]["beta"] * mode.f_ref * mode.f_osc * residual,
             "whole_offset_ppm": 1e6 * offset / mode.f_osc,

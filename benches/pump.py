@@ -49,7 +49,7 @@ def square(name, node, delay, period):
     return f"v{name} {node} 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})"
 
 
-# mlc_bias's 20 uA outputs, which are alike (the oscillator's own comes from the beta multiplier);
+# mlc_bias's 20 uA outputs, which are alike (the oscillator's own comes from the constant-gm line);
 # each pump of a deck takes one, as the loop's pump takes ib_cp
 BIAS_OUTPUTS = ("ib_cp", "ib_inj", "ib_qdiv", "ib_drv0", "ib_drv1", "ib_drv2", "ib_drv3")
 

@@ -53,7 +53,7 @@ MARGIN = 5.0
 PAIRS = 4
 ROUNDS = 8
 
-CELLS = "mlc_bias mlc_vco mlc_inj mlc_qdiv mlc_cml2cmos mlc_driver"
+CELLS = "mlc_vco mlc_inj mlc_qdiv mlc_cml2cmos mlc_driver"
 
 # The pulse generator holds pulse_p low and pulse_n high between pulses, so the injection pair
 # loads the tank with its tank_n device on and its tail switched off.
@@ -61,14 +61,20 @@ LOADS = """\
 * injection pair, idle
 vpulse_p pulse_p 0 0
 vpulse_n pulse_n 0 {vdd}
+ibinj vdd ib_inj 20u
 xinj pulse_p pulse_n tank_p tank_n ib_inj vdd vss mlc_inj
 
 * divider and converter
+ibqdiv vdd ib_qdiv 20u
 xqdiv tank_p tank_n i_p i_n q_p q_n ib_qdiv vdd vss mlc_qdiv
 xconv i_p i_n ck_cmos vdd vss mlc_cml2cmos
 
 * drivers on their lanes
 vlanes vdd_lanes 0 {vdd}
+ibdrv0 vdd ib_drv0 20u
+ibdrv1 vdd ib_drv1 20u
+ibdrv2 vdd ib_drv2 20u
+ibdrv3 vdd ib_drv3 20u
 xdrv0 i_p i_n out0_p out0_n ib_drv0 vdd vss mlc_driver
 xdrv1 q_p q_n out1_p out1_n ib_drv1 vdd vss mlc_driver
 xdrv2 i_p i_n out2_p out2_n ib_drv2 vdd vss mlc_driver
@@ -90,12 +96,8 @@ def core(mode, code, vctrl):
     return f"""* cells: {CELLS}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
+ib vdd ibias 20u
 {sources}
-
-* bias as in the loop, the pump's output parked
-xbias vdd ibias ib_inj ib_qdiv ib_cp ib_drv0 ib_drv1 ib_drv2 ib_drv3 vdd vss mlc_bias
-vcp ib_cp 0 {{vdd/2}}
-
 {vctrl}
 xcoil tank_p tank_n tap_p tap_n vdd vss mlc_coil
 xvco tank_p tank_n tap_p tap_n vctrl band4 band3 band2 band1 band0 tap_on ibias vdd vss mlc_vco

@@ -1,4 +1,4 @@
-* mlc_bias: beta-multiplier bias for the oscillator core and a vdd/R reference for the other blocks
+* mlc_bias: constant-gm bias for the oscillator core and a vdd/R reference for the other blocks
 
 .subckt mlc_bias en ib_vco ib_inj ib_qdiv ib_cp ib_drv0 ib_drv1 ib_drv2 ib_drv3 vdd vss
 
@@ -8,15 +8,9 @@ xen_n en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * beta multiplier, 10 uA a branch, K = 4
 * mn1 at 5 uA/um and mn2 at 1.25 uA/um (nmos table, L 1u) leave about 0.1 V across rs
-* Three quarters of rs are silicided poly, whose +3100 ppm/K offsets most of the fall of mobility, so
-* the oscillator's tail rises by about 12 % from -40 to 125 C (1.8 times with rppd alone). The tank runs
-* about 1.2 % (m64) and 0.9 % (m50) lower for each doubling of its tail, which took a held bank code
-* beyond the varactor's reach. All rsil would hold the tail flat, but at fast_cold it would then run
-* 27 uA and a fifth more swing, where the presets no longer find the loop's hold point.
 xmn1 ng ng vss vss sg13_lv_nmos w=2u l=1u
 xmn2 pg ng src vss sg13_lv_nmos w=2u l=1u m=4
-xrs src srs vss rppd w=1u l=9.5u                             $ 2.5 kOhm
-xrs2 srs vss vss rsil w=0.5u l=546u                          $ 7.4 kOhm, 19.7 uA at typical as with rppd alone
+xrs src vss vss rppd w=1u l=38u
 xmp1 ng pg vdd vdd sg13_lv_pmos w=2u l=1u m=2
 xmp2 pg pg vdd vdd sg13_lv_pmos w=2u l=1u m=2
 xcpg pg vdd cap_cmim w=18u l=18u

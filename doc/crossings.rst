@@ -92,11 +92,8 @@ freerun   started, frequency (GHz)                              fails           
 freerun   swing (V), fdiv transitions                           fails                 1.10, 5               1.14, 5               0.84, 5
 ========  ====================================================  ====================  ====================  ====================  ====================
 
-When these runs were made, the block benches of mlc_vco and mlc_cp and the tank bench took their bias
-from ideal 20 uA sources, so their figures do not include the bias cell's own spread, and only the free
-run used mlc_bias. The tank bench now takes every bias from mlc_bias, and its oscillator tail no longer
-rises with temperature (``doc/notes/band-held-temperature.md``). The crossing corners have not been
-run again since.
+The block benches of mlc_vco, mlc_cp and the tank bench take their bias from ideal 20 uA sources, so
+their figures do not include the bias cell's own spread. Only the free run uses mlc_bias.
 
 Failures and misses
 -------------------

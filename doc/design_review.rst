@@ -418,8 +418,7 @@ from the filter's charge. Where a case was worked here, the runs are in ``doc/lo
      - The deck and the rest runs first, presets and figures from rest after.
      - the order of the work in the plan.
    * - T1
-     - A band chosen at one end of -40 to 125 C lay beyond the varactor's reach at the other
-       (-0.92 %, m64 fast_cold).
+     - A band chosen at one end of -40 to 125 C lay beyond the varactor's reach at the other.
      - high
-     - Three quarters of the beta multiplier's resistor are rsil, so the tail rises 12 %, not 80 %.
-     - band_held64 and band_held50 rows; ``doc/notes/band-held-temperature.md``.
+     - Open: rsil in the beta multiplier holds the band but fails the split runs' gates.
+     - band_held64 and band_held50; ``doc/notes/band-held-temperature.md``.

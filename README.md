@@ -77,10 +77,11 @@ m50, hand run).
 A cold start leaves the bank code in place for as long as the part runs. Each lock bench therefore
 holds the code of its own search at the ends of -40 to 125 C that its corner is not at, on the
 oscillator with its loop loads, and reads the margin of the rate inside the code's reach over vctrl
-0.2 to 1.0 V (rows band_held64 and band_held50). The oscillator's tail comes from a beta multiplier
-whose resistor is three quarters rsil, so the tail rises only about 12 % over the range. With rppd
-alone it rose 1.8 times, and the held code fell out of reach by up to 0.92 %
-(`doc/notes/band-held-temperature.md`).
+0.2 to 1.0 V (rows band_held64 and band_held50). Today the held code falls out of reach by up to
+0.92 % (m64, fast_cold, held at 125 C), because the oscillator's tail from the beta multiplier rises
+1.8 times over the range and the tank's frequency falls with it. A resistor partly in rsil takes the
+slope out, but it moves the tail at the outer corners, where the split runs' gates then fail, so the
+rows stand in `signoff/pending` (`doc/notes/band-held-temperature.md`).
 
 ![lock transient at typical](doc/plots/lock64_typical.png)
 
