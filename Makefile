@@ -5,7 +5,7 @@ CORNER ?= typical
 MODE ?= m64
 PACKAGES := build/.packages
 
-.PHONY: all packages tables test lock locks rest rests tank curves model logic crossings behavioural plots signoff clean
+.PHONY: all packages tables test lock locks held-lock rest rests tank curves model logic crossings behavioural plots signoff clean
 
 all: tables
 
@@ -42,6 +42,14 @@ rest: $(PACKAGES)
 	mkdir -p build
 	$(if $(MLC_WORKERS),MLC_WORKERS=$(MLC_WORKERS)) MLC_CORNER=$(CORNER) $(PYTHON) benches/lock.py --mode $(MODE) --run rest \
 		$(if $(VCTRL),--vctrl $(VCTRL)) | tee build/rest_$(MODE)_$(CORNER)$(if $(VCTRL),_v$(VCTRL)).txt
+
+# the whole loop on the band and pump trim of a cold start at 25 C, held at 125 C (tt), outside CI:
+# make held-lock MODE=m50 [VDD=1.14]; it fails where the loop does not lock there
+held-lock: $(PACKAGES)
+	mkdir -p build
+	$(if $(MLC_WORKERS),MLC_WORKERS=$(MLC_WORKERS)) MLC_CORNER=typical MLC_TEMP=125 $(if $(VDD),MLC_VDD=$(VDD)) \
+		$(PYTHON) benches/lock.py --mode $(MODE) --run whole --search-temp 25 \
+		| tee build/held_lock_$(MODE)$(if $(VDD),_v$(VDD)).txt
 
 # every mode and corner: make -j 6 rests
 REST_RUNS := $(foreach mode,m64 m50,$(foreach corner,typical slow_hot fast_cold,rest-$(mode)-$(corner)))

@@ -5,6 +5,7 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -231,6 +232,9 @@ def presets_at_corner(mode, cycles, where, rest_vctrl=None, search_temp=None):
                   f"vctrl at the corner's temperature with both held")
             found = dict(search.find(mode, where / "presets", WORKERS, band=cold["band"]),
                          **{key: cold[key] for key in ("icp", "dn", "counts")})
+            if found["pinned"]:
+                stage(f"32 fref lies beyond the held band's reach over vctrl {search.PUMP_RANGE[0]:g} to "
+                      f"{search.PUMP_RANGE[1]:g} V; vctrl starts at {found['vctrl']:g} V")
         stage("the band held at the other ends of the temperature range, beside the block runs")
         held = pool.submit(search.held, mode, found["band"], where / "hold", WORKERS, search_temp)
         if rest_vctrl is not None:
@@ -277,7 +281,9 @@ def presets_at_corner(mode, cycles, where, rest_vctrl=None, search_temp=None):
     # from its slope (beta f_ref f_osc times the residual).
     hold = hold_point(mode, blocks, code, divider)
     balance = -injection.change_at(blocks["transfer"], hold) * mode.f_ref / 360
-    presets = replace(presets, inj_dly=code, vctrl=vctrl + balance / kvco)
+    # where the rate lies beyond a held band's reach, vctrl stays at the end of the pump's range
+    start = found["vctrl"] if found.get("pinned") else vctrl + balance / kvco
+    presets = replace(presets, inj_dly=code, vctrl=start)
     stage("free run at the lock presets")
     # Up to the first reference edge this run follows the one at the preset within a few ps, so that
     # run's fdiv edges tell how long it must be: to the first edge after the oscillator has settled,
@@ -436,6 +442,7 @@ def say_blocks(mode, corner, tag):
     say("preset_icp", presets.icp)
     say("preset_inj_dly", presets.inj_dly)
     say("preset_vctrl", presets.vctrl)
+    say("preset_vctrl_pinned", int(found.get("pinned", False)))
     say("trim_dn", found["dn"])
     say("kvco_mhz_per_v", corner["kvco"] / 1e6)
     say("search_vctrl", found["vctrl"])
@@ -451,9 +458,10 @@ def say_blocks(mode, corner, tag):
     say("filter_c1_pf", 1e12 * corner["blocks"]["loads"]["c1"])
     say("filter_cv_pf", 1e12 * corner["blocks"]["loads"]["cv"])
 
-    # the band of this corner's search, held while the temperature moves to either end of the range
-    for temp, reach in corner["held"].items():
-        search.say_held(tag, temp, reach)
+    # the band of this corner's search and of cold starts at the ends of the range, each held while the
+    # temperature moves to the other ends
+    for (start, temp), reach in corner["held"].items():
+        search.say_held(tag, start, temp, reach)
     say("hold_margin_pct", min(reach["margin_pct"] for reach in corner["held"].values()))
 
 
@@ -654,6 +662,14 @@ def main():
     np.savetxt(where / "phase_settling.txt", phase_b, fmt="%.4f")
     np.savetxt(where / "phase_model.txt", modelled, fmt="%.4f")
 
+    if args.search_temp is not None and kind == "whole":
+        # a held band's lock run is judged by the specification's lock and hold rows
+        rows = {row["name"]: row for row in tomllib.loads(sim.LIMITS.read_text())["spec"]}
+        most, least = rows["lock" if tag == "64" else "lock50"]["max"], rows["hold" if tag == "64" else "hold50"]["min"]
+        if result["lock_cycles"] > most or result["held_cycles"] < least:
+            sys.exit(f"loop{tag}: on the band of a cold start at {args.search_temp:g} C the loop does not lock at "
+                     f"{sim.corner()['temp']:g} C: lock {result['lock_cycles']} cycles (at most {most}), held "
+                     f"{result['held_cycles']} (at least {least})")
     check_transistors(result, tag)
     if kind == "split":
         if band > 5:

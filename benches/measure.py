@@ -19,10 +19,13 @@ def read_columns(path, names):
         raise ValueError(f"{path}: {table.shape[1]} columns, expected {2 * len(names)} for {', '.join(names)}")
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: holds a value that is not finite")
-    time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
         raise ValueError(f"{path}: time does not increase")
-    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+    # After a breakpoint ngspice takes steps far shorter than the digits wrdata prints, so a few points
+    # can share one printed time; the last of them stands for the rest.
+    table = table[np.append(step > 0, True)]
+    return table[:, 0], {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
 def crossings(time, signal, level=0.0, rising=True):

@@ -266,7 +266,8 @@ def find(mode, where, workers=1, temp=None, band=None):
     """Band, icp code, dN, tap counts, vctrl for 32 fref and kvco there, with the fit and every point run.
 
     The band search runs at 0.5 vdd (band_search), unless band is given, and every run at the corner's
-    temperature or temp.
+    temperature or temp. A given band may leave 32 fref beyond its reach; vctrl is then the end of
+    the pump's range nearest it, and pinned is set.
     Each vctrl at the band is a run of its own: the two force taps, then two points NEAR either side of
     the quadratic's root. workers runs each pair side by side. fit passes through the five points at
     the band, over the force-tap window, and local is the quadratic that vctrl and kvco come from."""
@@ -274,6 +275,7 @@ def find(mode, where, workers=1, temp=None, band=None):
     vdd = sim.corner()["vdd"]
     middle = round(0.5 * vdd, 4)
     target = mode.f_osc
+    held_band = band is not None
     if band is None:
         band, points = band_search(mode, middle, where, workers, temp)
         if band in (0, calibration.BAND_CODES - 1):
@@ -291,6 +293,7 @@ def find(mode, where, workers=1, temp=None, band=None):
     taps = runs([low, high])
     tap_counts, dn, icp = counts(taps[0]["frequency"], taps[1]["frequency"], mode.name)
     centre = [point for point in points if point["band"] == band][-1]
+    pinned = False
     try:
         guess_vctrl, _, _ = quadratic_root(taps + [centre], target)
         near = runs([round(guess_vctrl - NEAR, 4), round(guess_vctrl + NEAR, 4)])
@@ -298,36 +301,64 @@ def find(mode, where, workers=1, temp=None, band=None):
         vctrl, kvco, local = quadratic_root(near + [nearest_tap], target)
         curve = fit(taps + [centre] + near)
     except ValueError as error:
-        raise sim.SimError(f"{mode.name}, band {band}: {error}") from None
+        if not held_band:
+            raise sim.SimError(f"{mode.name}, band {band}: {error}") from None
+        # A held code may leave the rate beyond its reach: vctrl then starts at the end of the pump's
+        # range nearest the rate, where the pump would take it.
+        near = runs(list(PUMP_RANGE))
+        reach = [point["frequency"] for point in near]
+        if min(reach) <= target <= max(reach):
+            raise sim.SimError(f"{mode.name}, band {band}: {error}") from None
+        vctrl = min(near, key=lambda point: abs(point["frequency"] - target))["vctrl"]
+        curve = fit(taps + [centre] + near)
+        kvco, local, pinned = float(np.polyval(np.polyder(curve), vctrl)), curve, True
     points += taps + near
     return {"band": band, "icp": icp, "dn": dn, "counts": tap_counts, "vctrl": vctrl, "kvco": kvco,
-            "fit": curve, "window": (low, high), "local": local,
+            "fit": curve, "window": (low, high), "local": local, "pinned": pinned,
             "points": [(point["band"], point["vctrl"], point["frequency"]) for point in points]}
 
 
 def held(mode, band, where, workers=1, own=None):
-    """The band chosen at the corner's temperature (or own), held at each end of the temperature range
-    that it was not chosen at: the frequency at the pump's limits there, and the margin of 32 fref
-    inside that reach as a share of it (negative where the rate lies beyond the reach)."""
+    """Every cold start's bank code held at the other ends of the temperature range: the frequency at
+    the pump's limits there, and the margin of 32 fref inside that reach as a share of it (negative
+    where the rate lies beyond the reach).
+
+    The cold starts are the corner's own search (band, at the corner's temperature or own) and a band
+    search at 0.5 vdd at each end of the range that own is not; each is held at every end it was not
+    chosen at. Results are keyed by (start, held) temperatures."""
     where = Path(where)
     own = sim.corner()["temp"] if own is None else own
-    moves = [temp for temp in TEMPERATURES if temp != own]
-    jobs = [(temp, volts) for temp in moves for volts in PUMP_RANGE]
+    middle = round(0.5 * sim.corner()["vdd"], 4)
+    others = [temp for temp in TEMPERATURES if temp != own]
     with ThreadPoolExecutor(sim.workers(workers)) as pool:
-        found = pool.map(lambda job: sweep(mode, band, job[1], where / f"t{job[0]:+04d}_{job[1]:.2f}",
-                                           temp=job[0])["frequency"], jobs)
+        searched = pool.map(lambda temp: band_search(mode, middle, where / f"search{temp:+04d}", 1, temp)[0], others)
+        bands = dict([(own, band)] + list(zip(others, searched)))
+    jobs = [(start, temp, volts) for start in bands for temp in TEMPERATURES if temp != start for volts in PUMP_RANGE]
+    with ThreadPoolExecutor(sim.workers(workers)) as pool:
+        found = pool.map(lambda job: sweep(mode, bands[job[0]], job[2],
+                                           where / f"b{bands[job[0]]:02d}_t{job[1]:+04d}_{job[2]:.2f}",
+                                           temp=job[1])["frequency"], jobs)
         reach = dict(zip(jobs, found))
     target = mode.f_osc
     result = {}
-    for temp in moves:
-        low, high = reach[temp, PUMP_RANGE[0]], reach[temp, PUMP_RANGE[1]]
-        result[temp] = {"low": low, "high": high, "margin_pct": 100 * min(high - target, target - low) / target}
+    for start, temp in dict.fromkeys((start, temp) for start, temp, _ in jobs):
+        low, high = reach[start, temp, PUMP_RANGE[0]], reach[start, temp, PUMP_RANGE[1]]
+        result[start, temp] = {"band": bands[start], "own": start == own, "low": low, "high": high,
+                               "margin_pct": 100 * min(high - target, target - low) / target}
     return result
 
 
-def say_held(tag, temp, reach):
-    """The held band's reach at temp and the rate's margin inside it."""
-    name = f"hold{tag}_{'cold' if temp < 0 else 'hot'}"
+def held_name(tag, start, temp, reach):
+    """hold64_cold for the corner's own code held at -40 C; hold64_from_hot_cold for the code of a cold
+    start at 125 C held at -40 C."""
+    end = "cold" if temp < 0 else "hot"
+    return f"hold{tag}_{end}" if reach["own"] else f"hold{tag}_from_{'cold' if start < 0 else 'hot'}_{end}"
+
+
+def say_held(tag, start, temp, reach):
+    """A held code's reach at temp and the rate's margin inside it."""
+    name = held_name(tag, start, temp, reach)
+    print(f"{name}_band = {reach['band']}")
     print(f"{name}_low_ghz = {reach['low'] / 1e9:.7f}")
     print(f"{name}_high_ghz = {reach['high'] / 1e9:.7f}")
     print(f"{name}_margin_pct = {reach['margin_pct']:.4f}", flush=True)
@@ -363,8 +394,9 @@ def main():
             moved = held(mode, found["band"], where / "hold", sim.workers(1), args.search_temp)
         except (sim.SimError, ValueError) as error:
             sys.exit(f"presets: {error}")
-        for temp, reach in moved.items():
-            say_held(tag, temp, reach)
+        for (start, temp), reach in moved.items():
+            say_held(tag, start, temp, reach)
+        print(f"hold{tag}_margin_pct = {min(reach['margin_pct'] for reach in moved.values()):.4f}")
     if args.whole:
         # the loaded oscillator against the whole loop, detectors on, at the same band and vctrl
         presets = loop.Presets(band=found["band"], vctrl=found["vctrl"], icp=found["icp"], inj_dly=INJ_DLY)

@@ -45,7 +45,26 @@ def corner():
         table.setdefault(entry["name"], entry)
     if name not in table:
         raise SimError(f"unknown corner {name}; the limits and crossings name {', '.join(table)}")
-    return table[name]
+    return moved(table[name])
+
+
+def moved(entry):
+    """A hand run's corner at another temperature ($MLC_TEMP, C) or supply ($MLC_VDD, V), for a loop held
+    while the temperature moves; its name says so. Sign-off hands its own models, which these would
+    not reach, so it takes neither."""
+    changes = {key: os.environ[variable] for key, variable in (("temp", "MLC_TEMP"), ("vdd", "MLC_VDD"))
+               if os.environ.get(variable)}
+    if not changes:
+        return entry
+    if os.environ.get("SIGNOFF_HEADER"):
+        raise SimError(f"{', '.join('MLC_' + key.upper() for key in changes)} moves a hand run's corner; "
+                       f"sign-off sets its own")
+    try:
+        values = {key: float(value) for key, value in changes.items()}
+    except ValueError:
+        raise SimError(f"MLC_TEMP and MLC_VDD must be numbers, not {changes}") from None
+    suffix = "".join(f"_{'t' if key == 'temp' else 'v'}{value:g}" for key, value in values.items())
+    return dict(entry, **values, name=entry["name"] + suffix)
 
 
 def workers(default):

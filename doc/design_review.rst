@@ -420,5 +420,5 @@ from the filter's charge. Where a case was worked here, the runs are in ``doc/lo
    * - T1
      - A band chosen at one end of -40 to 125 C lay beyond the varactor's reach at the other.
      - high
-     - Open: rsil in the beta multiplier holds the band but fails the split runs' gates.
-     - band_held64 and band_held50; ``doc/notes/band-held-temperature.md``.
+     - Open: rs three quarters rsil holds every band, but the split runs' windows are off rest.
+     - band_held64, band_held50, ``make held-lock``; ``doc/notes/band-held-temperature.md``.

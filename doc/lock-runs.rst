@@ -1048,60 +1048,20 @@ The band held over temperature
 ------------------------------
 
 The logic picks the bank code in a cold start and keeps it while the part runs. Each lock bench
-holds the band of its own search at the ends of -40 to 125 C that its corner is not at, on the
-oscillator with its loop loads (``presets.held``), and reads the frequency at the pump's limits,
-vctrl 0.2 and 1.0 V. The margin is the smaller distance of the rate inside that reach, as a share of
-the rate, and the rows band_held64 and band_held50 take the least one. A cold start at typical is
-thus held at either end of the range, and the ends reach each other at the process and supply of
-slow_hot and fast_cold. On this design (hand runs of ``benches/presets.py --hold``, schematic) the
-margins are -0.05 / +0.03 %, -0.22 % and -0.92 % in m64 and +0.50 / -0.11 %, +0.08 % and -0.52 % in
-m50 (typical held at -40 / 125 C, slow_hot, fast_cold), so both rows stand in ``signoff/pending``.
+takes the code of its own search and of a band search at 0.5 vdd at each end of -40 to 125 C that
+its corner is not at, holds each code at the other ends of that range on the oscillator with its
+loop loads (``presets.held``), and reads the frequency at the pump's limits, vctrl 0.2 and 1.0 V. The
+margin is the smaller distance of the rate inside that reach, as a share of the rate, and the rows
+band_held64 and band_held50 take the least one. On this design the held code falls out of reach by
+up to 0.62 % at typical (m64, a cold start at 125 C held at -40 C) and 0.92 % at fast_cold (hand runs
+of ``benches/presets.py --hold``, schematic; the table is in ``doc/notes/band-held-temperature.md``),
+so both rows stand in ``signoff/pending``.
 
-The fourth attempt at a fix put three quarters of the beta multiplier's resistor in rsil
-(``doc/notes/band-held-temperature.md``). Its sign-off run, in ``.ci/run`` of commit c47fdc7 on a
-clean clone (schematic), gave these reaches:
-
-.. list-table::
-   :header-rows: 1
-
-   * - mode, corner (search at)
-     - band
-     - held at
-     - reach (GHz)
-     - margin
-   * - m64, typical (25 C)
-     - 12
-     - -40 C / 125 C
-     - 6.3823 to 6.4772 / 6.3475 to 6.4385
-     - +0.28 / +0.60 %
-   * - m64, slow_hot (125 C)
-     - 8
-     - -40 C
-     - 6.3770 to 6.4758
-     - +0.36 %
-   * - m64, fast_cold (-40 C)
-     - 17
-     - 125 C
-     - 6.3261 to 6.4085
-     - +0.13 %
-   * - m50, typical (25 C)
-     - 13
-     - -40 C / 125 C
-     - 4.9642 to 5.0332 / 4.9518 to 5.0159
-     - +0.66 / +0.32 %
-   * - m50, slow_hot (125 C)
-     - 9
-     - -40 C
-     - 4.9641 to 5.0365
-     - +0.72 %
-   * - m50, fast_cold (-40 C)
-     - 17
-     - 125 C
-     - 4.9599 to 5.0188
-     - +0.38 %
-
-The same run's split runs at slow_hot, where the oscillator's tail fell from 23.0 to 17.1 uA, read
-their spur windows 4.78 ps (m64) and 2.78 ps (m50) from rest against bounds of 1.08 and 2.40 ps, so
-both lock benches stopped there. ``lock.py --search-temp`` runs the band search and the pump trim at
-another temperature and the loop at the corner's own, for a lock run on a held band; it is not part
-of sign-off, and no such run has been made on this design.
+``make held-lock MODE=m50`` (also ``MODE=m64``, and ``VDD=1.14`` or ``1.26``) runs the whole loop on
+transistors at tt and 125 C on the band and pump code of a cold start at 25 C (``lock.py
+--search-temp 25``, with the hand run's corner moved by ``MLC_TEMP``), from the 90 degree step, and
+fails unless it locks within the lock and hold rows' limits. Where 32 fref lies beyond the held
+band's reach, vctrl starts at 1.0 V. It is not part of sign-off: a whole run takes over an hour of
+processor time on the machines here. On this design the m50 run finds the rate beyond the held band's
+reach (band 13, code 36) and starts vctrl at 1.0 V, -296 ppm from the rate; its lock transient had
+not ended when this was written (``doc/notes/band-held-temperature.md``).

@@ -98,6 +98,12 @@ def test_columns_of_a_good_file():
     assert values["vctrl"][2] == pytest.approx(0.62)
 
 
+def test_points_that_share_a_printed_time_give_the_last_of_them():
+    time, values = measure.read_columns(CASES / "repeated_time.txt", ["tank", "vctrl"])
+    assert list(time) == [0.0, 1.0e-12, 2.0e-12]
+    assert values["tank"][1] == pytest.approx(3.0e-03)
+
+
 @pytest.mark.parametrize("name, message", [("truncated.txt", "numeric"), ("words.txt", "numeric"),
                                            ("missing_column.txt", "columns"), ("empty.txt", "empty"),
                                            ("backwards.txt", "increase")])

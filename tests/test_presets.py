@@ -172,3 +172,30 @@ def test_piped_run_fails_on_a_broken_deck(tmp_path, monkeypatch):
     with pytest.raises(sim.SimError):
         with piped(tmp_path, monkeypatch, 3, "xbroken tank_p 0 nothere") as run:
             run.frequency(2e-9, 10e-9)
+
+
+def test_held_names_tell_the_own_code_from_a_cold_start_at_an_end():
+    own = {"own": True}
+    other = {"own": False}
+    assert presets.held_name("64", 25, -40, own) == "hold64_cold"
+    assert presets.held_name("64", 125, -40, own) == "hold64_cold"
+    assert presets.held_name("50", -40, 125, other) == "hold50_from_cold_hot"
+    assert presets.held_name("50", 125, -40, other) == "hold50_from_hot_cold"
+
+
+def test_a_hand_run_moves_the_corner_and_names_the_move(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("MLC_CORNER", "typical")
+    monkeypatch.setenv("MLC_TEMP", "125")
+    corner = sim.corner()
+    assert (corner["name"], corner["temp"], corner["vdd"], corner["process"]) == ("typical_t125", 125.0, 1.2, "tt")
+    monkeypatch.setenv("MLC_VDD", "1.14")
+    assert sim.corner()["name"] == "typical_t125_v1.14"
+
+
+def test_sign_off_takes_no_moved_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/nonexistent/header.spice")
+    monkeypatch.setenv("MLC_TEMP", "125")
+    with pytest.raises(sim.SimError):
+        sim.corner()

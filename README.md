@@ -75,13 +75,15 @@ runs at m64 slow_hot and fast_cold and m50 slow_hot miss that bound (`doc/notes/
 m50, hand run).
 
 A cold start leaves the bank code in place for as long as the part runs. Each lock bench therefore
-holds the code of its own search at the ends of -40 to 125 C that its corner is not at, on the
-oscillator with its loop loads, and reads the margin of the rate inside the code's reach over vctrl
-0.2 to 1.0 V (rows band_held64 and band_held50). Today the held code falls out of reach by up to
-0.92 % (m64, fast_cold, held at 125 C), because the oscillator's tail from the beta multiplier rises
-1.8 times over the range and the tank's frequency falls with it. A resistor partly in rsil takes the
-slope out, but it moves the tail at the outer corners, where the split runs' gates then fail, so the
-rows stand in `signoff/pending` (`doc/notes/band-held-temperature.md`).
+takes the code of its own search and of a search at each end of -40 to 125 C that its corner is not
+at, holds each at the other ends of that range on the oscillator with its loop loads, and reads the
+margin of the rate inside the code's reach over vctrl 0.2 to 1.0 V (rows band_held64 and band_held50).
+Today the held code falls out of reach by up to 0.92 % (m64, fast_cold, held at 125 C), because the
+oscillator's tail from the beta multiplier rises 1.8 times over the range and the tank's frequency
+falls with it. `make held-lock MODE=m50` runs the whole loop at tt and 125 C on the codes of a cold
+start at 25 C. A resistor three quarters in rsil brings every margin positive, but the split runs'
+windows then do not read the loop at rest at slow_hot, so the rows stand in `signoff/pending`
+(`doc/notes/band-held-temperature.md`).
 
 ![lock transient at typical](doc/plots/lock64_typical.png)
 

@@ -5,80 +5,108 @@
 The logic picks the bank code once, in a cold start, and keeps it through loss of lock and
 realignment. A part that cold-starts at one end of -40 to 125 C and then warms up or cools down must
 still find 32 fref inside that code's reach over the pump's range of vctrl (0.2 to 1.0 V). It does
-not. The lock benches hold the band of their own search at the ends of the range that their corner
-is not at (`presets.held`, run beside the block runs of `benches/lock.py`), on the oscillator with its
-loop loads (mlc_bias, the filter, the idle injection pair behind the pulse generator, the dividers
-and the four drivers on their lanes). Hand runs of `benches/presets.py --hold` on the circuits of
-commit ebe3f40, which are those of this design, gave these margins of the rate inside the held code's
-reach, as a share of the rate (negative where it lies beyond):
+not. The lock benches hold each cold start's code at the other ends of the range (`presets.held`, run
+beside the block runs of `benches/lock.py`), on the oscillator with its loop loads (mlc_bias, the
+filter, the idle injection pair behind the pulse generator, the dividers and the four drivers on
+their lanes). The cold starts are the corner's own search and a band search at 0.5 vdd at each end of
+the range that the corner is not at. Hand runs of `benches/presets.py --hold` on this design gave
+these margins of the rate inside the held code's reach, as a share of the rate (negative where it
+lies beyond):
 
-| corner, search at, held at | m64 | m50 |
+| corner, cold start at, held at | m64 | m50 |
 |---|---|---|
 | typical, 25 C, -40 C | -0.05 % | +0.50 % |
 | typical, 25 C, 125 C | +0.03 % | -0.11 % |
+| typical, -40 C, 125 C | -0.54 % | -0.11 % |
+| typical, 125 C, -40 C | -0.62 % | -0.04 % |
 | slow_hot, 125 C, -40 C | -0.22 % | +0.08 % |
+| slow_hot, -40 C, 125 C | +0.27 % | +0.09 % |
 | fast_cold, -40 C, 125 C | -0.92 % | -0.52 % |
+| fast_cold, 125 C, -40 C | -0.84 % | -0.26 % |
 
 The rows band_held64 and band_held50 take the least margin of each lock bench and stand in
-`signoff/pending`.
+`signoff/pending`. The lock run on a held band, `make held-lock MODE=m50` (the whole loop at tt,
+1.2 V and 125 C, on the band and pump code of a cold start at 25 C: band 13, code 36), finds 32 fref
+beyond the band's reach at 1.0 V and starts vctrl there, -296 ppm from the rate with the presets'
+balance. The first such run was stopped part way, and the second had not ended when this note was
+written.
 
 ## Cause
 
-The oscillator's tail comes from the beta multiplier, whose current rises from 15.5 to 27.8 uA between
--40 and 125 C at typical (rppd resistor, +170 ppm/K, against the fall of mobility). The tank's
-frequency falls as its tail current rises, about 1.2 % (m64) and 0.9 % (m50) for each doubling. We take
-that to be the swing acting on the nonlinear capacitance of the core and the varactor, but the two
-were not separated. At typical, code 13 and vctrl 0.6 V, on the loop loads, the tank ran 6.4103 /
-6.3798 / 6.3221 GHz at -40 / 25 / 125 C in m64 (-1.38 % over the range) and 5.0102 / 4.9961 /
-4.9650 GHz in m50 (-0.90 %). With the tail held near 20 uA by the V/R line instead (a scratch run),
-the same runs moved by -0.33 % and -0.14 %. The varactor covers about +-0.7 % about 0.6 V, and the
-search leaves up to half a bank step (about 0.29 %) between the code and the rate.
+The oscillator's tail comes from the beta multiplier, whose current rose from 15.5 to 27.8 uA between
+-40 and 125 C at typical with rppd (+170 ppm/K) against the fall of mobility. The tank's frequency
+falls as its tail current rises, about 1.2 % (m64) and 0.9 % (m50) for each doubling. We take that to
+be the swing acting on the nonlinear capacitance of the core and the varactor, but the two were not
+separated. At typical, code 13 and vctrl 0.6 V, on the loop loads, the tank ran 6.4103 / 6.3798 /
+6.3221 GHz at -40 / 25 / 125 C in m64 (-1.38 % over the range) and 5.0102 / 4.9961 / 4.9650 GHz in m50
+(-0.90 %). With the tail held near 20 uA by the V/R line instead (a scratch run), the same runs moved
+by -0.33 % and -0.14 %. The varactor covers about +-0.7 % about 0.6 V, and the search leaves up to
+half a bank step (about 0.29 %) between the code and the rate.
 
 ## Attempts
 
-Each attempt changes rs, the beta multiplier's resistor, so that the tail rises less with
-temperature, and keeps 19.7 uA at typical. The hold margins recover every time, but the tail at the
-outer sign-off corners moves with the resistor's process spread, which the old tail's temperature
-slope had hidden (fast_cold is ff at -40 C, slow_hot is ss at 125 C). The lock benches' split runs
-then fail their own gates at one of those corners.
+Each attempt changes rs so that the tail rises less with temperature, and keeps 19.7 uA at typical.
+The tail at the outer sign-off corners then moves with the resistor's process spread, which the old
+tail's temperature slope had hidden (fast_cold is ff at -40 C, slow_hot is ss at 125 C).
 
-1. All of rs in rsil (0.5u x 733u, +3100 ppm/K). The tail holds within 5 % over the range. Hand runs
-   of `presets.py --hold`: +0.38 / +0.68 % (m64 / m50, slow_hot, held at -40 C) and +0.56 / +0.47 %
-   (fast_cold, held at 125 C); a search at one end of the range and the reach at the other, at
-   typical, gave +0.70 / +0.43 % from -40 to 125 C and +0.45 / +0.53 % from 125 to -40 C. fast_cold's
-   tail went from 19.0 to 27.2 uA and its differential peak at code 0 and 0.6 V from 1.18 to 1.44 V
-   (m64). The split run of loop64 at fast_cold started 5.58 degrees out of lock against the 5 allowed:
-   its phase rose by 7.4 degrees over the first 20 cycles, against 5.3 before, so the presets' hold
-   point lay further from the transistor loop's. With the fast_cold tail held at 19 uA (rsil 960u,
-   which also moves typical) the same run started within 3.91 degrees, so the swing set the gap. A
-   whole run at m64 typical gave lock 14, held 71, spur -40.03 dBc and its window within its bound by
-   0.010 ps, as before.
-2. As 1, with the injection tail on the beta multiplier too, so that beta follows the tail (0.176 to
-   0.188 at m64 fast_cold). The split run still started 5.61 degrees out of lock.
-3. Half of rs in rsil (rppd 1u x 19u, rsil 0.5u x 362u). fast_cold's tail is 22.5 uA, but the tail rises
-   31 % at typical and 30 % at ff over the range, and m64 at fast_cold came out -0.05 %.
+1. All of rs in rsil (0.5u x 733u, +3100 ppm/K). The tail held within 5 % over the range and every
+   margin measured was +0.38 to +0.70 %. fast_cold's tail went from 19.0 to 27.2 uA and its
+   differential peak at code 0 and 0.6 V from 1.18 to 1.44 V (m64). The split run of loop64 at
+   fast_cold started 5.58 degrees out of lock against the 5 allowed; with the fast_cold tail held at
+   19 uA it started within 3.91 degrees, so the swing set the gap.
+2. As 1, with the injection tail on the beta multiplier too (beta 0.176 to 0.188 at m64 fast_cold).
+   The split run still started 5.61 degrees out of lock.
+3. Half of rs in rsil (rppd 1u x 19u, rsil 0.5u x 362u). m64 at fast_cold came out -0.05 %.
 4. Three quarters of rs in rsil (rppd 1u x 9.5u, rsil 0.5u x 546u). The tail rises 11 to 14 % over
-   the range at each process corner. The sign-off run in `.ci/run` of commit c47fdc7 on a clean
-   clone gave every hold margin positive (`doc/lock-runs.rst`): +0.28 / +0.36 / +0.13 % in m64 and
-   +0.32 / +0.72 / +0.38 % in m50 (typical / slow_hot / fast_cold). The split run at m64 fast_cold
-   started within 4.36 degrees. But slow_hot's tail fell from 23.0 to 17.1 uA, and there the split
-   runs' spur windows lay beyond their bounds of rest: 4.78 ps against 1.08 ps in m64, with cycles 1
-   to 5 at +19.4 ps (the pump's first pulses), and 2.78 ps against 2.40 ps in m50. Those lock benches stop
-   there, so loop64 and loop50 at slow_hot gave no rows.
+   the range at each process corner, and every margin came out positive. But slow_hot's tail fell
+   from 23.0 to 17.1 uA, and in `.ci/run` of commit c47fdc7 the split runs there read their spur
+   windows (cycles 0 to 20 from the pump's enable edge) 4.78 ps (m64) and 2.78 ps (m50) from rest,
+   against bounds of 1.08 and 2.40 ps. Cycles 1 to 5 carried +19.4 ps in m64.
 
-Two other ways were weighed and not tried. A varactor with about 2.4 times the reach, with the filter
-scaled to keep the loop's gain, moves every loop figure at every corner, the typical spur window
-that lies within its bound by 0.002 ps among them. Letting the logic step the band while locked
-needs a reading of vctrl that no cell gives, and a bank step (about 0.5 %) is about seven times the
-injection's lock range, so lock would be lost at every step. The V/R line would flatten the tail too,
-but it follows vdd, and by hand its 20 uA into the tail would give the oscillator a pushing of
-roughly 90 MHz/V.
+## Attempts at the split runs' windows, on the circuit of attempt 4
+
+With attempt 4 in place, every held margin was positive: in hand runs of the lock benches the least
+were +0.02 % (m64) and +0.19 % (m50), both at typical, the m64 one from a cold start at -40 C held at
+125 C. `make held-lock` (the bench before attempt 6) locked in both modes: m50 in 12 cycles, held 73,
+spur -33.9 dBc with its window within its bound of rest; m64 in 15 cycles, held 70, spur -36.9 dBc,
+but its window lay 1.75 ps from rest against 1.68 ps, so that run failed the bench's own gate. What
+stopped the circuit were the split runs, whose gates judge whether the presets and the window read a
+loop at rest.
+
+5. **The window after the pump's first pulses.** The split run's spur window was the transistor run's
+   first 20 cycles, from the pump's enable edge. The pump's first pair of cycles carries a charge of
+   its own (+3.7 fC in `pump.loop_zero`'s deck at m64 slow_hot, against -0.15 fC a settled pair), and
+   the injection then pulls the phase in. The split run held lock for 30 cycles and read its window
+   from cycle 10 to 30 (start band still over the first 20). Hand runs:
+
+   | mode, corner | dt / bound (ps) | cycles 10 to 20 / 20 to 30 (ps) |
+   |---|---|---|
+   | m64 slow_hot | -1.73 / 1.17 | -0.82 / -2.64 |
+   | m64 fast_cold | +1.45 / 1.31 | +1.01 / +1.88 |
+   | m50 typical | -1.52 / 1.72 | -2.49 / -0.55 |
+   | m50 slow_hot | -2.58 / 2.51 | -2.70 / -2.45 |
+   | m50 fast_cold | +0.05 / 1.53 | +0.22 / -0.12 |
+
+6. **The filter started at rest.** The decks set vctrl with `.ic` and left the filter's inner node to
+   follow it. The oscillator's start-up lifts vctrl through the varactor by 1 to 2.5 mV before the
+   first reference edge, while C1 holds the inner node, and the presets read the frequency at the
+   lifted vctrl: at m64 slow_hot vctrl fell from 667.9 to 665.3 mV over the 30 cycles in lock. As 5,
+   with every whole-loop deck starting the inner node at the lifted vctrl of the presets' probe run
+   (1.07 mV at m64 slow_hot, 2.40 mV at m64 fast_cold). In `.ci/run` of that code on a clean clone,
+   m64 fast_cold came within its bound (+0.50 against 1.22 ps), but m64 slow_hot still lay -1.65 ps
+   from rest against 1.11 ps: cycles 10 to 20 carried +0.05 ps and cycles 20 to 30 -3.34 ps, while
+   the pump's first pulses (cycles 1 to 10, about 8 fC) relaxed from C2 into C1 and vctrl fell from
+   668.6 to 666.3 mV, onto the inner node. m50 slow_hot lay -3.05 ps from rest against 2.42 ps (cycles
+   10 to 20 -2.34 ps, 20 to 30 -3.75 ps), further than in attempt 5, so the filter's start was not
+   what held those windows off rest. The run was stopped before its verdict, and the decks went back to
+   the window from the pump's enable edge and vctrl alone in `.ic`.
 
 ## What it waits for
 
-The tail's temperature slope can be taken out, but only by moving the swing at the outer corners,
-and the split runs' gates there rest on the presets' hold point and on a spur window that begins at
-the pump's enable edge (`settled_spur` and `spur_window_start` in `signoff/pending`). Attempt 4 is
-the candidate once those gates read a loop at rest. `lock.py --search-temp` runs the band search and
-the pump trim at another temperature and the loop at the corner's own, for a lock run on a held band.
-No such run has been made on this design.
+The tail's temperature slope can be taken out (attempt 4), but the split runs' windows do not read
+that loop at rest at slow_hot within 30 cycles of the pump's enable edge: the pump's first pulses
+leave about 8 fC on C2, and the loop is still moving 20 cycles later. A window four of the filter's
+time constants past those pulses (cycle 40 on, as the whole runs' settled windows are) needs about 40
+more transistor cycles a split run, near 100 core-minutes more in sign-off on the machines here, or
+presets that already hold the charge of the pump's start. `spur_window_start` and `settled_spur` in
+`signoff/pending` carry it. `lock.py --search-temp` and `make held-lock` run the lock on a held band.
