@@ -78,7 +78,8 @@ A cold start leaves the bank code in place for as long as the part runs. Each lo
 takes the code of its own search and of a search at each end of -40 to 125 C that its corner is not
 at, holds each at the other ends of that range on the oscillator with its loop loads, and reads the
 margin of the rate inside the code's reach over vctrl 0.2 to 1.0 V (rows band_held64 and band_held50).
-Today the held code falls out of reach by up to 0.92 % (m64, fast_cold, held at 125 C), because the
+Today the held code falls out of reach by up to 0.92 % (m64, fast_cold, held at 125 C; hand runs of
+`benches/presets.py --hold`, schematic), because the
 oscillator's tail from the beta multiplier rises 1.8 times over the range and the tank's frequency
 falls with it. `make held-lock MODE=m50` runs the whole loop at tt and 125 C on the codes of a cold
 start at 25 C. A resistor three quarters in rsil brings every margin positive, but the split runs'

@@ -9,7 +9,7 @@ not. The lock benches hold each cold start's code at the other ends of the range
 beside the block runs of `benches/lock.py`), on the oscillator with its loop loads (mlc_bias, the
 filter, the idle injection pair behind the pulse generator, the dividers and the four drivers on
 their lanes). The cold starts are the corner's own search and a band search at 0.5 vdd at each end of
-the range that the corner is not at. Hand runs of `benches/presets.py --hold` on this design gave
+the range that the corner is not at. Hand runs of `benches/presets.py --hold` on this design (schematic) gave
 these margins of the rate inside the held code's reach, as a share of the rate (negative where it
 lies beyond):
 
@@ -65,9 +65,9 @@ tail's temperature slope had hidden (fast_cold is ff at -40 C, slow_hot is ss at
 
 ## Attempts at the split runs' windows, on the circuit of attempt 4
 
-With attempt 4 in place, every held margin was positive: in hand runs of the lock benches the least
+With attempt 4 in place, every held margin was positive: in hand runs of the lock benches (schematic) the least
 were +0.02 % (m64) and +0.19 % (m50), both at typical, the m64 one from a cold start at -40 C held at
-125 C. `make held-lock` (the bench before attempt 6) locked in both modes: m50 in 12 cycles, held 73,
+125 C. `make held-lock` (hand runs, schematic, the bench before attempt 6) locked in both modes: m50 in 12 cycles, held 73,
 spur -33.9 dBc with its window within its bound of rest; m64 in 15 cycles, held 70, spur -36.9 dBc,
 but its window lay 1.75 ps from rest against 1.68 ps, so that run failed the bench's own gate. What
 stopped the circuit were the split runs, whose gates judge whether the presets and the window read a
@@ -77,7 +77,8 @@ loop at rest.
    first 20 cycles, from the pump's enable edge. The pump's first pair of cycles carries a charge of
    its own (+3.7 fC in `pump.loop_zero`'s deck at m64 slow_hot, against -0.15 fC a settled pair), and
    the injection then pulls the phase in. The split run held lock for 30 cycles and read its window
-   from cycle 10 to 30 (start band still over the first 20). Hand runs:
+   from cycle 10 to 30 (start band still over the first 20). Hand split runs of `benches/lock.py`,
+   schematic:
 
    | mode, corner | dt / bound (ps) | cycles 10 to 20 / 20 to 30 (ps) |
    |---|---|---|
@@ -92,7 +93,8 @@ loop at rest.
    first reference edge, while C1 holds the inner node, and the presets read the frequency at the
    lifted vctrl: at m64 slow_hot vctrl fell from 667.9 to 665.3 mV over the 30 cycles in lock. As 5,
    with every whole-loop deck starting the inner node at the lifted vctrl of the presets' probe run
-   (1.07 mV at m64 slow_hot, 2.40 mV at m64 fast_cold). In `.ci/run` of that code on a clean clone,
+   (1.07 mV at m64 slow_hot, 2.40 mV at m64 fast_cold). In `.ci/run` of that code on a clean clone (commit
+   6b8745d, not on main; schematic),
    m64 fast_cold came within its bound (+0.50 against 1.22 ps), but m64 slow_hot still lay -1.65 ps
    from rest against 1.11 ps: cycles 10 to 20 carried +0.05 ps and cycles 20 to 30 -3.34 ps, while
    the pump's first pulses (cycles 1 to 10, about 8 fC) relaxed from C2 into C1 and vctrl fell from
