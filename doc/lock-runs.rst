@@ -1063,5 +1063,5 @@ transistors at tt and 125 C on the band and pump code of a cold start at 25 C (`
 fails unless it locks within the lock and hold rows' limits. Where 32 fref lies beyond the held
 band's reach, vctrl starts at 1.0 V. It is not part of sign-off: a whole run takes over an hour of
 processor time on the machines here. On this design the m50 run finds the rate beyond the held band's
-reach (band 13, code 36) and starts vctrl at 1.0 V, -296 ppm from the rate; its lock transient had
-not ended when this was written (``doc/notes/band-held-temperature.md``).
+reach (band 13, code 36) and starts vctrl at 1.0 V, -296 ppm from the rate; the loop does not lock
+(``doc/notes/band-held-temperature.md``).

@@ -84,7 +84,9 @@ asserted through a planned realignment, and the count and window checks pause un
 
 Loss of lock is reported when a 256-cycle count leaves +-1 of its target or when ``in_window``
 (from mlc_lockdet) is 0 for 8 consecutive samples. lock falls, loss_of_lock is set and held, and
-the block realigns from the pll state and waits for lock again. loss_of_lock is set at most 12
+the block realigns from the pll state and waits for lock again. The band code of the cold start is
+kept, so a realignment cannot follow a temperature move that takes the rate beyond that code's reach,
+and only a new start picks the band again. loss_of_lock is set at most 12
 cycles after the first of the 8 out-of-window samples reaches the pin: two synchroniser flops, the
 8 samples, the lock register and the sticky bit.
 

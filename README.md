@@ -82,8 +82,11 @@ Today the held code falls out of reach by up to 0.92 % (m64, fast_cold, held at 
 `benches/presets.py --hold`, schematic), because the
 oscillator's tail from the beta multiplier rises 1.8 times over the range and the tank's frequency
 falls with it. `make held-lock MODE=m50` runs the whole loop at tt and 125 C on the codes of a cold
-start at 25 C. A resistor three quarters in rsil brings every margin positive, but the split runs'
-windows then do not read the loop at rest at slow_hot, so the rows stand in `signoff/pending`
+start at 25 C. On this design that run does not lock, so a part that cold-starts at one end of the
+range can lose lock after a warm-up or cool-down and stays out of lock there until start is written
+again. A resistor three quarters in rsil brings every margin positive, but the m64 split runs
+at slow_hot and fast_cold then do not read the loop at rest, even from cycle 40, so the rows stand in
+`signoff/pending`
 (`doc/notes/band-held-temperature.md`).
 
 ![lock transient at typical](doc/plots/lock64_typical.png)

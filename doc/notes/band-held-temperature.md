@@ -28,8 +28,13 @@ The rows band_held64 and band_held50 take the least margin of each lock bench an
 `signoff/pending`. The lock run on a held band, `make held-lock MODE=m50` (the whole loop at tt,
 1.2 V and 125 C, on the band and pump code of a cold start at 25 C: band 13, code 36), finds 32 fref
 beyond the band's reach at 1.0 V and starts vctrl there, -296 ppm from the rate with the presets'
-balance. The first such run was stopped part way, and the second had not ended when this note was
-written.
+balance. Run to its end with the pump and injection on (a run of the whole loop with inj_dly from
+an alignment, a 90 degree step after 30 cycles and 50 cycles after it, made apart from the lock
+bench and not repeated here), the loop does not lock: the pump pushes vctrl to 1.11 V, past its
+1.0 V working limit, the last 20 cycles run -1145 ppm with the phase up to 179 degrees from its
+mean, and in_window is never set. A cold start at -40 C held at 125 C in m64 (band 13, code 26) runs
+-3612 ppm at 1.2 V and -4678 ppm at 1.26 V in the same way. The logic keeps the band code through
+loss of lock, so only a new start picks the band again.
 
 ## Cause
 
@@ -103,12 +108,46 @@ loop at rest.
    what held those windows off rest. The run was stopped before its verdict, and the decks went back to
    the window from the pump's enable edge and vctrl alone in `.ic`.
 
+7. **The window from cycle 40.** The circuit of attempt 4, the tank bench on mlc_bias, and split runs
+   that hold lock for 60 cycles and read spur, power and the window from cycle 40 to 60, four of the
+   filter's time constants past the pump's first pulses; the lock run on a held band 40 cycles longer
+   (125 cycles, window 105 to 125). Hand runs of `benches/lock.py` (schematic, one ngspice each,
+   twelve at once on 8 cores):
+
+   | mode, corner | dt / bound (ps) | band (degrees) | spur (dBc) | cycles 20 to 30 / 30 to 40 / 40 to 60 (ps) | verdict |
+   |---|---|---|---|---|---|
+   | m64 typical, whole run | +1.036 / 1.040 | | -40.03 | | passes, lock 14, held 71 |
+   | m64 slow_hot | +2.74 / 1.21 | 2.3 | -42.15 | -2.64 / +0.60 / +2.74 | fails its window |
+   | m64 fast_cold | +1.69 / 1.30 | 5.75 | -37.85 | +1.88 / +1.73 / +1.69 | fails its start band and window |
+   | m50 typical | -0.81 / 1.72 | 1.1 | -35.84 | -0.55 / -0.71 / -0.81 | passes |
+   | m50 slow_hot | +1.29 / 2.48 | 2.2 | -35.84 | -2.45 / +1.24 / +1.29 | passes |
+   | m50 fast_cold | -0.11 / 1.53 | 2.1 | -37.16 | -0.12 / -0.10 / -0.11 | passes |
+
+   The later window reads two m64 loops that are not at rest, each for its own reason. At fast_cold
+   the net current is steady from cycle 20 on: the window's lag sits at +5.5 ps against the pump's
+   zero of +4.03 ps, and vctrl stays 0.7 mV above the filter's inner node while the inner node rises
+   0.43 mV over the 60 cycles. So the presets' hold point lies about 1.5 ps from the transistor
+   loop's rest there, and the phase creeps with the loop's slow time constant (hundreds of cycles),
+   which over 60 cycles puts the first cycle 5.75 degrees from the mean. At slow_hot the loop rings:
+   vctrl rises from its `.ic` of 665.06 mV to 667.9 mV by the third reference cycle (1.5 mV of it
+   before the first edge, while the oscillator starts), falls onto the inner node by cycle 30, and
+   climbs 1 mV above it again by cycle 57, with the phase swinging from -2.3 to +1.7 degrees and
+   back over about 55 cycles. Its amplitude falls to about 0.4 each half swing, so a window clear of
+   it would start near cycle 80. The window from the pump's enable edge had let both corners pass
+   because the pump's first pulses cancelled the offset after them (+19.4 ps over cycles 1 to 5 at
+   m64 slow_hot). The circuit and bench of this attempt are not on main.
+
+   Lock runs on a held band with that code, `lock.py --run whole --search-temp 25` at tt and 125 C
+   (hand runs, schematic, 125 cycles), picked band 13, code 36 (m50 at 1.14 / 1.2 / 1.26 V, vctrl
+   0.691 / 0.768 / 0.838 V) and band 13 / 12 / 12, code 27 (m64, vctrl 0.844 / 0.665 / 0.751 V),
+   every one within the pump's range.
+
 ## What it waits for
 
-The tail's temperature slope can be taken out (attempt 4), but the split runs' windows do not read
-that loop at rest at slow_hot within 30 cycles of the pump's enable edge: the pump's first pulses
-leave about 8 fC on C2, and the loop is still moving 20 cycles later. A window four of the filter's
-time constants past those pulses (cycle 40 on, as the whole runs' settled windows are) needs about 40
-more transistor cycles a split run, near 100 core-minutes more in sign-off on the machines here, or
-presets that already hold the charge of the pump's start. `spur_window_start` and `settled_spur` in
-`signoff/pending` carry it. `lock.py --search-temp` and `make held-lock` run the lock on a held band.
+The tail's temperature slope can be taken out (attempt 4), and the m50 split runs and the m64 whole
+run read that loop at rest from cycle 40 on. The m64 split runs at slow_hot and fast_cold do not:
+the presets' hold point misses the transistor loop's rest by about 1.5 ps at fast_cold, and at
+slow_hot the start-up's lift of vctrl rings for longer than 60 cycles (attempt 7). Both are the
+start of the split run, not the held band, so the mend waits for presets that put the transistor
+loop at its own rest (`settled_spur` and `spur_window_start` in `signoff/pending`). `lock.py
+--search-temp` and `make held-lock` run the lock on a held band.
