@@ -140,7 +140,12 @@ loop at rest.
    Lock runs on a held band with that code, `lock.py --run whole --search-temp 25` at tt and 125 C
    (hand runs, schematic, 125 cycles), picked band 13, code 36 (m50 at 1.14 / 1.2 / 1.26 V, vctrl
    0.691 / 0.768 / 0.838 V) and band 13 / 12 / 12, code 27 (m64, vctrl 0.844 / 0.665 / 0.751 V),
-   every one within the pump's range.
+   every one within the pump's range. m50 locked in 13 / 12 / 11 cycles, held 112 / 113 / 114, with
+   its window within its bound (+1.05 / +1.53 / +1.69 ps against 2.44 / 2.37 / 2.59 ps, spur -34.5 /
+   -33.9 / -32.5 dBc). m64 locked in 19 / 15 / 14 cycles, held 106 / 110 / 111 (spur -34.1 / -36.9 /
+   -35.2 dBc), but only at 1.2 V did its window lie within its bound (+1.58 against 1.67 ps); at 1.14
+   and 1.26 V it lay +2.80 against 2.67 ps and +2.69 against 1.82 ps, so those runs fail the bench's
+   rest gate even after 125 cycles.
 
 ## What it waits for
 
