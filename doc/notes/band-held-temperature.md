@@ -149,10 +149,11 @@ loop at rest.
 
 ## What it waits for
 
-The tail's temperature slope can be taken out (attempt 4), and the m50 split runs and the m64 whole
-run read that loop at rest from cycle 40 on. The m64 split runs at slow_hot and fast_cold do not:
-the presets' hold point misses the transistor loop's rest by about 1.5 ps at fast_cold, and at
-slow_hot the start-up's lift of vctrl rings for longer than 60 cycles (attempt 7). Both are the
-start of the split run, not the held band, so the mend waits for presets that put the transistor
-loop at its own rest (`settled_spur` and `spur_window_start` in `signoff/pending`). `lock.py
+The tail's temperature slope can be taken out (attempt 4), and the m50 split runs from cycle 40 on
+and the m64 whole run at typical read that loop at rest. The m64 split runs at slow_hot and
+fast_cold do not, nor do the m64 lock runs on a held band at 1.14 and 1.26 V after 125 cycles: the
+presets' hold point misses the transistor loop's rest by about 1.5 ps at fast_cold, and at slow_hot
+the start-up's lift of vctrl rings for longer than 60 cycles (attempt 7). Each is a loop started
+away from its own rest, not a band beyond reach, so the mend waits for presets that put the
+transistor loop at its own rest (`settled_spur` and `spur_window_start` in `signoff/pending`). `lock.py
 --search-temp` and `make held-lock` run the lock on a held band.
